@@ -1,0 +1,89 @@
+# slate-carrier: one Makefile drives everything. `make help` lists the targets.
+#
+#   make signoff   main job: every bench, corner and Monte Carlo that exists, then the strict spec check
+#   make test      CI form (what .ci/run calls): short benches, 3 corners, fixed-seed MC, pytest
+#
+# Python (a venv from requirements.txt, made on first use) is glue; ngspice simulates.
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := help
+
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+STAMP    := $(VENV)/.installed
+BUILD    := build
+CORNERS  ?= tt,ss,ff
+MC       ?=
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+
+.PHONY: help venv tools pdk char hand hand-write hand-check unit-dc design-checks spec spec-strict \
+        signoff test clean
+
+help: ## list targets
+	@echo "slate-carrier targets (variables: CORNERS=$(CORNERS), MC=<samples>, SLATE_JOBS=<parallel sims>)"
+	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-14s %s\n", $$1, $$2}'
+
+# ---- set-up ---------------------------------------------------------------------------------------
+$(STAMP): requirements.txt
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else 1)' || \
+	  { echo "error: Python >= 3.11 needed as '$(PYTHON)' (set PYTHON=...)"; exit 2; }
+	@echo "== creating $(VENV) from requirements.txt"
+	@rm -rf $(VENV) && $(PYTHON) -m venv $(VENV) && \
+	  $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt && \
+	  $(PY) -c 'import numpy, scipy, sympy, pytest, spicelib, matplotlib' || \
+	  { rm -rf $(VENV); echo "error: could not build $(VENV) from requirements.txt"; exit 2; }
+	@touch $(STAMP)
+
+venv: $(STAMP) ## create the Python venv (done automatically by every target that needs it)
+
+tools: $(STAMP) ## check that the EDA tools this stage needs are on PATH
+	@$(PY) -m slate.tools ngspice
+
+pdk: tools ## generate the trimmed sky130 model library (build/pdk) from the kit
+	@$(PY) -c 'from slate import pdk; print("model library:", pdk.build_lib())'
+
+# ---- hand analysis --------------------------------------------------------------------------------
+char: tools ## ngspice characterisation of the devices (gm/Id, Vdsat, fT, Ron) at tt/ss/ff
+	@$(PY) -m analysis.characterize --corners tt,ss,ff
+
+hand: char ## hand analysis: derivations, sizing table and the spec table (brief beside limit)
+	@$(PY) -m analysis.hand --json $(BUILD)/hand.json
+	@echo
+	@$(PY) -m spec.table
+
+hand-write: char ## rewrite analysis/sizing.json from the hand analysis (a design change)
+	@$(PY) -m analysis.hand --write --json $(BUILD)/hand.json >/dev/null && echo "analysis/sizing.json written"
+
+hand-check: char ## fail if analysis/sizing.json is not what the hand analysis gives
+	@$(PY) -m analysis.hand --check --json $(BUILD)/hand.json >/dev/null
+
+# ---- benches --------------------------------------------------------------------------------------
+unit-dc: hand-check ## bench: Sooch bias + unit cells at DC, nominal and fixed-seed MC, all corners
+	@echo "== bench unit_dc (corners $(CORNERS))"
+	@$(PY) -m benches.unit_dc.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
+
+design-checks: unit-dc ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
+	@$(PY) -m spec.check --spec analysis/checks.toml --lock none --results $(BUILD)/design_checks \
+	  --md $(BUILD)/design_checks.md
+
+# ---- specification --------------------------------------------------------------------------------
+spec: $(STAMP) ## spec check allowing the cells listed in spec/pending.toml (CI form)
+	@$(PY) -m spec.check --pending spec/pending.toml
+
+spec-strict: $(STAMP) ## spec check with no pending cells (sign-off form: MISSING fails)
+	@$(PY) -m spec.check
+
+# ---- top level ------------------------------------------------------------------------------------
+signoff: design-checks ## main job: all benches, corners, MC, then the strict spec check
+	@echo "== specification (strict)"
+	@$(MAKE) --no-print-directory spec-strict
+
+test: tools ## CI: pytest (short benches, tt/ss/ff, fixed-seed MC); no tests collected is a failure
+	@rc=0; $(PY) -m pytest -q tests || rc=$$?; \
+	 if [ $$rc -eq 5 ]; then echo "error: pytest collected no tests"; exit 1; fi; exit $$rc
+
+clean: ## remove build output (keeps the venv)
+	rm -rf $(BUILD)

@@ -1,0 +1,578 @@
+"""Hand analysis as code: the RF-DAC unit cell, quad, LO chain, bias, matching, power and area, and the
+comparator input pair. Equations in sympy, numbers in numpy; device data from the kit's model files
+(mismatch slopes, res_high_po sheet resistance) and from ngspice characterisation runs
+(analysis/characterize.py) at each corner.
+
+    python -m analysis.hand            print the derivation summary and the sizing table
+    python -m analysis.hand --write    also (re)write analysis/sizing.json, the file schematics and
+                                       layout take their sizes from
+    python -m analysis.hand --check    exit 1 if analysis/sizing.json differs from what the analysis gives
+
+Every designer's choice is in DESIGN below, typed once, with its reason. Everything else is derived.
+Thesis citations are ../shared/refs/000_bf3025a56c17cd16.txt line numbers (see PORTING.md).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import sympy as S
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from analysis import characterize as ch  # noqa: E402
+from slate import spec as sp  # noqa: E402
+from slate.fsutil import write_json_atomic  # noqa: E402
+from slate.paths import REPO, pdk_root  # noqa: E402
+
+SIZING_FILE = REPO / "analysis" / "sizing.json"
+
+# --------------------------------------------------------------------------------------------------
+# Designer's choices (each with its reason). Nothing below this block is typed by hand.
+# --------------------------------------------------------------------------------------------------
+DESIGN = {
+    # architecture (brief): 4 binary LSBs + 4 thermometer MSBs (15 unary cells of weight 16) + sign
+    "n_lsb_bits": 4, "n_msb_bits": 4,
+    "f_lo": 1.0e9, "f_s": 250e6,                 # brief: 1.0 GHz LO, 250 MS/s
+    "r_load_se": 50.0,                           # 2 x 50 ohm to VDDA = 100 ohm differential (brief)
+    # full scale: aim 3 dB above the limit (guide) plus an allowance for what the ideal (2/pi) I_tail
+    # formula leaves out: finite LO edges, the quad crossover dip and the output pole at 1 GHz.
+    "fs_margin_db": 3.0, "fs_impl_loss_db": 1.0,
+    "i_unit_step": 1e-6,                         # unit current rounded up to 1 uA
+    # tail: long device for output resistance (thesis 1864) and matching; gm/Id 6 puts it in strong
+    # inversion, where Vth mismatch turns into the least current mismatch per area.
+    "tail": {"model": "nfet_01v8", "L": 2.0, "gm_id": 6.0},
+    # sign pair (the tail's cascode, thesis 1846): short for speed, moderate inversion for low Vgs.
+    # It carries only the baseband current (the LO is in the quad), so it need not be short: L = 0.5
+    # keeps its Vth mismatch, which moves the tail's Vds, out of the unit-current budget.
+    "sign": {"model": "nfet_01v8", "L": 0.5, "gm_id": 10.0},
+    # LO quad: low-Vt, minimum length (fastest switch; thick oxide of the source is not needed at 1.8 V).
+    "quad": {"model": "nfet_01v8_lvt", "L": 0.15, "gm_id": 12.0},
+    # Sooch triode device M5: long, so the square-law triode estimate holds (thesis 1816 asks for a
+    # simulation check; benches/unit_dc does it).
+    "m5": {"model": "nfet_01v8", "L": 1.0},
+    # bias PMOS mirror that makes the second input-branch current from IREF: long, strong inversion
+    "bias_p": {"model": "pfet_01v8", "L": 1.0, "gm_id": 8.0},
+    "tail_vds_margin": 0.12,                     # V above the worst-corner Vdsat of the tail
+    "n_ref_units": 2,                            # IREF = 2 unit currents into the bias (2 unit devices)
+    # matching: worst |DNL| over 30 MC samples x 15 carry codes ~ 450 draws -> 3.5 sigma, and the guide's
+    # 30 % margin on the limit.
+    "dnl_k_sigma": 3.5, "linear_margin": 1.3,
+    # LO: rail-to-rail CMOS drive, DC-coupled (no 1.8 pF coupling caps, thesis 1940). Final stage skewed
+    # (fall time / rise time) so the LOP/LON crossing sits high and the quad never opens both sides.
+    "lo_tf_over_tr": 3.0, "lo_fanout": 4.0,
+    "lo_parasitic_factor": 1.3,                  # drain junctions + short-circuit current on top of C V^2 f
+    "inv_min": {"wn": 0.42, "wp": 0.84, "L": 0.15},
+    "c_wire_lo_msb": 20e-15,                     # F per LO phase: driver abutted to its own quad (layout intent)
+    "c_wire_lo_lsb": 60e-15,                     # F per LO phase, shared driver to 4 LSB cells
+    # digital: 8 data + sign registers and the decoder at 250 MHz; clock and data power estimate
+    "n_regs": 9, "c_reg_clk": 6e-15, "c_reg_int": 10e-15, "activity": 0.5, "c_dec_total": 150e-15,
+    # Vcasc decoupling per MSB cell: charge sharing with the sign gate it switches on moves the local Vcasc
+    # by < 50 mV (a cascode gate: the cell current moves by far less; settles through the bias line)
+    "vcasc_kick_max": 0.050,
+    # comparator: input pair for offset sigma with 30 % margin; the latch adds ~25 % (assumed, checked by
+    # the MC bench of the comparator issue)
+    "cmp_pair": {"model": "nfet_01v8", "L": 0.5}, "cmp_latch_factor": 1.25,
+    # sense resistor: res_high_po 1p41 (1.41 um wide); the trim step is 1/16 LSB (4 bits, +-0.5 LSB)
+    "rs_model_width": 1.41, "trim_bits": 4, "trim_step_lsb": 1.0 / 16,
+    # area: layout overhead factors on the sum of device areas (wells, contacts, routing, dummies)
+    "area_overhead_core": 4.0, "area_overhead_digital": 2.0,
+}
+
+
+# --------------------------------------------------------------------------------------------------
+# Equations (sympy). Each returns the symbolic form; numbers are substituted further down.
+# --------------------------------------------------------------------------------------------------
+I, P, R, Vx, VDD, tr, tf, a, k5, k6 = S.symbols("I_tail P R_se V_x V_DD t_r t_f alpha k_5 k_6", positive=True)
+NB, SU, SDNL = S.symbols("b sigma_u sigma_DNL", positive=True)
+
+
+def eq_fundamental():
+    """Quad output per side: square wave of amplitude I/2 about I/2 -> fundamental (2/pi) I per side.
+    Power in 2 x R_se: P = R_se * (2 I / pi)^2  (= V_diff^2 / (2 * 2 R_se))."""
+    return S.Eq(P, R * (2 * I / S.pi) ** 2)
+
+
+def eq_sooch_ratio():
+    """Sooch mirror (thesis eq. 6.8-6.12, lines 1790-1812) generalised: M5 in triode with
+    V_DS5 = alpha * V_ov6; M6 saturated at the same current. k5/k6 = 1 / (2 alpha + alpha^2)."""
+    vov = S.symbols("V_ov", positive=True)
+    i6 = k6 / 2 * vov ** 2
+    i5 = k5 / 2 * (2 * (vov + a * vov) * a * vov - (a * vov) ** 2)
+    return S.Eq(k5 / k6, S.simplify(S.solve(S.Eq(i5, i6), k5)[0] / k6))
+
+
+def eq_crossing():
+    """Complementary ramps start together; rise t_r, fall t_f: they cross at V_x = V_DD t_f/(t_r+t_f)."""
+    t = S.symbols("t", positive=True)
+    tx = S.solve(S.Eq(VDD * t / tr, VDD * (1 - t / tf)), t)[0]
+    return S.Eq(Vx, S.simplify(VDD * tx / tr))
+
+
+def eq_dnl_sigma():
+    """Carry from (2^b - 1) binary units to one 2^b unary cell: independent units, each sigma_u."""
+    return S.Eq(SDNL, S.sqrt(2 ** (NB + 1) - 1) * SU)
+
+
+# --------------------------------------------------------------------------------------------------
+# Kit data read from the model files
+# --------------------------------------------------------------------------------------------------
+def kit_mismatch() -> dict:
+    """Vth mismatch slopes (V*um, per device) and res_high_po sheet data from the kit's continuous models."""
+    cont = pdk_root() / "libs.tech" / "combined" / "continuous"
+    g = (cont / "models_global.spice").read_text()
+    out = {}
+    for dev in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"):
+        m = re.search(rf"sw_mm_vth0_sky130_fd_pr__{dev}\s*=\s*([0-9.eE+-]+)", g)
+        if not m:
+            raise SystemExit(f"error: mismatch slope of {dev} not found in {cont / 'models_global.spice'}")
+        out[f"avt_{dev}"] = float(m.group(1))
+    m = re.search(r"sw_mm_sky130_fd_pr__res_high_po\s*=\s*([0-9.eE+-]+)", g)
+    out["ar_res_high_po"] = float(m.group(1))
+    r = (cont / "parameters_res_nom.spice").read_text()
+    m = re.search(r"sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{([0-9.]+)", r)
+    out["rsh_res_high_po"] = float(m.group(1))
+    # geometry factor the kit applies to the nfet_01v8 Vth shift (models_fet.spice, delvto): (0.008*8/l+0.992)
+    f = (cont / "models_fet.spice").read_text()
+    i = f.index(".subckt  sky130_fd_pr__nfet_01v8  d g s b")
+    m = re.search(r"delvto = \{swx_vth\*\(([0-9.]+)\*8/l\+([0-9.]+)\)\*\(([0-9.]+)\*7/w\+([0-9.]+)\)"
+                  r"\*\(([0-9.]+)\*56/\(w\*l\)\+([0-9.]+)\)\}", f[i:i + 3000])
+    if not m:
+        raise SystemExit("error: nfet_01v8 delvto geometry factors not found in models_fet.spice")
+    out["nfet_geom"] = tuple(float(x) for x in m.groups())
+    return out
+
+
+def sigma_vth(kit: dict, model: str, W: float, L: float, mult: int = 1) -> float:
+    """Per-device Vth sigma as the kit computes it: slope/sqrt(w l mult); for nfet_01v8 the kit also scales
+    the (mismatch-carrying) Vth shift by its length/width/area factors."""
+    s = kit[f"avt_{model}"] / math.sqrt(W * L * mult)
+    if model == "nfet_01v8":
+        a1, b1, a2, b2, a3, b3 = kit["nfet_geom"]
+        s *= (a1 * 8 / L + b1) * (a2 * 7 / W + b2) * (a3 * 56 / (W * L) + b3)
+    return s
+
+
+def rnd(x: float, grid: float = 0.01) -> float:
+    return round(math.ceil(x / grid - 1e-9) * grid, 4)
+
+
+# --------------------------------------------------------------------------------------------------
+# The analysis
+# --------------------------------------------------------------------------------------------------
+def analyse() -> dict:
+    spec = sp.load()
+    D = DESIGN
+    corners = {c: spec.corner(c) for c in ("tt", "ss", "ff")}
+    dev = {c: ch.load(c) for c in corners}
+    kit = kit_mismatch()
+    rows = spec.by_id
+    n_lsb_units = 2 ** D["n_lsb_bits"] - 1                  # 15
+    w_msb = 2 ** D["n_lsb_bits"]                            # 16
+    n_msb = 2 ** D["n_msb_bits"] - 1                        # 15
+    n_units = n_lsb_units + n_msb * w_msb                   # 255
+    out = {"notes": [], "checks": {}}
+
+    # ---- 1. full scale -> unit current ----------------------------------------------------------
+    p_target_dbm = rows["fs_power"].limit + D["fs_margin_db"] + D["fs_impl_loss_db"]
+    i_fs_req = float(S.solve(eq_fundamental().subs({P: 1e-3 * 10 ** (p_target_dbm / 10), R: D["r_load_se"]}), I)[0])
+    i_u = math.ceil(i_fs_req / n_units / D["i_unit_step"]) * D["i_unit_step"]
+    i_fs = i_u * n_units
+    p_fs_ideal = float(eq_fundamental().rhs.subs({I: i_fs, R: D["r_load_se"]}))
+    out["fs"] = {"p_target_dbm": p_target_dbm, "i_fs_required_A": i_fs_req, "i_unit_A": i_u, "n_units": n_units,
+                 "i_fs_A": i_fs, "p_fs_ideal_dbm": 10 * math.log10(p_fs_ideal / 1e-3),
+                 "i_fund_A": 2 * i_fs / math.pi,
+                 "v_out_swing_se_pp": D["r_load_se"] * i_fs}
+
+    # ---- 2. unit devices from current density at the chosen gm/Id (tt), checked at ss/ff ------
+    def unit_dev(role):
+        d = D[role]
+        k = ch.key(d["model"], d["L"])
+        op = dev["tt"][k].at_gm_id(d["gm_id"])
+        W = rnd(i_u / op["id_w"])
+        ops = {c: dev[c][k].at_id_w(i_u / W) for c in corners}
+        return {"model": d["model"], "W": W, "L": d["L"], "gm_id_target": d["gm_id"], "op": ops}
+
+    tail, sign, quad = unit_dev("tail"), unit_dev("sign"), unit_dev("quad")
+
+    # ---- 3. matching: sigma_u from the DNL budget, then the tail area ---------------------------
+    sdnl_max = rows["dnl"].limit / D["linear_margin"] / D["dnl_k_sigma"]
+    b = D["n_lsb_bits"]
+    su_max = float(S.solve(eq_dnl_sigma().subs({SDNL: sdnl_max, NB: b}), SU)[0])
+    # sigma_u^2 = (gm/Id * sigma_VT,tail)^2 + (gds/Id * sigma_VT,sign)^2: the cascode's Vth error moves the
+    # tail's Vds (its source follows its gate less its Vgs), and the tail near the saturation edge has gds.
+    s_vt_tail = sigma_vth(kit, "nfet_01v8", tail["W"], tail["L"])
+    s_vt_sign = sigma_vth(kit, sign["model"], sign["W"], sign["L"])
+    gm_id_tail = {c: tail["op"][c]["gm_id"] for c in corners}
+    gds_id_tail = {c: tail["op"][c]["gds_id_edge"] for c in corners}
+    su = {c: math.hypot(gm_id_tail[c] * s_vt_tail, gds_id_tail[c] * s_vt_sign) for c in corners}
+    su_worst = max(su.values())
+    if su_worst > su_max:
+        # more area at the same current density: widen and lengthen together (keeps gm/Id)
+        scale = (su_worst / su_max) ** 2
+        out["notes"].append(f"tail area raised x{scale:.2f} to meet sigma_u <= {su_max:.4f}")
+        raise SystemExit("error: tail too small for the DNL budget; raise DESIGN['tail']['L'] or lower gm/Id")
+    sdnl = float(eq_dnl_sigma().rhs.subs({NB: b, SU: su_worst}))
+    # untrimmed INL (end-point, random walk of independent units), midscale worst: sqrt(N)/2 sigma_u
+    sinl = math.sqrt(n_units) / 2 * su_worst
+    # amplitude range: A(1) is one unit cell; its k-sigma error
+    ar_ideal = 20 * math.log10(n_units)
+    ar_worst = ar_ideal - 20 * math.log10(1 + D["dnl_k_sigma"] * su_worst)
+    out["matching"] = {
+        "avt_nfet_01v8_mV_um": kit["avt_nfet_01v8"] * 1e3, "sigma_vth_tail_unit_mV": s_vt_tail * 1e3,
+        "sigma_vth_sign_unit_mV": s_vt_sign * 1e3, "gds_id_tail_edge": gds_id_tail,
+        "gm_id_tail": gm_id_tail, "sigma_u": su, "sigma_u_max_from_dnl": su_max,
+        "sigma_dnl_carry_lsb": sdnl, "dnl_worst_est_lsb": D["dnl_k_sigma"] * sdnl,
+        "sigma_inl_untrimmed_lsb": sinl, "inl_untrimmed_worst_est_lsb": D["dnl_k_sigma"] * sinl,
+        "amp_range_ideal_db": ar_ideal, "amp_range_worst_est_db": ar_worst,
+        "sigma_msb_cell_lsb": math.sqrt(w_msb) * su_worst,
+    }
+
+    # ---- 4. bias: Sooch, two input branches (thesis Fig. 6.6, lines 1826-1838) -------------------
+    # Stacked devices see body effect: the sign pair and M6 sit at Vsb = tail Vds, the quad at its source.
+    vdsat_tail = {c: tail["op"][c]["vdsat"] for c in corners}
+    vds_tail_target = max(vdsat_tail.values()) + D["tail_vds_margin"]
+    sk = ch.key(sign["model"], sign["L"])
+    qk = ch.key(quad["model"], quad["L"])
+    sgn_b = {c: dev[c][sk].at_id_w(i_u / sign["W"], vsb=vds_tail_target) for c in corners}
+    vov_sign = {c: sgn_b[c]["vgs"] - sgn_b[c]["vth"] for c in corners}
+    alpha = vds_tail_target / vov_sign["tt"]
+    ratio = float(eq_sooch_ratio().rhs.subs(a, alpha))
+    # M5 (triode, long): I = k'(W/L)((Vgs5 - Vt) Vds - Vds^2/2), with k' from the characterised
+    # linear-region current of the same device at Vgs5 = Vds5 + Vgs6.
+    n_ref = D["n_ref_units"]
+    i_ref = n_ref * i_u
+    m5k = ch.key(D["m5"]["model"], D["m5"]["L"])
+    vgs6 = sgn_b["tt"]["vgs"]
+    vgs5 = vds_tail_target + vgs6
+    o5 = dev["tt"][m5k].at_vgs(vgs5)
+    vov5 = vgs5 - o5["vth"]
+    kp_w = 1.0 / (o5["ron_w"] * vov5)            # k'/L per um of W: from R_on = 1 / (k' W/L Vov)
+    w5 = rnd(i_ref / (kp_w * (vov5 * vds_tail_target - vds_tail_target ** 2 / 2)))
+    vcasc = vds_tail_target + vgs6
+    pk = ch.key(D["bias_p"]["model"], D["bias_p"]["L"])
+    w_p = rnd(i_ref / dev["tt"][pk].at_gm_id(D["bias_p"]["gm_id"])["id_w"])
+    bias_p = {"model": D["bias_p"]["model"], "W": w_p, "L": D["bias_p"]["L"]}
+    bias = {"topology": "Sooch cascode mirror with two input branches (thesis Fig. 6.6), one for the whole DAC",
+            "i_ref_A": i_ref, "n_ref_units": n_ref, "alpha": alpha, "square_law_k5_over_k6": ratio,
+            "vds_tail_target_V": vds_tail_target, "vcasc_V": vcasc, "vbias_V": tail["op"]["tt"]["vgs"],
+            "M5": {"model": D["m5"]["model"], "W": w5, "L": D["m5"]["L"]}, "Mp": bias_p,
+            "power_W": {c: corners[c].vdda * 3 * i_ref for c in corners}}   # IREF + 2 mirrored branches
+    out["bias"] = bias
+
+    # ---- 5. headroom at each corner -------------------------------------------------------------
+    def quad_source(c, v_gate, i_dev):
+        """Source of a quad device carrying i_dev with its gate at v_gate (body effect: Vsb = source)."""
+        v = v_gate - 0.7
+        for _ in range(30):
+            v = v_gate - dev[c][qk].at_id_w(i_dev / quad["W"], vsb=min(max(v, 0.0), 1.5))["vgs"]
+        return v
+
+    def sooch_vds5(c):
+        """The bias loop at corner c: M5 (fixed W) in triode carries IREF with Vgs5 = Vds5 + Vgs6(Vsb = Vds5)."""
+        v = vds_tail_target
+        for _ in range(50):
+            g6 = dev[c][sk].at_id_w(i_u / sign["W"], vsb=v)["vgs"]
+            o = dev[c][m5k].at_vgs(v + g6)
+            vov = v + g6 - o["vth"]
+            kw = 1.0 / (o["ron_w"] * vov)
+            # solve i_ref = kw W5 (vov Vds - Vds^2/2) for Vds (smaller root), vov held at this iterate
+            disc = vov ** 2 - 2 * i_ref / (kw * w5)
+            v_new = vov - math.sqrt(disc) if disc > 0 else vov
+            v = 0.5 * v + 0.5 * v_new
+        return v, v + dev[c][sk].at_id_w(i_u / sign["W"], vsb=v)["vgs"]
+
+    head = {}
+    x = float(eq_crossing().rhs.subs({VDD: 1, tr: 1, tf: D["lo_tf_over_tr"]}))   # V_x / VDD
+    for c, cn in corners.items():
+        vdd = cn.vdda
+        v_out_min = vdd - D["r_load_se"] * i_fs                       # one side takes all current
+        v_s_quad = quad_source(c, vdd, i_u)                             # LO high = VDDA, full current
+        v_x = x * vdd
+        v_s_cross = quad_source(c, v_x, i_u / 2)                        # both sides at V_x, I/2 each
+        qon = dev[c][qk].at_vgs(vdd - v_s_quad, vsb=v_s_quad)
+        # sign pair (cascode): gate at this corner's Vcasc; its source (the tail's drain) sits at Vds5
+        vs_sign, vcasc_c = sooch_vds5(c)
+        so = dev[c][sk].at_id_w(i_u / sign["W"], vsb=vs_sign)
+        vd_sign_min = vs_sign + so["vdsat"]                             # sat edge of the sign device
+        head[c] = {"vdda": vdd, "vcasc": vcasc_c, "v_out_min": v_out_min, "quad_vgs_on": vdd - v_s_quad, "v_quad_source": v_s_quad,
+                   "quad_sat_margin": v_out_min - v_s_quad - qon["vdsat"],
+                   "v_cross": v_x, "v_quad_source_at_cross": v_s_cross,
+                   "tail_vds": vs_sign, "tail_vdsat": vdsat_tail[c], "tail_sat_margin": vs_sign - vdsat_tail[c],
+                   "sign_drain_min_for_sat": vd_sign_min, "sign_sat_margin": v_s_quad - vd_sign_min,
+                   "sign_sat_margin_at_cross": v_s_cross - vd_sign_min}
+    out["headroom"] = head
+
+    # ---- 6. quad switching ---------------------------------------------------------------------
+    out["quad"] = {"lo_amplitude_Vpp": {c: corners[c].vdda for c in corners}, "lo_dc_level": {c: corners[c].vdda / 2 for c in corners},
+                   "lo_coupling": "DC, rail-to-rail CMOS (VDDA)", "tf_over_tr": D["lo_tf_over_tr"],
+                   "crossing_fraction_of_vdd": x,
+                   "ron_unit_ohm_at_vgs": {c: dev[c][qk].at_vgs(head[c]["quad_vgs_on"], vsb=head[c]["v_quad_source"])["ron_w"] / quad["W"]
+                                           for c in corners},
+                   "ft_GHz": {c: quad["op"][c]["ft"] / 1e9 for c in corners}}
+
+    # ---- 7. LO inverter chains -----------------------------------------------------------------
+    inv = D["inv_min"]
+    cin_min = {c: inv["wn"] * dev[c][ch.key("nfet_01v8", 0.15)].at_vgs(corners[c].vdda / 2)["cgg_w"]
+               + inv["wp"] * dev[c][ch.key("pfet_01v8", 0.15)].at_vgs(corners[c].vdda / 2)["cgg_w"] for c in corners}
+    cq_w = {c: 0.5 * (dev[c][qk].at_vgs(corners[c].vdda)["cgg_w"] + dev[c][qk].at_vgs(0.3)["cgg_w"]) for c in corners}
+
+    def chain(n_unit_quads_per_phase, c_wire):
+        # each LO phase drives 2 quad devices of the cell (M7/M10 or M8/M9), each of W_quad * weight
+        res = {}
+        for c in corners:
+            cl = 2 * n_unit_quads_per_phase * quad["W"] * cq_w[c] + c_wire
+            n = max(1, math.ceil(math.log(cl / cin_min[c]) / math.log(D["lo_fanout"])))
+            f = (cl / cin_min[c]) ** (1 / n)
+            stage_c = [cin_min[c] * f ** k for k in range(n)] + [cl]
+            c_sw = sum(stage_c[1:]) * D["lo_parasitic_factor"]
+            res[c] = {"C_load_F": cl, "stages": n, "fanout": f, "stage_scale": [f ** k for k in range(n)],
+                      "power_per_phase_W": D["f_lo"] * corners[c].vdda ** 2 * c_sw}
+        return res
+
+    lo_msb = chain(w_msb, D["c_wire_lo_msb"])
+    lo_lsb = chain(n_lsb_units, D["c_wire_lo_lsb"])
+    n_stage = max(lo_msb["tt"]["stages"], lo_lsb["tt"]["stages"])
+    out["lo_chain"] = {"msb": lo_msb, "lsb": lo_lsb, "cin_min_inverter_F": cin_min,
+                       "gating": "NAND(LO, enable) first stage; idle driver parks its quad gates high "
+                                 "(DC level, no drift; thesis 1932 uses tri-state + NAND for AC coupling)"}
+
+    # ---- 8. power budget -----------------------------------------------------------------------
+    pwr = {}
+    for c, cn in corners.items():
+        p_out = cn.vdda * i_fs
+        p_lo_fs = 2 * (n_msb * lo_msb[c]["power_per_phase_W"] + lo_lsb[c]["power_per_phase_W"])
+        p_lo_1 = 2 * lo_lsb[c]["power_per_phase_W"]
+        p_clk = D["f_s"] * cn.vddd ** 2 * D["n_regs"] * D["c_reg_clk"]
+        p_data = D["activity"] * D["f_s"] * cn.vddd ** 2 * (D["n_regs"] * D["c_reg_int"] + D["c_dec_total"])
+        p_bias = bias["power_W"][c]
+        p_fs = p_out + p_lo_fs + p_clk + p_data + p_bias
+        p_1 = cn.vdda * i_u + p_lo_1 + p_clk + p_bias      # static code 1: no data toggling
+        pwr[c] = {"output_branch_W": p_out, "lo_fs_W": p_lo_fs, "lo_code1_W": p_lo_1, "digital_W": p_clk + p_data,
+                  "bias_W": p_bias, "total_fs_W": p_fs, "total_code1_W": p_1, "ratio_code1_pct": 100 * p_1 / p_fs}
+    out["power"] = pwr
+
+    # ---- 9. Vcasc decoupling per MSB cell -------------------------------------------------------
+    c_sign_gate = w_msb * sign["W"] * dev["tt"][sk].at_vgs(vcasc)["cgg_w"]
+    c_dec = c_sign_gate * vcasc / D["vcasc_kick_max"]
+    out["vcasc_decap"] = {"c_sign_gate_msb_F": c_sign_gate, "c_decap_F": c_dec,
+                          "mos_cap": {"model": "nfet_01v8", "L": 2.0,
+                                      "W": rnd(c_dec / dev["tt"][ch.key("nfet_01v8", 2.0)].at_vgs(vcasc)["cgg_w"], 0.05)}}
+
+    # ---- 10. comparator input pair and sense ----------------------------------------------------
+    cmp_lim = rows["cmp_offset_sigma"].limit
+    s_pair_max = cmp_lim / D["linear_margin"] / D["cmp_latch_factor"]
+    L_in = D["cmp_pair"]["L"]
+    w_in = 0.5
+    while math.sqrt(2) * sigma_vth(kit, "nfet_01v8", w_in, L_in) * 1e3 > s_pair_max:
+        w_in += 0.5
+    s_pair = math.sqrt(2) * sigma_vth(kit, "nfet_01v8", w_in, L_in) * 1e3
+    i_msb = w_msb * i_u
+    trim_range_lsb = (2 ** D["trim_bits"] - 1) / 2 * D["trim_step_lsb"]
+    # sense: resolve half a trim step with the comparator's 1 mV figure -> R_s
+    r_s = rows["cmp_resolve_time"].limit and 1e-3 / (0.5 * D["trim_step_lsb"] * i_u)
+    w_r = D["rs_model_width"]
+    l_r = rnd(r_s / kit["rsh_res_high_po"] * w_r, 0.01)
+    s_r = kit["ar_res_high_po"] / math.sqrt(w_r * l_r)
+    out["comparator"] = {
+        "pair": {"model": D["cmp_pair"]["model"], "W": w_in, "L": L_in},
+        "sigma_pair_mV": s_pair, "sigma_total_est_mV": s_pair * D["cmp_latch_factor"],
+        "trim": {"bits": D["trim_bits"], "step_lsb": D["trim_step_lsb"], "step_A": D["trim_step_lsb"] * i_u,
+                 "range_lsb": trim_range_lsb,
+                 "covers_sigma_msb": trim_range_lsb / (math.sqrt(2) * out["matching"]["sigma_msb_cell_lsb"])},
+        "sense": {"R_s_ohm": r_s, "model": f"res_high_po w={w_r}", "L_um": l_r, "sigma_R_rel": s_r,
+                  "v_drop_msb_V": r_s * i_msb,
+                  "offset_from_R_mismatch_mV": math.sqrt(2) * s_r * r_s * i_msb * 1e3,
+                  "note": "R mismatch and comparator offset are removed by swapping the two currents between "
+                          "the two resistors and the comparator inputs (calibration issue)"}}
+
+    # ---- 11. area budget -----------------------------------------------------------------------
+    def a_dev(W, L, mult=1):
+        return (W + 0.6) * (L + 0.6) * mult         # diffusion + contacts on each side (um^2)
+
+    a_unit = a_dev(tail["W"], tail["L"]) + 2 * a_dev(sign["W"], sign["L"]) + 4 * a_dev(quad["W"], quad["L"])
+    a_cells = (n_units + 2 * (n_msb + 4)) * a_unit * D["area_overhead_core"]   # + dummy ring ~2 per cell
+    a_lo = (n_msb + 1) * 2 * sum(lo_msb["tt"]["stage_scale"]) * 3.0 * D["area_overhead_core"]
+    a_decap = n_msb * out["vcasc_decap"]["mos_cap"]["W"] * 2.6
+    a_dig = (D["n_regs"] * 20.0 + 30 * 7.5) * D["area_overhead_digital"]    # dfxtp_1 ~20 um^2, ~30 gates
+    a_sw = (n_msb + 4) * 60.0                                                # TG/pull-down + gate logic
+    a_rfdac = (a_cells + a_lo + a_decap + a_dig + a_sw) * 1e-6
+    a_cmp = (4 * a_dev(w_in, L_in) + 10 * a_dev(2.0, 0.15)) * D["area_overhead_core"] + 2 * 40 * 6
+    a_trim = n_msb * (2 ** D["trim_bits"]) * a_dev(tail["W"] / 4, tail["L"]) * D["area_overhead_core"]
+    a_rs = 4 * (w_r + 1.0) * (l_r + 2.0)
+    a_cal = (a_cmp + a_trim + a_rs) * 1e-6
+    out["area"] = {"rfdac_mm2": a_rfdac, "cal_mm2": a_cal,
+                   "parts_um2": {"cells": a_cells, "lo": a_lo, "decap": a_decap, "digital": a_dig,
+                                 "switches": a_sw, "comparator": a_cmp, "trim": a_trim, "sense": a_rs}}
+
+    # ---- 12. LO leakage and supply-bounce estimates ---------------------------------------------
+    # LO leakage: differential feed-through of the quads' Cgd through their random mismatch (taken as the
+    # Vth-equivalent area mismatch ~ sigma_vth / (Vgs - Vt)), summed over all 2 x 19 quad halves.
+    qo = quad["op"]["tt"]
+    cgd_q = 0.3 * qo["cgg_w"] * quad["W"] * n_units           # Miller part ~30 % of Cgg, all quads
+    s_vq = sigma_vth(kit, "nfet_01v8_lvt", quad["W"], quad["L"])
+    dcap = math.sqrt(2) * s_vq / max(qo["vgs"] - qo["vth"], 0.05) / math.sqrt(n_units)
+    i_leak = 2 * math.pi * DESIGN["f_lo"] * cgd_q * corners["tt"].vdda * dcap
+    out["estimates"] = {"lo_leak_dbc": 20 * math.log10(max(i_leak, 1e-15) / out["fs"]["i_fund_A"]),
+                        "lo_leak_note": "feed-through only; duty-cycle mismatch with a bipolar tone adds no LO "
+                                        "term to first order (sign pair carries the baseband sign)"}
+
+    # ---- sizing table (what the schematics and layout read) --------------------------------------
+    sizing = {
+        "_generated_by": "analysis/hand.py --write (do not edit by hand)",
+        "units": {"W": "um", "L": "um", "current": "A", "voltage": "V", "capacitance": "F"},
+        "architecture": {"lsb_weights": [2 ** k for k in range(D["n_lsb_bits"])], "msb_cells": n_msb,
+                         "msb_weight": w_msb, "n_units": n_units},
+        "unit": {"i_unit": i_u,
+                 "tail": {k: tail[k] for k in ("model", "W", "L")},
+                 "sign": {k: sign[k] for k in ("model", "W", "L")},
+                 "quad": {k: quad[k] for k in ("model", "W", "L")}},
+        "bias": {"i_ref": i_ref, "n_ref_units": n_ref, "M5": bias["M5"], "Mp": bias["Mp"], "vcasc_target": round(vcasc, 4),
+                 "vds_tail_target": round(vds_tail_target, 4)},
+        "vcasc_decap": out["vcasc_decap"]["mos_cap"],
+        "lo_driver": {"inv_min": D["inv_min"], "msb_stage_scale": [round(s, 3) for s in lo_msb["tt"]["stage_scale"]],
+                      "lsb_stage_scale": [round(s, 3) for s in lo_lsb["tt"]["stage_scale"]],
+                      "tf_over_tr": D["lo_tf_over_tr"]},
+        "comparator": {"pair": out["comparator"]["pair"]},
+        "trim": {"bits": D["trim_bits"], "step": D["trim_step_lsb"] * i_u},
+        "sense": {"model": "res_high_po", "W": D["rs_model_width"], "L": l_r, "R": round(r_s, 1)},
+        "load": {"r_se": D["r_load_se"]},
+        "timing": {"f_lo": D["f_lo"], "f_s": D["f_s"]},
+    }
+    out["sizing"] = sizing
+    out["units_devices"] = {"tail": tail, "sign": sign, "quad": quad}
+    return out
+
+
+# --------------------------------------------------------------------------------------------------
+# Printing
+# --------------------------------------------------------------------------------------------------
+def _t(rows, head):
+    w = [max(len(str(h)), *(len(str(r[i])) for r in rows)) for i, h in enumerate(head)]
+    fmt = lambda r: "  ".join(str(x).ljust(w[i]) for i, x in enumerate(r))  # noqa: E731
+    return "\n".join([fmt(head), fmt(["-" * n for n in w])] + [fmt(r) for r in rows])
+
+
+def report(o: dict) -> str:
+    L = []
+    p = L.append
+    p("== Equations (sympy) ==")
+    for f in (eq_fundamental, eq_sooch_ratio, eq_crossing, eq_dnl_sigma):
+        p(f"  {f.__name__}: {S.sstr(f())}")
+    fs = o["fs"]
+    p("\n== Full scale (100 ohm differential, fundamental = (2/pi) I_tail) ==")
+    p(f"  target {fs['p_target_dbm']:.1f} dBm -> I_FS >= {fs['i_fs_required_A']*1e3:.3f} mA; unit {fs['i_unit_A']*1e6:.0f} uA"
+      f" x {fs['n_units']} = {fs['i_fs_A']*1e3:.2f} mA -> ideal {fs['p_fs_ideal_dbm']:.2f} dBm; "
+      f"single-ended swing {fs['v_out_swing_se_pp']:.3f} Vpp")
+    m = o["matching"]
+    p("\n== Matching (Pelgrom, kit slope) ==")
+    p(f"  A_VT(nfet_01v8) = {m['avt_nfet_01v8_mV_um']:.3f} mV*um; unit sigma_VT tail {m['sigma_vth_tail_unit_mV']:.2f} mV, "
+      f"sign {m['sigma_vth_sign_unit_mV']:.2f} mV; tail gds/Id at the edge " + ", ".join(f"{c} {v:.3f}/V" for c, v in m["gds_id_tail_edge"].items()))
+    p("  sigma_u = hypot(gm/Id sigma_VT,tail, gds/Id sigma_VT,sign): " + ", ".join(f"{c} {v*100:.2f} %" for c, v in m["sigma_u"].items())
+      + f"   (DNL budget allows <= {m['sigma_u_max_from_dnl']*100:.2f} %)")
+    p(f"  carry-code sigma_DNL = {m['sigma_dnl_carry_lsb']:.3f} LSB -> worst est. {m['dnl_worst_est_lsb']:.3f} LSB; "
+      f"untrimmed INL sigma {m['sigma_inl_untrimmed_lsb']:.3f} LSB -> worst est. {m['inl_untrimmed_worst_est_lsb']:.3f} LSB")
+    p(f"  amplitude range: ideal {m['amp_range_ideal_db']:.2f} dB, worst est. {m['amp_range_worst_est_db']:.2f} dB")
+    p("\n== Headroom per corner (V) ==")
+    keys = ["vdda", "vcasc", "v_out_min", "v_quad_source", "quad_sat_margin", "v_cross", "v_quad_source_at_cross",
+            "tail_vds", "tail_vdsat", "tail_sat_margin", "sign_sat_margin", "sign_sat_margin_at_cross"]
+    p(_t([[k] + [f"{o['headroom'][c][k]:.3f}" for c in ("tt", "ss", "ff")] for k in keys], ["", "tt", "ss", "ff"]))
+    q = o["quad"]
+    p("\n== Quad switching ==")
+    p(f"  LO rail-to-rail, DC level VDDA/2, crossing at {q['crossing_fraction_of_vdd']:.3f} VDDA (t_f/t_r = {q['tf_over_tr']})")
+    p("  unit quad R_on: " + ", ".join(f"{c} {v:.0f} ohm" for c, v in q["ron_unit_ohm_at_vgs"].items())
+      + "; fT " + ", ".join(f"{c} {v:.0f} GHz" for c, v in q["ft_GHz"].items()))
+    lo = o["lo_chain"]
+    p("\n== LO chains (per phase) ==")
+    for n in ("msb", "lsb"):
+        d = lo[n]["tt"]
+        p(f"  {n}: C_load {d['C_load_F']*1e15:.1f} fF, {d['stages']} stages, fan-out {d['fanout']:.2f}, "
+          f"P/phase tt {d['power_per_phase_W']*1e3:.3f} mW")
+    b = o["bias"]
+    p("\n== Bias ==")
+    p(f"  {b['topology']}; IREF = {b['i_ref_A']*1e6:.0f} uA; tail Vds target {b['vds_tail_target_V']:.3f} V "
+      f"(alpha {b['alpha']:.2f}, square-law k5/k6 {b['square_law_k5_over_k6']:.3f}); Vcasc {b['vcasc_V']:.3f} V; "
+      f"M5 W={b['M5']['W']} L={b['M5']['L']}")
+    p("\n== Power (mW) ==")
+    keys = ["output_branch_W", "lo_fs_W", "lo_code1_W", "digital_W", "bias_W", "total_fs_W", "total_code1_W"]
+    p(_t([[k] + [f"{o['power'][c][k]*1e3:.2f}" for c in ("tt", "ss", "ff")] for k in keys]
+         + [["ratio_code1_pct"] + [f"{o['power'][c]['ratio_code1_pct']:.1f} %" for c in ("tt", "ss", "ff")]],
+         ["", "tt", "ss", "ff"]))
+    c = o["comparator"]
+    p("\n== Comparator and sense ==")
+    p(f"  input pair {c['pair']['model']} W={c['pair']['W']} L={c['pair']['L']}: sigma {c['sigma_pair_mV']:.2f} mV, "
+      f"with latch est. {c['sigma_total_est_mV']:.2f} mV")
+    p(f"  trim {c['trim']['bits']} bits, step {c['trim']['step_lsb']:.4f} LSB ({c['trim']['step_A']*1e9:.0f} nA), "
+      f"range +-{c['trim']['range_lsb']:.3f} LSB = {c['trim']['covers_sigma_msb']:.1f} sigma of an MSB-vs-reference error")
+    s = c["sense"]
+    p(f"  R_s = {s['R_s_ohm']:.0f} ohm ({s['model']}, L {s['L_um']} um), sigma_R {s['sigma_R_rel']*100:.2f} %, "
+      f"MSB drop {s['v_drop_msb_V']:.3f} V, R-mismatch offset {s['offset_from_R_mismatch_mV']:.2f} mV (swapped out)")
+    a = o["area"]
+    p("\n== Area budget ==")
+    p(f"  RF-DAC {a['rfdac_mm2']:.4f} mm^2, cal {a['cal_mm2']:.4f} mm^2; parts (um^2): "
+      + ", ".join(f"{k} {v:.0f}" for k, v in a["parts_um2"].items()))
+    e = o["estimates"]
+    p(f"\n== Estimates ==\n  LO leakage (feed-through) {e['lo_leak_dbc']:.1f} dBc")
+    p("\n== Sizing table (analysis/sizing.json) ==")
+    z = o["sizing"]
+    rows = []
+    for role in ("tail", "sign", "quad"):
+        d = z["unit"][role]
+        rows.append([f"unit {role}", d["model"], d["W"], d["L"], "x1 (LSB k: x2^k, MSB: x16)"])
+    rows.append(["bias M5", z["bias"]["M5"]["model"], z["bias"]["M5"]["W"], z["bias"]["M5"]["L"],
+                 f"IREF {z['bias']['i_ref']*1e6:.0f} uA"])
+    rows.append(["Vcasc decap", z["vcasc_decap"]["model"], z["vcasc_decap"]["W"], z["vcasc_decap"]["L"], "per MSB cell"])
+    rows.append(["cmp pair", z["comparator"]["pair"]["model"], z["comparator"]["pair"]["W"], z["comparator"]["pair"]["L"], ""])
+    rows.append(["sense R", "res_high_po", z["sense"]["W"], z["sense"]["L"], f"{z['sense']['R']:.0f} ohm"])
+    p(_t(rows, ["item", "model", "W um", "L um", "note"]))
+    p(f"  unit current {z['unit']['i_unit']*1e6:.0f} uA; LO stage scale MSB {z['lo_driver']['msb_stage_scale']}, "
+      f"LSB {z['lo_driver']['lsb_stage_scale']} x min inverter")
+    return "\n".join(L)
+
+
+def _jsonable(x):
+    if isinstance(x, dict):
+        return {k: _jsonable(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_jsonable(v) for v in x]
+    if isinstance(x, (np.floating, float)):
+        return float(f"{float(x):.6g}")
+    return x
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="analysis.hand")
+    ap.add_argument("--write", action="store_true", help="rewrite analysis/sizing.json")
+    ap.add_argument("--check", action="store_true", help="fail if analysis/sizing.json is out of date")
+    ap.add_argument("--json", type=Path, help="also dump the whole analysis as JSON here")
+    a = ap.parse_args(argv)
+    try:
+        o = analyse()
+    except sp.SpecError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(report(o))
+    sizing = _jsonable(o["sizing"])
+    if a.json:
+        write_json_atomic(a.json, _jsonable({k: v for k, v in o.items() if k != "units_devices"}))
+    if a.write:
+        write_json_atomic(SIZING_FILE, sizing)
+        print(f"\nwrote {SIZING_FILE.relative_to(REPO)}")
+    if a.check:
+        cur = json.loads(SIZING_FILE.read_text()) if SIZING_FILE.is_file() else None
+        if cur != sizing:
+            print(f"error: {SIZING_FILE.relative_to(REPO)} is not what the analysis gives; run 'make hand-write'",
+                  file=sys.stderr)
+            return 1
+        print(f"\n{SIZING_FILE.relative_to(REPO)} is up to date")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

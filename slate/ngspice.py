@@ -1,0 +1,102 @@
+"""Run ngspice decks through spicelib, with corners and fixed-seed Monte Carlo.
+
+A deck is built from a bench body plus a header that this module writes: the trimmed kit library at the
+corner's process (the `_mm` section when a Monte Carlo seed is given), `.option seed`, temperature and the
+corner's supplies as parameters `vdda`/`vddd`. Runs go into their own folder under build/ with the kit's
+spinit as `.spiceinit`. A run that ngspice reports as failed raises `SimError` with the log's error line.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from . import pdk
+from .spec import Corner
+
+_ERR = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
+                  r".*singular matrix.*|.*could not find.*|.*unknown subckt.*|.*no such vector.*)$",
+                  re.IGNORECASE | re.MULTILINE)
+# lines that contain the word "error" but are benign
+_BENIGN = re.compile(r"(errors? *= *0|no errors|warning)", re.IGNORECASE)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def jobs_default() -> int:
+    try:
+        return max(1, int(os.environ.get("SLATE_JOBS", "0")) or (os.cpu_count() or 1))
+    except ValueError:
+        return os.cpu_count() or 1
+
+
+def header(corner: Corner, seed: int | None = None, title: str = "slate-carrier bench") -> str:
+    lines = [f"* {title} | corner {corner.name} ({corner.process}, {corner.temp_c} C, "
+             f"VDDA {corner.vdda} V, VDDD {corner.vddd} V)" + (f" | MC seed {seed}" if seed is not None else ""),
+             pdk.lib_line(corner.process, mismatch=seed is not None),
+             f".temp {corner.temp_c}",
+             f".param vdda={corner.vdda} vddd={corner.vddd}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Run:
+    name: str            # e.g. "char/nfet_L1.0/tt"
+    deck: str            # body (without header)
+    corner: Corner
+    seed: int | None = None
+    timeout: float = 1800.0
+
+
+def run(r: Run, root: Path) -> Path:
+    """Run one deck; returns its run folder (holding deck, log and whatever the deck wrote)."""
+    if shutil.which("ngspice") is None:
+        raise SystemExit("error: required tool 'ngspice' not found on PATH: ngspice 45 (simulator)")
+    d = Path(root) / r.name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    (d / ".spiceinit").write_text(pdk.spinit_text())
+    deck = d / "deck.spice"
+    deck.write_text(header(r.corner, r.seed, r.name) + r.deck.rstrip() + "\n.end\n")
+    NGspiceSimulator.run(deck, ["-b"], timeout=r.timeout, cwd=d, stdout=open(d / "stdout.txt", "w"),
+                         stderr=open(d / "stderr.txt", "w"))
+    log = ""
+    for f in ("deck.log", "stdout.txt", "stderr.txt"):
+        if (d / f).is_file():
+            log += (d / f).read_text(errors="replace")
+    bad = [m.group(0).strip() for m in _ERR.finditer(log) if not _BENIGN.search(m.group(0))]
+    if bad:
+        raise SimError(f"{r.name}: ngspice reported: {bad[0]} (see {d})")
+    if "SLATE_DONE" not in log:
+        raise SimError(f"{r.name}: deck did not reach its end marker (see {d})")
+    return d
+
+
+def run_many(runs: list[Run], root: Path, label: str, jobs: int | None = None) -> dict[str, Path]:
+    """Run decks in parallel, printing progress 'label: n/N name (s)'."""
+    jobs = jobs or jobs_default()
+    out: dict[str, Path] = {}
+    n = len(runs)
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(run, r, root): r for r in runs}
+        for i, f in enumerate(as_completed(futs), 1):
+            r = futs[f]
+            out[r.name] = f.result()
+            print(f"  [{label}] {i}/{n} {r.name} ({time.time() - t0:.1f} s)", file=sys.stderr, flush=True)
+    return out
+
+
+END_MARKER = "echo SLATE_DONE"

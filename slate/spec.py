@@ -1,0 +1,193 @@
+"""Load and validate the specification table (spec/spec.toml).
+
+Every error is a `SpecError` with a one-line message that names the file, the row and the field, so the
+CLI can print it and exit non-zero.
+"""
+from __future__ import annotations
+
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .paths import REPO
+
+SPEC_FILE = REPO / "spec" / "spec.toml"
+LOCK_FILE = REPO / "spec" / "M1.lock.json"
+
+UNITS = {"dBm", "dB", "dBc", "LSB", "mW", "%", "mV", "mV_rms", "ns", "mm2"}
+LOG_UNITS = {"dBm", "dB", "dBc"}          # margins in dB; others in % of the limit
+DIRECTIONS = {"max", "min"}
+STATISTICS = {"value", "worst", "sigma"}
+VIEWS = {"schematic", "extracted", "layout"}
+ROW_KEYS_REQUIRED = {"id", "title", "brief", "limit", "unit", "direction", "statistic", "corners", "views",
+                     "bench"}
+ROW_KEYS_OPTIONAL = {"m1_revision"}
+CORNER_KEYS = {"process", "temp_c", "vdda", "vddd"}
+KIT_PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
+N_BRIEF_ROWS = 14
+
+
+class SpecError(ValueError):
+    """A malformed or inconsistent specification (one-line message)."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp_c: float
+    vdda: float
+    vddd: float
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    title: str
+    brief: float
+    limit: float
+    unit: str
+    direction: str
+    statistic: str
+    corners: tuple[str, ...]
+    views: tuple[str, ...]
+    bench: str
+    m1_revision: str | None = None
+
+    def passes(self, measured: float) -> bool:
+        if not math.isfinite(measured):
+            return False
+        return measured <= self.limit if self.direction == "max" else measured >= self.limit
+
+    def margin(self, measured: float) -> tuple[float, str]:
+        """Signed margin (positive = inside the limit): dB for log units, % of |limit| otherwise."""
+        d = (self.limit - measured) if self.direction == "max" else (measured - self.limit)
+        if self.unit in LOG_UNITS:
+            return d, "dB"
+        return 100.0 * d / abs(self.limit), "%"
+
+    def margin_is_thin(self, measured: float) -> bool:
+        """The guide's design target: >= 3 dB (log units) or >= 30 % (linear units)."""
+        m, u = self.margin(measured)
+        return m < (3.0 if u == "dB" else 30.0)
+
+
+@dataclass
+class Spec:
+    path: Path
+    corners: dict[str, Corner]
+    rows: list[Row]
+    mc_samples: int
+    mc_first_seed: int
+    by_id: dict[str, Row] = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.by_id = {r.id: r for r in self.rows}
+
+    def mc_seeds(self, n: int | None = None) -> list[int]:
+        n = self.mc_samples if n is None else n
+        return [self.mc_first_seed + i for i in range(n)]
+
+    def corner(self, name: str) -> Corner:
+        if name not in self.corners:
+            raise SpecError(f"unknown corner '{name}' (known: {', '.join(self.corners)})")
+        return self.corners[name]
+
+
+def _num(where: str, key: str, v) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(float(v)):
+        raise SpecError(f"{where}: field '{key}' must be a finite number, got {v!r}")
+    return float(v)
+
+
+def load(path: Path | str = SPEC_FILE) -> Spec:
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: specification file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise SpecError(f"{path}: not valid TOML ({e})") from None
+    if data.get("schema") != 1:
+        raise SpecError(f"{path}: 'schema = 1' missing or unsupported")
+
+    corners: dict[str, Corner] = {}
+    if "corners_from" in data:      # a derived table (design checks) shares corners and MC with the spec
+        base = (path.parent / data["corners_from"]).resolve()
+        if "corners" in data or "montecarlo" in data:
+            raise SpecError(f"{path.name}: 'corners_from' excludes its own [corners]/[montecarlo]")
+        b = tomllib.loads(base.read_text()) if base.is_file() else None
+        if b is None:
+            raise SpecError(f"{path.name}: corners_from file {base} not found")
+        data = {**data, "corners": b.get("corners"), "montecarlo": b.get("montecarlo", {})}
+    raw_c = data.get("corners")
+    if not isinstance(raw_c, dict) or not raw_c:
+        raise SpecError(f"{path}: no [corners.*] tables")
+    for name, c in raw_c.items():
+        where = f"{path.name}: corner '{name}'"
+        if not isinstance(c, dict) or set(c) != CORNER_KEYS:
+            raise SpecError(f"{where}: needs exactly the fields {sorted(CORNER_KEYS)}")
+        if c["process"] not in KIT_PROCESSES:
+            raise SpecError(f"{where}: process '{c['process']}' is not a kit section {sorted(KIT_PROCESSES)}")
+        corners[name] = Corner(name, c["process"], _num(where, "temp_c", c["temp_c"]),
+                               _num(where, "vdda", c["vdda"]), _num(where, "vddd", c["vddd"]))
+
+    mc = data.get("montecarlo", {})
+    try:
+        samples, first = int(mc["samples"]), int(mc["first_seed"])
+    except (KeyError, TypeError, ValueError):
+        raise SpecError(f"{path.name}: [montecarlo] needs integer 'samples' and 'first_seed'") from None
+    if samples < 1:
+        raise SpecError(f"{path.name}: [montecarlo] samples must be >= 1")
+
+    rows: list[Row] = []
+    raw_rows = data.get("row")
+    if not isinstance(raw_rows, list) or not raw_rows:
+        raise SpecError(f"{path.name}: no [[row]] entries")
+    seen: set[str] = set()
+    for i, r in enumerate(raw_rows, 1):
+        rid = r.get("id", f"#{i}") if isinstance(r, dict) else f"#{i}"
+        where = f"{path.name}: row '{rid}'"
+        if not isinstance(r, dict):
+            raise SpecError(f"{where}: not a table")
+        missing = ROW_KEYS_REQUIRED - set(r)
+        if missing:
+            raise SpecError(f"{where}: missing field(s) {', '.join(sorted(missing))}")
+        extra = set(r) - ROW_KEYS_REQUIRED - ROW_KEYS_OPTIONAL
+        if extra:
+            raise SpecError(f"{where}: unknown field(s) {', '.join(sorted(extra))}")
+        if rid in seen:
+            raise SpecError(f"{where}: duplicate id")
+        seen.add(rid)
+        if r["unit"] not in UNITS:
+            raise SpecError(f"{where}: unit '{r['unit']}' not one of {sorted(UNITS)}")
+        if r["direction"] not in DIRECTIONS:
+            raise SpecError(f"{where}: direction '{r['direction']}' must be 'max' or 'min'")
+        if r["statistic"] not in STATISTICS:
+            raise SpecError(f"{where}: statistic '{r['statistic']}' not one of {sorted(STATISTICS)}")
+        for key, allowed in (("corners", set(corners)), ("views", VIEWS)):
+            v = r[key]
+            if not isinstance(v, list) or not v or not all(isinstance(x, str) for x in v):
+                raise SpecError(f"{where}: '{key}' must be a non-empty list of names")
+            bad = [x for x in v if x not in allowed]
+            if bad:
+                raise SpecError(f"{where}: unknown {key[:-1]} '{bad[0]}' (known: {', '.join(sorted(allowed))})")
+        brief, limit = _num(where, "brief", r["brief"]), _num(where, "limit", r["limit"])
+        rev = r.get("m1_revision")
+        if limit != brief and not (isinstance(rev, str) and rev.strip()):
+            raise SpecError(f"{where}: limit {limit} differs from the brief's {brief} without an m1_revision reason")
+        rows.append(Row(rid, str(r["title"]), brief, limit, r["unit"], r["direction"], r["statistic"],
+                        tuple(r["corners"]), tuple(r["views"]), str(r["bench"]), rev))
+    return Spec(path, corners, rows, samples, first)
+
+
+def lock_payload(spec: Spec) -> dict:
+    """The frozen part of the table: what may not change after M1."""
+    return {r.id: {"brief": r.brief, "limit": r.limit, "unit": r.unit, "direction": r.direction}
+            for r in spec.rows}
+
+
+def read_lock(path: Path = LOCK_FILE) -> dict:
+    return json.loads(Path(path).read_text())["rows"]
