@@ -79,6 +79,10 @@ DESIGN = {
     # comparator: input pair for offset sigma with 30 % margin; the latch adds ~25 % (assumed, checked by
     # the MC bench of the comparator issue)
     "cmp_pair": {"model": "nfet_01v8", "L": 0.5}, "cmp_latch_factor": 1.25,
+    # comparator dynamics (estimates for M1; the comparator issue measures them): tail current during
+    # integration, integration-node and output-node capacitance, latch device widths (L = 0.15)
+    "cmp_i_tail": 200e-6, "cmp_c_int": 30e-15, "cmp_c_out": 25e-15, "cmp_latch_wn": 2.0, "cmp_latch_wp": 4.0,
+    "cmp_gamma": 1.0,
     # sense resistor: res_high_po 1p41 (1.41 um wide); the trim step is 1/16 LSB (4 bits, +-0.5 LSB)
     "rs_model_width": 1.41, "trim_bits": 4, "trim_step_lsb": 1.0 / 16,
     # area: layout overhead factors on the sum of device areas (wells, contacts, routing, dummies)
@@ -373,6 +377,22 @@ def analyse() -> dict:
     while math.sqrt(2) * sigma_vth(kit, "nfet_01v8", w_in, L_in) * 1e3 > s_pair_max:
         w_in += 0.5
     s_pair = math.sqrt(2) * sigma_vth(kit, "nfet_01v8", w_in, L_in) * 1e3
+    # dynamics: integration until the latch PMOS turn on (|Vtp|), then regeneration with tau = C/gm
+    kT = 1.380649e-23 * (273.15 + corners["tt"].temp_c)
+    cmp_dyn = {}
+    for c, cn in corners.items():
+        ip = D["cmp_i_tail"] / 2
+        o_in = dev[c][ch.key("nfet_01v8", L_in)].at_id_w(ip / w_in)
+        vtp = dev[c][ch.key("pfet_01v8", 0.15)].at_vgs(cn.vdda / 2)["vth"]
+        t_int = D["cmp_c_int"] * vtp / ip
+        a_int = o_in["gm_w"] * w_in * t_int / D["cmp_c_int"]             # gain of the integration phase
+        gn = dev[c][ch.key("nfet_01v8", 0.15)].at_id_w(ip / D["cmp_latch_wn"])["gm_w"] * D["cmp_latch_wn"]
+        gp = dev[c][ch.key("pfet_01v8", 0.15)].at_id_w(ip / D["cmp_latch_wp"])["gm_w"] * D["cmp_latch_wp"]
+        tau = D["cmp_c_out"] / (gn + gp)
+        t_res = t_int + tau * math.log(cn.vdda / 2 / (a_int * 1e-3))
+        # input-referred thermal noise of the pair integrated over t_int (both devices)
+        vn = math.sqrt(2 * 4 * kT * D["cmp_gamma"] / (o_in["gm_w"] * w_in) / (2 * t_int))
+        cmp_dyn[c] = {"t_int_s": t_int, "a_int": a_int, "tau_s": tau, "t_resolve_1mV_s": t_res, "noise_Vrms": vn}
     i_msb = w_msb * i_u
     trim_range_lsb = (2 ** D["trim_bits"] - 1) / 2 * D["trim_step_lsb"]
     # sense: resolve half a trim step with the comparator's 1 mV figure -> R_s
@@ -382,7 +402,7 @@ def analyse() -> dict:
     s_r = kit["ar_res_high_po"] / math.sqrt(w_r * l_r)
     out["comparator"] = {
         "pair": {"model": D["cmp_pair"]["model"], "W": w_in, "L": L_in},
-        "sigma_pair_mV": s_pair, "sigma_total_est_mV": s_pair * D["cmp_latch_factor"],
+        "sigma_pair_mV": s_pair, "sigma_total_est_mV": s_pair * D["cmp_latch_factor"], "dynamics": cmp_dyn,
         "trim": {"bits": D["trim_bits"], "step_lsb": D["trim_step_lsb"], "step_A": D["trim_step_lsb"] * i_u,
                  "range_lsb": trim_range_lsb,
                  "covers_sigma_msb": trim_range_lsb / (math.sqrt(2) * out["matching"]["sigma_msb_cell_lsb"])},
@@ -508,6 +528,9 @@ def report(o: dict) -> str:
     p("\n== Comparator and sense ==")
     p(f"  input pair {c['pair']['model']} W={c['pair']['W']} L={c['pair']['L']}: sigma {c['sigma_pair_mV']:.2f} mV, "
       f"with latch est. {c['sigma_total_est_mV']:.2f} mV")
+    for k, d in c["dynamics"].items():
+        p(f"  {k}: integration {d['t_int_s']*1e12:.0f} ps (gain {d['a_int']:.1f}), tau {d['tau_s']*1e12:.1f} ps, "
+          f"1 mV resolved in ~{d['t_resolve_1mV_s']*1e9:.2f} ns, input noise ~{d['noise_Vrms']*1e3:.2f} mV rms")
     p(f"  trim {c['trim']['bits']} bits, step {c['trim']['step_lsb']:.4f} LSB ({c['trim']['step_A']*1e9:.0f} nA), "
       f"range +-{c['trim']['range_lsb']:.3f} LSB = {c['trim']['covers_sigma_msb']:.1f} sigma of an MSB-vs-reference error")
     s = c["sense"]

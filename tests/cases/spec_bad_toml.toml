@@ -1,0 +1,3 @@
+schema = 1
+[[row]
+id = "x"
