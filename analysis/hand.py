@@ -51,7 +51,7 @@ DESIGN = {
     # sign pair (the tail's cascode, thesis 1846): short for speed, moderate inversion for low Vgs.
     # It carries only the baseband current (the LO is in the quad), so it need not be short: L = 0.5
     # keeps its Vth mismatch, which moves the tail's Vds, out of the unit-current budget.
-    "sign": {"model": "nfet_01v8", "L": 0.5, "gm_id": 10.0},
+    "sign": {"model": "nfet_01v8", "L": 0.5, "gm_id": 12.0},
     # LO quad: low-Vt, minimum length (fastest switch; thick oxide of the source is not needed at 1.8 V).
     "quad": {"model": "nfet_01v8_lvt", "L": 0.15, "gm_id": 12.0},
     # Sooch triode device M5: long, so the square-law triode estimate holds (thesis 1816 asks for a
@@ -59,7 +59,7 @@ DESIGN = {
     "m5": {"model": "nfet_01v8", "L": 1.0},
     # bias PMOS mirror that makes the second input-branch current from IREF: long, strong inversion
     "bias_p": {"model": "pfet_01v8", "L": 1.0, "gm_id": 8.0},
-    "tail_vds_margin": 0.12,                     # V above the worst-corner Vdsat of the tail
+    "tail_vds_margin": 0.10,                     # V above the worst-corner Vdsat of the tail
     "n_ref_units": 2,                            # IREF = 2 unit currents into the bias (2 unit devices)
     # matching: worst |DNL| over 30 MC samples x 15 carry codes ~ 450 draws -> 3.5 sigma, and the guide's
     # 30 % margin on the limit.

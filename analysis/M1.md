@@ -31,7 +31,7 @@ extreme paired with the temperature that makes it worse). MC: 30 fixed seeds fro
 | Comparator noise | ≤ 1 mV rms | ≤ 1 mV rms | ≈ 0.39 mV rms (ss) | confirmed |
 | Resolve 1 mV | ≤ 2 ns | ≤ 2 ns | ≈ 0.31 ns (integration ~0.2 ns + τ ≈ 26 ps regeneration) | confirmed |
 | Offset shift, 100 mV bounce | ≤ 1 mV | ≤ 1 mV | fully differential, bounce is common mode to the pair; mismatch-limited — measured in issue 5 | confirmed |
-| Area RF-DAC | ≤ 0.15 mm² | ≤ 0.15 mm² | budget 0.047 mm² (device area × layout overheads) | confirmed |
+| Area RF-DAC | ≤ 0.15 mm² | ≤ 0.15 mm² | budget 0.057 mm² (device area × layout overheads; cascode-bias decaps 0.017) | confirmed |
 | Area comparator + trim | ≤ 0.02 mm² | ≤ 0.02 mm² | budget 0.005 mm² | confirmed |
 
 ### The one revision: amplitude range ≥ 47.0 dB (brief: 48 dB, "20log10 256")
@@ -49,8 +49,8 @@ systematic term, and still tighter than what the DNL row implies for code 1 (0.5
 ## Findings (reported, not hidden)
 
 1. **LO crossing, static worst case.** With the rail-to-rail LO skewed to cross at 0.75 VDDA
-   (t_f/t_r = 3), the quad's common source at the crossing, *if it settled*, would sit 1 mV (tt) and 224 mV
-   (ss) below what keeps the sign device (the tail's cascode) saturated. The crossing lasts tens of
+   (t_f/t_r = 3), the quad's common source at the crossing, *if it settled*, would leave the sign device (the
+   tail's cascode) 47 mV inside saturation at tt but 163 mV below its saturation edge at ss. The crossing lasts tens of
    picoseconds against the node's capacitance, so the real dip is smaller; the transient benches of issue 4
    must show it (2·f_LO content, full-scale loss). Levers if they do: larger quad W (the LO power rises),
    lower tail Vds target, or more skew.
@@ -58,14 +58,15 @@ systematic term, and still tighter than what the DNL row implies for code 1 (0.5
    LO load assumes each MSB driver is abutted to its own quad (20 fF of wire per phase); the layout issue
    must hold that, and the extracted benches will show the real figure.
 3. **Sooch mirror in sky130 tracks the corner**: M5 is sized at tt by the square-law triode equation
-   (thesis eq. 6.8–6.12 generalised); at ss the loop settles the tail Vds higher (0.52 V) and at ff lower
-   (0.35 V), with the tail still 137 mV above Vdsat at ff. The bench agrees with the hand values within
-   15 mV (Vcasc tt 1.335 vs 1.346 V simulated, tail Vds 0.440 vs 0.453 V).
+   (thesis eq. 6.8–6.12 generalised); at ss the loop settles the tail Vds higher (0.49 V) and at ff lower
+   (0.34 V), with the tail still 121 mV (hand) / 140 mV (simulated) above Vdsat at ff. The bench agrees with
+   the hand values within 15 mV (Vcasc tt 1.270 vs 1.274 V simulated, tail Vds 0.418 vs 0.433 V).
 4. **Sign-pair mismatch is part of the unit-current budget.** A first sizing with a minimum-length sign
    device gave a simulated σ_u 27 % above Pelgrom-of-the-tail: its 20 mV Vth spread moves the tail's Vds and
    the tail near its saturation edge has gds/Id ≈ 0.12/V. The sign pair was lengthened to 0.5 µm (it carries
-   only baseband current) and the term added to the hand analysis; with 200 MC samples the simulated σ_u at
-   tt is 0.765 % against 0.767 % by hand. (The 30-sample CI set reads 15–20 % high, inside the estimator's
+   only baseband current), widened to gm/Id = 12 for static headroom at ss, and the term added to the hand
+   analysis; with 200 MC samples the simulated σ_u at
+   tt is 0.763 % against 0.766 % by hand. (The 30-sample CI set reads 15–20 % high, inside the estimator's
    spread for n = 30; the design check allows 30 %.)
 5. **Bias topology differs from the source** (one shared Sooch bias, tail gates static, cells switched at
    the sign/cascode gates; PORTING.md item 6). The cascode-bias node of each MSB cell gets a local MOS decap
