@@ -72,7 +72,7 @@ DESIGN = {
     "c_wire_lo_msb": 20e-15,                     # F per LO phase: driver abutted to its own quad (layout intent)
     "c_wire_lo_lsb": 60e-15,                     # F per LO phase, shared driver to 4 LSB cells
     # digital: 8 data + sign registers and the decoder at 250 MHz; clock and data power estimate
-    "n_regs": 9, "c_reg_clk": 6e-15, "c_reg_int": 10e-15, "activity": 0.5, "c_dec_total": 150e-15,
+    "c_reg_clk": 6e-15, "c_reg_int": 10e-15, "activity": 0.5, "c_dec_total": 150e-15,
     # Vcasc decoupling per MSB cell: charge sharing with the sign gate it switches on moves the local Vcasc
     # by < 50 mV (a cascode gate: the cell current moves by far less; settles through the bias line)
     "vcasc_kick_max": 0.050,
@@ -181,6 +181,10 @@ def analyse() -> dict:
     w_msb = 2 ** D["n_lsb_bits"]                            # 16
     n_msb = 2 ** D["n_msb_bits"] - 1                        # 15
     n_units = n_lsb_units + n_msb * w_msb                   # 255
+    n_cells = D["n_lsb_bits"] + n_msb                       # 19
+    # registers (sky130_fd_sc_hd dfxbp: Q and Q_N) drive the cells: SELP and SELN of every cell and the
+    # enable of every LO driver (15 MSB + 1 shared LSB) -- the thesis' "registers drive the switches" (T:1696)
+    n_regs = 2 * n_cells + n_msb + 1
     out = {"notes": [], "checks": {}}
 
     # ---- 1. full scale -> unit current ----------------------------------------------------------
@@ -328,15 +332,19 @@ def analyse() -> dict:
     cq_w = {c: 0.5 * (dev[c][qk].at_vgs(corners[c].vdda)["cgg_w"] + dev[c][qk].at_vgs(0.3)["cgg_w"]) for c in corners}
 
     def chain(n_unit_quads_per_phase, c_wire):
-        # each LO phase drives 2 quad devices of the cell (M7/M10 or M8/M9), each of W_quad * weight
+        """NAND(LO, EN) + an even number of inverters: the output is NAND-polarity, so an idle driver (EN = 0)
+        parks high. Stage count and fan-out fixed at tt (the drawn circuit); power evaluated per corner."""
+        cl_tt = 2 * n_unit_quads_per_phase * quad["W"] * cq_w["tt"] + c_wire
+        n = max(1, math.ceil(math.log(cl_tt / cin_min["tt"]) / math.log(D["lo_fanout"])))
+        n += (n + 1) % 2                                   # odd: NAND + 2k inverters
+        f = (cl_tt / cin_min["tt"]) ** (1 / n)
+        scale = [f ** k for k in range(n)]
         res = {}
         for c in corners:
             cl = 2 * n_unit_quads_per_phase * quad["W"] * cq_w[c] + c_wire
-            n = max(1, math.ceil(math.log(cl / cin_min[c]) / math.log(D["lo_fanout"])))
-            f = (cl / cin_min[c]) ** (1 / n)
-            stage_c = [cin_min[c] * f ** k for k in range(n)] + [cl]
+            stage_c = [cin_min[c] * x for x in scale] + [cl]
             c_sw = sum(stage_c[1:]) * D["lo_parasitic_factor"]
-            res[c] = {"C_load_F": cl, "stages": n, "fanout": f, "stage_scale": [f ** k for k in range(n)],
+            res[c] = {"C_load_F": cl, "stages": n, "fanout": f, "stage_scale": scale,
                       "power_per_phase_W": D["f_lo"] * corners[c].vdda ** 2 * c_sw}
         return res
 
@@ -353,8 +361,8 @@ def analyse() -> dict:
         p_out = cn.vdda * i_fs
         p_lo_fs = 2 * (n_msb * lo_msb[c]["power_per_phase_W"] + lo_lsb[c]["power_per_phase_W"])
         p_lo_1 = 2 * lo_lsb[c]["power_per_phase_W"]
-        p_clk = D["f_s"] * cn.vddd ** 2 * D["n_regs"] * D["c_reg_clk"]
-        p_data = D["activity"] * D["f_s"] * cn.vddd ** 2 * (D["n_regs"] * D["c_reg_int"] + D["c_dec_total"])
+        p_clk = D["f_s"] * cn.vddd ** 2 * n_regs * D["c_reg_clk"]
+        p_data = D["activity"] * D["f_s"] * cn.vddd ** 2 * (n_regs * D["c_reg_int"] + D["c_dec_total"])
         p_bias = bias["power_W"][c]
         p_fs = p_out + p_lo_fs + p_clk + p_data + p_bias
         p_1 = cn.vdda * i_u + p_lo_1 + p_clk + p_bias      # static code 1: no data toggling
@@ -368,6 +376,19 @@ def analyse() -> dict:
     out["vcasc_decap"] = {"c_sign_gate_msb_F": c_sign_gate, "c_decap_F": c_dec,
                           "mos_cap": {"model": "nfet_01v8", "L": 2.0,
                                       "W": rnd(c_dec / dev["tt"][ch.key("nfet_01v8", 2.0)].at_vgs(vcasc)["cgg_w"], 0.05)}}
+
+    # ---- 9b. sign-gate switches: TG from Vcasc (PMOS does the work: its |Vgs| = Vcasc) + pull-down
+    # Settle the sign gate within T_s / 10 through the TG; the NMOS half matches the PMOS width.
+    t_set = 1 / D["f_s"] / 10
+    pk15, nk15 = ch.key("pfet_01v8", 0.15), ch.key("nfet_01v8", 0.15)
+    ron_p = max(dev[c][pk15].at_vgs(head[c]["vcasc"])["ron_w"] for c in corners)
+    sw = {}
+    for wgt in [2 ** k for k in range(D["n_lsb_bits"])] + [w_msb]:
+        cg = wgt * sign["W"] * dev["tt"][sk].at_vgs(vcasc)["cgg_w"]
+        wp_tg = max(D["inv_min"]["wn"], rnd(ron_p * cg / t_set, 0.01))
+        sw[f"w{wgt}"] = {"tg_p_W": wp_tg, "tg_n_W": max(D["inv_min"]["wn"], rnd(wp_tg / 2)),
+                         "pd_n_W": D["inv_min"]["wn"], "L": 0.15, "c_gate_F": cg, "tau_s": ron_p / wp_tg * cg}
+    out["switches"] = sw
 
     # ---- 10. comparator input pair and sense ----------------------------------------------------
     cmp_lim = rows["cmp_offset_sigma"].limit
@@ -420,7 +441,7 @@ def analyse() -> dict:
     a_cells = (n_units + 2 * (n_msb + 4)) * a_unit * D["area_overhead_core"]   # + dummy ring ~2 per cell
     a_lo = (n_msb + 1) * 2 * sum(lo_msb["tt"]["stage_scale"]) * 3.0 * D["area_overhead_core"]
     a_decap = n_msb * out["vcasc_decap"]["mos_cap"]["W"] * 2.6
-    a_dig = (D["n_regs"] * 20.0 + 30 * 7.5) * D["area_overhead_digital"]    # dfxtp_1 ~20 um^2, ~30 gates
+    a_dig = (n_regs * 20.0 + 30 * 7.5) * D["area_overhead_digital"]    # dfxtp_1 ~20 um^2, ~30 gates
     a_sw = (n_msb + 4) * 60.0                                                # TG/pull-down + gate logic
     a_rfdac = (a_cells + a_lo + a_decap + a_dig + a_sw) * 1e-6
     a_cmp = (4 * a_dev(w_in, L_in) + 10 * a_dev(2.0, 0.15)) * D["area_overhead_core"] + 2 * 40 * 6
@@ -456,9 +477,12 @@ def analyse() -> dict:
         "bias": {"i_ref": i_ref, "n_ref_units": n_ref, "M5": bias["M5"], "Mp": bias["Mp"], "vcasc_target": round(vcasc, 4),
                  "vds_tail_target": round(vds_tail_target, 4)},
         "vcasc_decap": out["vcasc_decap"]["mos_cap"],
-        "lo_driver": {"inv_min": D["inv_min"], "msb_stage_scale": [round(s, 3) for s in lo_msb["tt"]["stage_scale"]],
-                      "lsb_stage_scale": [round(s, 3) for s in lo_lsb["tt"]["stage_scale"]],
+        "lo_driver": {"inv_min": D["inv_min"], "msb_stage_scale": [round(s, 2) for s in lo_msb["tt"]["stage_scale"]],
+                      "lsb_stage_scale": [round(s, 2) for s in lo_lsb["tt"]["stage_scale"]],
                       "tf_over_tr": D["lo_tf_over_tr"]},
+        "switch": {k: {"tg_p_W": v["tg_p_W"], "tg_n_W": v["tg_n_W"], "pd_n_W": v["pd_n_W"], "L": v["L"]}
+                   for k, v in sw.items()},
+        "digital": {"n_regs": n_regs, "reg_cell": "sky130_fd_sc_hd__dfxbp_1", "clk_buf": "sky130_fd_sc_hd__clkbuf_8"},
         "comparator": {"pair": out["comparator"]["pair"]},
         "trim": {"bits": D["trim_bits"], "step": D["trim_step_lsb"] * i_u},
         "sense": {"model": "res_high_po", "W": D["rs_model_width"], "L": l_r, "R": round(r_s, 1)},
@@ -548,6 +572,8 @@ def report(o: dict) -> str:
     for role in ("tail", "sign", "quad"):
         d = z["unit"][role]
         rows.append([f"unit {role}", d["model"], d["W"], d["L"], "x1 (LSB k: x2^k, MSB: x16)"])
+    for k, v in z["switch"].items():
+        rows.append([f"switch {k}", "pfet/nfet_01v8", f"{v['tg_p_W']}/{v['tg_n_W']}", v["L"], f"TG p/n; pull-down n {v['pd_n_W']}"])
     rows.append(["bias M5", z["bias"]["M5"]["model"], z["bias"]["M5"]["W"], z["bias"]["M5"]["L"],
                  f"IREF {z['bias']['i_ref']*1e6:.0f} uA"])
     rows.append(["Vcasc decap", z["vcasc_decap"]["model"], z["vcasc_decap"]["W"], z["vcasc_decap"]["L"], "per MSB cell"])

@@ -25,13 +25,13 @@ extreme paired with the temperature that makes it worse). MC: 30 fixed seeds fro
 | INL after trim | ≤ 1 LSB | ≤ 1 LSB | untrimmed σ_INL 0.076 LSB (worst ≈ 0.27 LSB); trim ±0.47 LSB in 1/16-LSB steps | confirmed |
 | LO leakage | ≤ −35 dBc | ≤ −35 dBc | feed-through estimate −56.5 dBc (quads' Cgd × their mismatch) | confirmed |
 | Bounce spur | ≤ −50 dBc | ≤ −50 dBc | VDDD reaches the cells only through the switch controls (TG gates, LO-gating enables); VDDA/VSSA separate | confirmed (bench in issue 4) |
-| Power at full scale | ≤ 25 mW | ≤ 25 mW | 19.75 mW (ff): output branch 10.6, LO chains 8.7, bias 0.25, digital 0.16 | confirmed, margin 21 % (thin) |
-| Power at code 1 | ≤ 30 % | ≤ 30 % | 7.3 % (ff): bias + the shared LSB LO chain + clock | confirmed |
+| Power at full scale | ≤ 25 mW | ≤ 25 mW | 20.39 mW (ff): output branch 10.6, LO chains 8.9, registers/decoder 0.6, bias 0.25 | confirmed, margin 18 % (thin) |
+| Power at code 1 | ≤ 30 % | ≤ 30 % | 9.0 % (ff): bias + the shared LSB LO chain + register clock | confirmed |
 | Comparator offset σ | ≤ 5 mV | ≤ 5 mV | input pair nfet_01v8 6.5/0.5 → 3.0 mV; with latch (× 1.25 assumed) 3.8 mV | confirmed |
 | Comparator noise | ≤ 1 mV rms | ≤ 1 mV rms | ≈ 0.39 mV rms (ss) | confirmed |
 | Resolve 1 mV | ≤ 2 ns | ≤ 2 ns | ≈ 0.31 ns (integration ~0.2 ns + τ ≈ 26 ps regeneration) | confirmed |
 | Offset shift, 100 mV bounce | ≤ 1 mV | ≤ 1 mV | fully differential, bounce is common mode to the pair; mismatch-limited — measured in issue 5 | confirmed |
-| Area RF-DAC | ≤ 0.15 mm² | ≤ 0.15 mm² | budget 0.057 mm² (device area × layout overheads; cascode-bias decaps 0.017) | confirmed |
+| Area RF-DAC | ≤ 0.15 mm² | ≤ 0.15 mm² | budget 0.059 mm² (device area × layout overheads; cascode-bias decaps 0.017) | confirmed |
 | Area comparator + trim | ≤ 0.02 mm² | ≤ 0.02 mm² | budget 0.005 mm² | confirmed |
 
 ### The one revision: amplitude range ≥ 47.0 dB (brief: 48 dB, "20log10 256")
@@ -54,7 +54,7 @@ systematic term, and still tighter than what the DNL row implies for code 1 (0.5
    picoseconds against the node's capacitance, so the real dip is smaller; the transient benches of issue 4
    must show it (2·f_LO content, full-scale loss). Levers if they do: larger quad W (the LO power rises),
    lower tail Vds target, or more skew.
-2. **Full-scale power margin 21 % at ff** (design aim 30 %): the LO chains take 8.7 mW of 19.75 mW. The
+2. **Full-scale power margin 18 % at ff** (design aim 30 %): the LO chains take 8.9 mW of 20.4 mW. The
    LO load assumes each MSB driver is abutted to its own quad (20 fF of wire per phase); the layout issue
    must hold that, and the extracted benches will show the real figure.
 3. **Sooch mirror in sky130 tracks the corner**: M5 is sized at tt by the square-law triode equation
