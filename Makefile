@@ -20,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 .PHONY: help venv tools pdk char hand hand-write hand-check unit-dc design-checks spec spec-strict \
-        signoff test clean
+        synth schematics schematics-check netlist idealcheck func signoff test clean
 
 help: ## list targets
 	@echo "slate-carrier targets (variables: CORNERS=$(CORNERS), MC=<samples>, SLATE_JOBS=<parallel sims>)"
@@ -40,7 +40,7 @@ $(STAMP): requirements.txt
 venv: $(STAMP) ## create the Python venv (done automatically by every target that needs it)
 
 tools: $(STAMP) ## check that the EDA tools this stage needs are on PATH
-	@$(PY) -m slate.tools ngspice
+	@$(PY) -m slate.tools ngspice xschem yosys
 
 pdk: tools ## generate the trimmed sky130 model library (build/pdk) from the kit
 	@$(PY) -c 'from slate import pdk; print("model library:", pdk.build_lib())'
@@ -60,12 +60,32 @@ hand-write: char ## rewrite analysis/sizing.json from the hand analysis (a desig
 hand-check: char ## fail if analysis/sizing.json is not what the hand analysis gives
 	@$(PY) -m analysis.hand --check --json $(BUILD)/hand.json >/dev/null
 
+# ---- RF-DAC schematic ------------------------------------------------------------------------------
+synth: $(STAMP) ## Yosys: rtl/rfdac_dec.v onto sky130_fd_sc_hd -> build/rtl/rfdac_dec_gl.v
+	@$(PY) -m rtl.synth
+
+schematics: synth ## regenerate the xschem schematics/symbols from the sizing table and the Yosys netlist
+	@$(PY) -m xschem.generate
+
+schematics-check: synth ## fail if the committed xschem files are not what the generator writes
+	@$(PY) -m xschem.generate --check
+
+netlist: schematics-check ## netlist rfdac from xschem headless (simulation + LVS forms), check for ideal elements
+	@$(PY) -m slate.tools xschem
+	@$(PY) -m slate.netlist --top rfdac
+
+idealcheck: netlist ## (part of netlist) no ideal element inside rfdac
+
+func: netlist ## bench: whole RF-DAC at codes 0/1/16/255, both signs (tt); held against the hand analysis
+	@echo "== bench rfdac_func (tt)"
+	@$(PY) -m benches.rfdac_func.run --corners tt
+
 # ---- benches --------------------------------------------------------------------------------------
 unit-dc: hand-check ## bench: Sooch bias + unit cells at DC, nominal and fixed-seed MC, all corners
 	@echo "== bench unit_dc (corners $(CORNERS))"
 	@$(PY) -m benches.unit_dc.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
 
-design-checks: unit-dc ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
+design-checks: unit-dc func ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
 	@$(PY) -m spec.check --spec analysis/checks.toml --lock none --results $(BUILD)/design_checks \
 	  --md $(BUILD)/design_checks.md
 

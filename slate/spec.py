@@ -16,7 +16,7 @@ from .paths import REPO
 SPEC_FILE = REPO / "spec" / "spec.toml"
 LOCK_FILE = REPO / "spec" / "M1.lock.json"
 
-UNITS = {"dBm", "dB", "dBc", "LSB", "mW", "%", "mV", "mV_rms", "ns", "mm2"}
+UNITS = {"dBm", "dB", "dBc", "LSB", "mW", "%", "mV", "mV_rms", "ns", "mm2", "deg"}
 LOG_UNITS = {"dBm", "dB", "dBc"}          # margins in dB; others in % of the limit
 DIRECTIONS = {"max", "min"}
 STATISTICS = {"value", "worst", "sigma"}

@@ -139,6 +139,7 @@ def main(argv=None) -> int:
                     help="allow the cells listed in this file to be PENDING (make test only)")
     ap.add_argument("--views", default="schematic,extracted,layout")
     ap.add_argument("--md", type=Path, default=BUILD / "spec_report.md")
+    ap.add_argument("--bench", default=None, help="only the rows this bench (comma list) measures")
     a = ap.parse_args(argv)
     try:
         spec = sp.load(a.spec)
@@ -149,6 +150,12 @@ def main(argv=None) -> int:
         lock_errs = [] if str(a.lock) == "none" else check_lock(spec, a.lock)
         pending = load_pending(a.pending, spec) if a.pending else None
         cells = evaluate(spec, res.load_all(a.results), pending, views)
+        if a.bench:
+            keep = set(a.bench.split(","))
+            unknown = keep - {r.bench for r in spec.rows}
+            if unknown:
+                raise sp.SpecError(f"no row is measured by bench '{sorted(unknown)[0]}'")
+            cells = [c for c in cells if c["row"].bench in keep]
     except (sp.SpecError, res.ResultsError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -33,7 +33,7 @@ def test_trimmed_library_has_every_section():
 def test_unit_dc_at_three_corners_with_30_mc_passes_the_design_checks(tmp_path, capsys):
     unit_dc.measure(["tt", "ss", "ff"], 30, unit_dc.DECK, tmp_path)
     rc = check.main(["--spec", str(CHECKS), "--lock", "none", "--results", str(tmp_path),
-                     "--md", str(tmp_path / "r.md")])
+                     "--md", str(tmp_path / "r.md"), "--bench", "unit_dc"])
     out = capsys.readouterr().out
     assert rc == 0, out
     assert "15 cells: 15 pass" in out
@@ -62,7 +62,7 @@ def test_planted_half_width_tail_fails_the_unit_current_check(tmp_path, capsys):
     f.write_text(bad)
     unit_dc.measure(["tt"], 0, f, tmp_path / "res")
     rc = check.main(["--spec", str(CHECKS), "--lock", "none", "--results", str(tmp_path / "res"),
-                     "--md", str(tmp_path / "r.md")])
+                     "--md", str(tmp_path / "r.md"), "--bench", "unit_dc"])
     out = capsys.readouterr().out
     assert rc == 1
     line = next(l for l in out.splitlines() if l.startswith("unit_current_err") and " tt " in l)

@@ -1,0 +1,34 @@
+"""Shared bench plumbing: resolve a deck's includes to generated files, so a committed deck names no path.
+
+A deck may contain these lines, replaced at run time:
+    .include sizing_params.spice    -> build/sizing_params.spice (from analysis/sizing.json)
+    .include stdcells.spice         -> the kit's sky130_fd_sc_hd SPICE library
+    .include dut.spice              -> the netlist under test (schematic or extracted: chosen by `view`)
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import pdk, sizing
+from .netlist import NETLIST_DIR
+
+VIEWS = {"schematic": NETLIST_DIR / "{top}.spice"}
+
+
+def dut_netlist(top: str, view: str) -> Path:
+    if view not in VIEWS:
+        raise SystemExit(f"error: view '{view}' has no netlist yet (known: {', '.join(VIEWS)})")
+    p = Path(str(VIEWS[view]).format(top=top))
+    if not p.is_file():
+        raise SystemExit(f"error: {p} missing; run 'make netlist' first")
+    return p
+
+
+def resolve(deck_text: str, top: str = "rfdac", view: str = "schematic") -> str:
+    subs = {".include sizing_params.spice": f'.include "{sizing.write_params()}"',
+            ".include stdcells.spice": f'.include "{pdk.stdcell_spice()}"'}
+    if ".include dut.spice" in deck_text:
+        subs[".include dut.spice"] = f'.include "{dut_netlist(top, view)}"'
+    for k, v in subs.items():
+        deck_text = deck_text.replace(k, v)
+    return deck_text

@@ -1,0 +1,301 @@
+"""Generate the RF-DAC's xschem schematics and symbols from the sizing table and the synthesised decoder.
+
+    python -m xschem.generate [--check]
+
+Sizes come only from analysis/sizing.json; the decoder's gates only from Yosys' netlist of rtl/rfdac_dec.v
+(build/rtl/rfdac_dec_gl.v, made by rtl/synth.py). The generated .sch/.sym files are committed (they are the
+schematics a reviewer opens in xschem); --check fails when they differ from what this script writes.
+
+Cells
+  rfdac_cell_w{1,2,4,8,16}  unit cell x weight: tail (static gate VB), sign pair (the tail's cascode, switched
+                            by TG-to-VCASC + pull-down), double-balanced LO quad; w16 also decouples VCASC
+  lo_drv_msb / lo_drv_lsb   NAND(LO, EN) + inverters per phase, last stage skewed; idle parks high
+  rfdac_bias                Sooch cascode mirror with two input branches from IREF -> VB, VCASC
+  rfdac_dec                 Yosys netlist on sky130_fd_sc_hd (combinational)
+  rfdac_digital             rfdac_dec + sky130_fd_sc_hd__dfxbp_1 registers + clock buffer (VDDD/VSSD)
+  rfdac                     top level
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from slate import sizing  # noqa: E402
+from slate.fsutil import write_text_atomic  # noqa: E402
+from slate.paths import BUILD  # noqa: E402
+from slate.xsch import XSCHEM_DIR, Schematic, box_symbol, register_symbol  # noqa: E402
+
+GL_NETLIST = BUILD / "rtl" / "rfdac_dec_gl.v"
+MAX_FINGER_W = 20.0        # um: wider devices are split into `mult` equal parallel devices
+N_LSB = 4
+N_MSB = 15
+N_CELLS = N_LSB + N_MSB
+HD = "sky130_stdcells"
+PWR_D = {"VGND": "VSSD", "VNB": "VSSD", "VPB": "VDDD", "VPWR": "VDDD", "prefix": "sky130_fd_sc_hd__"}
+
+# Pin order of the top cell as xschem writes the subcircuit: inputs, then inouts (this is the order the
+# symbol lists and the benches use).
+TOP_PORTS = ([("LOP", "in"), ("LON", "in"), ("CLK", "in"), ("SIGN", "in")] + [(f"D{i}", "in") for i in range(7, -1, -1)]
+             + [("VDDA", "inout"), ("VSSA", "inout"), ("VDDD", "inout"), ("VSSD", "inout"), ("IREF", "inout"),
+                ("OUTP", "inout"), ("OUTN", "inout")])
+
+
+def fet(s: Schematic, name: str, model: str, W: float, L: float, d: str, g: str, src: str, b: str, mult: int = 1):
+    """A sky130_fd_pr FET with the kit symbol's diffusion parasitics for nf = 1."""
+    W = round(W, 4)
+    name = "M" + name[1:] if name.startswith("X") else name      # the kit symbol adds spiceprefix X
+    s.add(f"sky130_fd_pr/{model}.sym",
+          {"name": name, "L": L, "W": W, "nf": 1, "ad": round(W * 0.29, 5), "pd": round(2 * (W + 0.29), 5),
+           "as": round(W * 0.29, 5), "ps": round(2 * (W + 0.29), 5), "nrd": round(0.29 / W, 5),
+           "nrs": round(0.29 / W, 5), "sa": 0, "sb": 0, "sd": 0, "mult": mult, "model": model, "spiceprefix": "X"},
+          {"D": d, "G": g, "S": src, "B": b})
+
+
+def split(W: float) -> tuple[float, int]:
+    m = max(1, math.ceil(W / MAX_FINGER_W - 1e-9))
+    return round(W / m, 3), m
+
+
+def ports(s: Schematic, plist):
+    for n, d in plist:
+        s.port(n, d)
+
+
+# ---------------------------------------------------------------------------------------------------
+CELL_PORTS = [("VDDA", "inout"), ("VSSA", "inout"), ("VB", "in"), ("VCASC", "in"), ("LOP", "in"), ("LON", "in"),
+              ("SELP", "in"), ("SELPB", "in"), ("SELN", "in"), ("SELNB", "in"), ("OUTP", "inout"), ("OUTN", "inout")]
+
+
+def cell(z: dict, w: int) -> Schematic:
+    u, sw = z["unit"], z["switch"][f"w{w}"]
+    s = Schematic(f"rfdac_cell_w{w}", f"RF-DAC cell, weight {w} (all devices = {w} x unit). Sizes: analysis/sizing.json")
+    ports(s, CELL_PORTS)
+    t, g, q = u["tail"], u["sign"], u["quad"]
+    fet(s, "XT", t["model"], t["W"], t["L"], "T", "VB", "VSSA", "VSSA", w)
+    fet(s, "XSA", g["model"], g["W"], g["L"], "SA", "GA", "T", "VSSA", w)
+    fet(s, "XSB", g["model"], g["W"], g["L"], "SB", "GB", "T", "VSSA", w)
+    fet(s, "XQ1", q["model"], q["W"], q["L"], "OUTP", "LOP", "SA", "VSSA", w)
+    fet(s, "XQ2", q["model"], q["W"], q["L"], "OUTN", "LON", "SA", "VSSA", w)
+    fet(s, "XQ3", q["model"], q["W"], q["L"], "OUTN", "LOP", "SB", "VSSA", w)
+    fet(s, "XQ4", q["model"], q["W"], q["L"], "OUTP", "LON", "SB", "VSSA", w)
+    for side, gate in (("P", "GA"), ("N", "GB")):
+        fet(s, f"XTN{side}", "nfet_01v8", sw["tg_n_W"], sw["L"], "VCASC", f"SEL{side}", gate, "VSSA")
+        fet(s, f"XTP{side}", "pfet_01v8", sw["tg_p_W"], sw["L"], "VCASC", f"SEL{side}B", gate, "VDDA")
+        fet(s, f"XPD{side}", "nfet_01v8", sw["pd_n_W"], sw["L"], gate, f"SEL{side}B", "VSSA", "VSSA")
+    if w == z["architecture"]["msb_weight"]:
+        dc = z["vcasc_decap"]
+        wf, m = split(dc["W"])
+        fet(s, "XDC", dc["model"], wf, dc["L"], "VSSA", "VCASC", "VSSA", "VSSA", m)
+    return s
+
+
+LO_PORTS = [("VDDA", "inout"), ("VSSA", "inout"), ("LOP_IN", "in"), ("LON_IN", "in"), ("EN", "in"),
+            ("LOP", "out"), ("LON", "out")]
+
+
+def lo_driver(z: dict, kind: str) -> Schematic:
+    d = z["lo_driver"]
+    inv = d["inv_min"]
+    scale = d[f"{kind}_stage_scale"]
+    s = Schematic(f"lo_drv_{kind}", f"LO driver ({kind}): NAND(LO, EN) + {len(scale) - 1} inverters per phase; "
+                  f"EN = 0 parks both outputs high; last stage NMOS / tf_over_tr for a high LOP/LON crossing")
+    ports(s, LO_PORTS)
+    L = inv["L"]
+    for ph in ("P", "N"):
+        x = f"LO{ph}_IN"
+        nodes = [f"{ph}{k}" for k in range(len(scale) - 1)] + [f"LO{ph}"]
+        # stage 0: NAND2 (series NMOS twice as wide)
+        wn, mn = split(2 * inv["wn"] * scale[0])
+        wp, mp = split(inv["wp"] * scale[0])
+        fet(s, f"XNA{ph}", "nfet_01v8", wn, L, nodes[0], x, f"{ph}m", "VSSA", mn)
+        fet(s, f"XNB{ph}", "nfet_01v8", wn, L, f"{ph}m", "EN", "VSSA", "VSSA", mn)
+        fet(s, f"XPA{ph}", "pfet_01v8", wp, L, nodes[0], x, "VDDA", "VDDA", mp)
+        fet(s, f"XPB{ph}", "pfet_01v8", wp, L, nodes[0], "EN", "VDDA", "VDDA", mp)
+        for k in range(1, len(scale)):
+            last = k == len(scale) - 1
+            wn_t = inv["wn"] * scale[k] / (d["tf_over_tr"] if last else 1.0)
+            wn, mn = split(max(wn_t, inv["wn"]))
+            wp, mp = split(inv["wp"] * scale[k])
+            fet(s, f"XN{k}{ph}", "nfet_01v8", wn, L, nodes[k], nodes[k - 1], "VSSA", "VSSA", mn)
+            fet(s, f"XP{k}{ph}", "pfet_01v8", wp, L, nodes[k], nodes[k - 1], "VDDA", "VDDA", mp)
+    return s
+
+
+# VB (the tails' gate bias) is the IREF node itself (M3's gate at the top of branch B), so the block has no
+# separate VB port: the cells' VB pins connect to the IREF net.
+BIAS_PORTS = [("VDDA", "inout"), ("VSSA", "inout"), ("IREF", "inout"), ("VCASC", "out")]
+
+
+def bias(z: dict) -> Schematic:
+    u, b = z["unit"], z["bias"]
+    n = int(b["n_ref_units"])
+    t, g = u["tail"], u["sign"]
+    s = Schematic("rfdac_bias", "Sooch cascode mirror, two input branches (thesis Fig. 6.6), one for the whole DAC. "
+                  "IREF = n_ref unit currents into branch B; its copy feeds branch A through a PMOS mirror")
+    ports(s, BIAS_PORTS)
+    # branch B: IREF -> M4 (cascode, gate VCASC) on M3 (gate at the top of the branch: wide-swing) -> VB
+    fet(s, "XM4", g["model"], g["W"], g["L"], "IREF", "VCASC", "N3", "VSSA", n)
+    fet(s, "XM3", t["model"], t["W"], t["L"], "N3", "IREF", "VSSA", "VSSA", n)
+    fet(s, "XMXC", g["model"], g["W"], g["L"], "PX", "VCASC", "NX", "VSSA", n)
+    fet(s, "XMX", t["model"], t["W"], t["L"], "NX", "IREF", "VSSA", "VSSA", n)
+    fet(s, "XMP1", b["Mp"]["model"], b["Mp"]["W"], b["Mp"]["L"], "PX", "PX", "VDDA", "VDDA")
+    fet(s, "XMP2", b["Mp"]["model"], b["Mp"]["W"], b["Mp"]["L"], "VCASC", "PX", "VDDA", "VDDA")
+    # branch A: M6 diode (sign-type) on M5 in triode -> VCASC
+    fet(s, "XM6", g["model"], g["W"], g["L"], "VCASC", "VCASC", "N5", "VSSA", n)
+    fet(s, "XM5", b["M5"]["model"], b["M5"]["W"], b["M5"]["L"], "N5", "VCASC", "VSSA", "VSSA")
+    dc = z["vcasc_decap"]
+    wf, m = split(dc["W"])
+    fet(s, "XDCB", dc["model"], wf, dc["L"], "VSSA", "IREF", "VSSA", "VSSA", m)
+    fet(s, "XDCC", dc["model"], wf, dc["L"], "VSSA", "VCASC", "VSSA", "VSSA", m)
+    return s
+
+
+# ---------------------------------------------------------------------------------------------------
+def _net(v: str) -> str:
+    v = v.strip().lstrip("\\").strip()
+    m = re.fullmatch(r"(\w+)\[(\d+)\]", v)
+    if m:
+        return f"{m.group(1).upper()}{m.group(2)}"
+    if v == "sign":
+        return "SIGN"
+    m = re.fullmatch(r"_(\d+)_", v)
+    if m:
+        return f"n{m.group(1)}"
+    raise ValueError(f"unexpected net name in the Yosys netlist: {v!r}")
+
+
+DEC_PORTS = ([(f"D{i}", "in") for i in range(8)] + [("SIGN", "in")]
+             + [(f"SELP{i}", "out") for i in range(N_CELLS)] + [(f"SELN{i}", "out") for i in range(N_CELLS)]
+             + [(f"LOEN{i}", "out") for i in range(N_MSB + 1)] + [("VDDD", "inout"), ("VSSD", "inout")])
+
+
+def decoder(gl: str) -> Schematic:
+    s = Schematic("rfdac_dec", "Thermometer/sign decoder: Yosys netlist of rtl/rfdac_dec.v on sky130_fd_sc_hd "
+                  "(generated by xschem/generate.py; do not edit)", cols=8, dx=400, dy=200)
+    ports(s, DEC_PORTS)
+    body = gl[gl.index(");", gl.index("module")) + 2:]
+    inst = re.compile(r"(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", re.S)
+    n = 0
+    for m in inst.finditer(body):
+        cellname, iname, pins = m.group(1), m.group(2), m.group(3)
+        conns = {p: _net(v) for p, v in re.findall(r"\.(\w+)\(([^()]*)\)", pins)}
+        sym = f"{HD}/{cellname.replace('sky130_fd_sc_hd__', '')}.sym"
+        # conb_1 (tie cell) has two outputs; an unused one needs a net of its own
+        n += 1
+        s.add(sym, {"name": f"x{n}", **PWR_D}, conns)
+    if n == 0:
+        raise ValueError("no sky130_fd_sc_hd cells in the Yosys netlist")
+    return s
+
+
+DIG_PORTS = ([("VDDD", "inout"), ("VSSD", "inout"), ("CLK", "in")] + [(f"D{i}", "in") for i in range(8)]
+             + [("SIGN", "in")]
+             + [(f"{p}{i}", "out") for p in ("SELP", "SELPB", "SELN", "SELNB") for i in range(N_CELLS)]
+             + [(f"LOEN{i}", "out") for i in range(N_MSB + 1)])
+
+
+def digital(z: dict) -> Schematic:
+    reg, buf = z["digital"]["reg_cell"], z["digital"]["clk_buf"]
+    s = Schematic("rfdac_digital", "Decoder + registers (sky130_fd_sc_hd, instantiated from the kit) on VDDD/VSSD. "
+                  "Registers drive the cells' switches and the LO-driver enables (thesis T:1696)", cols=6, dx=450)
+    ports(s, DIG_PORTS)
+    dec_conn = {p: (f"d_{p}" if d == "out" else p) for p, d in DEC_PORTS}
+    s.add("rfdac_dec.sym", {"name": "xdec"}, dec_conn)
+    s.add(f"{HD}/{buf.replace('sky130_fd_sc_hd__', '')}.sym", {"name": "xclk", **PWR_D}, {"A": "CLK", "X": "CLKB"})
+    regsym = f"{HD}/{reg.replace('sky130_fd_sc_hd__', '')}.sym"
+    k = 0
+    for p in ("SELP", "SELN"):
+        for i in range(N_CELLS):
+            k += 1
+            s.add(regsym, {"name": f"xr{k}", **PWR_D},
+                  {"CLK": "CLKB", "D": f"d_{p}{i}", "Q": f"{p}{i}", "Q_N": f"{p}B{i}"})
+    for i in range(N_MSB + 1):
+        k += 1
+        s.add(regsym, {"name": f"xr{k}", **PWR_D},
+              {"CLK": "CLKB", "D": f"d_LOEN{i}", "Q": f"LOEN{i}", "Q_N": f"loenb{i}"})
+    assert k == z["digital"]["n_regs"], (k, z["digital"]["n_regs"])
+    return s
+
+
+def top(z: dict) -> Schematic:
+    s = Schematic("rfdac", "RF-DAC top: 4 binary LSB cells (1,2,4,8) + 15 unary MSB cells (16) + sign; "
+                  "one Sooch bias; LO driver per MSB cell + one shared by the LSB cells; sky130_fd_sc_hd registers "
+                  "and Yosys decoder. VDDA/VSSA and VDDD/VSSD separate.", cols=5, dx=600, dy=400)
+    ports(s, TOP_PORTS)
+    s.add("rfdac_bias.sym", {"name": "xbias"},
+          {"VDDA": "VDDA", "VSSA": "VSSA", "IREF": "IREF", "VCASC": "VCASC"})
+    dig = {p: p for p, _ in DIG_PORTS}
+    s.add("rfdac_digital.sym", {"name": "xdig"}, dig)
+    weights = z["architecture"]["lsb_weights"] + [z["architecture"]["msb_weight"]] * N_MSB
+    for i, w in enumerate(weights):
+        lo = ("LOP_L", "LON_L") if i < N_LSB else (f"LOP_M{i - N_LSB}", f"LON_M{i - N_LSB}")
+        s.add(f"rfdac_cell_w{w}.sym", {"name": f"xc{i}"},
+              {"VDDA": "VDDA", "VSSA": "VSSA", "VB": "IREF", "VCASC": "VCASC", "LOP": lo[0], "LON": lo[1],
+               "SELP": f"SELP{i}", "SELPB": f"SELPB{i}", "SELN": f"SELN{i}", "SELNB": f"SELNB{i}",
+               "OUTP": "OUTP", "OUTN": "OUTN"})
+    for k in range(N_MSB):
+        s.add("lo_drv_msb.sym", {"name": f"xlo{k}"},
+              {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{k}",
+               "LOP": f"LOP_M{k}", "LON": f"LON_M{k}"})
+    s.add("lo_drv_lsb.sym", {"name": "xlol"},
+          {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{N_MSB}",
+           "LOP": "LOP_L", "LON": "LON_L"})
+    return s
+
+
+def build(gl_text: str) -> dict[str, str]:
+    """All generated files: name -> text."""
+    z = sizing.load()
+    if list(z["architecture"]["lsb_weights"]) != [1, 2, 4, 8] or z["architecture"]["msb_cells"] != N_MSB:
+        raise SystemExit("error: sizing table architecture is not 4 binary + 15 unary cells")
+    files: dict[str, str] = {}
+    makers = [lambda w=w: cell(z, w) for w in (1, 2, 4, 8, 16)] + [
+        lambda: lo_driver(z, "msb"), lambda: lo_driver(z, "lsb"), lambda: bias(z), lambda: decoder(gl_text),
+        lambda: digital(z)]
+    for make in makers:                  # in dependency order: a symbol exists before it is placed
+        s = make()
+        files[f"{s.name}.sch"] = s.text()
+        files[f"{s.name}.sym"] = box_symbol(s.name, s.ports)
+        register_symbol(f"{s.name}.sym", files[f"{s.name}.sym"])
+    t = top(z)
+    files["rfdac.sch"] = t.text()
+    files["rfdac.sym"] = box_symbol("rfdac", t.ports, "pins: " + " ".join(p for p, _ in t.ports))
+    return files
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="xschem.generate")
+    ap.add_argument("--check", action="store_true", help="fail if the committed files differ")
+    ap.add_argument("--gl", type=Path, default=GL_NETLIST)
+    a = ap.parse_args(argv)
+    if not a.gl.is_file():
+        print(f"error: {a.gl} missing; run 'make synth' first", file=sys.stderr)
+        return 2
+    files = build(a.gl.read_text())
+    stale = []
+    for name, text in files.items():
+        f = XSCHEM_DIR / name
+        if a.check:
+            if not f.is_file() or f.read_text() != text:
+                stale.append(name)
+        else:
+            write_text_atomic(f, text)
+    if a.check:
+        if stale:
+            print(f"error: generated schematics out of date: {', '.join(stale)}; run 'make schematics'",
+                  file=sys.stderr)
+            return 1
+        print(f"{len(files)} schematic/symbol files up to date")
+    else:
+        print(f"wrote {len(files)} files to {XSCHEM_DIR}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
