@@ -182,9 +182,10 @@ def analyse() -> dict:
     n_msb = 2 ** D["n_msb_bits"] - 1                        # 15
     n_units = n_lsb_units + n_msb * w_msb                   # 255
     n_cells = D["n_lsb_bits"] + n_msb                       # 19
-    # registers (sky130_fd_sc_hd dfxbp: Q and Q_N) drive the cells: SELP and SELN of every cell and the
-    # enable of every LO driver (15 MSB + 1 shared LSB) -- the thesis' "registers drive the switches" (T:1696)
-    n_regs = 2 * n_cells + n_msb + 1
+    # registers (sky130_fd_sc_hd dfxtp) hold each cell's enable, the shared-LSB LO enable and the sign
+    # (thesis T:1696: registers synchronise the cells); a nand/inverter pair per cell and side after them
+    # makes SELP/SELPB/SELN/SELNB. An MSB cell's enable register also enables its LO driver.
+    n_regs = n_cells + 2
     out = {"notes": [], "checks": {}}
 
     # ---- 1. full scale -> unit current ----------------------------------------------------------
@@ -482,7 +483,8 @@ def analyse() -> dict:
                       "tf_over_tr": D["lo_tf_over_tr"]},
         "switch": {k: {"tg_p_W": v["tg_p_W"], "tg_n_W": v["tg_n_W"], "pd_n_W": v["pd_n_W"], "L": v["L"]}
                    for k, v in sw.items()},
-        "digital": {"n_regs": n_regs, "reg_cell": "sky130_fd_sc_hd__dfxbp_1", "clk_buf": "sky130_fd_sc_hd__clkbuf_8"},
+        "digital": {"n_regs": n_regs, "reg_cell": "sky130_fd_sc_hd__dfxtp_1", "sign_reg_cell": "sky130_fd_sc_hd__dfxtp_4",
+                    "clk_buf": "sky130_fd_sc_hd__clkbuf_8"},
         "comparator": {"pair": out["comparator"]["pair"]},
         "trim": {"bits": D["trim_bits"], "step": D["trim_step_lsb"] * i_u},
         "sense": {"model": "res_high_po", "W": D["rs_model_width"], "L": l_r, "R": round(r_s, 1)},

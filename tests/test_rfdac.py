@@ -24,9 +24,10 @@ def nets():
 
 
 def _subckt(text, name):
+    """The subcircuit's text with continuation lines joined (one element per line)."""
     m = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.M | re.S)
     assert m, name
-    return m.group(0)
+    return re.sub(r"\n\+", " ", m.group(0))
 
 
 def test_top_pins_and_cells(nets):
@@ -34,7 +35,9 @@ def test_top_pins_and_cells(nets):
     t = sim.read_text()
     assert netlist.subckt_ports(t, "rfdac") == ["LOP", "LON", "CLK", "SIGN", "D7", "D6", "D5", "D4", "D3", "D2",
                                                 "D1", "D0", "VDDA", "VSSA", "VDDD", "VSSD", "IREF", "OUTP", "OUTN"]
-    top = _subckt(t, "rfdac")
+    assert re.search(r"^xcore .* rfdac_core$", _subckt(t, "rfdac"), re.M)
+    assert re.search(r"^xdig .* rfdac_digital$", _subckt(t, "rfdac"), re.M)
+    top = _subckt(t, "rfdac_core")
     cells = re.findall(r"^xc\d+ .* (rfdac_cell_w\d+)$", top, re.M)
     assert sorted(cells) == sorted(["rfdac_cell_w1", "rfdac_cell_w2", "rfdac_cell_w4", "rfdac_cell_w8"]
                                    + ["rfdac_cell_w16"] * 15)
@@ -48,7 +51,7 @@ def test_weights_are_parallel_unit_devices(nets):
     z = sizing.load()
     for w in (1, 2, 4, 8, 16):
         c = _subckt(t, f"rfdac_cell_w{w}")
-        tail = re.search(r"^XMT .*$(\n\+.*)*", c, re.M).group(0)
+        tail = re.search(r"^XMT .*$", c, re.M).group(0)
         assert f"W={z['unit']['tail']['W']:g}" in tail and f"L={z['unit']['tail']['L']:g}" in tail
         assert f"m={w}" in tail and f"mult={w}" in tail
 
@@ -57,7 +60,9 @@ def test_registers_and_decoder_are_kit_cells(nets):
     sim, _ = nets
     t = sim.read_text()
     dig = _subckt(t, "rfdac_digital")
-    assert len(re.findall(r"sky130_fd_sc_hd__dfxbp_1$", dig, re.M)) == sizing.load()["digital"]["n_regs"]
+    regs = re.findall(r"^xr\d+ .*(sky130_fd_sc_hd__dfxtp_[14])$", dig, re.M)
+    assert len(regs) == sizing.load()["digital"]["n_regs"] == 21
+    assert len(re.findall(r"sky130_fd_sc_hd__(nand2b_1|nand2_1|inv_1)$", dig, re.M)) == 4 * 19
     dec = _subckt(t, "rfdac_dec")
     gates = re.findall(r"(sky130_fd_sc_hd__\w+)$", dec, re.M)
     gl = (REPO / "build" / "rtl" / "rfdac_dec_gl.v").read_text()

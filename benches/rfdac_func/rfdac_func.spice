@@ -35,7 +35,7 @@ RLN vdda outn {load_r_se}
 tran 20p 12n
 * register outputs over the run: they must hold the coded state
 wrdata regs.dat v(xdut.selp0) v(xdut.selp1) v(xdut.selp2) v(xdut.selp3) v(xdut.selp4) v(xdut.selp5) v(xdut.selp6) v(xdut.selp7) v(xdut.selp8) v(xdut.selp9) v(xdut.selp10) v(xdut.selp11) v(xdut.selp12) v(xdut.selp13) v(xdut.selp14) v(xdut.selp15) v(xdut.selp16) v(xdut.selp17) v(xdut.selp18) v(xdut.seln0) v(xdut.seln1) v(xdut.seln2) v(xdut.seln3) v(xdut.seln4) v(xdut.seln5) v(xdut.seln6) v(xdut.seln7) v(xdut.seln8) v(xdut.seln9) v(xdut.seln10) v(xdut.seln11) v(xdut.seln12) v(xdut.seln13) v(xdut.seln14) v(xdut.seln15) v(xdut.seln16) v(xdut.seln17) v(xdut.seln18) v(xdut.loen0) v(xdut.loen1) v(xdut.loen2) v(xdut.loen3) v(xdut.loen4) v(xdut.loen5) v(xdut.loen6) v(xdut.loen7) v(xdut.loen8) v(xdut.loen9) v(xdut.loen10) v(xdut.loen11) v(xdut.loen12) v(xdut.loen13) v(xdut.loen14) v(xdut.loen15)
-linearize v(outp) v(outn) i(vdda) i(vddd) v(iref) v(xdut.vcasc)
-wrdata func.dat v(outp) v(outn) i(vdda) i(vddd) v(iref) v(xdut.vcasc)
+linearize v(outp) v(outn) i(vdda) i(vddd) v(iref) v(xdut.xcore.vcasc)
+wrdata func.dat v(outp) v(outn) i(vdda) i(vddd) v(iref) v(xdut.xcore.vcasc)
 echo SLATE_DONE
 .endc

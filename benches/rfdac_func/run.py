@@ -35,7 +35,8 @@ def analyse(d: Path, f_lo: float, code: int, sign: int, vddd: float) -> dict:
     m = (t >= T_MEAS[0] - 1e-15) & (t < T_MEAS[1] - 1e-15)
     x = 2 * np.mean((vp - vn)[m] * np.exp(-2j * np.pi * f_lo * t[m]))
     regs = np.atleast_2d(np.loadtxt(d / "regs.dat"))[:, 1::2]
-    want = np.array(rfdac.register_state(code, sign)) * vddd
+    o = rfdac.outputs(code, sign)
+    want = np.array([o[n.upper()] for n in rfdac.output_nets()]) * vddd
     held = bool(np.all(np.abs(regs - want) < 0.3 * vddd))
     return {"amp_V": float(abs(x)), "phase_deg": float(np.degrees(np.angle(x))), "i_vdda_A": float(-ia[m].mean()),
             "i_vddd_A": float(-idd[m].mean()), "registers_held": held}
