@@ -70,7 +70,7 @@ DESIGN = {
     "lo_parasitic_factor": 1.3,                  # drain junctions + short-circuit current on top of C V^2 f
     "inv_min": {"wn": 0.42, "wp": 0.84, "L": 0.15},
     "c_wire_lo_msb": 20e-15,                     # F per LO phase: driver abutted to its own quad (layout intent)
-    "c_wire_lo_lsb": 60e-15,                     # F per LO phase, shared driver to 4 LSB cells
+    "c_wire_lo_lsb": 25e-15,                     # F per LO phase: shared driver centred in the compact LSB group
     # digital: 8 data + sign registers and the decoder at 250 MHz; clock and data power estimate
     "c_reg_clk": 6e-15, "c_reg_int": 10e-15, "activity": 0.5, "c_dec_total": 150e-15,
     # Vcasc decoupling per MSB cell: charge sharing with the sign gate it switches on moves the local Vcasc
@@ -332,14 +332,17 @@ def analyse() -> dict:
                + inv["wp"] * dev[c][ch.key("pfet_01v8", 0.15)].at_vgs(corners[c].vdda / 2)["cgg_w"] for c in corners}
     cq_w = {c: 0.5 * (dev[c][qk].at_vgs(corners[c].vdda)["cgg_w"] + dev[c][qk].at_vgs(0.3)["cgg_w"]) for c in corners}
 
-    def chain(n_unit_quads_per_phase, c_wire):
+    def chain(n_unit_quads_per_phase, c_wire, scale=None):
         """NAND(LO, EN) + an even number of inverters: the output is NAND-polarity, so an idle driver (EN = 0)
-        parks high. Stage count and fan-out fixed at tt (the drawn circuit); power evaluated per corner."""
+        parks high. Stage count and fan-out fixed at tt (the drawn circuit); power evaluated per corner.
+        `scale` given: the same drawn chain driving another load."""
         cl_tt = 2 * n_unit_quads_per_phase * quad["W"] * cq_w["tt"] + c_wire
-        n = max(1, math.ceil(math.log(cl_tt / cin_min["tt"]) / math.log(D["lo_fanout"])))
-        n += (n + 1) % 2                                   # odd: NAND + 2k inverters
-        f = (cl_tt / cin_min["tt"]) ** (1 / n)
-        scale = [f ** k for k in range(n)]
+        if scale is None:
+            n = max(1, math.ceil(math.log(cl_tt / cin_min["tt"]) / math.log(D["lo_fanout"])))
+            n += (n + 1) % 2                                   # odd: NAND + 2k inverters
+            f = (cl_tt / cin_min["tt"]) ** (1 / n)
+            scale = [f ** k for k in range(n)]
+        n, f = len(scale), scale[1] if len(scale) > 1 else 1.0
         res = {}
         for c in corners:
             cl = 2 * n_unit_quads_per_phase * quad["W"] * cq_w[c] + c_wire
@@ -349,10 +352,21 @@ def analyse() -> dict:
                       "power_per_phase_W": D["f_lo"] * corners[c].vdda ** 2 * c_sw}
         return res
 
+    # One drawn chain for all 16 drivers: the LSB cells' shared driver is the MSB cells' driver. Its LO phase
+    # must match the MSB drivers': the LSB group's weight is summed with the MSB cells' as phasors, and a phase
+    # error phi costs n_lsb (1 - cos phi) LSB at the major carry (first design had a 5-stage LSB chain:
+    # 24 deg, 1.7 LSB DNL in simulation).
     lo_msb = chain(w_msb, D["c_wire_lo_msb"])
-    lo_lsb = chain(n_lsb_units, D["c_wire_lo_lsb"])
-    n_stage = max(lo_msb["tt"]["stages"], lo_lsb["tt"]["stages"])
+    lo_lsb = chain(n_lsb_units, D["c_wire_lo_lsb"], scale=lo_msb["tt"]["stage_scale"])
+    fin = lo_msb["tt"]["stage_scale"][-1]
+    r_rise = dev["tt"][ch.key("pfet_01v8", 0.15)].at_vgs(corners["tt"].vdda)["ron_w"] / (D["inv_min"]["wp"] * fin)
+    r_fall = (dev["tt"][ch.key("nfet_01v8", 0.15)].at_vgs(corners["tt"].vdda)["ron_w"]
+              / (D["inv_min"]["wn"] * fin / D["lo_tf_over_tr"]))
+    dc = lo_lsb["tt"]["C_load_F"] - lo_msb["tt"]["C_load_F"]
+    dphi = 360 * D["f_lo"] * math.log(2) * 0.5 * (r_rise + r_fall) * dc
     out["lo_chain"] = {"msb": lo_msb, "lsb": lo_lsb, "cin_min_inverter_F": cin_min,
+                       "lsb_vs_msb_phase_deg": dphi,
+                       "carry_dnl_from_phase_lsb": n_lsb_units * (1 - math.cos(math.radians(dphi))),
                        "gating": "NAND(LO, enable) first stage; idle driver parks its quad gates high "
                                  "(DC level, no drift; thesis 1932 uses tri-state + NAND for AC coupling)"}
 
@@ -478,8 +492,7 @@ def analyse() -> dict:
         "bias": {"i_ref": i_ref, "n_ref_units": n_ref, "M5": bias["M5"], "Mp": bias["Mp"], "vcasc_target": round(vcasc, 4),
                  "vds_tail_target": round(vds_tail_target, 4)},
         "vcasc_decap": out["vcasc_decap"]["mos_cap"],
-        "lo_driver": {"inv_min": D["inv_min"], "msb_stage_scale": [round(s, 2) for s in lo_msb["tt"]["stage_scale"]],
-                      "lsb_stage_scale": [round(s, 2) for s in lo_lsb["tt"]["stage_scale"]],
+        "lo_driver": {"inv_min": D["inv_min"], "stage_scale": [round(s, 2) for s in lo_msb["tt"]["stage_scale"]],
                       "tf_over_tr": D["lo_tf_over_tr"]},
         "switch": {k: {"tg_p_W": v["tg_p_W"], "tg_n_W": v["tg_n_W"], "pd_n_W": v["pd_n_W"], "L": v["L"]}
                    for k, v in sw.items()},
@@ -540,6 +553,8 @@ def report(o: dict) -> str:
         d = lo[n]["tt"]
         p(f"  {n}: C_load {d['C_load_F']*1e15:.1f} fF, {d['stages']} stages, fan-out {d['fanout']:.2f}, "
           f"P/phase tt {d['power_per_phase_W']*1e3:.3f} mW")
+    p(f"  one drawn chain for all: LSB-vs-MSB driver phase {lo['lsb_vs_msb_phase_deg']:.1f} deg from the load "
+      f"difference -> carry DNL {lo['carry_dnl_from_phase_lsb']:.3f} LSB")
     b = o["bias"]
     p("\n== Bias ==")
     p(f"  {b['topology']}; IREF = {b['i_ref_A']*1e6:.0f} uA; tail Vds target {b['vds_tail_target_V']:.3f} V "
@@ -582,8 +597,8 @@ def report(o: dict) -> str:
     rows.append(["cmp pair", z["comparator"]["pair"]["model"], z["comparator"]["pair"]["W"], z["comparator"]["pair"]["L"], ""])
     rows.append(["sense R", "res_high_po", z["sense"]["W"], z["sense"]["L"], f"{z['sense']['R']:.0f} ohm"])
     p(_t(rows, ["item", "model", "W um", "L um", "note"]))
-    p(f"  unit current {z['unit']['i_unit']*1e6:.0f} uA; LO stage scale MSB {z['lo_driver']['msb_stage_scale']}, "
-      f"LSB {z['lo_driver']['lsb_stage_scale']} x min inverter")
+    p(f"  unit current {z['unit']['i_unit']*1e6:.0f} uA; LO driver (all 16) stage scale {z['lo_driver']['stage_scale']} "
+      f"x min inverter")
     return "\n".join(L)
 
 

@@ -37,11 +37,19 @@ class SimError(RuntimeError):
     pass
 
 
+def cores() -> int:
+    """CPUs this process may run on (affinity, not the machine's total)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def jobs_default() -> int:
     try:
-        return max(1, int(os.environ.get("SLATE_JOBS", "0")) or (os.cpu_count() or 1))
+        return max(1, int(os.environ.get("SLATE_JOBS", "0")) or cores())
     except ValueError:
-        return os.cpu_count() or 1
+        return cores()
 
 
 def header(corner: Corner, seed: int | None = None, title: str = "slate-carrier bench") -> str:
@@ -64,6 +72,7 @@ class Run:
     corner: Corner
     seed: int | None = None
     timeout: float = 1800.0
+    threads: int = 0         # OpenMP threads for device evaluation; 0 = ngspice's default
 
 
 def run(r: Run, root: Path) -> Path:
@@ -74,7 +83,10 @@ def run(r: Run, root: Path) -> Path:
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
-    (d / ".spiceinit").write_text(pdk.spinit_text())
+    init = pdk.spinit_text()
+    if r.threads:
+        init += f"set num_threads={int(r.threads)}\n"
+    (d / ".spiceinit").write_text(init)
     deck = d / "deck.spice"
     deck.write_text(header(r.corner, r.seed, r.name) + r.deck.rstrip() + "\n.end\n")
     NGspiceSimulator.run(deck, ["-b"], timeout=r.timeout, cwd=d, stdout=open(d / "stdout.txt", "w"),
@@ -94,6 +106,11 @@ def run(r: Run, root: Path) -> Path:
 def run_many(runs: list[Run], root: Path, label: str, jobs: int | None = None) -> dict[str, Path]:
     """Run decks in parallel, printing progress 'label: n/N name (s)'."""
     jobs = jobs or jobs_default()
+    # parallel runs share the cores: give each ngspice its share of threads (oversubscribing costs 2x)
+    share = max(1, cores() // max(1, min(jobs, len(runs))))
+    for r in runs:
+        if not r.threads:
+            r.threads = share
     out: dict[str, Path] = {}
     n = len(runs)
     t0 = time.time()

@@ -41,8 +41,8 @@ def test_top_pins_and_cells(nets):
     cells = re.findall(r"^xc\d+ .* (rfdac_cell_w\d+)$", top, re.M)
     assert sorted(cells) == sorted(["rfdac_cell_w1", "rfdac_cell_w2", "rfdac_cell_w4", "rfdac_cell_w8"]
                                    + ["rfdac_cell_w16"] * 15)
-    assert len(re.findall(r"^xlo\d+ .* lo_drv_msb$", top, re.M)) == 15
-    assert len(re.findall(r" lo_drv_lsb$", top, re.M)) == 1
+    assert len(re.findall(r"^xlo\d+ .* lo_drv$", top, re.M)) == 15
+    assert len(re.findall(r"^xlol .* lo_drv$", top, re.M)) == 1
 
 
 def test_weights_are_parallel_unit_devices(nets):

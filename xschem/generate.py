@@ -9,7 +9,8 @@ schematics a reviewer opens in xschem); --check fails when they differ from what
 Cells
   rfdac_cell_w{1,2,4,8,16}  unit cell x weight: tail (static gate VB), sign pair (the tail's cascode, switched
                             by TG-to-VCASC + pull-down), double-balanced LO quad; w16 also decouples VCASC
-  lo_drv_msb / lo_drv_lsb   NAND(LO, EN) + inverters per phase, last stage skewed; idle parks high
+  lo_drv                    NAND(LO, EN) + inverters per phase, last stage skewed; idle parks high (one
+                            design for the 15 MSB drivers and the LSB cells' shared driver: equal LO phase)
   rfdac_bias                Sooch cascode mirror with two input branches from IREF -> VB, VCASC
   rfdac_dec                 Yosys netlist on sky130_fd_sc_hd (combinational)
   rfdac_digital             rfdac_dec + sky130_fd_sc_hd__dfxbp_1 registers + clock buffer (VDDD/VSSD)
@@ -100,11 +101,11 @@ LO_PORTS = [("VDDA", "inout"), ("VSSA", "inout"), ("LOP_IN", "in"), ("LON_IN", "
             ("LOP", "out"), ("LON", "out")]
 
 
-def lo_driver(z: dict, kind: str) -> Schematic:
+def lo_driver(z: dict) -> Schematic:
     d = z["lo_driver"]
     inv = d["inv_min"]
-    scale = d[f"{kind}_stage_scale"]
-    s = Schematic(f"lo_drv_{kind}", f"LO driver ({kind}): NAND(LO, EN) + {len(scale) - 1} inverters per phase; "
+    scale = d["stage_scale"]
+    s = Schematic("lo_drv", f"LO driver: NAND(LO, EN) + {len(scale) - 1} inverters per phase; "
                   f"EN = 0 parks both outputs high; last stage NMOS / tf_over_tr for a high LOP/LON crossing")
     ports(s, LO_PORTS)
     L = inv["L"]
@@ -250,10 +251,10 @@ def core(z: dict) -> Schematic:
                "SELP": f"SELP{i}", "SELPB": f"SELPB{i}", "SELN": f"SELN{i}", "SELNB": f"SELNB{i}",
                "OUTP": "OUTP", "OUTN": "OUTN"})
     for k in range(N_MSB):
-        s.add("lo_drv_msb.sym", {"name": f"xlo{k}"},
+        s.add("lo_drv.sym", {"name": f"xlo{k}"},
               {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{k}",
                "LOP": f"LOP_M{k}", "LON": f"LON_M{k}"})
-    s.add("lo_drv_lsb.sym", {"name": "xlol"},
+    s.add("lo_drv.sym", {"name": "xlol"},
           {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{N_MSB}",
            "LOP": "LOP_L", "LON": "LON_L"})
     return s
@@ -275,7 +276,7 @@ def build(gl_text: str) -> dict[str, str]:
         raise SystemExit("error: sizing table architecture is not 4 binary + 15 unary cells")
     files: dict[str, str] = {}
     makers = [lambda w=w: cell(z, w) for w in (1, 2, 4, 8, 16)] + [
-        lambda: lo_driver(z, "msb"), lambda: lo_driver(z, "lsb"), lambda: bias(z), lambda: decoder(gl_text),
+        lambda: lo_driver(z), lambda: bias(z), lambda: decoder(gl_text),
         lambda: digital(z), lambda: core(z)]
     for make in makers:                  # in dependency order: a symbol exists before it is placed
         s = make()

@@ -356,7 +356,7 @@ C {devices/lab_pin.sym} 1680 160 0 0 {name=l229 sig_type=std_logic lab=SELN18}
 C {devices/lab_pin.sym} 1680 180 0 0 {name=l230 sig_type=std_logic lab=SELNB18}
 C {devices/lab_pin.sym} 1920 80 0 0 {name=l231 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1920 100 0 0 {name=l232 sig_type=std_logic lab=OUTN}
-C {lo_drv_msb.sym} 1800 310 0 0 {name=xlo0}
+C {lo_drv.sym} 1800 310 0 0 {name=xlo0}
 C {devices/lab_pin.sym} 1920 280 0 0 {name=l233 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 300 0 0 {name=l234 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1680 280 0 0 {name=l235 sig_type=std_logic lab=LOP}
@@ -364,7 +364,7 @@ C {devices/lab_pin.sym} 1680 300 0 0 {name=l236 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 1680 320 0 0 {name=l237 sig_type=std_logic lab=LOEN0}
 C {devices/lab_pin.sym} 1920 320 0 0 {name=l238 sig_type=std_logic lab=LOP_M0}
 C {devices/lab_pin.sym} 1920 340 0 0 {name=l239 sig_type=std_logic lab=LON_M0}
-C {lo_drv_msb.sym} 1800 470 0 0 {name=xlo1}
+C {lo_drv.sym} 1800 470 0 0 {name=xlo1}
 C {devices/lab_pin.sym} 1920 440 0 0 {name=l240 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 460 0 0 {name=l241 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1680 440 0 0 {name=l242 sig_type=std_logic lab=LOP}
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 1680 460 0 0 {name=l243 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 1680 480 0 0 {name=l244 sig_type=std_logic lab=LOEN1}
 C {devices/lab_pin.sym} 1920 480 0 0 {name=l245 sig_type=std_logic lab=LOP_M1}
 C {devices/lab_pin.sym} 1920 500 0 0 {name=l246 sig_type=std_logic lab=LON_M1}
-C {lo_drv_msb.sym} 1800 630 0 0 {name=xlo2}
+C {lo_drv.sym} 1800 630 0 0 {name=xlo2}
 C {devices/lab_pin.sym} 1920 600 0 0 {name=l247 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 620 0 0 {name=l248 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1680 600 0 0 {name=l249 sig_type=std_logic lab=LOP}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 1680 620 0 0 {name=l250 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 1680 640 0 0 {name=l251 sig_type=std_logic lab=LOEN2}
 C {devices/lab_pin.sym} 1920 640 0 0 {name=l252 sig_type=std_logic lab=LOP_M2}
 C {devices/lab_pin.sym} 1920 660 0 0 {name=l253 sig_type=std_logic lab=LON_M2}
-C {lo_drv_msb.sym} 1800 790 0 0 {name=xlo3}
+C {lo_drv.sym} 1800 790 0 0 {name=xlo3}
 C {devices/lab_pin.sym} 1920 760 0 0 {name=l254 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 780 0 0 {name=l255 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1680 760 0 0 {name=l256 sig_type=std_logic lab=LOP}
@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 1680 780 0 0 {name=l257 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l258 sig_type=std_logic lab=LOEN3}
 C {devices/lab_pin.sym} 1920 800 0 0 {name=l259 sig_type=std_logic lab=LOP_M3}
 C {devices/lab_pin.sym} 1920 820 0 0 {name=l260 sig_type=std_logic lab=LON_M3}
-C {lo_drv_msb.sym} 1800 950 0 0 {name=xlo4}
+C {lo_drv.sym} 1800 950 0 0 {name=xlo4}
 C {devices/lab_pin.sym} 1920 920 0 0 {name=l261 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 940 0 0 {name=l262 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1680 920 0 0 {name=l263 sig_type=std_logic lab=LOP}
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 1680 940 0 0 {name=l264 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 1680 960 0 0 {name=l265 sig_type=std_logic lab=LOEN4}
 C {devices/lab_pin.sym} 1920 960 0 0 {name=l266 sig_type=std_logic lab=LOP_M4}
 C {devices/lab_pin.sym} 1920 980 0 0 {name=l267 sig_type=std_logic lab=LON_M4}
-C {lo_drv_msb.sym} 1800 1110 0 0 {name=xlo5}
+C {lo_drv.sym} 1800 1110 0 0 {name=xlo5}
 C {devices/lab_pin.sym} 1920 1080 0 0 {name=l268 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 1100 0 0 {name=l269 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1680 1080 0 0 {name=l270 sig_type=std_logic lab=LOP}
@@ -404,7 +404,7 @@ C {devices/lab_pin.sym} 1680 1100 0 0 {name=l271 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 1680 1120 0 0 {name=l272 sig_type=std_logic lab=LOEN5}
 C {devices/lab_pin.sym} 1920 1120 0 0 {name=l273 sig_type=std_logic lab=LOP_M5}
 C {devices/lab_pin.sym} 1920 1140 0 0 {name=l274 sig_type=std_logic lab=LON_M5}
-C {lo_drv_msb.sym} 1800 1270 0 0 {name=xlo6}
+C {lo_drv.sym} 1800 1270 0 0 {name=xlo6}
 C {devices/lab_pin.sym} 1920 1240 0 0 {name=l275 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 1260 0 0 {name=l276 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1680 1240 0 0 {name=l277 sig_type=std_logic lab=LOP}
@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 1680 1260 0 0 {name=l278 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 1680 1280 0 0 {name=l279 sig_type=std_logic lab=LOEN6}
 C {devices/lab_pin.sym} 1920 1280 0 0 {name=l280 sig_type=std_logic lab=LOP_M6}
 C {devices/lab_pin.sym} 1920 1300 0 0 {name=l281 sig_type=std_logic lab=LON_M6}
-C {lo_drv_msb.sym} 1800 1430 0 0 {name=xlo7}
+C {lo_drv.sym} 1800 1430 0 0 {name=xlo7}
 C {devices/lab_pin.sym} 1920 1400 0 0 {name=l282 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 1420 0 0 {name=l283 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1680 1400 0 0 {name=l284 sig_type=std_logic lab=LOP}
@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 1680 1420 0 0 {name=l285 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 1680 1440 0 0 {name=l286 sig_type=std_logic lab=LOEN7}
 C {devices/lab_pin.sym} 1920 1440 0 0 {name=l287 sig_type=std_logic lab=LOP_M7}
 C {devices/lab_pin.sym} 1920 1460 0 0 {name=l288 sig_type=std_logic lab=LON_M7}
-C {lo_drv_msb.sym} 2400 70 0 0 {name=xlo8}
+C {lo_drv.sym} 2400 70 0 0 {name=xlo8}
 C {devices/lab_pin.sym} 2520 40 0 0 {name=l289 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2520 60 0 0 {name=l290 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2280 40 0 0 {name=l291 sig_type=std_logic lab=LOP}
@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 2280 60 0 0 {name=l292 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2280 80 0 0 {name=l293 sig_type=std_logic lab=LOEN8}
 C {devices/lab_pin.sym} 2520 80 0 0 {name=l294 sig_type=std_logic lab=LOP_M8}
 C {devices/lab_pin.sym} 2520 100 0 0 {name=l295 sig_type=std_logic lab=LON_M8}
-C {lo_drv_msb.sym} 2400 230 0 0 {name=xlo9}
+C {lo_drv.sym} 2400 230 0 0 {name=xlo9}
 C {devices/lab_pin.sym} 2520 200 0 0 {name=l296 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2520 220 0 0 {name=l297 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=l298 sig_type=std_logic lab=LOP}
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 2280 220 0 0 {name=l299 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2280 240 0 0 {name=l300 sig_type=std_logic lab=LOEN9}
 C {devices/lab_pin.sym} 2520 240 0 0 {name=l301 sig_type=std_logic lab=LOP_M9}
 C {devices/lab_pin.sym} 2520 260 0 0 {name=l302 sig_type=std_logic lab=LON_M9}
-C {lo_drv_msb.sym} 2400 390 0 0 {name=xlo10}
+C {lo_drv.sym} 2400 390 0 0 {name=xlo10}
 C {devices/lab_pin.sym} 2520 360 0 0 {name=l303 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2520 380 0 0 {name=l304 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2280 360 0 0 {name=l305 sig_type=std_logic lab=LOP}
@@ -444,7 +444,7 @@ C {devices/lab_pin.sym} 2280 380 0 0 {name=l306 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2280 400 0 0 {name=l307 sig_type=std_logic lab=LOEN10}
 C {devices/lab_pin.sym} 2520 400 0 0 {name=l308 sig_type=std_logic lab=LOP_M10}
 C {devices/lab_pin.sym} 2520 420 0 0 {name=l309 sig_type=std_logic lab=LON_M10}
-C {lo_drv_msb.sym} 2400 550 0 0 {name=xlo11}
+C {lo_drv.sym} 2400 550 0 0 {name=xlo11}
 C {devices/lab_pin.sym} 2520 520 0 0 {name=l310 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2520 540 0 0 {name=l311 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2280 520 0 0 {name=l312 sig_type=std_logic lab=LOP}
@@ -452,7 +452,7 @@ C {devices/lab_pin.sym} 2280 540 0 0 {name=l313 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2280 560 0 0 {name=l314 sig_type=std_logic lab=LOEN11}
 C {devices/lab_pin.sym} 2520 560 0 0 {name=l315 sig_type=std_logic lab=LOP_M11}
 C {devices/lab_pin.sym} 2520 580 0 0 {name=l316 sig_type=std_logic lab=LON_M11}
-C {lo_drv_msb.sym} 2400 710 0 0 {name=xlo12}
+C {lo_drv.sym} 2400 710 0 0 {name=xlo12}
 C {devices/lab_pin.sym} 2520 680 0 0 {name=l317 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2520 700 0 0 {name=l318 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2280 680 0 0 {name=l319 sig_type=std_logic lab=LOP}
@@ -460,7 +460,7 @@ C {devices/lab_pin.sym} 2280 700 0 0 {name=l320 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2280 720 0 0 {name=l321 sig_type=std_logic lab=LOEN12}
 C {devices/lab_pin.sym} 2520 720 0 0 {name=l322 sig_type=std_logic lab=LOP_M12}
 C {devices/lab_pin.sym} 2520 740 0 0 {name=l323 sig_type=std_logic lab=LON_M12}
-C {lo_drv_msb.sym} 2400 870 0 0 {name=xlo13}
+C {lo_drv.sym} 2400 870 0 0 {name=xlo13}
 C {devices/lab_pin.sym} 2520 840 0 0 {name=l324 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2520 860 0 0 {name=l325 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2280 840 0 0 {name=l326 sig_type=std_logic lab=LOP}
@@ -468,7 +468,7 @@ C {devices/lab_pin.sym} 2280 860 0 0 {name=l327 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2280 880 0 0 {name=l328 sig_type=std_logic lab=LOEN13}
 C {devices/lab_pin.sym} 2520 880 0 0 {name=l329 sig_type=std_logic lab=LOP_M13}
 C {devices/lab_pin.sym} 2520 900 0 0 {name=l330 sig_type=std_logic lab=LON_M13}
-C {lo_drv_msb.sym} 2400 1030 0 0 {name=xlo14}
+C {lo_drv.sym} 2400 1030 0 0 {name=xlo14}
 C {devices/lab_pin.sym} 2520 1000 0 0 {name=l331 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2520 1020 0 0 {name=l332 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2280 1000 0 0 {name=l333 sig_type=std_logic lab=LOP}
@@ -476,7 +476,7 @@ C {devices/lab_pin.sym} 2280 1020 0 0 {name=l334 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2280 1040 0 0 {name=l335 sig_type=std_logic lab=LOEN14}
 C {devices/lab_pin.sym} 2520 1040 0 0 {name=l336 sig_type=std_logic lab=LOP_M14}
 C {devices/lab_pin.sym} 2520 1060 0 0 {name=l337 sig_type=std_logic lab=LON_M14}
-C {lo_drv_lsb.sym} 2400 1190 0 0 {name=xlol}
+C {lo_drv.sym} 2400 1190 0 0 {name=xlol}
 C {devices/lab_pin.sym} 2520 1160 0 0 {name=l338 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2520 1180 0 0 {name=l339 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2280 1160 0 0 {name=l340 sig_type=std_logic lab=LOP}

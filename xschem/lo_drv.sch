@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {LO driver (msb): NAND(LO, EN) + 2 inverters per phase; EN = 0 parks both outputs high; last stage NMOS / tf_over_tr for a high LOP/LON crossing} -400 -200 0 0 0.3 0.3 {}
+T {LO driver: NAND(LO, EN) + 2 inverters per phase; EN = 0 parks both outputs high; last stage NMOS / tf_over_tr for a high LOP/LON crossing} -400 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=LOP_IN}

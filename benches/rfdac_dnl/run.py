@@ -1,0 +1,175 @@
+"""rfdac_dnl: unit weights at transistor level (nominal and 30 fixed Monte Carlo seeds), the behavioural
+code loop, DNL/INL/amplitude range, LO leakage, and the carry codes at transistor level.
+
+    python -m benches.rfdac_dnl.run [--corners tt,ss,ff] [--mc 30] [--results DIR] [--netlist FILE]
+
+DUT: `rfdac_core` (the analog core of the xschem netlist; digital outputs emulated, see benches/tb.py).
+
+1. Nominal, per corner, codes 15, 16, 127, 128, 240, 255, both signs: wanted = (X0 - X1)/2 at f_LO.
+   The weight of cell i is w_i = k_type * I_i, with I_i its DC tail current (operating point) and
+   k_LSB = wanted(15) / sum(I_LSB), k_MSB = wanted(240) / sum(I_MSB) (complex: the LSB cells share one LO chain,
+   the MSB cells each have their own, so the two groups may differ in gain and phase).
+2. Behavioural loop: A(code) = |sum of the weights of the cells that code enables|; end-point LSB =
+   A(255)/255; DNL(k) = (A(k) - A(k-1))/LSB - 1; INL(k) = A(k)/LSB - k.
+3. The carry codes 15->16 and 127->128 simulated at transistor level must agree with the loop (design check
+   carry_agree, LSB).
+4. Monte Carlo (kit *_mm sections, spec seeds): per seed, code 255 at both signs -> that seed's I_i (with the
+   nominal k_type) and its LO leakage |X0 + X1| / |X0 - X1|. Rows: dnl (worst |DNL| of any code, worst seed),
+   amp_range (20log10 A(255)/A(1), worst seed), lo_leak (worst seed). The per-seed weights are saved for the
+   calibration loop (comparator issue).
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches import tb  # noqa: E402
+from slate import ngspice, results, rfdac, sizing, spec as sp  # noqa: E402
+from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
+
+HERE = REPO / "benches" / "rfdac_dnl"
+T_MEAS = (1e-9, 4e-9)
+NOMINAL_CODES = (15, 16, 127, 128, 240, 255)
+DESIGN_RESULTS = BUILD / "design_checks"
+
+
+def control() -> str:
+    vecs = " ".join(f"@m.xdut.xc{i}.xmt.msky130_fd_pr__nfet_01v8[id]" for i in range(rfdac.N_CELLS))
+    return (HERE / "rfdac_dnl.control").read_text().replace("CELL_CURRENTS", vecs)
+
+
+def read(d: Path, f_lo: float) -> tuple[complex, np.ndarray]:
+    cells = np.atleast_2d(np.loadtxt(d / "cells.dat"))
+    i0 = np.abs(cells[0, 1::2])                         # t = 0: the operating point
+    a = np.loadtxt(d / "out.dat")
+    return tb.dft(a[:, 0], a[:, 1] - a[:, 3], f_lo, *T_MEAS), i0
+
+
+def enabled(code: int) -> np.ndarray:
+    return np.array(rfdac.enables(code), dtype=bool)
+
+
+def loop(w: np.ndarray) -> dict:
+    """Behavioural code loop over all 256 codes from complex cell weights."""
+    amp = np.array([abs(w[enabled(k)].sum()) for k in range(256)])
+    lsb = amp[255] / 255
+    dnl = np.diff(amp) / lsb - 1                         # dnl[k-1] is DNL at code k
+    inl = amp / lsb - np.arange(256)
+    return {"amp": amp, "dnl": dnl, "inl": inl, "dnl_max": float(np.max(np.abs(dnl))),
+            "inl_max": float(np.max(np.abs(inl))), "amp_range_dB": float(20 * math.log10(amp[255] / amp[1]))}
+
+
+def carry_dnl(amp_of) -> dict:
+    lsb = amp_of(255) / 255
+    return {k: (amp_of(k) - amp_of(k - 1)) / lsb - 1 for k in (16, 128)}
+
+
+def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
+            view: str = "schematic", dut_netlist: Path | None = None) -> dict:
+    spec = sp.load()
+    z = sizing.params()
+    f_lo, f_s = z["timing_f_lo"], z["timing_f_s"]
+    ctl = control()
+    seeds = spec.mc_seeds(n_mc)
+    runs = []
+
+    def deck(cn, code, sign):
+        d = tb.deck("core", cn, [(code, sign)], ctl, f_s, view=view)
+        if dut_netlist is not None:                                  # a planted-fault copy of the netlist
+            d = d.replace(str(tb.bench.dut_netlist("rfdac", view)), str(dut_netlist))
+        return d
+
+    for c in corners:
+        cn = spec.corner(c)
+        for code in NOMINAL_CODES:
+            for sign in (0, 1):
+                runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/nom/c{code}s{sign}", deck(cn, code, sign), cn))
+        for s in seeds:
+            for sign in (0, 1):
+                runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/mc{s}/s{sign}", deck(cn, 255, sign), cn, seed=s))
+    dirs = ngspice.run_many(runs, BUILD / "sim", "rfdac_dnl")
+    lsb_mask = np.arange(rfdac.N_CELLS) < rfdac.N_LSB
+    out = {}
+    for c in corners:
+        nom = {}
+        for code in NOMINAL_CODES:
+            x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s0"], f_lo)
+            x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s1"], f_lo)
+            nom[code] = {"want": (x0 - x1) / 2, "leak": (x0 + x1) / 2, "i": i0}
+        k_lsb = nom[15]["want"] / nom[15]["i"][lsb_mask].sum()
+        k_msb = nom[240]["want"] / nom[240]["i"][~lsb_mask].sum()
+        kvec = np.where(lsb_mask, k_lsb, k_msb)
+        w_nom = kvec * nom[255]["i"]
+        ln = loop(w_nom)
+        tl = carry_dnl(lambda k: abs(nom[k]["want"]))
+        lp = carry_dnl(lambda k: ln["amp"][k])
+        agree = max(abs(tl[k] - lp[k]) for k in tl)
+        mc = []
+        for s in seeds:
+            x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s0"], f_lo)
+            x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s1"], f_lo)
+            lm = loop(kvec * i0)
+            mc.append({"seed": s, "dnl_max": lm["dnl_max"], "inl_max": lm["inl_max"],
+                       "amp_range_dB": lm["amp_range_dB"],
+                       "lo_leak_dBc": 20 * math.log10(max(abs(x0 + x1), 1e-15) / abs(x0 - x1)),
+                       "i_cells_A": i0.tolist()})
+        extra = {"k_lsb": [k_lsb.real, k_lsb.imag], "k_msb": [k_msb.real, k_msb.imag],
+                 "k_lsb_over_k_msb_dB": 20 * math.log10(abs(k_lsb) / abs(k_msb)),
+                 "k_phase_diff_deg": math.degrees(np.angle(k_lsb / k_msb)),
+                 "nominal": {"dnl_max": ln["dnl_max"], "inl_max": ln["inl_max"], "amp_range_dB": ln["amp_range_dB"],
+                             "carry_dnl_transistor": tl, "carry_dnl_loop": lp,
+                             "lo_leak_dBc": 20 * math.log10(max(abs(nom[255]["leak"]), 1e-15) / abs(nom[255]["want"]))},
+                 "mc": mc}
+        if mc:
+            meas = {"dnl": {"value": max(m["dnl_max"] for m in mc), "samples": [m["dnl_max"] for m in mc]},
+                    "amp_range": {"value": min(m["amp_range_dB"] for m in mc),
+                                  "samples": [m["amp_range_dB"] for m in mc]},
+                    "lo_leak": {"value": max(m["lo_leak_dBc"] for m in mc), "samples": [m["lo_leak_dBc"] for m in mc]}}
+            extra["inl_untrimmed_worst_lsb"] = max(m["inl_max"] for m in mc)
+            f = results.write("rfdac_dnl", view, c, "short", meas, extra, seeds, root=root)
+        else:
+            meas, f = {}, None
+        results.write("rfdac_dnl", view, c, "short", {"carry_agree": {"value": agree}}, root=design_root)
+        out[c] = {"file": f, "meas": meas, "extra": extra, "carry_agree": agree, "nominal_loop": ln}
+        msg = (f"rfdac_dnl {view} {c}: nominal DNL {ln['dnl_max']:.3f} INL {ln['inl_max']:.3f} LSB; carry 16/128 "
+               f"transistor {tl[16]:+.3f}/{tl[128]:+.3f} vs loop {lp[16]:+.3f}/{lp[128]:+.3f} LSB; "
+               f"k_LSB/k_MSB {extra['k_lsb_over_k_msb_dB']:+.2f} dB {extra['k_phase_diff_deg']:+.1f} deg")
+        if mc:
+            msg += (f"; MC({len(mc)}) worst DNL {meas['dnl']['value']:.3f} LSB, INL {extra['inl_untrimmed_worst_lsb']:.3f}"
+                    f" LSB, range {meas['amp_range']['value']:.2f} dB, LO leak {meas['lo_leak']['value']:.1f} dBc")
+        print(msg)
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="benches.rfdac_dnl.run")
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--mc", type=int, default=None)
+    ap.add_argument("--results", type=Path, default=RESULTS)
+    ap.add_argument("--netlist", type=Path, default=None, help="simulate this netlist instead (fault planting)")
+    a = ap.parse_args(argv)
+    try:
+        spec = sp.load()
+        corners = a.corners.split(",")
+        for c in corners:
+            spec.corner(c)
+    except sp.SpecError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    try:
+        measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, dut_netlist=a.netlist)
+    except ngspice.SimError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

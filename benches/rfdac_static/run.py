@@ -1,0 +1,118 @@
+"""rfdac_static: the whole RF-DAC (`rfdac`, full chip) at static codes, both signs, per corner.
+
+    python -m benches.rfdac_static.run [--corners tt,ss,ff] [--form short|full] [--results DIR]
+
+Per case: the differential output's fundamental at f_LO (complex DFT over whole LO periods) and the supply
+currents. With X0, X1 the fundamentals at SIGN = 0 and 1:
+  wanted = (X0 - X1)/2 (flips with SIGN), LO leakage = (X0 + X1)/2 (does not).
+Rows: fs_power (code 255, P = |wanted|^2 / (2 x 100 ohm)), power_fs (VDDA and VDDD at code 255, the load's
+current included: it comes from VDDA), power_code1_ratio. Extras: nominal amplitude range and LO leakage
+(their spec rows come from the Monte Carlo bench rfdac_dnl). Design checks at tt (issue 3's functional
+test): func_amp_err, func_phase_err against A_hand = 2 R_se (2/pi) code I_u.
+Short form: tt codes 0/1/16/255, ss and ff codes 1/255. Full form: codes 0,1,15,16,127,128,255 everywhere.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches import tb  # noqa: E402
+from slate import ngspice, results, rfdac, sizing, spec as sp  # noqa: E402
+from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
+
+HERE = REPO / "benches" / "rfdac_static"
+CONTROL = (HERE / "rfdac_static.control").read_text()
+T_MEAS = (2e-9, 8e-9)
+DESIGN_RESULTS = BUILD / "design_checks"
+FORMS = {"short": {"tt": (0, 1, 16, 255), "ss": (1, 255), "ff": (1, 255)},
+         "full": {c: (0, 1, 15, 16, 127, 128, 255) for c in ("tt", "ss", "ff")}}
+
+
+def analyse(d: Path, f_lo: float, corner: sp.Corner) -> dict:
+    a = np.loadtxt(d / "static.dat")
+    t = a[:, 0]
+    vp, vn, ia, idd = a[:, 1], a[:, 3], a[:, 5], a[:, 7]
+    m = (t >= T_MEAS[0] - 1e-15) & (t < T_MEAS[1] - 1e-15)
+    x = tb.dft(t, vp - vn, f_lo, *T_MEAS)
+    i_a, i_d = float(-ia[m].mean()), float(-idd[m].mean())
+    return {"X": x, "i_vdda_A": i_a, "i_vddd_A": i_d, "power_W": corner.vdda * i_a + corner.vddd * i_d}
+
+
+def measure(corners: list[str], form: str = "short", root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
+            view: str = "schematic") -> dict:
+    spec = sp.load()
+    z = sizing.params()
+    runs, cases = [], {}
+    for c in corners:
+        cn = spec.corner(c)
+        for code in FORMS[form][c]:
+            for sign in (0, 1):
+                name = f"rfdac_static/{view}/{c}/c{code}s{sign}"
+                runs.append(ngspice.Run(name, tb.deck("full", cn, [(code, sign)], CONTROL, z["timing_f_s"], view=view), cn))
+                cases[name] = (c, code, sign)
+    dirs = ngspice.run_many(runs, BUILD / "sim", "rfdac_static")
+    out = {}
+    r_diff = 2 * z["load_r_se"]
+    for c in corners:
+        cn = spec.corner(c)
+        res = {(code, sign): analyse(dirs[n], z["timing_f_lo"], cn) for n, (cc, code, sign) in cases.items() if cc == c}
+        codes = FORMS[form][c]
+        want = {k: (res[(k, 0)]["X"] - res[(k, 1)]["X"]) / 2 for k in codes}
+        leak = {k: (res[(k, 0)]["X"] + res[(k, 1)]["X"]) / 2 for k in codes}
+        p_fs = abs(want[255]) ** 2 / (2 * r_diff)
+        pw = {k: (res[(k, 0)]["power_W"] + res[(k, 1)]["power_W"]) / 2 for k in codes}
+        meas = {"fs_power": {"value": 10 * math.log10(p_fs / 1e-3)},
+                "power_fs": {"value": pw[255] * 1e3},
+                "power_code1_ratio": {"value": 100 * pw[1] / pw[255]}}
+        extra = {"amp_range_nominal_dB": 20 * math.log10(abs(want[255]) / abs(want[1])),
+                 "lo_leak_nominal_dBc": 20 * math.log10(max(abs(leak[255]), 1e-15) / abs(want[255])),
+                 "cases": {f"c{k}s{s}": {"amp_V": abs(r["X"]), "phase_deg": math.degrees(np.angle(r["X"])),
+                                         "i_vdda_A": r["i_vdda_A"], "i_vddd_A": r["i_vddd_A"], "power_W": r["power_W"]}
+                           for (k, s), r in res.items()}}
+        f = results.write("rfdac_static", view, c, form, meas, extra, root=root)
+        hand = lambda k: 2 * z["load_r_se"] * (2 / math.pi) * k * z["unit_i_unit"]  # noqa: E731
+        nz = [k for k in codes if k]
+        amp_err = max(abs(abs(res[(k, s)]["X"]) / hand(k) - 1) * 100 for k in nz for s in (0, 1))
+        ph_err = max(abs(((math.degrees(np.angle(res[(k, 1)]["X"])) - math.degrees(np.angle(res[(k, 0)]["X"]))) % 360)
+                         - 180) for k in nz)
+        results.write("rfdac_static", view, c, form, {"func_amp_err": {"value": amp_err},
+                                                      "func_phase_err": {"value": ph_err}}, root=design_root)
+        out[c] = {"file": f, "cases": res, "meas": meas, "extra": extra, "amp_err_pct": amp_err, "phase_err_deg": ph_err}
+        print(f"rfdac_static {view} {c}: full scale {meas['fs_power']['value']:.2f} dBm, P_FS "
+              f"{meas['power_fs']['value']:.2f} mW, P(1)/P_FS {meas['power_code1_ratio']['value']:.1f} %, "
+              f"range {extra['amp_range_nominal_dB']:.2f} dB, LO leak {extra['lo_leak_nominal_dBc']:.1f} dBc, "
+              f"vs hand {amp_err:.1f} %, phase flip err {ph_err:.2f} deg")
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="benches.rfdac_static.run")
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--form", choices=sorted(FORMS), default="short")
+    ap.add_argument("--results", type=Path, default=RESULTS)
+    a = ap.parse_args(argv)
+    try:
+        spec = sp.load()
+        corners = a.corners.split(",")
+        for c in corners:
+            spec.corner(c)
+    except sp.SpecError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    try:
+        measure(corners, a.form, a.results)
+    except ngspice.SimError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
