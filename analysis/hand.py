@@ -49,9 +49,10 @@ DESIGN = {
     # inversion, where Vth mismatch turns into the least current mismatch per area.
     "tail": {"model": "nfet_01v8", "L": 2.0, "gm_id": 6.0},
     # sign pair (the tail's cascode, thesis 1846): short for speed, moderate inversion for low Vgs.
-    # It carries only the baseband current (the LO is in the quad), so it need not be short: L = 0.5
-    # keeps its Vth mismatch, which moves the tail's Vds, out of the unit-current budget.
-    "sign": {"model": "nfet_01v8", "L": 0.5, "gm_id": 12.0},
+    # Minimum length: its gate is switched at every code change, and the charge it draws from the cascode
+    # bias scales with its gate area (an L = 0.5 version drew 10x more and starved VCASC in the sine test).
+    # Its Vth mismatch moves the tail's Vds; that term is in the unit-current budget (section 3).
+    "sign": {"model": "nfet_01v8", "L": 0.15, "gm_id": 12.0},
     # LO quad: low-Vt, minimum length (fastest switch; thick oxide of the source is not needed at 1.8 V).
     "quad": {"model": "nfet_01v8_lvt", "L": 0.15, "gm_id": 12.0},
     # Sooch triode device M5: long, so the square-law triode estimate holds (thesis 1816 asks for a
@@ -60,7 +61,9 @@ DESIGN = {
     # bias PMOS mirror that makes the second input-branch current from IREF: long, strong inversion
     "bias_p": {"model": "pfet_01v8", "L": 1.0, "gm_id": 8.0},
     "tail_vds_margin": 0.10,                     # V above the worst-corner Vdsat of the tail
-    "n_ref_units": 2,                            # IREF = 2 unit currents into the bias (2 unit devices)
+    # IREF = 8 unit currents into the bias (8 unit devices): the bias nodes' conductance (1/gm) sets how fast
+    # they recover from the charge the switching cells move (section 9)
+    "n_ref_units": 8,
     # matching: worst |DNL| over 30 MC samples x 15 carry codes ~ 450 draws -> 3.5 sigma, and the guide's
     # 30 % margin on the limit.
     "dnl_k_sigma": 3.5, "linear_margin": 1.3,
@@ -73,9 +76,10 @@ DESIGN = {
     "c_wire_lo_lsb": 25e-15,                     # F per LO phase: shared driver centred in the compact LSB group
     # digital: 8 data + sign registers and the decoder at 250 MHz; clock and data power estimate
     "c_reg_clk": 6e-15, "c_reg_int": 10e-15, "activity": 0.5, "c_dec_total": 150e-15,
-    # Vcasc decoupling per MSB cell: charge sharing with the sign gate it switches on moves the local Vcasc
-    # by < 50 mV (a cascode gate: the cell current moves by far less; settles through the bias line)
-    "vcasc_kick_max": 0.050,
+    # bias decoupling: a full-scale code step (all 255 units switching) may move VB by <= 15 mV and VCASC by
+    # <= 20 mV (charge / capacitance), and the sign-gate charge drawn at a heavy switching activity (a quarter
+    # of the units every sample) may pull VCASC down by <= 20 mV on average
+    "vb_kick_max": 0.015, "vcasc_kick_max": 0.020, "switch_activity": 0.25,
     # comparator: input pair for offset sigma with 30 % margin; the latch adds ~25 % (assumed, checked by
     # the MC bench of the comparator issue)
     "cmp_pair": {"model": "nfet_01v8", "L": 0.5}, "cmp_latch_factor": 1.25,
@@ -385,21 +389,35 @@ def analyse() -> dict:
                   "bias_W": p_bias, "total_fs_W": p_fs, "total_code1_W": p_1, "ratio_code1_pct": 100 * p_1 / p_fs}
     out["power"] = pwr
 
-    # ---- 9. Vcasc decoupling per MSB cell -------------------------------------------------------
-    c_sign_gate = w_msb * sign["W"] * dev["tt"][sk].at_vgs(vcasc)["cgg_w"]
-    c_dec = c_sign_gate * vcasc / D["vcasc_kick_max"]
-    out["vcasc_decap"] = {"c_sign_gate_msb_F": c_sign_gate, "c_decap_F": c_dec,
-                          "mos_cap": {"model": "nfet_01v8", "L": 2.0,
-                                      "W": rnd(c_dec / dev["tt"][ch.key("nfet_01v8", 2.0)].at_vgs(vcasc)["cgg_w"], 0.05)}}
+    # ---- 9. bias decoupling: what the switching cells take from VB and VCASC -----------------------
+    # Turning a cell on lifts its tails' drains out of triode: the channel charge under the gate falls from
+    # ~Cox WL Vov to ~2/3 of it, pushing q_t = Cox WL Vov / 3 = cgg_sat W Vov / 2 per unit into VB (turning off
+    # takes it back: no net charge, a kick). Turning the sign gate on charges it from VCASC through the TG and
+    # turning it off dumps that charge to VSSA: a net current drawn from VCASC proportional to activity.
+    to = tail["op"]["tt"]
+    q_t = 0.5 * to["cgg_w"] * tail["W"] * (to["vgs"] - to["vth"])
+    c_tails = n_units * to["cgg_w"] * tail["W"]
+    c_vb = n_units * q_t / D["vb_kick_max"]
+    q_s = dev["tt"][sk].at_vgs(vcasc - vds_tail_target)["cgg_w"] * sign["W"] * vcasc
+    c_vc = n_units * q_s / D["vcasc_kick_max"]
+    i_vc_avg = n_units * q_s * D["f_s"] * D["switch_activity"]
+    gm6 = {c: dev[c][sk].at_id_w(i_u / sign["W"], vsb=vds_tail_target)["gm_id"] * i_ref for c in corners}
+    k2 = dev["tt"][ch.key("nfet_01v8", 2.0)].at_vgs(0.9)["cgg_w"]
+    out["bias_decap"] = {"q_tail_unit_C": q_t, "c_tail_gates_F": c_tails, "c_vb_needed_F": c_vb,
+                         "q_sign_unit_C": q_s, "c_vcasc_needed_F": c_vc, "i_vcasc_avg_A": i_vc_avg,
+                         "vcasc_droop_V": {c: i_vc_avg / gm6[c] for c in corners},
+                         "vb": {"model": "nfet_01v8", "L": 2.0, "W": rnd(max(c_vb - c_tails, 0) / k2, 1.0)},
+                         "vcasc": {"model": "nfet_01v8", "L": 2.0, "W": rnd(c_vc / k2, 1.0)}}
 
     # ---- 9b. sign-gate switches: TG from Vcasc (PMOS does the work: its |Vgs| = Vcasc) + pull-down
-    # Settle the sign gate within T_s / 10 through the TG; the NMOS half matches the PMOS width.
-    t_set = 1 / D["f_s"] / 10
+    # Time constant of the sign gate through the TG: T_s / 40 (a cell must reach its current early in the
+    # sample: with T_s / 10 the sine test showed -29 dBc third harmonic from slow turn-on).
+    t_set = 1 / D["f_s"] / 40
     pk15, nk15 = ch.key("pfet_01v8", 0.15), ch.key("nfet_01v8", 0.15)
     ron_p = max(dev[c][pk15].at_vgs(head[c]["vcasc"])["ron_w"] for c in corners)
     sw = {}
     for wgt in [2 ** k for k in range(D["n_lsb_bits"])] + [w_msb]:
-        cg = wgt * sign["W"] * dev["tt"][sk].at_vgs(vcasc)["cgg_w"]
+        cg = wgt * sign["W"] * dev["tt"][sk].at_vgs(vcasc - vds_tail_target)["cgg_w"]
         wp_tg = max(D["inv_min"]["wn"], rnd(ron_p * cg / t_set, 0.01))
         sw[f"w{wgt}"] = {"tg_p_W": wp_tg, "tg_n_W": max(D["inv_min"]["wn"], rnd(wp_tg / 2)),
                          "pd_n_W": D["inv_min"]["wn"], "L": 0.15, "c_gate_F": cg, "tau_s": ron_p / wp_tg * cg}
@@ -455,7 +473,7 @@ def analyse() -> dict:
     a_unit = a_dev(tail["W"], tail["L"]) + 2 * a_dev(sign["W"], sign["L"]) + 4 * a_dev(quad["W"], quad["L"])
     a_cells = (n_units + 2 * (n_msb + 4)) * a_unit * D["area_overhead_core"]   # + dummy ring ~2 per cell
     a_lo = (n_msb + 1) * 2 * sum(lo_msb["tt"]["stage_scale"]) * 3.0 * D["area_overhead_core"]
-    a_decap = n_msb * out["vcasc_decap"]["mos_cap"]["W"] * 2.6
+    a_decap = (out["bias_decap"]["vb"]["W"] + out["bias_decap"]["vcasc"]["W"]) * 2.6
     a_dig = (n_regs * 20.0 + 30 * 7.5) * D["area_overhead_digital"]    # dfxtp_1 ~20 um^2, ~30 gates
     a_sw = (n_msb + 4) * 60.0                                                # TG/pull-down + gate logic
     a_rfdac = (a_cells + a_lo + a_decap + a_dig + a_sw) * 1e-6
@@ -491,7 +509,7 @@ def analyse() -> dict:
                  "quad": {k: quad[k] for k in ("model", "W", "L")}},
         "bias": {"i_ref": i_ref, "n_ref_units": n_ref, "M5": bias["M5"], "Mp": bias["Mp"], "vcasc_target": round(vcasc, 4),
                  "vds_tail_target": round(vds_tail_target, 4)},
-        "vcasc_decap": out["vcasc_decap"]["mos_cap"],
+        "bias_decap": {"vb": out["bias_decap"]["vb"], "vcasc": out["bias_decap"]["vcasc"]},
         "lo_driver": {"inv_min": D["inv_min"], "stage_scale": [round(s, 2) for s in lo_msb["tt"]["stage_scale"]],
                       "tf_over_tr": D["lo_tf_over_tr"]},
         "switch": {k: {"tg_p_W": v["tg_p_W"], "tg_n_W": v["tg_n_W"], "pd_n_W": v["pd_n_W"], "L": v["L"]}
@@ -577,6 +595,12 @@ def report(o: dict) -> str:
     s = c["sense"]
     p(f"  R_s = {s['R_s_ohm']:.0f} ohm ({s['model']}, L {s['L_um']} um), sigma_R {s['sigma_R_rel']*100:.2f} %, "
       f"MSB drop {s['v_drop_msb_V']:.3f} V, R-mismatch offset {s['offset_from_R_mismatch_mV']:.2f} mV (swapped out)")
+    b = o["bias_decap"]
+    p("\n== Bias decoupling (switching charge) ==")
+    p(f"  tail channel charge {b['q_tail_unit_C']*1e15:.2f} fC/unit -> VB needs {b['c_vb_needed_F']*1e12:.0f} pF "
+      f"(tail gates give {b['c_tail_gates_F']*1e12:.1f}); sign gate {b['q_sign_unit_C']*1e15:.2f} fC/unit -> VCASC "
+      f"{b['c_vcasc_needed_F']*1e12:.0f} pF; average VCASC load {b['i_vcasc_avg_A']*1e6:.0f} uA -> droop "
+      + ", ".join(f"{c} {v*1e3:.0f} mV" for c, v in b["vcasc_droop_V"].items()))
     a = o["area"]
     p("\n== Area budget ==")
     p(f"  RF-DAC {a['rfdac_mm2']:.4f} mm^2, cal {a['cal_mm2']:.4f} mm^2; parts (um^2): "
@@ -593,7 +617,8 @@ def report(o: dict) -> str:
         rows.append([f"switch {k}", "pfet/nfet_01v8", f"{v['tg_p_W']}/{v['tg_n_W']}", v["L"], f"TG p/n; pull-down n {v['pd_n_W']}"])
     rows.append(["bias M5", z["bias"]["M5"]["model"], z["bias"]["M5"]["W"], z["bias"]["M5"]["L"],
                  f"IREF {z['bias']['i_ref']*1e6:.0f} uA"])
-    rows.append(["Vcasc decap", z["vcasc_decap"]["model"], z["vcasc_decap"]["W"], z["vcasc_decap"]["L"], "per MSB cell"])
+    for k, v in z["bias_decap"].items():
+        rows.append([f"{k} decap", v["model"], v["W"], v["L"], "in the bias block"])
     rows.append(["cmp pair", z["comparator"]["pair"]["model"], z["comparator"]["pair"]["W"], z["comparator"]["pair"]["L"], ""])
     rows.append(["sense R", "res_high_po", z["sense"]["W"], z["sense"]["L"], f"{z['sense']['R']:.0f} ohm"])
     p(_t(rows, ["item", "model", "W um", "L um", "note"]))

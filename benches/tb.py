@@ -101,7 +101,8 @@ def digital_full(codes: list[tuple[int, int]], f_s: float) -> str:
 
 
 def digital_core(codes: list[tuple[int, int]], f_s: float) -> str:
-    """The digital block's outputs as sources. Sample k appears T_CQ after clock edge k (k = 0 at t = 0)."""
+    """The digital block's outputs as sources: sample 0 from t = 0, sample k >= 1 from T_CQ after clock edge k
+    (edge k at FIRST_CLK + k / f_s), as the registers of the full chip would switch them."""
     seq = [rfdac.outputs(c, s) for c, s in codes]
     out = ""
     for net in seq[0]:
@@ -111,7 +112,7 @@ def digital_core(codes: list[tuple[int, int]], f_s: float) -> str:
             continue
         pts = [(0.0, vals[0])]
         for k in range(1, len(vals)):
-            t = FIRST_CLK + (k - 1) / f_s + T_CQ
+            t = FIRST_CLK + k / f_s + T_CQ
             pts += [(t, vals[k - 1]), (t + T_EDGE, vals[k])]
         out += f"V{net} {net.lower()} 0 " + _pwl([(t, f'{{{v}*vddd}}') for t, v in pts]) + "\n"
     return out

@@ -1,5 +1,6 @@
 """The RF-DAC at transistor level: generated schematics are current, the xschem netlist has the cells the brief
 asks for and no ideal element, and the functional bench meets the hand analysis."""
+import cmath
 import math
 import re
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.rfdac_func import run as func
+from benches.rfdac_static import run as static
 from slate import netlist, sizing
 from spec import check
 
@@ -93,23 +94,24 @@ def test_other_ideal_elements_are_caught(nets, planted):
 
 
 def test_functional_bench_at_tt(nets, tmp_path, capsys):
-    out = func.measure(["tt"], root=tmp_path)["tt"]
+    """Issue 3: codes 0/1/16/255 at tt, both signs: fundamental within 10 % of the hand value, 180 deg flip
+    with SIGN, supply current falling with code; the registers hold the coded state (else the bench raises)."""
+    out = static.measure(["tt"], "short", root=tmp_path / "res", design_root=tmp_path / "dc")["tt"]
     z = sizing.params()
     res = out["cases"]
-    for (code, sign), r in res.items():
-        assert r["registers_held"], (code, sign)
+    assert all(r["registers_held"] for r in res.values())
     for code in (1, 16, 255):
         hand = 2 * z["load_r_se"] * (2 / math.pi) * code * z["unit_i_unit"]
         for sign in (0, 1):
-            assert abs(res[(code, sign)]["amp_V"] / hand - 1) < 0.10, (code, sign)
-        dphi = (res[(code, 1)]["phase_deg"] - res[(code, 0)]["phase_deg"]) % 360
+            assert abs(abs(res[(code, sign)]["X"]) / hand - 1) < 0.10, (code, sign)
+        dphi = math.degrees(cmath.phase(res[(code, 1)]["X"] / res[(code, 0)]["X"])) % 360
         assert abs(dphi - 180) < 10, code
-    assert res[(0, 0)]["amp_V"] < 0.1 * res[(1, 0)]["amp_V"]
-    supply = {c: res[(c, 0)]["i_vdda_A"] + res[(c, 0)]["i_vddd_A"] for c in (0, 1, 16, 255)}
+    assert abs(res[(0, 0)]["X"]) < 0.1 * abs(res[(1, 0)]["X"])
+    supply = {c: res[(c, 0)]["power_W"] for c in (0, 1, 16, 255)}
     assert supply[255] > supply[16] > supply[1] > supply[0]
     capsys.readouterr()
-    rc = check.main(["--spec", str(REPO / "analysis" / "checks.toml"), "--lock", "none", "--results", str(tmp_path),
-                     "--md", str(tmp_path / "r.md"), "--bench", "rfdac_func"])
+    rc = check.main(["--spec", str(REPO / "analysis" / "checks.toml"), "--lock", "none", "--results",
+                     str(tmp_path / "dc"), "--md", str(tmp_path / "r.md"), "--bench", "rfdac_static"])
     printed = capsys.readouterr().out
     assert rc == 0, printed
     assert "2 cells: 2 pass" in printed

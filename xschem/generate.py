@@ -8,7 +8,7 @@ schematics a reviewer opens in xschem); --check fails when they differ from what
 
 Cells
   rfdac_cell_w{1,2,4,8,16}  unit cell x weight: tail (static gate VB), sign pair (the tail's cascode, switched
-                            by TG-to-VCASC + pull-down), double-balanced LO quad; w16 also decouples VCASC
+                            by TG-to-VCASC + pull-down), double-balanced LO quad
   lo_drv                    NAND(LO, EN) + inverters per phase, last stage skewed; idle parks high (one
                             design for the 15 MSB drivers and the LSB cells' shared driver: equal LO phase)
   rfdac_bias                Sooch cascode mirror with two input branches from IREF -> VB, VCASC
@@ -90,10 +90,6 @@ def cell(z: dict, w: int) -> Schematic:
         fet(s, f"XTN{side}", "nfet_01v8", sw["tg_n_W"], sw["L"], "VCASC", f"SEL{side}", gate, "VSSA")
         fet(s, f"XTP{side}", "pfet_01v8", sw["tg_p_W"], sw["L"], "VCASC", f"SEL{side}B", gate, "VDDA")
         fet(s, f"XPD{side}", "nfet_01v8", sw["pd_n_W"], sw["L"], gate, f"SEL{side}B", "VSSA", "VSSA")
-    if w == z["architecture"]["msb_weight"]:
-        dc = z["vcasc_decap"]
-        wf, m = split(dc["W"])
-        fet(s, "XDC", dc["model"], wf, dc["L"], "VSSA", "VCASC", "VSSA", "VSSA", m)
     return s
 
 
@@ -139,7 +135,8 @@ def bias(z: dict) -> Schematic:
     n = int(b["n_ref_units"])
     t, g = u["tail"], u["sign"]
     s = Schematic("rfdac_bias", "Sooch cascode mirror, two input branches (thesis Fig. 6.6), one for the whole DAC. "
-                  "IREF = n_ref unit currents into branch B; its copy feeds branch A through a PMOS mirror")
+                  "IREF = n_ref unit currents into branch B; its copy feeds branch A through a PMOS mirror. "
+                  "VB and VCASC decoupled (MOS caps) against the cells' switching charge")
     ports(s, BIAS_PORTS)
     # branch B: IREF -> M4 (cascode, gate VCASC) on M3 (gate at the top of the branch: wide-swing) -> VB
     fet(s, "XM4", g["model"], g["W"], g["L"], "IREF", "VCASC", "N3", "VSSA", n)
@@ -151,10 +148,11 @@ def bias(z: dict) -> Schematic:
     # branch A: M6 diode (sign-type) on M5 in triode -> VCASC
     fet(s, "XM6", g["model"], g["W"], g["L"], "VCASC", "VCASC", "N5", "VSSA", n)
     fet(s, "XM5", b["M5"]["model"], b["M5"]["W"], b["M5"]["L"], "N5", "VCASC", "VSSA", "VSSA")
-    dc = z["vcasc_decap"]
-    wf, m = split(dc["W"])
-    fet(s, "XDCB", dc["model"], wf, dc["L"], "VSSA", "IREF", "VSSA", "VSSA", m)
-    fet(s, "XDCC", dc["model"], wf, dc["L"], "VSSA", "VCASC", "VSSA", "VSSA", m)
+    # MOS decoupling of VB (the IREF node) and VCASC against the charge the switching cells move
+    for nm, node in (("vb", "IREF"), ("vcasc", "VCASC")):
+        dc = z["bias_decap"][nm]
+        wf, m = split(dc["W"])
+        fet(s, f"XDC{nm.upper()}", dc["model"], wf, dc["L"], "VSSA", node, "VSSA", "VSSA", m)
     return s
 
 

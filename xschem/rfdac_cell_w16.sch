@@ -22,12 +22,12 @@ C {devices/lab_pin.sym} 20 40 0 0 {name=l1 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} -20 70 0 0 {name=l2 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l3 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l4 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MSA L=0.5 W=4.28 nf=1 ad=1.2412 pd=9.14 as=1.2412 ps=9.14 nrd=0.06776 nrs=0.06776 sa=0 sb=0 sd=0 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MSA L=0.15 W=1.64 nf=1 ad=0.4756 pd=3.86 as=0.4756 ps=3.86 nrd=0.17683 nrs=0.17683 sa=0 sb=0 sd=0 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l5 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} -20 230 0 0 {name=l6 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l7 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l8 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MSB L=0.5 W=4.28 nf=1 ad=1.2412 pd=9.14 as=1.2412 ps=9.14 nrd=0.06776 nrs=0.06776 sa=0 sb=0 sd=0 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MSB L=0.15 W=1.64 nf=1 ad=0.4756 pd=3.86 as=0.4756 ps=3.86 nrd=0.17683 nrs=0.17683 sa=0 sb=0 sd=0 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l9 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} -20 390 0 0 {name=l10 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l11 sig_type=std_logic lab=T}
@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} 20 1000 0 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 1030 0 0 {name=l26 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 20 1060 0 0 {name=l27 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l28 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 70 0 0 {name=MTNP L=0.15 W=2.01 nf=1 ad=0.5829 pd=4.6 as=0.5829 ps=4.6 nrd=0.14428 nrs=0.14428 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 70 0 0 {name=MTNP L=0.15 W=0.76 nf=1 ad=0.2204 pd=2.1 as=0.2204 ps=2.1 nrd=0.38158 nrs=0.38158 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 40 0 0 {name=l29 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 480 70 0 0 {name=l30 sig_type=std_logic lab=SELP}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l31 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 520 70 0 0 {name=l32 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 230 0 0 {name=MTPP L=0.15 W=4.02 nf=1 ad=1.1658 pd=8.62 as=1.1658 ps=8.62 nrd=0.07214 nrs=0.07214 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 230 0 0 {name=MTPP L=0.15 W=1.51 nf=1 ad=0.4379 pd=3.6 as=0.4379 ps=3.6 nrd=0.19205 nrs=0.19205 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 260 0 0 {name=l33 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l34 sig_type=std_logic lab=SELPB}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l35 sig_type=std_logic lab=GA}
@@ -67,12 +67,12 @@ C {devices/lab_pin.sym} 520 360 0 0 {name=l37 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 480 390 0 0 {name=l38 sig_type=std_logic lab=SELPB}
 C {devices/lab_pin.sym} 520 420 0 0 {name=l39 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 520 390 0 0 {name=l40 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 550 0 0 {name=MTNN L=0.15 W=2.01 nf=1 ad=0.5829 pd=4.6 as=0.5829 ps=4.6 nrd=0.14428 nrs=0.14428 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 550 0 0 {name=MTNN L=0.15 W=0.76 nf=1 ad=0.2204 pd=2.1 as=0.2204 ps=2.1 nrd=0.38158 nrs=0.38158 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 520 0 0 {name=l41 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 480 550 0 0 {name=l42 sig_type=std_logic lab=SELN}
 C {devices/lab_pin.sym} 520 580 0 0 {name=l43 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 520 550 0 0 {name=l44 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 710 0 0 {name=MTPN L=0.15 W=4.02 nf=1 ad=1.1658 pd=8.62 as=1.1658 ps=8.62 nrd=0.07214 nrs=0.07214 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 710 0 0 {name=MTPN L=0.15 W=1.51 nf=1 ad=0.4379 pd=3.6 as=0.4379 ps=3.6 nrd=0.19205 nrs=0.19205 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 740 0 0 {name=l45 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 480 710 0 0 {name=l46 sig_type=std_logic lab=SELNB}
 C {devices/lab_pin.sym} 520 680 0 0 {name=l47 sig_type=std_logic lab=GB}
@@ -82,8 +82,3 @@ C {devices/lab_pin.sym} 520 840 0 0 {name=l49 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 480 870 0 0 {name=l50 sig_type=std_logic lab=SELNB}
 C {devices/lab_pin.sym} 520 900 0 0 {name=l51 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l52 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1030 0 0 {name=MDC L=2 W=19.174 nf=1 ad=5.56046 pd=38.928 as=5.56046 ps=38.928 nrd=0.01512 nrs=0.01512 sa=0 sb=0 sd=0 mult=23 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1000 0 0 {name=l53 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 480 1030 0 0 {name=l54 sig_type=std_logic lab=VCASC}
-C {devices/lab_pin.sym} 520 1060 0 0 {name=l55 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 520 1030 0 0 {name=l56 sig_type=std_logic lab=VSSA}

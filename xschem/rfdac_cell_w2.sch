@@ -22,12 +22,12 @@ C {devices/lab_pin.sym} 20 40 0 0 {name=l1 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} -20 70 0 0 {name=l2 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l3 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l4 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MSA L=0.5 W=4.28 nf=1 ad=1.2412 pd=9.14 as=1.2412 ps=9.14 nrd=0.06776 nrs=0.06776 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MSA L=0.15 W=1.64 nf=1 ad=0.4756 pd=3.86 as=0.4756 ps=3.86 nrd=0.17683 nrs=0.17683 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l5 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} -20 230 0 0 {name=l6 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l7 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l8 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MSB L=0.5 W=4.28 nf=1 ad=1.2412 pd=9.14 as=1.2412 ps=9.14 nrd=0.06776 nrs=0.06776 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MSB L=0.15 W=1.64 nf=1 ad=0.4756 pd=3.86 as=0.4756 ps=3.86 nrd=0.17683 nrs=0.17683 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l9 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} -20 390 0 0 {name=l10 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l11 sig_type=std_logic lab=T}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 520 40 0 0 {name=l29 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 480 70 0 0 {name=l30 sig_type=std_logic lab=SELP}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l31 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 520 70 0 0 {name=l32 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 230 0 0 {name=MTPP L=0.15 W=0.51 nf=1 ad=0.1479 pd=1.6 as=0.1479 ps=1.6 nrd=0.56863 nrs=0.56863 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 230 0 0 {name=MTPP L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 260 0 0 {name=l33 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l34 sig_type=std_logic lab=SELPB}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l35 sig_type=std_logic lab=GA}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 520 520 0 0 {name=l41 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 480 550 0 0 {name=l42 sig_type=std_logic lab=SELN}
 C {devices/lab_pin.sym} 520 580 0 0 {name=l43 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 520 550 0 0 {name=l44 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 710 0 0 {name=MTPN L=0.15 W=0.51 nf=1 ad=0.1479 pd=1.6 as=0.1479 ps=1.6 nrd=0.56863 nrs=0.56863 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 710 0 0 {name=MTPN L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 740 0 0 {name=l45 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 480 710 0 0 {name=l46 sig_type=std_logic lab=SELNB}
 C {devices/lab_pin.sym} 520 680 0 0 {name=l47 sig_type=std_logic lab=GB}

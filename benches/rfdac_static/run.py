@@ -28,21 +28,27 @@ from slate import ngspice, results, rfdac, sizing, spec as sp  # noqa: E402
 from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 
 HERE = REPO / "benches" / "rfdac_static"
-CONTROL = (HERE / "rfdac_static.control").read_text()
+CONTROL = (HERE / "rfdac_static.control").read_text().replace(
+    "REGISTER_NETS", " ".join(f"v(xdut.{n})" for n in rfdac.output_nets()))
 T_MEAS = (2e-9, 8e-9)
 DESIGN_RESULTS = BUILD / "design_checks"
 FORMS = {"short": {"tt": (0, 1, 16, 255), "ss": (1, 255), "ff": (1, 255)},
          "full": {c: (0, 1, 15, 16, 127, 128, 255) for c in ("tt", "ss", "ff")}}
 
 
-def analyse(d: Path, f_lo: float, corner: sp.Corner) -> dict:
+def analyse(d: Path, f_lo: float, corner: sp.Corner, code: int, sign: int) -> dict:
+    regs = np.atleast_2d(np.loadtxt(d / "regs.dat"))[:, 1::2]
+    o = rfdac.outputs(code, sign)
+    want = np.array([o[n.upper()] for n in rfdac.output_nets()]) * corner.vddd
+    held = bool(np.all(np.abs(regs - want) < 0.3 * corner.vddd))
     a = np.loadtxt(d / "static.dat")
     t = a[:, 0]
     vp, vn, ia, idd = a[:, 1], a[:, 3], a[:, 5], a[:, 7]
     m = (t >= T_MEAS[0] - 1e-15) & (t < T_MEAS[1] - 1e-15)
     x = tb.dft(t, vp - vn, f_lo, *T_MEAS)
     i_a, i_d = float(-ia[m].mean()), float(-idd[m].mean())
-    return {"X": x, "i_vdda_A": i_a, "i_vddd_A": i_d, "power_W": corner.vdda * i_a + corner.vddd * i_d}
+    return {"X": x, "i_vdda_A": i_a, "i_vddd_A": i_d, "power_W": corner.vdda * i_a + corner.vddd * i_d,
+            "registers_held": held}
 
 
 def measure(corners: list[str], form: str = "short", root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
@@ -62,7 +68,11 @@ def measure(corners: list[str], form: str = "short", root: Path = RESULTS, desig
     r_diff = 2 * z["load_r_se"]
     for c in corners:
         cn = spec.corner(c)
-        res = {(code, sign): analyse(dirs[n], z["timing_f_lo"], cn) for n, (cc, code, sign) in cases.items() if cc == c}
+        res = {(code, sign): analyse(dirs[n], z["timing_f_lo"], cn, code, sign)
+               for n, (cc, code, sign) in cases.items() if cc == c}
+        bad = [k for k, r in res.items() if not r["registers_held"]]
+        if bad:
+            raise ngspice.SimError(f"rfdac_static {c}: registers did not hold the coded state for (code, sign) {bad}")
         codes = FORMS[form][c]
         want = {k: (res[(k, 0)]["X"] - res[(k, 1)]["X"]) / 2 for k in codes}
         leak = {k: (res[(k, 0)]["X"] + res[(k, 1)]["X"]) / 2 for k in codes}
