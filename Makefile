@@ -20,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 .PHONY: help venv tools pdk char hand hand-write hand-check unit-dc design-checks spec spec-strict \
-        synth schematics schematics-check netlist idealcheck func signoff test clean
+        synth schematics schematics-check netlist idealcheck static dnl fft bounce cmp benches signoff test clean
 
 help: ## list targets
 	@echo "slate-carrier targets (variables: CORNERS=$(CORNERS), MC=<samples>, SLATE_JOBS=<parallel sims>)"
@@ -76,16 +76,38 @@ netlist: schematics-check ## netlist rfdac from xschem headless (simulation + LV
 
 idealcheck: netlist ## (part of netlist) no ideal element inside rfdac
 
-func: netlist ## bench: whole RF-DAC at codes 0/1/16/255, both signs (tt); held against the hand analysis
-	@echo "== bench rfdac_func (tt)"
-	@$(PY) -m benches.rfdac_func.run --corners tt
+# ---- RF-DAC benches (FORM=short for CI, FORM=full for sign-off) ----------------------------------------
+FORM ?= short
+
+static: netlist ## bench: full chip at static codes, both signs: full scale, power, code-1 power (+ issue-3 functional check)
+	@echo "== bench rfdac_static ($(FORM), $(CORNERS))"
+	@$(PY) -m benches.rfdac_static.run --corners $(CORNERS) --form $(FORM)
+
+dnl: netlist ## bench: unit weights nominal + 30 MC seeds, code loop: DNL/INL, amplitude range, LO leakage, carry codes
+	@echo "== bench rfdac_dnl ($(CORNERS), MC $(if $(MC),$(MC),30))"
+	@$(PY) -m benches.rfdac_dnl.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
+
+fft: netlist ## bench: coherent single-tone FFT (tones, LO leakage, SFDR, PNG in build/plots)
+	@echo "== bench rfdac_fft ($(FORM), $(CORNERS))"
+	@$(PY) -m benches.rfdac_fft.run --corners $(CORNERS) --form $(FORM)
+
+bounce: netlist ## bench: 50 mV 10 MHz digital-supply bounce through a bond wire (spur) and VDDA rejection
+	@echo "== bench rfdac_bounce ($(CORNERS))"
+	@$(PY) -m benches.rfdac_bounce.run --corners $(CORNERS)
+
+cmp: $(STAMP) ## bench: comparator offset (30 MC), noise (.noise + trnoise check), 1 mV resolve, kickback, bounce shift
+	@echo "== bench cmp ($(CORNERS), MC $(if $(MC),$(MC),30))"
+	@$(PY) -m slate.netlist --top cmp_strongarm >/dev/null
+	@$(PY) -m benches.cmp.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
+
+benches: static dnl fft bounce cmp ## all benches
 
 # ---- benches --------------------------------------------------------------------------------------
 unit-dc: hand-check ## bench: Sooch bias + unit cells at DC, nominal and fixed-seed MC, all corners
 	@echo "== bench unit_dc (corners $(CORNERS))"
 	@$(PY) -m benches.unit_dc.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
 
-design-checks: unit-dc func ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
+design-checks: unit-dc static dnl cmp ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
 	@$(PY) -m spec.check --spec analysis/checks.toml --lock none --results $(BUILD)/design_checks \
 	  --md $(BUILD)/design_checks.md
 
@@ -97,11 +119,16 @@ spec-strict: $(STAMP) ## spec check with no pending cells (sign-off form: MISSIN
 	@$(PY) -m spec.check
 
 # ---- top level ------------------------------------------------------------------------------------
-signoff: design-checks ## main job: all benches, corners, MC, then the strict spec check
+signoff: ## main job: every bench in its full form at tt/ss/ff with MC, the design checks, the strict spec check
+	@$(MAKE) --no-print-directory FORM=full design-checks benches
 	@echo "== specification (strict)"
 	@$(MAKE) --no-print-directory spec-strict
 
-test: tools ## CI: pytest (short benches, tt/ss/ff, fixed-seed MC); no tests collected is a failure
+test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, spec check (pending allowed), pytest
+	@$(MAKE) --no-print-directory FORM=short design-checks benches
+	@echo "== specification (CI form: cells in spec/pending.toml may be PENDING)"
+	@$(MAKE) --no-print-directory spec
+	@echo "== pytest"
 	@rc=0; $(PY) -m pytest -q tests || rc=$$?; \
 	 if [ $$rc -eq 5 ]; then echo "error: pytest collected no tests"; exit 1; fi; exit $$rc
 

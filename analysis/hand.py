@@ -82,11 +82,18 @@ DESIGN = {
     "vb_kick_max": 0.015, "vcasc_kick_max": 0.020, "switch_activity": 0.25,
     # comparator: input pair for offset sigma with 30 % margin; the latch adds ~25 % (assumed, checked by
     # the MC bench of the comparator issue)
-    "cmp_pair": {"model": "nfet_01v8", "L": 0.5}, "cmp_latch_factor": 1.25,
+    # comparator offset: input pair plus the latch pairs divided by the integration gain (first sizing used a
+    # flat 1.25 latch factor and minimum-length latch devices: 5.3 mV simulated against 3.8 estimated)
+    "cmp_pair": {"model": "nfet_01v8", "L": 0.5},
+    "cmp_latch_n": {"W": 2.0, "L": 0.5}, "cmp_latch_p": {"W": 4.0, "L": 0.5},
+    # model-to-simulation factor of this offset estimate, from the comparator MC bench at the first sizing
+    # (6.5/0.5 pair, 2/0.5 and 4/0.5 latch: 3.8 mV estimated, 4.7 mV simulated): sizing uses estimate x 1.25
+    "cmp_offset_model_factor": 1.25,
     # comparator dynamics (estimates for M1; the comparator issue measures them): tail current during
     # integration, integration-node and output-node capacitance, latch device widths (L = 0.15)
-    "cmp_i_tail": 200e-6, "cmp_c_int": 30e-15, "cmp_c_out": 25e-15, "cmp_latch_wn": 2.0, "cmp_latch_wp": 4.0,
-    "cmp_gamma": 1.0,
+    "cmp_i_tail": 200e-6, "cmp_c_int": 20e-15, "cmp_c_int_per_um": 1.0e-15, "cmp_c_out": 25e-15,
+    "cmp_gamma": 1.0, "cmp_reset_wp": 1.0,
+    "cmp_tail_drop": 0.15,                       # V across the clocked tail switch at cmp_i_tail
     # sense resistor: res_high_po 1p41 (1.41 um wide); the trim step is 1/16 LSB (4 bits, +-0.5 LSB)
     "rs_model_width": 1.41, "trim_bits": 4, "trim_step_lsb": 1.0 / 16,
     # area: layout overhead factors on the sum of device areas (wells, contacts, routing, dummies)
@@ -425,28 +432,36 @@ def analyse() -> dict:
 
     # ---- 10. comparator input pair and sense ----------------------------------------------------
     cmp_lim = rows["cmp_offset_sigma"].limit
-    s_pair_max = cmp_lim / D["linear_margin"] / D["cmp_latch_factor"]
     L_in = D["cmp_pair"]["L"]
-    w_in = 0.5
-    while math.sqrt(2) * sigma_vth(kit, "nfet_01v8", w_in, L_in) * 1e3 > s_pair_max:
-        w_in += 0.5
-    s_pair = math.sqrt(2) * sigma_vth(kit, "nfet_01v8", w_in, L_in) * 1e3
-    # dynamics: integration until the latch PMOS turn on (|Vtp|), then regeneration with tau = C/gm
+    lnd, lpd = D["cmp_latch_n"], D["cmp_latch_p"]
     kT = 1.380649e-23 * (273.15 + corners["tt"].temp_c)
-    cmp_dyn = {}
-    for c, cn in corners.items():
-        ip = D["cmp_i_tail"] / 2
-        o_in = dev[c][ch.key("nfet_01v8", L_in)].at_id_w(ip / w_in)
-        vtp = dev[c][ch.key("pfet_01v8", 0.15)].at_vgs(cn.vdda / 2)["vth"]
-        t_int = D["cmp_c_int"] * vtp / ip
-        a_int = o_in["gm_w"] * w_in * t_int / D["cmp_c_int"]             # gain of the integration phase
-        gn = dev[c][ch.key("nfet_01v8", 0.15)].at_id_w(ip / D["cmp_latch_wn"])["gm_w"] * D["cmp_latch_wn"]
-        gp = dev[c][ch.key("pfet_01v8", 0.15)].at_id_w(ip / D["cmp_latch_wp"])["gm_w"] * D["cmp_latch_wp"]
-        tau = D["cmp_c_out"] / (gn + gp)
-        t_res = t_int + tau * math.log(cn.vdda / 2 / (a_int * 1e-3))
-        # input-referred thermal noise of the pair integrated over t_int (both devices)
-        vn = math.sqrt(2 * 4 * kT * D["cmp_gamma"] / (o_in["gm_w"] * w_in) / (2 * t_int))
-        cmp_dyn[c] = {"t_int_s": t_int, "a_int": a_int, "tau_s": tau, "t_resolve_1mV_s": t_res, "noise_Vrms": vn}
+
+    def cmp_model(w_in):
+        """Integration (until the latch PMOS turn on), regeneration (tau = C/gm), thermal noise, offset."""
+        dyn = {}
+        c_int = D["cmp_c_int"] + D["cmp_c_int_per_um"] * w_in
+        for c, cn in corners.items():
+            ip = D["cmp_i_tail"] / 2
+            o_in = dev[c][ch.key("nfet_01v8", L_in)].at_id_w(ip / w_in)
+            vtp = dev[c][ch.key("pfet_01v8", 0.15)].at_vgs(cn.vdda / 2)["vth"]
+            t_int = c_int * vtp / ip
+            a_int = o_in["gm_w"] * w_in * t_int / c_int             # gain of the integration phase
+            gn = dev[c][ch.key("nfet_01v8", lnd["L"])].at_id_w(ip / lnd["W"])["gm_w"] * lnd["W"]
+            gp = dev[c][ch.key("pfet_01v8", lpd["L"])].at_id_w(ip / lpd["W"])["gm_w"] * lpd["W"]
+            tau = D["cmp_c_out"] / (gn + gp)
+            t_res = t_int + tau * math.log(cn.vdda / 2 / (a_int * 1e-3))
+            vn = math.sqrt(2 * 4 * kT * D["cmp_gamma"] / (o_in["gm_w"] * w_in) / (2 * t_int))
+            dyn[c] = {"t_int_s": t_int, "a_int": a_int, "tau_s": tau, "t_resolve_1mV_s": t_res, "noise_Vrms": vn}
+        a = min(d["a_int"] for d in dyn.values())
+        sp_ = math.sqrt(2) * sigma_vth(kit, "nfet_01v8", w_in, L_in) * 1e3
+        sn = math.sqrt(2) * sigma_vth(kit, "nfet_01v8", lnd["W"], lnd["L"]) * 1e3 / a
+        spp = math.sqrt(2) * sigma_vth(kit, "pfet_01v8", lpd["W"], lpd["L"]) * 1e3 / a
+        return dyn, sp_, math.sqrt(sp_ ** 2 + sn ** 2 + spp ** 2), sn, spp
+
+    w_in = 1.0
+    while cmp_model(w_in)[2] * D["cmp_offset_model_factor"] > cmp_lim / D["linear_margin"]:
+        w_in += 0.5
+    cmp_dyn, s_pair, s_total, s_ln, s_lp = cmp_model(w_in)
     i_msb = w_msb * i_u
     trim_range_lsb = (2 ** D["trim_bits"] - 1) / 2 * D["trim_step_lsb"]
     # sense: resolve half a trim step with the comparator's 1 mV figure -> R_s
@@ -454,9 +469,12 @@ def analyse() -> dict:
     w_r = D["rs_model_width"]
     l_r = rnd(r_s / kit["rsh_res_high_po"] * w_r, 0.01)
     s_r = kit["ar_res_high_po"] / math.sqrt(w_r * l_r)
+    ron_t = max(dev[c][ch.key("nfet_01v8", 0.15)].at_vgs(corners[c].vdda)["ron_w"] for c in corners)
     out["comparator"] = {
+        "tail_W": rnd(2 * ron_t * D["cmp_i_tail"] / D["cmp_tail_drop"], 0.5),       # 2x the minimum
         "pair": {"model": D["cmp_pair"]["model"], "W": w_in, "L": L_in},
-        "sigma_pair_mV": s_pair, "sigma_total_est_mV": s_pair * D["cmp_latch_factor"], "dynamics": cmp_dyn,
+        "sigma_pair_mV": s_pair, "sigma_latch_n_mV": s_ln, "sigma_latch_p_mV": s_lp,
+        "sigma_total_est_mV": s_total, "dynamics": cmp_dyn,
         "trim": {"bits": D["trim_bits"], "step_lsb": D["trim_step_lsb"], "step_A": D["trim_step_lsb"] * i_u,
                  "range_lsb": trim_range_lsb,
                  "covers_sigma_msb": trim_range_lsb / (math.sqrt(2) * out["matching"]["sigma_msb_cell_lsb"])},
@@ -516,7 +534,12 @@ def analyse() -> dict:
                    for k, v in sw.items()},
         "digital": {"n_regs": n_regs, "reg_cell": "sky130_fd_sc_hd__dfxtp_1", "sign_reg_cell": "sky130_fd_sc_hd__dfxtp_4",
                     "clk_buf": "sky130_fd_sc_hd__clkbuf_8"},
-        "comparator": {"pair": out["comparator"]["pair"]},
+        "comparator": {"pair": out["comparator"]["pair"],
+                       "tail": {"model": "nfet_01v8", "W": out["comparator"]["tail_W"], "L": 0.15},
+                       "latch_n": {"model": "nfet_01v8", "W": lnd["W"], "L": lnd["L"]},
+                       "latch_p": {"model": "pfet_01v8", "W": lpd["W"], "L": lpd["L"]},
+                       "reset_p": {"model": "pfet_01v8", "W": D["cmp_reset_wp"], "L": 0.15},
+                       "inv": {"wn": D["inv_min"]["wn"], "wp": D["inv_min"]["wp"], "L": 0.15}},
         "trim": {"bits": D["trim_bits"], "step": D["trim_step_lsb"] * i_u},
         "sense": {"model": "res_high_po", "W": D["rs_model_width"], "L": l_r, "R": round(r_s, 1)},
         "load": {"r_se": D["r_load_se"]},
@@ -586,7 +609,8 @@ def report(o: dict) -> str:
     c = o["comparator"]
     p("\n== Comparator and sense ==")
     p(f"  input pair {c['pair']['model']} W={c['pair']['W']} L={c['pair']['L']}: sigma {c['sigma_pair_mV']:.2f} mV, "
-      f"with latch est. {c['sigma_total_est_mV']:.2f} mV")
+      f"latch n/p {c['sigma_latch_n_mV']:.2f}/{c['sigma_latch_p_mV']:.2f} mV (after the integration gain), "
+      f"total est. {c['sigma_total_est_mV']:.2f} mV")
     for k, d in c["dynamics"].items():
         p(f"  {k}: integration {d['t_int_s']*1e12:.0f} ps (gain {d['a_int']:.1f}), tau {d['tau_s']*1e12:.1f} ps, "
           f"1 mV resolved in ~{d['t_resolve_1mV_s']*1e9:.2f} ns, input noise ~{d['noise_Vrms']*1e3:.2f} mV rms")

@@ -52,14 +52,14 @@ def jobs_default() -> int:
         return cores()
 
 
-def header(corner: Corner, seed: int | None = None, title: str = "slate-carrier bench") -> str:
+def header(corner: Corner, seed: int | None = None, title: str = "slate-carrier bench", klu: bool = True) -> str:
     lines = [f"* {title} | corner {corner.name} ({corner.process}, {corner.temp_c} C, "
              f"VDDA {corner.vdda} V, VDDD {corner.vddd} V)" + (f" | MC seed {seed}" if seed is not None else ""),
              pdk.lib_line(corner.process, mismatch=seed is not None),
              f".temp {corner.temp_c}",
-             f".param vdda={corner.vdda} vddd={corner.vddd}",
-             # KLU: measured 1.7x faster than Sparse 1.3 on the RF-DAC's registers (1500 devices)
-             ".option klu"]
+             f".param vdda={corner.vdda} vddd={corner.vddd}"]
+    if klu:     # KLU: measured 1.7x faster than Sparse 1.3 on the RF-DAC's registers; .noise does not support it
+        lines.append(".option klu")
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
@@ -73,6 +73,7 @@ class Run:
     seed: int | None = None
     timeout: float = 1800.0
     threads: int = 0         # OpenMP threads for device evaluation; 0 = ngspice's default
+    klu: bool = True
 
 
 def run(r: Run, root: Path) -> Path:
@@ -88,7 +89,7 @@ def run(r: Run, root: Path) -> Path:
         init += f"set num_threads={int(r.threads)}\n"
     (d / ".spiceinit").write_text(init)
     deck = d / "deck.spice"
-    deck.write_text(header(r.corner, r.seed, r.name) + r.deck.rstrip() + "\n.end\n")
+    deck.write_text(header(r.corner, r.seed, r.name, r.klu) + r.deck.rstrip() + "\n.end\n")
     NGspiceSimulator.run(deck, ["-b"], timeout=r.timeout, cwd=d, stdout=open(d / "stdout.txt", "w"),
                          stderr=open(d / "stderr.txt", "w"))
     log = ""

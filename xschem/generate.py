@@ -16,6 +16,7 @@ Cells
   rfdac_digital             rfdac_dec + sky130_fd_sc_hd__dfxbp_1 registers + clock buffer (VDDD/VSSD)
   rfdac_core                bias + 19 cells + 16 LO drivers (VDDA/VSSA)
   rfdac                     top level = rfdac_core + rfdac_digital
+  cmp_strongarm             StrongARM calibration comparator (the `cal` block's comparator)
 """
 from __future__ import annotations
 
@@ -267,6 +268,40 @@ def top(z: dict) -> Schematic:
     return s
 
 
+CMP_PORTS = [("CLK", "in"), ("INP", "in"), ("INN", "in"), ("VDDA", "inout"), ("VSSA", "inout"),
+             ("Q", "out"), ("QB", "out")]
+
+
+def comparator(z: dict) -> Schematic:
+    """StrongARM latch (reset while CLK low, evaluate while high), output inverters and a NOR SR latch.
+    Q = 1 after an evaluation with V(INP) > V(INN); Q holds through the next reset."""
+    c = z["comparator"]
+    s = Schematic("cmp_strongarm", "StrongARM comparator: clocked tail, input pair (sized for offset, "
+                  "analysis/hand.py), cross-coupled NMOS/PMOS latch, 4 reset PMOS, output inverters, NOR SR latch")
+    ports(s, CMP_PORTS)
+    p, t, ln, lp, rp, inv = c["pair"], c["tail"], c["latch_n"], c["latch_p"], c["reset_p"], c["inv"]
+    fet(s, "XM0", t["model"], t["W"], t["L"], "S", "CLK", "VSSA", "VSSA")
+    fet(s, "XM1", p["model"], p["W"], p["L"], "X1", "INP", "S", "VSSA")
+    fet(s, "XM2", p["model"], p["W"], p["L"], "X2", "INN", "S", "VSSA")
+    fet(s, "XM3", ln["model"], ln["W"], ln["L"], "A", "B", "X1", "VSSA")
+    fet(s, "XM4", ln["model"], ln["W"], ln["L"], "B", "A", "X2", "VSSA")
+    fet(s, "XM5", lp["model"], lp["W"], lp["L"], "A", "B", "VDDA", "VDDA")
+    fet(s, "XM6", lp["model"], lp["W"], lp["L"], "B", "A", "VDDA", "VDDA")
+    for k, node in enumerate(("A", "B", "X1", "X2"), 7):
+        fet(s, f"XM{k}", rp["model"], rp["W"], rp["L"], node, "CLK", "VDDA", "VDDA")
+    # A falls when INP > INN: OP = not A, ON = not B
+    for nm, a, y in (("IA", "A", "OP"), ("IB", "B", "ON")):
+        fet(s, f"XN{nm}", "nfet_01v8", inv["wn"], inv["L"], y, a, "VSSA", "VSSA")
+        fet(s, f"XP{nm}", "pfet_01v8", inv["wp"], inv["L"], y, a, "VDDA", "VDDA")
+    # NOR SR latch: Q = NOR(ON, QB), QB = NOR(OP, Q)
+    for y, a, b in (("Q", "ON", "QB"), ("QB", "OP", "Q")):
+        fet(s, f"XNR{y}a", "nfet_01v8", inv["wn"], inv["L"], y, a, "VSSA", "VSSA")
+        fet(s, f"XNR{y}b", "nfet_01v8", inv["wn"], inv["L"], y, b, "VSSA", "VSSA")
+        fet(s, f"XPR{y}a", "pfet_01v8", 2 * inv["wp"], inv["L"], f"m{y}", a, "VDDA", "VDDA")
+        fet(s, f"XPR{y}b", "pfet_01v8", 2 * inv["wp"], inv["L"], y, b, f"m{y}", "VDDA")
+    return s
+
+
 def build(gl_text: str) -> dict[str, str]:
     """All generated files: name -> text."""
     z = sizing.load()
@@ -275,7 +310,7 @@ def build(gl_text: str) -> dict[str, str]:
     files: dict[str, str] = {}
     makers = [lambda w=w: cell(z, w) for w in (1, 2, 4, 8, 16)] + [
         lambda: lo_driver(z), lambda: bias(z), lambda: decoder(gl_text),
-        lambda: digital(z), lambda: core(z)]
+        lambda: digital(z), lambda: core(z), lambda: comparator(z)]
     for make in makers:                  # in dependency order: a symbol exists before it is placed
         s = make()
         files[f"{s.name}.sch"] = s.text()

@@ -15,8 +15,8 @@ U:635–642, cells summed in parallel, U:654). Our figures are not retyped here:
 | Binary LSB weights built from parallel unit cells (T:1878) | every cell, LSB *and* MSB, is `mult` × the unit devices (tail, sign and quad), so current density and Vds are identical in all cells |
 | Idle cell draws no current; its LO driver stops (T:1670, T:1694, T:1896, T:1926) | same |
 | Sooch high-swing cascode mirror with two input branches (T:1826–1838, eq. 6.14/6.15) | same topology; the M5 triode ratio generalised from eq. 6.12 (T:1812) to a chosen tail Vds (`eq_sooch_ratio` in hand.py) and checked in simulation as T:1816 asks (bench `unit_dc`) |
-| LO drivers: one inverter chain per MSB cell, one shared by the LSB cells, gated by the cell's enable (T:1926, T:1932) | same |
-| Registers of two latches synchronise the cells (T:1696, T:1944) | sky130_fd_sc_hd flip-flops, instantiated from the kit (brief) |
+| LO drivers: one inverter chain per MSB cell, one shared by the LSB cells, gated by the cell's enable (T:1926, T:1932) | same, and all 16 are one drawn design so the LSB group's LO phase equals the MSB cells' (a 24° difference cost 1.7 LSB DNL at the major carry) |
+| Registers of two latches synchronise the cells (T:1696, T:1944) | 21 sky130_fd_sc_hd flip-flops (cell enables, shared-LSB LO enable, sign) and a nand/inverter pair per cell side, instantiated from the kit (brief); the source's custom differential latch (T:1946) is not ported |
 | Thermometer encoder synthesised from HDL (T:1684, T:1692) | Verilog + Yosys onto sky130_fd_sc_hd |
 | Common-centroid layout with dummies (T:1868–1878, Fig. 6.11) | unary cells in common centroid with a dummy ring (layout issue) |
 
@@ -66,9 +66,11 @@ U:635–642, cells summed in parallel, U:654). Our figures are not retyped here:
    the tail gate at its bias permanently and switch the cell on and off with the sign pair's gates (the
    source's serial transmission gate to the cascode bias and parallel pull-down, T:1846): with both sign gates
    low the tail's drain collapses and the cell carries no current, so current still falls with code and the
-   tail source is still digitally switched. The switched gates are the small sign devices; each MSB cell gets
-   a local MOS decoupling capacitor on its cascode-bias node (`vcasc_decap`). One shared mirror means the
-   static current of every cell comes from the same reference, so no per-cell mirror error enters DNL.
+   tail source is still digitally switched. One shared mirror means the static current of every cell comes
+   from the same reference, so no per-cell mirror error enters DNL. The switching still moves charge: the
+   tails' channel charge into VB and the sign gates' charge out of VCASC. The bias therefore runs at IREF = 8
+   unit currents and carries MOS decoupling on both nodes, sized from that charge; the sign pair is
+   minimum length so its gate charge is small. The remaining dynamic error is reported in analysis/M1.md.
 
 7. **Resolution and matching target.** The source runs 9 bits (8 + sign) behind a ΔΣ modulator and a mismatch
    shaper (T:1444, T:1464, T:1521) and sizes nothing for static DNL. We keep 8 + sign bits but have neither

@@ -15,10 +15,11 @@ naming any missing EDA tool. No apt packages are needed on the `chip` machine: n
 netgen, Yosys, KLayout, OpenVAF and sky130A in `$PDK_ROOT` (default `/opt/pdk`) are preinstalled.
 `make help` lists every target. All generated files go to `build/` (ignored by git).
 
-**State at milestone 1:** only the hand analysis and the `unit_dc` bench exist. `make signoff` runs them and
-then the strict specification check, which **fails** because no bench yet measures the 14 rows (MISSING is
-never a pass). `make test` passes: the spec check there accepts the cells listed in `spec/pending.toml`, and
-prints them as PENDING with the issue that will fill each.
+**State:** the hand analysis, the RF-DAC and the comparator at schematic level with every schematic bench
+exist. `make signoff` runs them in their full forms and then the strict specification check, which still
+**fails**: the extracted-view rows (layout issues), the areas and INL-after-trim have no bench yet (MISSING is
+never a pass). `make test` passes: its spec check accepts the cells listed in `spec/pending.toml`, printing
+each as PENDING with the issue that will fill it; a listed cell that gets measured fails as STALE.
 
 ## Layout of the repository
 
@@ -36,17 +37,49 @@ prints them as PENDING with the issue that will fill each.
 | `slate/` | glue: spec loading, trimmed kit library, ngspice runs via spicelib, results files, sizing params |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere |
 
+## The RF-DAC (`xschem/rfdac.sym`)
+
+Pins, in the order of the subcircuit: `LOP LON CLK SIGN D7 D6 D5 D4 D3 D2 D1 D0 VDDA VSSA VDDD VSSD IREF OUTP OUTN`.
+`LOP/LON` rail-to-rail LO (1 GHz), `CLK` sample clock (250 MHz, registers load on the rising edge), `SIGN` and
+`D7..D0` the code (sign-magnitude; SIGN = 0 steers the current to OUTP), `IREF` the reference current input
+(`bias.i_ref` of the sizing table into the pin; the pin is also the tails' gate bias), `OUTP/OUTN` open-drain
+outputs for 2 x 50 ohm to VDDA. VDDA/VSSA (analog core) and VDDD/VSSD (registers, decoder) are separate nets.
+`rfdac = rfdac_core + rfdac_digital`; every schematic is generated from `analysis/sizing.json` and the Yosys
+netlist by `xschem/generate.py` (`make schematics`), committed, and checked current by `make test`.
+
+## Benches
+
+Each bench is `benches/<name>/run.py` (with its ngspice `.control` script); `benches/tb.py` writes the bench
+elements around the DUT. Results go to `build/results/<view>/<bench>/<corner>.json`; `make spec` holds them
+against the table. Run one bench at one corner, e.g.:
+
+    make dnl CORNERS=tt MC=5          # or: .venv/bin/python -m benches.rfdac_dnl.run --corners tt --mc 5
+    make static CORNERS=ss FORM=full
+
+| bench | DUT | measures (rows) | time here, 8 cores | CI machine, 2 cores |
+|---|---|---|---|---|
+| unit_dc | bias + unit cells (SPICE) | design checks vs hand analysis, 30 MC | 11 s | ~40 s |
+| rfdac_static | full chip, static codes, both signs | fs_power, power_fs, power_code1_ratio; issue-3 functional check | 80 s | ~2.5 min |
+| rfdac_dnl | analog core, nominal + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop | 3.6 min | ~7 min |
+| rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG | 2 min | ~4 min |
+| rfdac_bounce | full chip + core, 104 ns | bounce_spur; VDDA rejection (reported) | 1 min | ~3 min |
+| cmp | comparator, 30 MC + bounce per corner | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift | 3.5 min | ~5 min |
+
+Where the analog core is simulated alone, the digital block's outputs come from bench sources that switch
+like its registers (see `benches/tb.py`); the full chip is simulated wherever the digital block matters
+(power, the functional test, supply bounce) and agrees with the core at nominal (rfdac_static vs rfdac_dnl).
+
 ## Useful targets
 
     make hand                      # derivations, headroom/power/area, sizing table, spec table (< 10 s)
     make hand-write                # regenerate analysis/sizing.json after a design change
     make unit-dc CORNERS=tt MC=5   # one bench, chosen corners and MC sample count
+    make netlist                   # synthesise, regenerate-check and netlist the schematics, ideal-element check
     make design-checks             # unit_dc at tt/ss/ff, 30 seeds, against analysis/checks.toml
     make spec / make spec-strict   # spec check with / without the pending list
     SLATE_JOBS=2 make test         # limit parallel ngspice runs
 
-Times on this machine (8 cores): `make hand` ~3 s (first run also characterises, ~1 s); `unit_dc` at three
-corners with 30 MC seeds ~11 s; `make test` ~60 s including creating the venv.
+Times: `make hand` ~3 s (first run also characterises, ~1 s); `make test` about 25 min on 2 cores.
 
 ## Simulation notes
 

@@ -81,3 +81,31 @@ systematic term, and still tighter than what the DNL row implies for code 1 (0.5
   table the schematics and layout read (`slate/sizing.py` turns it into SPICE `.param`s).
 - `benches/unit_dc` — the first bench on the real devices (Sooch bias + unit cells), run through spicelib at
   tt/ss/ff with 30 fixed MC seeds; `analysis/checks.toml` holds it against the hand analysis.
+
+## After M1: design changes found by simulation (limits unchanged)
+
+The table above is the M1 record. The limits are frozen; the design kept changing where the benches showed
+a fault the hand analysis had missed. Each change went into `analysis/hand.py` (so `make hand` prints the
+current numbers and `analysis/sizing.json` follows), with the reason in a comment there:
+
+1. **One LO driver design for all 16 drivers** (issue 4, `rfdac_dnl`). The first sizing gave the shared LSB
+   driver 5 stages and the MSB drivers 3: the two groups' LO phases differed by 24°, the LSB group's weight
+   added as a rotated phasor, and the carry 127→128 had DNL = 1.7 LSB (transistor level and the behavioural
+   loop agreed). With one drawn chain for all drivers: 0.5° and nominal DNL 0.07–0.08 LSB. The hand analysis
+   now estimates the residual phase from the load difference.
+2. **Registers** (issue 3): 21 sky130_fd_sc_hd flip-flops (19 cell enables, the shared-LSB LO enable, the
+   sign) and a nand/inverter pair per cell side instead of 54 flip-flops: the same function, 45 % fewer
+   devices, 1.6× faster full-chip simulation.
+3. **Bias against switching charge** (issue 4, `rfdac_fft`). In the sine test the full-scale tone shrank by half
+   over 250 ns: every sign-gate toggle draws charge from VCASC (L = 0.5 µm sign devices: 12 fF per unit), far
+   more than the 44 µA Sooch branch supplies. Now: sign pair at L = 0.15 µm (10× less gate charge; its Vth
+   mismatch term stays inside the σ_u budget), IREF = 8 unit currents (4× the bias conductance), and MOS
+   decoupling of VB and VCASC in the bias block sized from the switching charge (`bias_decap`).
+4. **Faster sign-gate switches** (issue 4): TG time constant T_s/40 instead of T_s/10.
+
+Known weakness, reported and not hidden: **dynamic linearity**. A cell turning on lifts its tails out of
+triode and their channel charge (≈ 6.7 fC per unit) moves VB; the bias node recovers with a time constant of
+~100 ns, so VB follows the number of cells that are on, and the per-unit current with it (6 × ΔVB). The coherent
+sine test shows third-order distortion near −31 dBc (SFDR ≈ 31 dB). No specification row covers SFDR; the
+LO-leakage, full-scale and DNL rows are measured statically. Remedies for a later revision: a charge-
+compensation capacitor per cell driven by the complementary enable in the VDDA domain, or a fast VB regulator.
