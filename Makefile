@@ -20,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 .PHONY: help venv tools pdk char hand hand-write hand-check unit-dc design-checks spec spec-strict \
-        synth schematics schematics-check netlist idealcheck static dnl fft bounce cmp benches signoff test clean
+        synth schematics schematics-check netlist idealcheck static dnl fft bounce cmp cal cal-loop benches signoff test clean
 
 help: ## list targets
 	@echo "slate-carrier targets (variables: CORNERS=$(CORNERS), MC=<samples>, SLATE_JOBS=<parallel sims>)"
@@ -73,6 +73,8 @@ schematics-check: synth ## fail if the committed xschem files are not what the g
 netlist: schematics-check ## netlist rfdac from xschem headless (simulation + LVS forms), check for ideal elements
 	@$(PY) -m slate.tools xschem
 	@$(PY) -m slate.netlist --top rfdac
+	@$(PY) -m slate.netlist --top cmp_strongarm
+	@$(PY) -m slate.netlist --top cal
 
 idealcheck: netlist ## (part of netlist) no ideal element inside rfdac
 
@@ -100,14 +102,23 @@ cmp: $(STAMP) ## bench: comparator offset (30 MC), noise (.noise + trnoise check
 	@$(PY) -m slate.netlist --top cmp_strongarm >/dev/null
 	@$(PY) -m benches.cmp.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
 
-benches: static dnl fft bounce cmp ## all benches
+cal: netlist ## bench: calibration path at transistor level (trim law, sense decisions with SWAP)
+	@echo "== bench cal ($(CORNERS))"
+	@$(PY) -m slate.netlist --top cal >/dev/null
+	@$(PY) -m benches.cal.run --corners $(CORNERS) --form $(FORM)
+
+cal-loop: hand ## behavioural calibration loop on the measured pieces -> INL after trim (needs dnl, cmp, cal)
+	@echo "== calibration loop ($(CORNERS))"
+	@$(PY) -m benches.cal_loop.run --corners $(CORNERS)
+
+benches: static dnl fft bounce cmp cal cal-loop ## all benches
 
 # ---- benches --------------------------------------------------------------------------------------
-unit-dc: hand-check ## bench: Sooch bias + unit cells at DC, nominal and fixed-seed MC, all corners
+unit-dc: hand-check netlist ## bench: Sooch bias + unit cells at DC, nominal and fixed-seed MC, all corners
 	@echo "== bench unit_dc (corners $(CORNERS))"
 	@$(PY) -m benches.unit_dc.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
 
-design-checks: unit-dc static dnl cmp ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
+design-checks: unit-dc static dnl cmp cal ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
 	@$(PY) -m spec.check --spec analysis/checks.toml --lock none --results $(BUILD)/design_checks \
 	  --md $(BUILD)/design_checks.md
 

@@ -96,6 +96,12 @@ DESIGN = {
     "cmp_tail_drop": 0.15,                       # V across the clocked tail switch at cmp_i_tail
     # sense resistor: res_high_po 1p41 (1.41 um wide); the trim step is 1/16 LSB (4 bits, +-0.5 LSB)
     "rs_model_width": 1.41, "trim_bits": 4, "trim_step_lsb": 1.0 / 16,
+    "cmp_resolve_v": 1e-3,                       # the brief's comparator figure: it resolves 1 mV
+    "cmp_iso_r": 1000.0, "cmp_iso_c": 1.0e-12,   # comparator input filter (see sizing 'sense')
+    # trim: the 16th unit of each MSB cell has its own gate, at a tap of a 16-tap ladder centred on VB
+    # (tap 8 = VB): bipolar (-8..+7 steps), static (no switch in the signal path), off with its cell.
+    "trim_ladder_r": 2000.0,                     # ohm per ladder segment (res_high_po 0p35)
+    "trim_unit_kick_max_lsb": 1.0 / 32,          # the trim unit's own channel-charge kick on its gate node
     # area: layout overhead factors on the sum of device areas (wells, contacts, routing, dummies)
     "area_overhead_core": 4.0, "area_overhead_digital": 2.0,
 }
@@ -464,8 +470,8 @@ def analyse() -> dict:
     cmp_dyn, s_pair, s_total, s_ln, s_lp = cmp_model(w_in)
     i_msb = w_msb * i_u
     trim_range_lsb = (2 ** D["trim_bits"] - 1) / 2 * D["trim_step_lsb"]
-    # sense: resolve half a trim step with the comparator's 1 mV figure -> R_s
-    r_s = rows["cmp_resolve_time"].limit and 1e-3 / (0.5 * D["trim_step_lsb"] * i_u)
+    # sense: half a trim step of current through R_s must give the comparator's resolution figure
+    r_s = D["cmp_resolve_v"] / (0.5 * D["trim_step_lsb"] * i_u)
     w_r = D["rs_model_width"]
     l_r = rnd(r_s / kit["rsh_res_high_po"] * w_r, 0.01)
     s_r = kit["ar_res_high_po"] / math.sqrt(w_r * l_r)
@@ -483,6 +489,26 @@ def analyse() -> dict:
                   "offset_from_R_mismatch_mV": math.sqrt(2) * s_r * r_s * i_msb * 1e3,
                   "note": "R mismatch and comparator offset are removed by swapping the two currents between "
                           "the two resistors and the comparator inputs (calibration issue)"}}
+
+    # ---- 10b. trim ladder and calibration path ------------------------------------------------------
+    # A tap moves the trim unit's current by gm/Id * delta * I_u; one step = trim_step_lsb * I_u.
+    gmid_t = tail["op"]["tt"]["gm_id"]
+    delta = D["trim_step_lsb"] / gmid_t
+    i_ladder = delta / D["trim_ladder_r"]
+    taps = 2 ** D["trim_bits"]
+    # nonlinearity of the tap-to-current law over the range (square law about the tail's Vov)
+    vov_t = tail["op"]["tt"]["vgs"] - tail["op"]["tt"]["vth"]
+    codes = np.arange(taps) - taps // 2
+    i_rel = ((vov_t + codes * delta) / vov_t) ** 2                          # trim unit current / I_u
+    steps = np.diff(i_rel) / D["trim_step_lsb"]
+    c_vt = q_t / (D["trim_unit_kick_max_lsb"] / gmid_t)
+    k2v = dev["tt"][ch.key("nfet_01v8", 2.0)].at_vgs(0.9)["cgg_w"]
+    l_lad = rnd(max(D["trim_ladder_r"] - 960.0, 100.0) / 995.0, 0.01)     # res_high_po_0p35: ~995 ohm/um + ends
+    out["trim"] = {"delta_V": delta, "i_ladder_A": i_ladder, "range_lsb": [float(i_rel[0] - 1), float(i_rel[-1] - 1)],
+                   "step_min_lsb": float(steps.min() * D["trim_step_lsb"]), "step_max_lsb": float(steps.max() * D["trim_step_lsb"]),
+                   "c_vt_F": c_vt, "vt_decap": {"model": "nfet_01v8", "L": 2.0, "W": rnd(c_vt / k2v, 0.5)},
+                   "ladder_r": {"model": "res_high_po_0p35", "W": 0.35, "L": l_lad},
+                   "ladder_sink": {"model": tail["model"], "W": rnd(tail["W"] * i_ladder / i_u, 0.01), "L": tail["L"]}}
 
     # ---- 11. area budget -----------------------------------------------------------------------
     def a_dev(W, L, mult=1):
@@ -540,8 +566,20 @@ def analyse() -> dict:
                        "latch_p": {"model": "pfet_01v8", "W": lpd["W"], "L": lpd["L"]},
                        "reset_p": {"model": "pfet_01v8", "W": D["cmp_reset_wp"], "L": 0.15},
                        "inv": {"wn": D["inv_min"]["wn"], "wp": D["inv_min"]["wp"], "L": 0.15}},
-        "trim": {"bits": D["trim_bits"], "step": D["trim_step_lsb"] * i_u},
-        "sense": {"model": "res_high_po", "W": D["rs_model_width"], "L": l_r, "R": round(r_s, 1)},
+        "trim": {"bits": D["trim_bits"], "step": D["trim_step_lsb"] * i_u, "delta_v": round(out["trim"]["delta_V"], 6),
+                 "i_ladder": out["trim"]["i_ladder_A"], "ladder_r": out["trim"]["ladder_r"],
+                 "ladder_sink": out["trim"]["ladder_sink"], "vt_decap": out["trim"]["vt_decap"],
+                 "mux_n": {"model": "nfet_01v8", "W": 0.42, "L": 0.15}},
+        "sense": {"model": "res_high_po", "W": D["rs_model_width"], "L": l_r, "R": round(r_s, 1),
+                  # swap crossbar: carries an MSB cell's current; R_on x I (~0.15 V) must leave the cal device saturated
+                  "swap_n_W": 8.0, "swap_p_W": 16.0, "swap_L": 0.15,
+                  # comparator input filter: the StrongARM kicks its inputs by ~0.3 V (common mode) at each edge;
+                  # through the crossbar the two sense nodes have very different capacitance (SENSE carries 15
+                  # cells' cal devices), which turned that kick into a differential error that flipped with
+                  # SWAP. Each input gets R_iso to its sense node and an equal local capacitor.
+                  "iso_r": {"W": 1.41, "L": rnd(D["cmp_iso_r"] * 1.41 / kit["rsh_res_high_po"], 0.01)},
+                  "iso_c": {"model": "nfet_01v8", "L": 2.0,
+                            "W": rnd(D["cmp_iso_c"] / dev["tt"][ch.key("nfet_01v8", 2.0)].at_vgs(1.2)["cgg_w"], 0.5)}},
         "load": {"r_se": D["r_load_se"]},
         "timing": {"f_lo": D["f_lo"], "f_s": D["f_s"]},
     }
@@ -625,6 +663,11 @@ def report(o: dict) -> str:
       f"(tail gates give {b['c_tail_gates_F']*1e12:.1f}); sign gate {b['q_sign_unit_C']*1e15:.2f} fC/unit -> VCASC "
       f"{b['c_vcasc_needed_F']*1e12:.0f} pF; average VCASC load {b['i_vcasc_avg_A']*1e6:.0f} uA -> droop "
       + ", ".join(f"{c} {v*1e3:.0f} mV" for c, v in b["vcasc_droop_V"].items()))
+    t = o["trim"]
+    p("\n== Trim (16th unit of each MSB cell, gate on a ladder tap) ==")
+    p(f"  step {t['delta_V']*1e3:.2f} mV per tap (ladder {t['i_ladder_A']*1e6:.2f} uA), "
+      f"range {t['range_lsb'][0]:+.3f} .. {t['range_lsb'][1]:+.3f} LSB, steps {t['step_min_lsb']:.4f} .. "
+      f"{t['step_max_lsb']:.4f} LSB (square law), gate decap {t['c_vt_F']*1e12:.2f} pF per cell")
     a = o["area"]
     p("\n== Area budget ==")
     p(f"  RF-DAC {a['rfdac_mm2']:.4f} mm^2, cal {a['cal_mm2']:.4f} mm^2; parts (um^2): "

@@ -53,7 +53,7 @@ class Bounce:
 
 def supplies(corner: Corner, bounce: Bounce | None = None) -> str:
     lines = []
-    vals = {"VDDA": "{vdda}", "VSSA": "0", "VDDD": "{vddd}", "VSSD": "0"}
+    vals = {"VDDA": "{supply_a}", "VSSA": "0", "VDDD": "{supply_d}", "VSSD": "0"}
     for pin, v in vals.items():
         n = pin.lower()
         if bounce and pin in bounce.pins:
@@ -69,11 +69,11 @@ def supplies(corner: Corner, bounce: Bounce | None = None) -> str:
 
 def lo_and_clock(full: bool) -> str:
     s = (".param tlo={1/timing_f_lo}\n"
-         f"VLOP lop 0 PULSE(0 {{vdda}} 0 {LO_EDGE:g} {LO_EDGE:g} {{tlo/2-{LO_EDGE:g}}} {{tlo}})\n"
-         f"VLON lon 0 PULSE({{vdda}} 0 0 {LO_EDGE:g} {LO_EDGE:g} {{tlo/2-{LO_EDGE:g}}} {{tlo}})\n")
+         f"VLOP lop 0 PULSE(0 {{supply_a}} 0 {LO_EDGE:g} {LO_EDGE:g} {{tlo/2-{LO_EDGE:g}}} {{tlo}})\n"
+         f"VLON lon 0 PULSE({{supply_a}} 0 0 {LO_EDGE:g} {LO_EDGE:g} {{tlo/2-{LO_EDGE:g}}} {{tlo}})\n")
     if full:
         s += (".param tclk={1/timing_f_s}\n"
-              f"VCLK clk 0 PULSE(0 {{vddd}} {FIRST_CLK:g} 50p 50p {{tclk/2-50p}} {{tclk}})\n")
+              f"VCLK clk 0 PULSE(0 {{supply_d}} {FIRST_CLK:g} 50p 50p {{tclk/2-50p}} {{tclk}})\n")
     return s
 
 
@@ -86,7 +86,7 @@ def digital_full(codes: list[tuple[int, int]], f_s: float) -> str:
     if len(codes) == 1:
         code, sign = codes[0]
         return rfdac.code_params(code, sign) + "".join(
-            f"VD{i} d{i} 0 {{b{i}*vddd}}\n" for i in range(8)) + "VSIGN sign 0 {sbit*vddd}\n"
+            f"VD{i} d{i} 0 {{b{i}*supply_d}}\n" for i in range(8)) + "VSIGN sign 0 {sbit*supply_d}\n"
     ts = 1 / f_s
     bits = {f"d{i}": [((c >> i) & 1) for c, _ in codes] for i in range(8)}
     bits["sign"] = [s for _, s in codes]
@@ -96,7 +96,7 @@ def digital_full(codes: list[tuple[int, int]], f_s: float) -> str:
         for k in range(1, len(seq)):
             t = FIRST_CLK + (k - 0.5) * ts              # mid-cycle before clock edge k
             pts += [(t - T_EDGE / 2, seq[k - 1]), (t + T_EDGE / 2, seq[k])]
-        out += f"V{net.upper()} {net} 0 " + _pwl([(t, f'{{{v}*vddd}}') for t, v in pts]) + "\n"
+        out += f"V{net.upper()} {net} 0 " + _pwl([(t, f'{{{v}*supply_d}}') for t, v in pts]) + "\n"
     return out
 
 
@@ -108,24 +108,34 @@ def digital_core(codes: list[tuple[int, int]], f_s: float) -> str:
     for net in seq[0]:
         vals = [o[net] for o in seq]
         if len(set(vals)) == 1:
-            out += f"V{net} {net.lower()} 0 {{{vals[0]}*vddd}}\n"
+            out += f"V{net} {net.lower()} 0 {{{vals[0]}*supply_d}}\n"
             continue
         pts = [(0.0, vals[0])]
         for k in range(1, len(vals)):
             t = FIRST_CLK + k / f_s + T_CQ
             pts += [(t, vals[k - 1]), (t + T_EDGE, vals[k])]
-        out += f"V{net} {net.lower()} 0 " + _pwl([(t, f'{{{v}*vddd}}') for t, v in pts]) + "\n"
+        out += f"V{net} {net.lower()} 0 " + _pwl([(t, f'{{{v}*supply_d}}') for t, v in pts]) + "\n"
     return out
 
 
-FULL_PINS = "lop lon clk sign d7 d6 d5 d4 d3 d2 d1 d0 vdda vssa vddd vssd iref outp outn"
+FULL_PINS = ("lop lon clk sign d7 d6 d5 d4 d3 d2 d1 d0 calen calsel3 calsel2 calsel1 calsel0 vdda vssa vddd vssd "
+             "iref outp outn vcasc sense " + " ".join(f"vt{k}" for k in range(rfdac.N_MSB)))
+
+# Without the `cal` block: calibration off (CALEN = 0, CALSEL = 15 selects no cell), every trim unit's gate at
+# VB (VT_k on the IREF net: trim code 0, the untrimmed DAC), SENSE returned to VDDA (it carries no current).
+NO_CAL_FULL = ("VCALEN calen 0 0\n" + "".join(f"VCALSEL{i} calsel{i} 0 {{supply_d}}\n" for i in range(4))
+               + "".join(f"RVT{k} vt{k} iref 1\n" for k in range(rfdac.N_MSB)) + "RSENSE sense vdda 1\n")
+NO_CAL_CORE = ("".join(f"VCAL{k} cal{k} 0 0\nVCALB{k} calb{k} 0 {{supply_d}}\n" for k in range(rfdac.N_MSB))
+               + "".join(f"RVT{k} vt{k} iref 1\n" for k in range(rfdac.N_MSB)) + "RSENSE sense vdda 1\n")
 
 
 def core_pins() -> str:
     n = rfdac.N_CELLS
     sel = [f"{p}{i}" for p in ("selp", "selpb", "seln", "selnb") for i in range(n)]
     return " ".join(["lop", "lon"] + sel + [f"loen{i}" for i in range(rfdac.N_MSB + 1)]
-                    + ["vdda", "vssa", "iref", "outp", "outn"])
+                    + [f"cal{k}" for k in range(rfdac.N_MSB)] + [f"calb{k}" for k in range(rfdac.N_MSB)]
+                    + ["vdda", "vssa", "iref", "outp", "outn", "vcasc", "sense"]
+                    + [f"vt{k}" for k in range(rfdac.N_MSB)])
 
 
 def deck(dut: str, corner: Corner, codes: list[tuple[int, int]], control: str, f_s: float,
@@ -144,9 +154,11 @@ def deck(dut: str, corner: Corner, codes: list[tuple[int, int]], control: str, f
         parts.append(digital_full(codes, f_s))
         if static_ic and len(codes) == 1:
             parts.append(rfdac.ic_line(*codes[0], corner.vddd))
+        parts.append(NO_CAL_FULL)
         parts.append(f"XDUT {FULL_PINS} rfdac")
     else:
         parts.append(digital_core(codes, f_s))
+        parts.append(NO_CAL_CORE)
         parts.append(f"XDUT {core_pins()} rfdac_core")
     parts.append("RLP vdda outp {load_r_se}\nRLN vdda outn {load_r_se}")
     if extra:

@@ -48,7 +48,8 @@ def netlist(top: str = "rfdac", lvs: bool = False, out_dir: Path = NETLIST_DIR) 
                            f"{errors[0] if errors else log.strip().splitlines()[-1:]}")
     text = (tmp / f"{top}.spice").read_text()
     # make the top a real subcircuit (xschem leaves it commented)
-    text = re.sub(rf"^\*\*\.subckt {top}\b", f".subckt {top}", text, count=1, flags=re.M)
+    text = re.sub(rf"^\*\*\.subckt {top}\b(.*\n)((?:\*\+.*\n)*)",
+                  lambda m: f".subckt {top}{m.group(1)}" + m.group(2).replace("*+", "+"), text, count=1, flags=re.M)
     text = re.sub(r"^\*\*\.ends\s*$", ".ends", text, count=1, flags=re.M)
     if not re.search(rf"^\.subckt {top}\b", text, re.M):
         raise NetlistError(f"top subcircuit {top} not found in the xschem netlist")

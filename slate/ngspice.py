@@ -2,7 +2,8 @@
 
 A deck is built from a bench body plus a header that this module writes: the trimmed kit library at the
 corner's process (the `_mm` section when a Monte Carlo seed is given), `.option seed`, temperature and the
-corner's supplies as parameters `vdda`/`vddd`. Runs go into their own folder under build/ with the kit's
+corner's supplies as parameters `supply_a`/`supply_d` (not `vdda`: ngspice substituted a parameter of a
+node's name into subcircuit ports, silently). Runs go into their own folder under build/ with the kit's
 spinit as `.spiceinit`. A run that ngspice reports as failed raises `SimError` with the log's error line.
 """
 from __future__ import annotations
@@ -57,7 +58,7 @@ def header(corner: Corner, seed: int | None = None, title: str = "slate-carrier 
              f"VDDA {corner.vdda} V, VDDD {corner.vddd} V)" + (f" | MC seed {seed}" if seed is not None else ""),
              pdk.lib_line(corner.process, mismatch=seed is not None),
              f".temp {corner.temp_c}",
-             f".param vdda={corner.vdda} vddd={corner.vddd}"]
+             f".param supply_a={corner.vdda} supply_d={corner.vddd}"]
     if klu:     # KLU: measured 1.7x faster than Sparse 1.3 on the RF-DAC's registers; .noise does not support it
         lines.append(".option klu")
     if seed is not None:

@@ -35,6 +35,8 @@ def _section(name: str, process: str, mismatch: bool, kit: Path) -> str:
              f'.include "{cont / f"parameters_fet_{process}.spice"}"']
     lines += [f'.include "{cont / f}"' for f in _RES_CAP]
     lines += [f'.include "{cont / f}"' for f in _CONTINUOUS]
+    # fixed-width resistor wrappers (res_high_po_0p35 ... _5p73 around the continuous res_high_po)
+    lines.append(f'.include "{kit / "libs.tech" / "combined" / "rescap" / "sky130_fd_pr__model__res.model.spice"}"')
     # standard cells (sky130_fd_sc_hd) use these two discrete models
     for dev in ("special_nfet_01v8", "special_pfet_01v8_hvt"):
         lines.append(f'.include "{ref / f"sky130_fd_pr__{dev}__{process}.pm3.spice"}"')

@@ -15,7 +15,7 @@ from .paths import REPO, pdk_root
 
 XSCHEM_DIR = REPO / "xschem"
 VERSION_LINE = "v {xschem version=3.4.7 file_version=1.2}"
-_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}\s*$")
+_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*?)\}", re.S | re.M)
 
 
 def library_paths() -> list[Path]:
@@ -33,27 +33,23 @@ def symbol_pins(ref: str) -> dict[str, tuple[float, float]]:
     for base in library_paths():
         f = base / ref
         if f.is_file():
-            pins = {}
-            for line in f.read_text().splitlines():
-                m = _PIN.match(line)
-                if m:
-                    x1, y1, x2, y2 = map(float, m.groups()[:4])
-                    name = re.search(r"name=(\S+)", m.group(5)).group(1)
-                    pins[name] = ((x1 + x2) / 2, (y1 + y2) / 2)
-            _pin_cache[ref] = pins
-            return pins
+            _pin_cache[ref] = _parse_pins(f.read_text())
+            return _pin_cache[ref]
     raise FileNotFoundError(f"symbol {ref} not found in {[str(p) for p in library_paths()]}")
+
+
+def _parse_pins(text: str) -> dict[str, tuple[float, float]]:
+    """Pin boxes 'B 5 x1 y1 x2 y2 {name=... }' (attributes may span lines)."""
+    pins = {}
+    for m in _PIN.finditer(text):
+        x1, y1, x2, y2 = map(float, m.groups()[:4])
+        pins[re.search(r"name=(\S+)", m.group(5)).group(1)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    return pins
 
 
 def register_symbol(ref: str, text: str) -> None:
     """Make a symbol that is being generated (not yet on disk) known to `symbol_pins`."""
-    pins = {}
-    for line in text.splitlines():
-        m = _PIN.match(line)
-        if m:
-            x1, y1, x2, y2 = map(float, m.groups()[:4])
-            pins[re.search(r"name=(\S+)", m.group(5)).group(1)] = ((x1 + x2) / 2, (y1 + y2) / 2)
-    _pin_cache[ref] = pins
+    _pin_cache[ref] = _parse_pins(text)
 
 
 def _fmt(v) -> str:

@@ -34,8 +34,10 @@ def _subckt(text, name):
 def test_top_pins_and_cells(nets):
     sim, _ = nets
     t = sim.read_text()
-    assert netlist.subckt_ports(t, "rfdac") == ["LOP", "LON", "CLK", "SIGN", "D7", "D6", "D5", "D4", "D3", "D2",
-                                                "D1", "D0", "VDDA", "VSSA", "VDDD", "VSSD", "IREF", "OUTP", "OUTN"]
+    assert netlist.subckt_ports(t, "rfdac") == (
+        ["LOP", "LON", "CLK", "SIGN", "D7", "D6", "D5", "D4", "D3", "D2", "D1", "D0", "CALEN", "CALSEL3", "CALSEL2",
+         "CALSEL1", "CALSEL0", "VDDA", "VSSA", "VDDD", "VSSD", "IREF", "OUTP", "OUTN", "VCASC", "SENSE"]
+        + [f"VT{k}" for k in range(15)])
     assert re.search(r"^xcore .* rfdac_core$", _subckt(t, "rfdac"), re.M)
     assert re.search(r"^xdig .* rfdac_digital$", _subckt(t, "rfdac"), re.M)
     top = _subckt(t, "rfdac_core")
@@ -54,7 +56,11 @@ def test_weights_are_parallel_unit_devices(nets):
         c = _subckt(t, f"rfdac_cell_w{w}")
         tail = re.search(r"^XMT .*$", c, re.M).group(0)
         assert f"W={z['unit']['tail']['W']:g}" in tail and f"L={z['unit']['tail']['L']:g}" in tail
-        assert f"m={w}" in tail and f"mult={w}" in tail
+        n = w - 1 if w == 16 else w                      # an MSB cell's 16th unit is its trim unit (gate VT)
+        assert f"m={n}" in tail and f"mult={n}" in tail
+        if w == 16:
+            trim = re.search(r"^XMTT .* VT .*$", c, re.M).group(0)
+            assert f"W={z['unit']['tail']['W']:g}" in trim and "m=1" in trim
 
 
 def test_registers_and_decoder_are_kit_cells(nets):

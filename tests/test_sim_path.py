@@ -55,9 +55,17 @@ def test_fixed_seed_is_reproducible_and_seeds_differ():
 
 def test_planted_half_width_tail_fails_the_unit_current_check(tmp_path, capsys):
     deck = unit_dc.DECK.read_text()
-    bad = deck.replace("XT t vbias 0 0 sky130_fd_pr__nfet_01v8 w={unit_tail_w}",
-                       "XT t vbias 0 0 sky130_fd_pr__nfet_01v8 w={unit_tail_w/2}")
-    assert bad != deck
+    # plant in a copy of the netlist: the weight-1 cell's tail at half width
+    from slate import netlist as nl
+    import re
+    net = nl.netlist("rfdac").read_text()
+    sub = re.search(r"^\.subckt rfdac_cell_w1\b.*?^\.ends", net, re.M | re.S).group(0)
+    sub_bad = re.sub(r"^(XMT .*?\bW=)([0-9.]+)", lambda x: f"{x.group(1)}{float(x.group(2)) / 2:g}", sub, count=1,
+                     flags=re.M)
+    assert sub_bad != sub
+    fn = tmp_path / "rfdac_fault.spice"
+    fn.write_text(net.replace(sub, sub_bad))
+    bad = unit_dc.DECK.read_text().replace(".include dut.spice", f'.include "{fn}"')
     f = tmp_path / "unit_dc_fault.spice"
     f.write_text(bad)
     unit_dc.measure(["tt"], 0, f, tmp_path / "res")

@@ -16,7 +16,9 @@ Cells
   rfdac_digital             rfdac_dec + sky130_fd_sc_hd__dfxbp_1 registers + clock buffer (VDDD/VSSD)
   rfdac_core                bias + 19 cells + 16 LO drivers (VDDA/VSSA)
   rfdac                     top level = rfdac_core + rfdac_digital
-  cmp_strongarm             StrongARM calibration comparator (the `cal` block's comparator)
+  cmp_strongarm             StrongARM calibration comparator
+  cal                       calibration block: comparator, sense resistors + swap, reference cell, trim
+                            ladder and selectors, trim shift register
 """
 from __future__ import annotations
 
@@ -45,8 +47,10 @@ PWR_D = {"VGND": "VSSD", "VNB": "VSSD", "VPB": "VDDD", "VPWR": "VDDD", "prefix":
 # Pin order of the top cell as xschem writes the subcircuit: inputs, then inouts (this is the order the
 # symbol lists and the benches use).
 TOP_PORTS = ([("LOP", "in"), ("LON", "in"), ("CLK", "in"), ("SIGN", "in")] + [(f"D{i}", "in") for i in range(7, -1, -1)]
+             + [("CALEN", "in")] + [(f"CALSEL{i}", "in") for i in range(3, -1, -1)]
              + [("VDDA", "inout"), ("VSSA", "inout"), ("VDDD", "inout"), ("VSSD", "inout"), ("IREF", "inout"),
-                ("OUTP", "inout"), ("OUTN", "inout")])
+                ("OUTP", "inout"), ("OUTN", "inout"), ("VCASC", "inout"), ("SENSE", "inout")]
+             + [(f"VT{k}", "inout") for k in range(N_MSB)])
 
 
 def fet(s: Schematic, name: str, model: str, W: float, L: float, d: str, g: str, src: str, b: str, mult: int = 1):
@@ -75,12 +79,25 @@ CELL_PORTS = [("VDDA", "inout"), ("VSSA", "inout"), ("VB", "in"), ("VCASC", "in"
               ("SELP", "in"), ("SELPB", "in"), ("SELN", "in"), ("SELNB", "in"), ("OUTP", "inout"), ("OUTN", "inout")]
 
 
+MSB_EXTRA_PORTS = [("VT", "in"), ("CAL", "in"), ("CALB", "in"), ("SENSE", "inout")]
+
+
 def cell(z: dict, w: int) -> Schematic:
     u, sw = z["unit"], z["switch"][f"w{w}"]
-    s = Schematic(f"rfdac_cell_w{w}", f"RF-DAC cell, weight {w} (all devices = {w} x unit). Sizes: analysis/sizing.json")
-    ports(s, CELL_PORTS)
+    msb = w == z["architecture"]["msb_weight"]
+    s = Schematic(f"rfdac_cell_w{w}", f"RF-DAC cell, weight {w} (all devices = {w} x unit). Sizes: analysis/sizing.json"
+                  + ("; MSB cell: the 16th tail unit's gate is VT (trim), CAL steers the tail to SENSE" if msb else ""))
+    ports(s, CELL_PORTS + (MSB_EXTRA_PORTS if msb else []))
     t, g, q = u["tail"], u["sign"], u["quad"]
-    fet(s, "XT", t["model"], t["W"], t["L"], "T", "VB", "VSSA", "VSSA", w)
+    if msb:
+        fet(s, "XT", t["model"], t["W"], t["L"], "T", "VB", "VSSA", "VSSA", w - 1)
+        fet(s, "XTT", t["model"], t["W"], t["L"], "T", "VT", "VSSA", "VSSA")
+        fet(s, "XSC", g["model"], g["W"], g["L"], "SENSE", "GC", "T", "VSSA", w)
+        fet(s, "XTNC", "nfet_01v8", sw["tg_n_W"], sw["L"], "VCASC", "CAL", "GC", "VSSA")
+        fet(s, "XTPC", "pfet_01v8", sw["tg_p_W"], sw["L"], "VCASC", "CALB", "GC", "VDDA")
+        fet(s, "XPDC", "nfet_01v8", sw["pd_n_W"], sw["L"], "GC", "CALB", "VSSA", "VSSA")
+    else:
+        fet(s, "XT", t["model"], t["W"], t["L"], "T", "VB", "VSSA", "VSSA", w)
     fet(s, "XSA", g["model"], g["W"], g["L"], "SA", "GA", "T", "VSSA", w)
     fet(s, "XSB", g["model"], g["W"], g["L"], "SB", "GB", "T", "VSSA", w)
     fet(s, "XQ1", q["model"], q["W"], q["L"], "OUTP", "LOP", "SA", "VSSA", w)
@@ -142,10 +159,13 @@ def bias(z: dict) -> Schematic:
     # branch B: IREF -> M4 (cascode, gate VCASC) on M3 (gate at the top of the branch: wide-swing) -> VB
     fet(s, "XM4", g["model"], g["W"], g["L"], "IREF", "VCASC", "N3", "VSSA", n)
     fet(s, "XM3", t["model"], t["W"], t["L"], "N3", "IREF", "VSSA", "VSSA", n)
-    fet(s, "XMXC", g["model"], g["W"], g["L"], "PX", "VCASC", "NX", "VSSA", n)
-    fet(s, "XMX", t["model"], t["W"], t["L"], "NX", "IREF", "VSSA", "VSSA", n)
-    fet(s, "XMP1", b["Mp"]["model"], b["Mp"]["W"], b["Mp"]["L"], "PX", "PX", "VDDA", "VDDA")
-    fet(s, "XMP2", b["Mp"]["model"], b["Mp"]["W"], b["Mp"]["L"], "VCASC", "PX", "VDDA", "VDDA")
+    # copy of IREF for branch A: MX is deliberately not cascoded from VCASC. A VCASC-driven cascode here closes
+    # a positive loop (VCASC -> branch-A current -> VCASC) with a second, high-current operating point, found
+    # in simulation; without it the bias also starts by itself (IREF high -> MX on -> VCASC up).
+    fet(s, "XMX", t["model"], t["W"], t["L"], "PX", "IREF", "VSSA", "VSSA", n)
+    wp, mp = split(b["Mp"]["W"])
+    fet(s, "XMP1", b["Mp"]["model"], wp, b["Mp"]["L"], "PX", "PX", "VDDA", "VDDA", mp)
+    fet(s, "XMP2", b["Mp"]["model"], wp, b["Mp"]["L"], "VCASC", "PX", "VDDA", "VDDA", mp)
     # branch A: M6 diode (sign-type) on M5 in triode -> VCASC
     fet(s, "XM6", g["model"], g["W"], g["L"], "VCASC", "VCASC", "N5", "VSSA", n)
     fet(s, "XM5", b["M5"]["model"], b["M5"]["W"], b["M5"]["L"], "N5", "VCASC", "VSSA", "VSSA")
@@ -163,16 +183,18 @@ def _net(v: str) -> str:
     m = re.fullmatch(r"(\w+)\[(\d+)\]", v)
     if m:
         return f"{m.group(1).upper()}{m.group(2)}"
-    if v == "lsb_any":
-        return "LSB_ANY"
+    if v in ("lsb_any", "calen"):
+        return v.upper()
     m = re.fullmatch(r"_(\d+)_", v)
     if m:
         return f"n{m.group(1)}"
     raise ValueError(f"unexpected net name in the Yosys netlist: {v!r}")
 
 
-DEC_PORTS = ([(f"D{i}", "in") for i in range(8)] + [(f"EN{i}", "out") for i in range(N_CELLS)]
-             + [("LSB_ANY", "out"), ("VDDD", "inout"), ("VSSD", "inout")])
+DEC_PORTS = ([(f"D{i}", "in") for i in range(8)] + [("CALEN", "in")] + [(f"CALSEL{i}", "in") for i in range(4)]
+             + [(f"EN{i}", "out") for i in range(N_CELLS)] + [("LSB_ANY", "out")]
+             + [(f"CAL{k}", "out") for k in range(N_MSB)] + [(f"CALB{k}", "out") for k in range(N_MSB)]
+             + [("VDDD", "inout"), ("VSSD", "inout")])
 
 
 def decoder(gl: str) -> Schematic:
@@ -193,9 +215,10 @@ def decoder(gl: str) -> Schematic:
 
 
 DIG_PORTS = ([("VDDD", "inout"), ("VSSD", "inout"), ("CLK", "in")] + [(f"D{i}", "in") for i in range(8)]
-             + [("SIGN", "in")]
+             + [("SIGN", "in"), ("CALEN", "in")] + [(f"CALSEL{i}", "in") for i in range(4)]
              + [(f"{p}{i}", "out") for p in ("SELP", "SELPB", "SELN", "SELNB") for i in range(N_CELLS)]
-             + [(f"LOEN{i}", "out") for i in range(N_MSB + 1)])
+             + [(f"LOEN{i}", "out") for i in range(N_MSB + 1)]
+             + [(f"CAL{k}", "out") for k in range(N_MSB)] + [(f"CALB{k}", "out") for k in range(N_MSB)])
 
 
 def reg_q_net(i: int) -> str:
@@ -210,8 +233,12 @@ def digital(z: dict) -> Schematic:
                   "xr1..xr19 cell enables, xr20 shared-LSB LO enable, xr21 sign (thesis T:1696); per cell "
                   "SELPB = nand2b(sign, en), SELNB = nand2(en, sign) and inverters", cols=6, dx=450)
     ports(s, DIG_PORTS)
+    # calibration selects are static while calibrating: straight from the decoder, not registered
     s.add("rfdac_dec.sym", {"name": "xdec"}, {**{f"D{i}": f"D{i}" for i in range(8)},
+                                              "CALEN": "CALEN", **{f"CALSEL{i}": f"CALSEL{i}" for i in range(4)},
                                               **{f"EN{i}": f"d_EN{i}" for i in range(N_CELLS)},
+                                              **{f"CAL{k}": f"CAL{k}" for k in range(N_MSB)},
+                                              **{f"CALB{k}": f"CALB{k}" for k in range(N_MSB)},
                                               "LSB_ANY": "d_LSB_ANY", "VDDD": "VDDD", "VSSD": "VSSD"})
     s.add(sym(dg["clk_buf"]), {"name": "xclk", **PWR_D}, {"A": "CLK", "X": "CLKB"})
     for i in range(N_CELLS):
@@ -231,7 +258,9 @@ def digital(z: dict) -> Schematic:
 CORE_PORTS = ([("LOP", "in"), ("LON", "in")]
               + [(f"{p}{i}", "in") for p in ("SELP", "SELPB", "SELN", "SELNB") for i in range(N_CELLS)]
               + [(f"LOEN{i}", "in") for i in range(N_MSB + 1)]
-              + [("VDDA", "inout"), ("VSSA", "inout"), ("IREF", "inout"), ("OUTP", "inout"), ("OUTN", "inout")])
+              + [(f"CAL{k}", "in") for k in range(N_MSB)] + [(f"CALB{k}", "in") for k in range(N_MSB)]
+              + [("VDDA", "inout"), ("VSSA", "inout"), ("IREF", "inout"), ("OUTP", "inout"), ("OUTN", "inout"),
+                 ("VCASC", "inout"), ("SENSE", "inout")] + [(f"VT{k}", "inout") for k in range(N_MSB)])
 
 
 def core(z: dict) -> Schematic:
@@ -245,10 +274,13 @@ def core(z: dict) -> Schematic:
     weights = z["architecture"]["lsb_weights"] + [z["architecture"]["msb_weight"]] * N_MSB
     for i, w in enumerate(weights):
         lo = ("LOP_L", "LON_L") if i < N_LSB else (f"LOP_M{i - N_LSB}", f"LON_M{i - N_LSB}")
-        s.add(f"rfdac_cell_w{w}.sym", {"name": f"xc{i}"},
-              {"VDDA": "VDDA", "VSSA": "VSSA", "VB": "IREF", "VCASC": "VCASC", "LOP": lo[0], "LON": lo[1],
-               "SELP": f"SELP{i}", "SELPB": f"SELPB{i}", "SELN": f"SELN{i}", "SELNB": f"SELNB{i}",
-               "OUTP": "OUTP", "OUTN": "OUTN"})
+        conn = {"VDDA": "VDDA", "VSSA": "VSSA", "VB": "IREF", "VCASC": "VCASC", "LOP": lo[0], "LON": lo[1],
+                "SELP": f"SELP{i}", "SELPB": f"SELPB{i}", "SELN": f"SELN{i}", "SELNB": f"SELNB{i}",
+                "OUTP": "OUTP", "OUTN": "OUTN"}
+        if i >= N_LSB:
+            k = i - N_LSB
+            conn.update({"VT": f"VT{k}", "CAL": f"CAL{k}", "CALB": f"CALB{k}", "SENSE": "SENSE"})
+        s.add(f"rfdac_cell_w{w}.sym", {"name": f"xc{i}"}, conn)
     for k in range(N_MSB):
         s.add("lo_drv.sym", {"name": f"xlo{k}"},
               {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{k}",
@@ -302,6 +334,100 @@ def comparator(z: dict) -> Schematic:
     return s
 
 
+CAL_PORTS = ([("CLKC", "in"), ("SWAP", "in"), ("CALEN", "in"), ("SDI", "in"), ("SCK", "in"), ("RSTN", "in"),
+              ("VDDA", "inout"), ("VSSA", "inout"), ("VDDD", "inout"), ("VSSD", "inout"), ("VB", "inout"),
+              ("VCASC", "inout"), ("SENSE", "inout"), ("Q", "out"), ("SDO", "out")]
+             + [(f"VT{k}", "out") for k in range(N_MSB)])
+N_TRIM_BITS = 4
+
+
+def res(s: Schematic, name: str, r: dict, p: str, m: str, b: str):
+    """res_high_po of the kit's fixed-width symbols (width in the model name)."""
+    model = {0.35: "res_high_po_0p35", 0.69: "res_high_po_0p69", 1.41: "res_high_po_1p41",
+             2.85: "res_high_po_2p85", 5.73: "res_high_po_5p73"}[r["W"]]
+    s.add(f"sky130_fd_pr/{model}.sym", {"name": name, "L": r["L"], "model": model, "spiceprefix": "X", "mult": 1},
+          {"P": p, "M": m, "B": b})
+
+
+def tg(s: Schematic, name: str, a: str, b: str, on: str, onb: str, wn: float, wp: float, L: float):
+    fet(s, f"XN{name}", "nfet_01v8", wn, L, a, on, b, "VSSA")
+    fet(s, f"XP{name}", "pfet_01v8", wp, L, a, onb, b, "VDDA")
+
+
+def cal(z: dict) -> Schematic:
+    """The calibration block: comparator, sense resistors with a swap crossbar, the reference cell, the trim
+    ladder with one 16:1 tap selector per MSB cell, and the trim-code shift register."""
+    u, tr, se, sw = z["unit"], z["trim"], z["sense"], z["switch"]["w16"]
+    s = Schematic("cal", "Calibration block. Sense: SENSE (the selected MSB cell) and REF (reference cell, 16 units, "
+                  "on while CALEN) into two res_high_po sense resistors, crossed over by SWAP; comparator on the two. "
+                  "Trim: a 16-tap ladder centred on VB (tap 8 = VB); per MSB cell a 16:1 NMOS selector drives VT_k "
+                  "(code 0 -> tap 8, the bit-3 select is inverted). Codes: 60-bit shift register SDI->SDO "
+                  "(cell k's bits 4k..4k+3, LSB first), clocked by SCK, cleared by RSTN", cols=8, dx=450)
+    ports(s, CAL_PORTS)
+    s.add("cmp_strongarm.sym", {"name": "xcmp"},
+          {"CLK": "CLKC", "INP": "CIP", "INN": "CIN", "VDDA": "VDDA", "VSSA": "VSSA", "Q": "Q", "QB": "QB"})
+    # input filter: equal R_iso and local C on both inputs, so the comparator's kickback sees the same
+    # impedance on both sides whatever the crossbar connects behind them
+    res(s, "XRIP", se["iso_r"], "SA", "CIP", "VSSA")
+    res(s, "XRIN", se["iso_r"], "SB", "CIN", "VSSA")
+    ic = se["iso_c"]
+    fet(s, "XCIP", ic["model"], ic["W"], ic["L"], "VSSA", "CIP", "VSSA", "VSSA")
+    fet(s, "XCIN", ic["model"], ic["W"], ic["L"], "VSSA", "CIN", "VSSA", "VSSA")
+    r = {"W": se["W"], "L": se["L"]}
+    res(s, "XRA", r, "VDDA", "SA", "VSSA")
+    res(s, "XRB", r, "VDDA", "SB", "VSSA")
+    # swap: 0 -> SENSE on RA/INP, REF on RB/INN; 1 -> crossed
+    fet(s, "XNSW", "nfet_01v8", z["comparator"]["inv"]["wn"], 0.15, "SWAPB", "SWAP", "VSSA", "VSSA")
+    fet(s, "XPSW", "pfet_01v8", z["comparator"]["inv"]["wp"], 0.15, "SWAPB", "SWAP", "VDDA", "VDDA")
+    wn, wp, L = se["swap_n_W"], se["swap_p_W"], se["swap_L"]
+    tg(s, "S1", "SENSE", "SA", "SWAPB", "SWAP", wn, wp, L)
+    tg(s, "S2", "REF", "SB", "SWAPB", "SWAP", wn, wp, L)
+    tg(s, "S3", "SENSE", "SB", "SWAP", "SWAPB", wn, wp, L)
+    tg(s, "S4", "REF", "SA", "SWAP", "SWAPB", wn, wp, L)
+    # reference cell: 16 tail units at VB, cascode switched on by CALEN (TG from VCASC + pull-down)
+    t, g = u["tail"], u["sign"]
+    w = z["architecture"]["msb_weight"]
+    fet(s, "XRT", t["model"], t["W"], t["L"], "RT", "VB", "VSSA", "VSSA", w)
+    fet(s, "XRC", g["model"], g["W"], g["L"], "REF", "GR", "RT", "VSSA", w)
+    fet(s, "XNCE", "nfet_01v8", z["comparator"]["inv"]["wn"], 0.15, "CALENB", "CALEN", "VSSA", "VSSA")
+    fet(s, "XPCE", "pfet_01v8", z["comparator"]["inv"]["wp"], 0.15, "CALENB", "CALEN", "VDDA", "VDDA")
+    tg(s, "GR", "VCASC", "GR", "CALEN", "CALENB", sw["tg_n_W"], sw["tg_p_W"], sw["L"])
+    fet(s, "XPDR", "nfet_01v8", sw["pd_n_W"], sw["L"], "GR", "CALENB", "VSSA", "VSSA")
+    # trim ladder: I_L from a PMOS mirror of sink A into the top, sink B at the bottom; tap 8 is VB itself
+    ls = tr["ladder_sink"]
+    fet(s, "XLSA", ls["model"], ls["W"], ls["L"], "LPD", "VB", "VSSA", "VSSA")
+    fet(s, "XLP1", "pfet_01v8", 2.0, 1.0, "LPD", "LPD", "VDDA", "VDDA")
+    fet(s, "XLP2", "pfet_01v8", 2.0, 1.0, "TAP15", "LPD", "VDDA", "VDDA")
+    fet(s, "XLSB", ls["model"], ls["W"], ls["L"], "TAP0", "VB", "VSSA", "VSSA")
+    taps = [f"TAP{i}" if i != 8 else "VB" for i in range(16)]
+    lr = {"W": tr["ladder_r"]["W"], "L": tr["ladder_r"]["L"]}
+    for i in range(15):
+        res(s, f"XRL{i}", lr, taps[i + 1], taps[i], "VSSA")
+    # trim register: 60 flip-flops with reset, a chain SDI -> ... -> SDO
+    n_ff = N_MSB * N_TRIM_BITS
+    for i in range(n_ff):
+        s.add(f"{HD}/dfrbp_1.sym", {"name": f"xff{i}", **PWR_D},
+              {"CLK": "SCK", "D": "SDI" if i == 0 else f"TQ{i - 1}", "RESET_B": "RSTN",
+               "Q": f"TQ{i}" if i < n_ff - 1 else "SDO", "Q_N": f"TQB{i}"})
+    mux = tr["mux_n"]
+    for k in range(N_MSB):
+        q = lambda b: f"TQ{4 * k + b}" if 4 * k + b < n_ff - 1 else "SDO"  # noqa: E731
+        qb = lambda b: f"TQB{4 * k + b}"  # noqa: E731
+        nodes = list(range(16))
+        level_in = [taps[i ^ 8] for i in range(16)]            # code c selects tap c XOR 8
+        for b in range(4):
+            nxt = []
+            for j in range(0, len(level_in), 2):
+                out = f"M{k}_{b}_{j // 2}" if b < 3 else f"VT{k}"
+                fet(s, f"XMX{k}_{b}_{j}", mux["model"], mux["W"], mux["L"], level_in[j], qb(b), out, "VSSA")
+                fet(s, f"XMX{k}_{b}_{j + 1}", mux["model"], mux["W"], mux["L"], level_in[j + 1], q(b), out, "VSSA")
+                nxt.append(out)
+            level_in = nxt
+        dc = tr["vt_decap"]
+        fet(s, f"XDVT{k}", dc["model"], dc["W"], dc["L"], "VSSA", f"VT{k}", "VSSA", "VSSA")
+    return s
+
+
 def build(gl_text: str) -> dict[str, str]:
     """All generated files: name -> text."""
     z = sizing.load()
@@ -310,7 +436,7 @@ def build(gl_text: str) -> dict[str, str]:
     files: dict[str, str] = {}
     makers = [lambda w=w: cell(z, w) for w in (1, 2, 4, 8, 16)] + [
         lambda: lo_driver(z), lambda: bias(z), lambda: decoder(gl_text),
-        lambda: digital(z), lambda: core(z), lambda: comparator(z)]
+        lambda: digital(z), lambda: core(z), lambda: comparator(z), lambda: cal(z)]
     for make in makers:                  # in dependency order: a symbol exists before it is placed
         s = make()
         files[f"{s.name}.sch"] = s.text()

@@ -7,67 +7,133 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -130 100 -130 {}
-L 4 -100 130 100 130 {}
-L 4 -100 -130 -100 130 {}
-L 4 100 -130 100 130 {}
-T {@symname} 0 -150 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 135 0 0 0.2 0.2 {hcenter=true}
-T {pins: LOP LON CLK SIGN D7 D6 D5 D4 D3 D2 D1 D0 VDDA VSSA VDDD VSSD IREF OUTP OUTN} -100 155 0 0 0.15 0.15 {}
-B 5 -122.5 -112.5 -117.5 -107.5 {name=LOP dir=in}
+L 4 -100 -250 100 -250 {}
+L 4 -100 250 100 250 {}
+L 4 -100 -250 -100 250 {}
+L 4 100 -250 100 250 {}
+T {@symname} 0 -270 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 255 0 0 0.2 0.2 {hcenter=true}
+T {pins: LOP LON CLK SIGN D7 D6 D5 D4 D3 D2 D1 D0 CALEN CALSEL3 CALSEL2 CALSEL1 CALSEL0 VDDA VSSA VDDD VSSD IREF OUTP OUTN VCASC SENSE VT0 VT1 VT2 VT3 VT4 VT5 VT6 VT7 VT8 VT9 VT10 VT11 VT12 VT13 VT14} -100 275 0 0 0.15 0.15 {}
+B 5 -122.5 -232.5 -117.5 -227.5 {name=LOP dir=in}
+L 4 -120 -230 -100 -230 {}
+T {LOP} -95 -236 0 0 0.15 0.15 {}
+B 5 -122.5 -212.5 -117.5 -207.5 {name=LON dir=in}
+L 4 -120 -210 -100 -210 {}
+T {LON} -95 -216 0 0 0.15 0.15 {}
+B 5 -122.5 -192.5 -117.5 -187.5 {name=CLK dir=in}
+L 4 -120 -190 -100 -190 {}
+T {CLK} -95 -196 0 0 0.15 0.15 {}
+B 5 -122.5 -172.5 -117.5 -167.5 {name=SIGN dir=in}
+L 4 -120 -170 -100 -170 {}
+T {SIGN} -95 -176 0 0 0.15 0.15 {}
+B 5 -122.5 -152.5 -117.5 -147.5 {name=D7 dir=in}
+L 4 -120 -150 -100 -150 {}
+T {D7} -95 -156 0 0 0.15 0.15 {}
+B 5 -122.5 -132.5 -117.5 -127.5 {name=D6 dir=in}
+L 4 -120 -130 -100 -130 {}
+T {D6} -95 -136 0 0 0.15 0.15 {}
+B 5 -122.5 -112.5 -117.5 -107.5 {name=D5 dir=in}
 L 4 -120 -110 -100 -110 {}
-T {LOP} -95 -116 0 0 0.15 0.15 {}
-B 5 -122.5 -92.5 -117.5 -87.5 {name=LON dir=in}
+T {D5} -95 -116 0 0 0.15 0.15 {}
+B 5 -122.5 -92.5 -117.5 -87.5 {name=D4 dir=in}
 L 4 -120 -90 -100 -90 {}
-T {LON} -95 -96 0 0 0.15 0.15 {}
-B 5 -122.5 -72.5 -117.5 -67.5 {name=CLK dir=in}
+T {D4} -95 -96 0 0 0.15 0.15 {}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=D3 dir=in}
 L 4 -120 -70 -100 -70 {}
-T {CLK} -95 -76 0 0 0.15 0.15 {}
-B 5 -122.5 -52.5 -117.5 -47.5 {name=SIGN dir=in}
+T {D3} -95 -76 0 0 0.15 0.15 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=D2 dir=in}
 L 4 -120 -50 -100 -50 {}
-T {SIGN} -95 -56 0 0 0.15 0.15 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=D7 dir=in}
+T {D2} -95 -56 0 0 0.15 0.15 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=D1 dir=in}
 L 4 -120 -30 -100 -30 {}
-T {D7} -95 -36 0 0 0.15 0.15 {}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=D6 dir=in}
+T {D1} -95 -36 0 0 0.15 0.15 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=D0 dir=in}
 L 4 -120 -10 -100 -10 {}
-T {D6} -95 -16 0 0 0.15 0.15 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=D5 dir=in}
+T {D0} -95 -16 0 0 0.15 0.15 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=CALEN dir=in}
 L 4 -120 10 -100 10 {}
-T {D5} -95 4 0 0 0.15 0.15 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=D4 dir=in}
+T {CALEN} -95 4 0 0 0.15 0.15 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=CALSEL3 dir=in}
 L 4 -120 30 -100 30 {}
-T {D4} -95 24 0 0 0.15 0.15 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=D3 dir=in}
+T {CALSEL3} -95 24 0 0 0.15 0.15 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=CALSEL2 dir=in}
 L 4 -120 50 -100 50 {}
-T {D3} -95 44 0 0 0.15 0.15 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=D2 dir=in}
+T {CALSEL2} -95 44 0 0 0.15 0.15 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=CALSEL1 dir=in}
 L 4 -120 70 -100 70 {}
-T {D2} -95 64 0 0 0.15 0.15 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=D1 dir=in}
+T {CALSEL1} -95 64 0 0 0.15 0.15 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=CALSEL0 dir=in}
 L 4 -120 90 -100 90 {}
-T {D1} -95 84 0 0 0.15 0.15 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=D0 dir=in}
-L 4 -120 110 -100 110 {}
-T {D0} -95 104 0 0 0.15 0.15 {}
-B 5 117.5 -112.5 122.5 -107.5 {name=VDDA dir=inout}
+T {CALSEL0} -95 84 0 0 0.15 0.15 {}
+B 5 117.5 -232.5 122.5 -227.5 {name=VDDA dir=inout}
+L 4 120 -230 100 -230 {}
+T {VDDA} 95 -236 0 1 0.15 0.15 {}
+B 5 117.5 -212.5 122.5 -207.5 {name=VSSA dir=inout}
+L 4 120 -210 100 -210 {}
+T {VSSA} 95 -216 0 1 0.15 0.15 {}
+B 5 117.5 -192.5 122.5 -187.5 {name=VDDD dir=inout}
+L 4 120 -190 100 -190 {}
+T {VDDD} 95 -196 0 1 0.15 0.15 {}
+B 5 117.5 -172.5 122.5 -167.5 {name=VSSD dir=inout}
+L 4 120 -170 100 -170 {}
+T {VSSD} 95 -176 0 1 0.15 0.15 {}
+B 5 117.5 -152.5 122.5 -147.5 {name=IREF dir=inout}
+L 4 120 -150 100 -150 {}
+T {IREF} 95 -156 0 1 0.15 0.15 {}
+B 5 117.5 -132.5 122.5 -127.5 {name=OUTP dir=inout}
+L 4 120 -130 100 -130 {}
+T {OUTP} 95 -136 0 1 0.15 0.15 {}
+B 5 117.5 -112.5 122.5 -107.5 {name=OUTN dir=inout}
 L 4 120 -110 100 -110 {}
-T {VDDA} 95 -116 0 1 0.15 0.15 {}
-B 5 117.5 -92.5 122.5 -87.5 {name=VSSA dir=inout}
+T {OUTN} 95 -116 0 1 0.15 0.15 {}
+B 5 117.5 -92.5 122.5 -87.5 {name=VCASC dir=inout}
 L 4 120 -90 100 -90 {}
-T {VSSA} 95 -96 0 1 0.15 0.15 {}
-B 5 117.5 -72.5 122.5 -67.5 {name=VDDD dir=inout}
+T {VCASC} 95 -96 0 1 0.15 0.15 {}
+B 5 117.5 -72.5 122.5 -67.5 {name=SENSE dir=inout}
 L 4 120 -70 100 -70 {}
-T {VDDD} 95 -76 0 1 0.15 0.15 {}
-B 5 117.5 -52.5 122.5 -47.5 {name=VSSD dir=inout}
+T {SENSE} 95 -76 0 1 0.15 0.15 {}
+B 5 117.5 -52.5 122.5 -47.5 {name=VT0 dir=inout}
 L 4 120 -50 100 -50 {}
-T {VSSD} 95 -56 0 1 0.15 0.15 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=IREF dir=inout}
+T {VT0} 95 -56 0 1 0.15 0.15 {}
+B 5 117.5 -32.5 122.5 -27.5 {name=VT1 dir=inout}
 L 4 120 -30 100 -30 {}
-T {IREF} 95 -36 0 1 0.15 0.15 {}
-B 5 117.5 -12.5 122.5 -7.5 {name=OUTP dir=inout}
+T {VT1} 95 -36 0 1 0.15 0.15 {}
+B 5 117.5 -12.5 122.5 -7.5 {name=VT2 dir=inout}
 L 4 120 -10 100 -10 {}
-T {OUTP} 95 -16 0 1 0.15 0.15 {}
-B 5 117.5 7.5 122.5 12.5 {name=OUTN dir=inout}
+T {VT2} 95 -16 0 1 0.15 0.15 {}
+B 5 117.5 7.5 122.5 12.5 {name=VT3 dir=inout}
 L 4 120 10 100 10 {}
-T {OUTN} 95 4 0 1 0.15 0.15 {}
+T {VT3} 95 4 0 1 0.15 0.15 {}
+B 5 117.5 27.5 122.5 32.5 {name=VT4 dir=inout}
+L 4 120 30 100 30 {}
+T {VT4} 95 24 0 1 0.15 0.15 {}
+B 5 117.5 47.5 122.5 52.5 {name=VT5 dir=inout}
+L 4 120 50 100 50 {}
+T {VT5} 95 44 0 1 0.15 0.15 {}
+B 5 117.5 67.5 122.5 72.5 {name=VT6 dir=inout}
+L 4 120 70 100 70 {}
+T {VT6} 95 64 0 1 0.15 0.15 {}
+B 5 117.5 87.5 122.5 92.5 {name=VT7 dir=inout}
+L 4 120 90 100 90 {}
+T {VT7} 95 84 0 1 0.15 0.15 {}
+B 5 117.5 107.5 122.5 112.5 {name=VT8 dir=inout}
+L 4 120 110 100 110 {}
+T {VT8} 95 104 0 1 0.15 0.15 {}
+B 5 117.5 127.5 122.5 132.5 {name=VT9 dir=inout}
+L 4 120 130 100 130 {}
+T {VT9} 95 124 0 1 0.15 0.15 {}
+B 5 117.5 147.5 122.5 152.5 {name=VT10 dir=inout}
+L 4 120 150 100 150 {}
+T {VT10} 95 144 0 1 0.15 0.15 {}
+B 5 117.5 167.5 122.5 172.5 {name=VT11 dir=inout}
+L 4 120 170 100 170 {}
+T {VT11} 95 164 0 1 0.15 0.15 {}
+B 5 117.5 187.5 122.5 192.5 {name=VT12 dir=inout}
+L 4 120 190 100 190 {}
+T {VT12} 95 184 0 1 0.15 0.15 {}
+B 5 117.5 207.5 122.5 212.5 {name=VT13 dir=inout}
+L 4 120 210 100 210 {}
+T {VT13} 95 204 0 1 0.15 0.15 {}
+B 5 117.5 227.5 122.5 232.5 {name=VT14 dir=inout}
+L 4 120 230 100 230 {}
+T {VT14} 95 224 0 1 0.15 0.15 {}

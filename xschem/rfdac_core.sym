@@ -7,306 +7,447 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -950 100 -950 {}
-L 4 -100 950 100 950 {}
-L 4 -100 -950 -100 950 {}
-L 4 100 -950 100 950 {}
-T {@symname} 0 -970 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 955 0 0 0.2 0.2 {hcenter=true}
-B 5 -122.5 -932.5 -117.5 -927.5 {name=LOP dir=in}
+L 4 -100 -1250 100 -1250 {}
+L 4 -100 1250 100 1250 {}
+L 4 -100 -1250 -100 1250 {}
+L 4 100 -1250 100 1250 {}
+T {@symname} 0 -1270 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 1255 0 0 0.2 0.2 {hcenter=true}
+B 5 -122.5 -1232.5 -117.5 -1227.5 {name=LOP dir=in}
+L 4 -120 -1230 -100 -1230 {}
+T {LOP} -95 -1236 0 0 0.15 0.15 {}
+B 5 -122.5 -1212.5 -117.5 -1207.5 {name=LON dir=in}
+L 4 -120 -1210 -100 -1210 {}
+T {LON} -95 -1216 0 0 0.15 0.15 {}
+B 5 -122.5 -1192.5 -117.5 -1187.5 {name=SELP0 dir=in}
+L 4 -120 -1190 -100 -1190 {}
+T {SELP0} -95 -1196 0 0 0.15 0.15 {}
+B 5 -122.5 -1172.5 -117.5 -1167.5 {name=SELP1 dir=in}
+L 4 -120 -1170 -100 -1170 {}
+T {SELP1} -95 -1176 0 0 0.15 0.15 {}
+B 5 -122.5 -1152.5 -117.5 -1147.5 {name=SELP2 dir=in}
+L 4 -120 -1150 -100 -1150 {}
+T {SELP2} -95 -1156 0 0 0.15 0.15 {}
+B 5 -122.5 -1132.5 -117.5 -1127.5 {name=SELP3 dir=in}
+L 4 -120 -1130 -100 -1130 {}
+T {SELP3} -95 -1136 0 0 0.15 0.15 {}
+B 5 -122.5 -1112.5 -117.5 -1107.5 {name=SELP4 dir=in}
+L 4 -120 -1110 -100 -1110 {}
+T {SELP4} -95 -1116 0 0 0.15 0.15 {}
+B 5 -122.5 -1092.5 -117.5 -1087.5 {name=SELP5 dir=in}
+L 4 -120 -1090 -100 -1090 {}
+T {SELP5} -95 -1096 0 0 0.15 0.15 {}
+B 5 -122.5 -1072.5 -117.5 -1067.5 {name=SELP6 dir=in}
+L 4 -120 -1070 -100 -1070 {}
+T {SELP6} -95 -1076 0 0 0.15 0.15 {}
+B 5 -122.5 -1052.5 -117.5 -1047.5 {name=SELP7 dir=in}
+L 4 -120 -1050 -100 -1050 {}
+T {SELP7} -95 -1056 0 0 0.15 0.15 {}
+B 5 -122.5 -1032.5 -117.5 -1027.5 {name=SELP8 dir=in}
+L 4 -120 -1030 -100 -1030 {}
+T {SELP8} -95 -1036 0 0 0.15 0.15 {}
+B 5 -122.5 -1012.5 -117.5 -1007.5 {name=SELP9 dir=in}
+L 4 -120 -1010 -100 -1010 {}
+T {SELP9} -95 -1016 0 0 0.15 0.15 {}
+B 5 -122.5 -992.5 -117.5 -987.5 {name=SELP10 dir=in}
+L 4 -120 -990 -100 -990 {}
+T {SELP10} -95 -996 0 0 0.15 0.15 {}
+B 5 -122.5 -972.5 -117.5 -967.5 {name=SELP11 dir=in}
+L 4 -120 -970 -100 -970 {}
+T {SELP11} -95 -976 0 0 0.15 0.15 {}
+B 5 -122.5 -952.5 -117.5 -947.5 {name=SELP12 dir=in}
+L 4 -120 -950 -100 -950 {}
+T {SELP12} -95 -956 0 0 0.15 0.15 {}
+B 5 -122.5 -932.5 -117.5 -927.5 {name=SELP13 dir=in}
 L 4 -120 -930 -100 -930 {}
-T {LOP} -95 -936 0 0 0.15 0.15 {}
-B 5 -122.5 -912.5 -117.5 -907.5 {name=LON dir=in}
+T {SELP13} -95 -936 0 0 0.15 0.15 {}
+B 5 -122.5 -912.5 -117.5 -907.5 {name=SELP14 dir=in}
 L 4 -120 -910 -100 -910 {}
-T {LON} -95 -916 0 0 0.15 0.15 {}
-B 5 -122.5 -892.5 -117.5 -887.5 {name=SELP0 dir=in}
+T {SELP14} -95 -916 0 0 0.15 0.15 {}
+B 5 -122.5 -892.5 -117.5 -887.5 {name=SELP15 dir=in}
 L 4 -120 -890 -100 -890 {}
-T {SELP0} -95 -896 0 0 0.15 0.15 {}
-B 5 -122.5 -872.5 -117.5 -867.5 {name=SELP1 dir=in}
+T {SELP15} -95 -896 0 0 0.15 0.15 {}
+B 5 -122.5 -872.5 -117.5 -867.5 {name=SELP16 dir=in}
 L 4 -120 -870 -100 -870 {}
-T {SELP1} -95 -876 0 0 0.15 0.15 {}
-B 5 -122.5 -852.5 -117.5 -847.5 {name=SELP2 dir=in}
+T {SELP16} -95 -876 0 0 0.15 0.15 {}
+B 5 -122.5 -852.5 -117.5 -847.5 {name=SELP17 dir=in}
 L 4 -120 -850 -100 -850 {}
-T {SELP2} -95 -856 0 0 0.15 0.15 {}
-B 5 -122.5 -832.5 -117.5 -827.5 {name=SELP3 dir=in}
+T {SELP17} -95 -856 0 0 0.15 0.15 {}
+B 5 -122.5 -832.5 -117.5 -827.5 {name=SELP18 dir=in}
 L 4 -120 -830 -100 -830 {}
-T {SELP3} -95 -836 0 0 0.15 0.15 {}
-B 5 -122.5 -812.5 -117.5 -807.5 {name=SELP4 dir=in}
+T {SELP18} -95 -836 0 0 0.15 0.15 {}
+B 5 -122.5 -812.5 -117.5 -807.5 {name=SELPB0 dir=in}
 L 4 -120 -810 -100 -810 {}
-T {SELP4} -95 -816 0 0 0.15 0.15 {}
-B 5 -122.5 -792.5 -117.5 -787.5 {name=SELP5 dir=in}
+T {SELPB0} -95 -816 0 0 0.15 0.15 {}
+B 5 -122.5 -792.5 -117.5 -787.5 {name=SELPB1 dir=in}
 L 4 -120 -790 -100 -790 {}
-T {SELP5} -95 -796 0 0 0.15 0.15 {}
-B 5 -122.5 -772.5 -117.5 -767.5 {name=SELP6 dir=in}
+T {SELPB1} -95 -796 0 0 0.15 0.15 {}
+B 5 -122.5 -772.5 -117.5 -767.5 {name=SELPB2 dir=in}
 L 4 -120 -770 -100 -770 {}
-T {SELP6} -95 -776 0 0 0.15 0.15 {}
-B 5 -122.5 -752.5 -117.5 -747.5 {name=SELP7 dir=in}
+T {SELPB2} -95 -776 0 0 0.15 0.15 {}
+B 5 -122.5 -752.5 -117.5 -747.5 {name=SELPB3 dir=in}
 L 4 -120 -750 -100 -750 {}
-T {SELP7} -95 -756 0 0 0.15 0.15 {}
-B 5 -122.5 -732.5 -117.5 -727.5 {name=SELP8 dir=in}
+T {SELPB3} -95 -756 0 0 0.15 0.15 {}
+B 5 -122.5 -732.5 -117.5 -727.5 {name=SELPB4 dir=in}
 L 4 -120 -730 -100 -730 {}
-T {SELP8} -95 -736 0 0 0.15 0.15 {}
-B 5 -122.5 -712.5 -117.5 -707.5 {name=SELP9 dir=in}
+T {SELPB4} -95 -736 0 0 0.15 0.15 {}
+B 5 -122.5 -712.5 -117.5 -707.5 {name=SELPB5 dir=in}
 L 4 -120 -710 -100 -710 {}
-T {SELP9} -95 -716 0 0 0.15 0.15 {}
-B 5 -122.5 -692.5 -117.5 -687.5 {name=SELP10 dir=in}
+T {SELPB5} -95 -716 0 0 0.15 0.15 {}
+B 5 -122.5 -692.5 -117.5 -687.5 {name=SELPB6 dir=in}
 L 4 -120 -690 -100 -690 {}
-T {SELP10} -95 -696 0 0 0.15 0.15 {}
-B 5 -122.5 -672.5 -117.5 -667.5 {name=SELP11 dir=in}
+T {SELPB6} -95 -696 0 0 0.15 0.15 {}
+B 5 -122.5 -672.5 -117.5 -667.5 {name=SELPB7 dir=in}
 L 4 -120 -670 -100 -670 {}
-T {SELP11} -95 -676 0 0 0.15 0.15 {}
-B 5 -122.5 -652.5 -117.5 -647.5 {name=SELP12 dir=in}
+T {SELPB7} -95 -676 0 0 0.15 0.15 {}
+B 5 -122.5 -652.5 -117.5 -647.5 {name=SELPB8 dir=in}
 L 4 -120 -650 -100 -650 {}
-T {SELP12} -95 -656 0 0 0.15 0.15 {}
-B 5 -122.5 -632.5 -117.5 -627.5 {name=SELP13 dir=in}
+T {SELPB8} -95 -656 0 0 0.15 0.15 {}
+B 5 -122.5 -632.5 -117.5 -627.5 {name=SELPB9 dir=in}
 L 4 -120 -630 -100 -630 {}
-T {SELP13} -95 -636 0 0 0.15 0.15 {}
-B 5 -122.5 -612.5 -117.5 -607.5 {name=SELP14 dir=in}
+T {SELPB9} -95 -636 0 0 0.15 0.15 {}
+B 5 -122.5 -612.5 -117.5 -607.5 {name=SELPB10 dir=in}
 L 4 -120 -610 -100 -610 {}
-T {SELP14} -95 -616 0 0 0.15 0.15 {}
-B 5 -122.5 -592.5 -117.5 -587.5 {name=SELP15 dir=in}
+T {SELPB10} -95 -616 0 0 0.15 0.15 {}
+B 5 -122.5 -592.5 -117.5 -587.5 {name=SELPB11 dir=in}
 L 4 -120 -590 -100 -590 {}
-T {SELP15} -95 -596 0 0 0.15 0.15 {}
-B 5 -122.5 -572.5 -117.5 -567.5 {name=SELP16 dir=in}
+T {SELPB11} -95 -596 0 0 0.15 0.15 {}
+B 5 -122.5 -572.5 -117.5 -567.5 {name=SELPB12 dir=in}
 L 4 -120 -570 -100 -570 {}
-T {SELP16} -95 -576 0 0 0.15 0.15 {}
-B 5 -122.5 -552.5 -117.5 -547.5 {name=SELP17 dir=in}
+T {SELPB12} -95 -576 0 0 0.15 0.15 {}
+B 5 -122.5 -552.5 -117.5 -547.5 {name=SELPB13 dir=in}
 L 4 -120 -550 -100 -550 {}
-T {SELP17} -95 -556 0 0 0.15 0.15 {}
-B 5 -122.5 -532.5 -117.5 -527.5 {name=SELP18 dir=in}
+T {SELPB13} -95 -556 0 0 0.15 0.15 {}
+B 5 -122.5 -532.5 -117.5 -527.5 {name=SELPB14 dir=in}
 L 4 -120 -530 -100 -530 {}
-T {SELP18} -95 -536 0 0 0.15 0.15 {}
-B 5 -122.5 -512.5 -117.5 -507.5 {name=SELPB0 dir=in}
+T {SELPB14} -95 -536 0 0 0.15 0.15 {}
+B 5 -122.5 -512.5 -117.5 -507.5 {name=SELPB15 dir=in}
 L 4 -120 -510 -100 -510 {}
-T {SELPB0} -95 -516 0 0 0.15 0.15 {}
-B 5 -122.5 -492.5 -117.5 -487.5 {name=SELPB1 dir=in}
+T {SELPB15} -95 -516 0 0 0.15 0.15 {}
+B 5 -122.5 -492.5 -117.5 -487.5 {name=SELPB16 dir=in}
 L 4 -120 -490 -100 -490 {}
-T {SELPB1} -95 -496 0 0 0.15 0.15 {}
-B 5 -122.5 -472.5 -117.5 -467.5 {name=SELPB2 dir=in}
+T {SELPB16} -95 -496 0 0 0.15 0.15 {}
+B 5 -122.5 -472.5 -117.5 -467.5 {name=SELPB17 dir=in}
 L 4 -120 -470 -100 -470 {}
-T {SELPB2} -95 -476 0 0 0.15 0.15 {}
-B 5 -122.5 -452.5 -117.5 -447.5 {name=SELPB3 dir=in}
+T {SELPB17} -95 -476 0 0 0.15 0.15 {}
+B 5 -122.5 -452.5 -117.5 -447.5 {name=SELPB18 dir=in}
 L 4 -120 -450 -100 -450 {}
-T {SELPB3} -95 -456 0 0 0.15 0.15 {}
-B 5 -122.5 -432.5 -117.5 -427.5 {name=SELPB4 dir=in}
+T {SELPB18} -95 -456 0 0 0.15 0.15 {}
+B 5 -122.5 -432.5 -117.5 -427.5 {name=SELN0 dir=in}
 L 4 -120 -430 -100 -430 {}
-T {SELPB4} -95 -436 0 0 0.15 0.15 {}
-B 5 -122.5 -412.5 -117.5 -407.5 {name=SELPB5 dir=in}
+T {SELN0} -95 -436 0 0 0.15 0.15 {}
+B 5 -122.5 -412.5 -117.5 -407.5 {name=SELN1 dir=in}
 L 4 -120 -410 -100 -410 {}
-T {SELPB5} -95 -416 0 0 0.15 0.15 {}
-B 5 -122.5 -392.5 -117.5 -387.5 {name=SELPB6 dir=in}
+T {SELN1} -95 -416 0 0 0.15 0.15 {}
+B 5 -122.5 -392.5 -117.5 -387.5 {name=SELN2 dir=in}
 L 4 -120 -390 -100 -390 {}
-T {SELPB6} -95 -396 0 0 0.15 0.15 {}
-B 5 -122.5 -372.5 -117.5 -367.5 {name=SELPB7 dir=in}
+T {SELN2} -95 -396 0 0 0.15 0.15 {}
+B 5 -122.5 -372.5 -117.5 -367.5 {name=SELN3 dir=in}
 L 4 -120 -370 -100 -370 {}
-T {SELPB7} -95 -376 0 0 0.15 0.15 {}
-B 5 -122.5 -352.5 -117.5 -347.5 {name=SELPB8 dir=in}
+T {SELN3} -95 -376 0 0 0.15 0.15 {}
+B 5 -122.5 -352.5 -117.5 -347.5 {name=SELN4 dir=in}
 L 4 -120 -350 -100 -350 {}
-T {SELPB8} -95 -356 0 0 0.15 0.15 {}
-B 5 -122.5 -332.5 -117.5 -327.5 {name=SELPB9 dir=in}
+T {SELN4} -95 -356 0 0 0.15 0.15 {}
+B 5 -122.5 -332.5 -117.5 -327.5 {name=SELN5 dir=in}
 L 4 -120 -330 -100 -330 {}
-T {SELPB9} -95 -336 0 0 0.15 0.15 {}
-B 5 -122.5 -312.5 -117.5 -307.5 {name=SELPB10 dir=in}
+T {SELN5} -95 -336 0 0 0.15 0.15 {}
+B 5 -122.5 -312.5 -117.5 -307.5 {name=SELN6 dir=in}
 L 4 -120 -310 -100 -310 {}
-T {SELPB10} -95 -316 0 0 0.15 0.15 {}
-B 5 -122.5 -292.5 -117.5 -287.5 {name=SELPB11 dir=in}
+T {SELN6} -95 -316 0 0 0.15 0.15 {}
+B 5 -122.5 -292.5 -117.5 -287.5 {name=SELN7 dir=in}
 L 4 -120 -290 -100 -290 {}
-T {SELPB11} -95 -296 0 0 0.15 0.15 {}
-B 5 -122.5 -272.5 -117.5 -267.5 {name=SELPB12 dir=in}
+T {SELN7} -95 -296 0 0 0.15 0.15 {}
+B 5 -122.5 -272.5 -117.5 -267.5 {name=SELN8 dir=in}
 L 4 -120 -270 -100 -270 {}
-T {SELPB12} -95 -276 0 0 0.15 0.15 {}
-B 5 -122.5 -252.5 -117.5 -247.5 {name=SELPB13 dir=in}
+T {SELN8} -95 -276 0 0 0.15 0.15 {}
+B 5 -122.5 -252.5 -117.5 -247.5 {name=SELN9 dir=in}
 L 4 -120 -250 -100 -250 {}
-T {SELPB13} -95 -256 0 0 0.15 0.15 {}
-B 5 -122.5 -232.5 -117.5 -227.5 {name=SELPB14 dir=in}
+T {SELN9} -95 -256 0 0 0.15 0.15 {}
+B 5 -122.5 -232.5 -117.5 -227.5 {name=SELN10 dir=in}
 L 4 -120 -230 -100 -230 {}
-T {SELPB14} -95 -236 0 0 0.15 0.15 {}
-B 5 -122.5 -212.5 -117.5 -207.5 {name=SELPB15 dir=in}
+T {SELN10} -95 -236 0 0 0.15 0.15 {}
+B 5 -122.5 -212.5 -117.5 -207.5 {name=SELN11 dir=in}
 L 4 -120 -210 -100 -210 {}
-T {SELPB15} -95 -216 0 0 0.15 0.15 {}
-B 5 -122.5 -192.5 -117.5 -187.5 {name=SELPB16 dir=in}
+T {SELN11} -95 -216 0 0 0.15 0.15 {}
+B 5 -122.5 -192.5 -117.5 -187.5 {name=SELN12 dir=in}
 L 4 -120 -190 -100 -190 {}
-T {SELPB16} -95 -196 0 0 0.15 0.15 {}
-B 5 -122.5 -172.5 -117.5 -167.5 {name=SELPB17 dir=in}
+T {SELN12} -95 -196 0 0 0.15 0.15 {}
+B 5 -122.5 -172.5 -117.5 -167.5 {name=SELN13 dir=in}
 L 4 -120 -170 -100 -170 {}
-T {SELPB17} -95 -176 0 0 0.15 0.15 {}
-B 5 -122.5 -152.5 -117.5 -147.5 {name=SELPB18 dir=in}
+T {SELN13} -95 -176 0 0 0.15 0.15 {}
+B 5 -122.5 -152.5 -117.5 -147.5 {name=SELN14 dir=in}
 L 4 -120 -150 -100 -150 {}
-T {SELPB18} -95 -156 0 0 0.15 0.15 {}
-B 5 -122.5 -132.5 -117.5 -127.5 {name=SELN0 dir=in}
+T {SELN14} -95 -156 0 0 0.15 0.15 {}
+B 5 -122.5 -132.5 -117.5 -127.5 {name=SELN15 dir=in}
 L 4 -120 -130 -100 -130 {}
-T {SELN0} -95 -136 0 0 0.15 0.15 {}
-B 5 -122.5 -112.5 -117.5 -107.5 {name=SELN1 dir=in}
+T {SELN15} -95 -136 0 0 0.15 0.15 {}
+B 5 -122.5 -112.5 -117.5 -107.5 {name=SELN16 dir=in}
 L 4 -120 -110 -100 -110 {}
-T {SELN1} -95 -116 0 0 0.15 0.15 {}
-B 5 -122.5 -92.5 -117.5 -87.5 {name=SELN2 dir=in}
+T {SELN16} -95 -116 0 0 0.15 0.15 {}
+B 5 -122.5 -92.5 -117.5 -87.5 {name=SELN17 dir=in}
 L 4 -120 -90 -100 -90 {}
-T {SELN2} -95 -96 0 0 0.15 0.15 {}
-B 5 -122.5 -72.5 -117.5 -67.5 {name=SELN3 dir=in}
+T {SELN17} -95 -96 0 0 0.15 0.15 {}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=SELN18 dir=in}
 L 4 -120 -70 -100 -70 {}
-T {SELN3} -95 -76 0 0 0.15 0.15 {}
-B 5 -122.5 -52.5 -117.5 -47.5 {name=SELN4 dir=in}
+T {SELN18} -95 -76 0 0 0.15 0.15 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=SELNB0 dir=in}
 L 4 -120 -50 -100 -50 {}
-T {SELN4} -95 -56 0 0 0.15 0.15 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=SELN5 dir=in}
+T {SELNB0} -95 -56 0 0 0.15 0.15 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=SELNB1 dir=in}
 L 4 -120 -30 -100 -30 {}
-T {SELN5} -95 -36 0 0 0.15 0.15 {}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=SELN6 dir=in}
+T {SELNB1} -95 -36 0 0 0.15 0.15 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=SELNB2 dir=in}
 L 4 -120 -10 -100 -10 {}
-T {SELN6} -95 -16 0 0 0.15 0.15 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=SELN7 dir=in}
+T {SELNB2} -95 -16 0 0 0.15 0.15 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=SELNB3 dir=in}
 L 4 -120 10 -100 10 {}
-T {SELN7} -95 4 0 0 0.15 0.15 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=SELN8 dir=in}
+T {SELNB3} -95 4 0 0 0.15 0.15 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=SELNB4 dir=in}
 L 4 -120 30 -100 30 {}
-T {SELN8} -95 24 0 0 0.15 0.15 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=SELN9 dir=in}
+T {SELNB4} -95 24 0 0 0.15 0.15 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=SELNB5 dir=in}
 L 4 -120 50 -100 50 {}
-T {SELN9} -95 44 0 0 0.15 0.15 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=SELN10 dir=in}
+T {SELNB5} -95 44 0 0 0.15 0.15 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=SELNB6 dir=in}
 L 4 -120 70 -100 70 {}
-T {SELN10} -95 64 0 0 0.15 0.15 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=SELN11 dir=in}
+T {SELNB6} -95 64 0 0 0.15 0.15 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=SELNB7 dir=in}
 L 4 -120 90 -100 90 {}
-T {SELN11} -95 84 0 0 0.15 0.15 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=SELN12 dir=in}
+T {SELNB7} -95 84 0 0 0.15 0.15 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=SELNB8 dir=in}
 L 4 -120 110 -100 110 {}
-T {SELN12} -95 104 0 0 0.15 0.15 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=SELN13 dir=in}
+T {SELNB8} -95 104 0 0 0.15 0.15 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=SELNB9 dir=in}
 L 4 -120 130 -100 130 {}
-T {SELN13} -95 124 0 0 0.15 0.15 {}
-B 5 -122.5 147.5 -117.5 152.5 {name=SELN14 dir=in}
+T {SELNB9} -95 124 0 0 0.15 0.15 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=SELNB10 dir=in}
 L 4 -120 150 -100 150 {}
-T {SELN14} -95 144 0 0 0.15 0.15 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=SELN15 dir=in}
+T {SELNB10} -95 144 0 0 0.15 0.15 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=SELNB11 dir=in}
 L 4 -120 170 -100 170 {}
-T {SELN15} -95 164 0 0 0.15 0.15 {}
-B 5 -122.5 187.5 -117.5 192.5 {name=SELN16 dir=in}
+T {SELNB11} -95 164 0 0 0.15 0.15 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=SELNB12 dir=in}
 L 4 -120 190 -100 190 {}
-T {SELN16} -95 184 0 0 0.15 0.15 {}
-B 5 -122.5 207.5 -117.5 212.5 {name=SELN17 dir=in}
+T {SELNB12} -95 184 0 0 0.15 0.15 {}
+B 5 -122.5 207.5 -117.5 212.5 {name=SELNB13 dir=in}
 L 4 -120 210 -100 210 {}
-T {SELN17} -95 204 0 0 0.15 0.15 {}
-B 5 -122.5 227.5 -117.5 232.5 {name=SELN18 dir=in}
+T {SELNB13} -95 204 0 0 0.15 0.15 {}
+B 5 -122.5 227.5 -117.5 232.5 {name=SELNB14 dir=in}
 L 4 -120 230 -100 230 {}
-T {SELN18} -95 224 0 0 0.15 0.15 {}
-B 5 -122.5 247.5 -117.5 252.5 {name=SELNB0 dir=in}
+T {SELNB14} -95 224 0 0 0.15 0.15 {}
+B 5 -122.5 247.5 -117.5 252.5 {name=SELNB15 dir=in}
 L 4 -120 250 -100 250 {}
-T {SELNB0} -95 244 0 0 0.15 0.15 {}
-B 5 -122.5 267.5 -117.5 272.5 {name=SELNB1 dir=in}
+T {SELNB15} -95 244 0 0 0.15 0.15 {}
+B 5 -122.5 267.5 -117.5 272.5 {name=SELNB16 dir=in}
 L 4 -120 270 -100 270 {}
-T {SELNB1} -95 264 0 0 0.15 0.15 {}
-B 5 -122.5 287.5 -117.5 292.5 {name=SELNB2 dir=in}
+T {SELNB16} -95 264 0 0 0.15 0.15 {}
+B 5 -122.5 287.5 -117.5 292.5 {name=SELNB17 dir=in}
 L 4 -120 290 -100 290 {}
-T {SELNB2} -95 284 0 0 0.15 0.15 {}
-B 5 -122.5 307.5 -117.5 312.5 {name=SELNB3 dir=in}
+T {SELNB17} -95 284 0 0 0.15 0.15 {}
+B 5 -122.5 307.5 -117.5 312.5 {name=SELNB18 dir=in}
 L 4 -120 310 -100 310 {}
-T {SELNB3} -95 304 0 0 0.15 0.15 {}
-B 5 -122.5 327.5 -117.5 332.5 {name=SELNB4 dir=in}
+T {SELNB18} -95 304 0 0 0.15 0.15 {}
+B 5 -122.5 327.5 -117.5 332.5 {name=LOEN0 dir=in}
 L 4 -120 330 -100 330 {}
-T {SELNB4} -95 324 0 0 0.15 0.15 {}
-B 5 -122.5 347.5 -117.5 352.5 {name=SELNB5 dir=in}
+T {LOEN0} -95 324 0 0 0.15 0.15 {}
+B 5 -122.5 347.5 -117.5 352.5 {name=LOEN1 dir=in}
 L 4 -120 350 -100 350 {}
-T {SELNB5} -95 344 0 0 0.15 0.15 {}
-B 5 -122.5 367.5 -117.5 372.5 {name=SELNB6 dir=in}
+T {LOEN1} -95 344 0 0 0.15 0.15 {}
+B 5 -122.5 367.5 -117.5 372.5 {name=LOEN2 dir=in}
 L 4 -120 370 -100 370 {}
-T {SELNB6} -95 364 0 0 0.15 0.15 {}
-B 5 -122.5 387.5 -117.5 392.5 {name=SELNB7 dir=in}
+T {LOEN2} -95 364 0 0 0.15 0.15 {}
+B 5 -122.5 387.5 -117.5 392.5 {name=LOEN3 dir=in}
 L 4 -120 390 -100 390 {}
-T {SELNB7} -95 384 0 0 0.15 0.15 {}
-B 5 -122.5 407.5 -117.5 412.5 {name=SELNB8 dir=in}
+T {LOEN3} -95 384 0 0 0.15 0.15 {}
+B 5 -122.5 407.5 -117.5 412.5 {name=LOEN4 dir=in}
 L 4 -120 410 -100 410 {}
-T {SELNB8} -95 404 0 0 0.15 0.15 {}
-B 5 -122.5 427.5 -117.5 432.5 {name=SELNB9 dir=in}
+T {LOEN4} -95 404 0 0 0.15 0.15 {}
+B 5 -122.5 427.5 -117.5 432.5 {name=LOEN5 dir=in}
 L 4 -120 430 -100 430 {}
-T {SELNB9} -95 424 0 0 0.15 0.15 {}
-B 5 -122.5 447.5 -117.5 452.5 {name=SELNB10 dir=in}
+T {LOEN5} -95 424 0 0 0.15 0.15 {}
+B 5 -122.5 447.5 -117.5 452.5 {name=LOEN6 dir=in}
 L 4 -120 450 -100 450 {}
-T {SELNB10} -95 444 0 0 0.15 0.15 {}
-B 5 -122.5 467.5 -117.5 472.5 {name=SELNB11 dir=in}
+T {LOEN6} -95 444 0 0 0.15 0.15 {}
+B 5 -122.5 467.5 -117.5 472.5 {name=LOEN7 dir=in}
 L 4 -120 470 -100 470 {}
-T {SELNB11} -95 464 0 0 0.15 0.15 {}
-B 5 -122.5 487.5 -117.5 492.5 {name=SELNB12 dir=in}
+T {LOEN7} -95 464 0 0 0.15 0.15 {}
+B 5 -122.5 487.5 -117.5 492.5 {name=LOEN8 dir=in}
 L 4 -120 490 -100 490 {}
-T {SELNB12} -95 484 0 0 0.15 0.15 {}
-B 5 -122.5 507.5 -117.5 512.5 {name=SELNB13 dir=in}
+T {LOEN8} -95 484 0 0 0.15 0.15 {}
+B 5 -122.5 507.5 -117.5 512.5 {name=LOEN9 dir=in}
 L 4 -120 510 -100 510 {}
-T {SELNB13} -95 504 0 0 0.15 0.15 {}
-B 5 -122.5 527.5 -117.5 532.5 {name=SELNB14 dir=in}
+T {LOEN9} -95 504 0 0 0.15 0.15 {}
+B 5 -122.5 527.5 -117.5 532.5 {name=LOEN10 dir=in}
 L 4 -120 530 -100 530 {}
-T {SELNB14} -95 524 0 0 0.15 0.15 {}
-B 5 -122.5 547.5 -117.5 552.5 {name=SELNB15 dir=in}
+T {LOEN10} -95 524 0 0 0.15 0.15 {}
+B 5 -122.5 547.5 -117.5 552.5 {name=LOEN11 dir=in}
 L 4 -120 550 -100 550 {}
-T {SELNB15} -95 544 0 0 0.15 0.15 {}
-B 5 -122.5 567.5 -117.5 572.5 {name=SELNB16 dir=in}
+T {LOEN11} -95 544 0 0 0.15 0.15 {}
+B 5 -122.5 567.5 -117.5 572.5 {name=LOEN12 dir=in}
 L 4 -120 570 -100 570 {}
-T {SELNB16} -95 564 0 0 0.15 0.15 {}
-B 5 -122.5 587.5 -117.5 592.5 {name=SELNB17 dir=in}
+T {LOEN12} -95 564 0 0 0.15 0.15 {}
+B 5 -122.5 587.5 -117.5 592.5 {name=LOEN13 dir=in}
 L 4 -120 590 -100 590 {}
-T {SELNB17} -95 584 0 0 0.15 0.15 {}
-B 5 -122.5 607.5 -117.5 612.5 {name=SELNB18 dir=in}
+T {LOEN13} -95 584 0 0 0.15 0.15 {}
+B 5 -122.5 607.5 -117.5 612.5 {name=LOEN14 dir=in}
 L 4 -120 610 -100 610 {}
-T {SELNB18} -95 604 0 0 0.15 0.15 {}
-B 5 -122.5 627.5 -117.5 632.5 {name=LOEN0 dir=in}
+T {LOEN14} -95 604 0 0 0.15 0.15 {}
+B 5 -122.5 627.5 -117.5 632.5 {name=LOEN15 dir=in}
 L 4 -120 630 -100 630 {}
-T {LOEN0} -95 624 0 0 0.15 0.15 {}
-B 5 -122.5 647.5 -117.5 652.5 {name=LOEN1 dir=in}
+T {LOEN15} -95 624 0 0 0.15 0.15 {}
+B 5 -122.5 647.5 -117.5 652.5 {name=CAL0 dir=in}
 L 4 -120 650 -100 650 {}
-T {LOEN1} -95 644 0 0 0.15 0.15 {}
-B 5 -122.5 667.5 -117.5 672.5 {name=LOEN2 dir=in}
+T {CAL0} -95 644 0 0 0.15 0.15 {}
+B 5 -122.5 667.5 -117.5 672.5 {name=CAL1 dir=in}
 L 4 -120 670 -100 670 {}
-T {LOEN2} -95 664 0 0 0.15 0.15 {}
-B 5 -122.5 687.5 -117.5 692.5 {name=LOEN3 dir=in}
+T {CAL1} -95 664 0 0 0.15 0.15 {}
+B 5 -122.5 687.5 -117.5 692.5 {name=CAL2 dir=in}
 L 4 -120 690 -100 690 {}
-T {LOEN3} -95 684 0 0 0.15 0.15 {}
-B 5 -122.5 707.5 -117.5 712.5 {name=LOEN4 dir=in}
+T {CAL2} -95 684 0 0 0.15 0.15 {}
+B 5 -122.5 707.5 -117.5 712.5 {name=CAL3 dir=in}
 L 4 -120 710 -100 710 {}
-T {LOEN4} -95 704 0 0 0.15 0.15 {}
-B 5 -122.5 727.5 -117.5 732.5 {name=LOEN5 dir=in}
+T {CAL3} -95 704 0 0 0.15 0.15 {}
+B 5 -122.5 727.5 -117.5 732.5 {name=CAL4 dir=in}
 L 4 -120 730 -100 730 {}
-T {LOEN5} -95 724 0 0 0.15 0.15 {}
-B 5 -122.5 747.5 -117.5 752.5 {name=LOEN6 dir=in}
+T {CAL4} -95 724 0 0 0.15 0.15 {}
+B 5 -122.5 747.5 -117.5 752.5 {name=CAL5 dir=in}
 L 4 -120 750 -100 750 {}
-T {LOEN6} -95 744 0 0 0.15 0.15 {}
-B 5 -122.5 767.5 -117.5 772.5 {name=LOEN7 dir=in}
+T {CAL5} -95 744 0 0 0.15 0.15 {}
+B 5 -122.5 767.5 -117.5 772.5 {name=CAL6 dir=in}
 L 4 -120 770 -100 770 {}
-T {LOEN7} -95 764 0 0 0.15 0.15 {}
-B 5 -122.5 787.5 -117.5 792.5 {name=LOEN8 dir=in}
+T {CAL6} -95 764 0 0 0.15 0.15 {}
+B 5 -122.5 787.5 -117.5 792.5 {name=CAL7 dir=in}
 L 4 -120 790 -100 790 {}
-T {LOEN8} -95 784 0 0 0.15 0.15 {}
-B 5 -122.5 807.5 -117.5 812.5 {name=LOEN9 dir=in}
+T {CAL7} -95 784 0 0 0.15 0.15 {}
+B 5 -122.5 807.5 -117.5 812.5 {name=CAL8 dir=in}
 L 4 -120 810 -100 810 {}
-T {LOEN9} -95 804 0 0 0.15 0.15 {}
-B 5 -122.5 827.5 -117.5 832.5 {name=LOEN10 dir=in}
+T {CAL8} -95 804 0 0 0.15 0.15 {}
+B 5 -122.5 827.5 -117.5 832.5 {name=CAL9 dir=in}
 L 4 -120 830 -100 830 {}
-T {LOEN10} -95 824 0 0 0.15 0.15 {}
-B 5 -122.5 847.5 -117.5 852.5 {name=LOEN11 dir=in}
+T {CAL9} -95 824 0 0 0.15 0.15 {}
+B 5 -122.5 847.5 -117.5 852.5 {name=CAL10 dir=in}
 L 4 -120 850 -100 850 {}
-T {LOEN11} -95 844 0 0 0.15 0.15 {}
-B 5 -122.5 867.5 -117.5 872.5 {name=LOEN12 dir=in}
+T {CAL10} -95 844 0 0 0.15 0.15 {}
+B 5 -122.5 867.5 -117.5 872.5 {name=CAL11 dir=in}
 L 4 -120 870 -100 870 {}
-T {LOEN12} -95 864 0 0 0.15 0.15 {}
-B 5 -122.5 887.5 -117.5 892.5 {name=LOEN13 dir=in}
+T {CAL11} -95 864 0 0 0.15 0.15 {}
+B 5 -122.5 887.5 -117.5 892.5 {name=CAL12 dir=in}
 L 4 -120 890 -100 890 {}
-T {LOEN13} -95 884 0 0 0.15 0.15 {}
-B 5 -122.5 907.5 -117.5 912.5 {name=LOEN14 dir=in}
+T {CAL12} -95 884 0 0 0.15 0.15 {}
+B 5 -122.5 907.5 -117.5 912.5 {name=CAL13 dir=in}
 L 4 -120 910 -100 910 {}
-T {LOEN14} -95 904 0 0 0.15 0.15 {}
-B 5 -122.5 927.5 -117.5 932.5 {name=LOEN15 dir=in}
+T {CAL13} -95 904 0 0 0.15 0.15 {}
+B 5 -122.5 927.5 -117.5 932.5 {name=CAL14 dir=in}
 L 4 -120 930 -100 930 {}
-T {LOEN15} -95 924 0 0 0.15 0.15 {}
-B 5 117.5 -932.5 122.5 -927.5 {name=VDDA dir=inout}
+T {CAL14} -95 924 0 0 0.15 0.15 {}
+B 5 -122.5 947.5 -117.5 952.5 {name=CALB0 dir=in}
+L 4 -120 950 -100 950 {}
+T {CALB0} -95 944 0 0 0.15 0.15 {}
+B 5 -122.5 967.5 -117.5 972.5 {name=CALB1 dir=in}
+L 4 -120 970 -100 970 {}
+T {CALB1} -95 964 0 0 0.15 0.15 {}
+B 5 -122.5 987.5 -117.5 992.5 {name=CALB2 dir=in}
+L 4 -120 990 -100 990 {}
+T {CALB2} -95 984 0 0 0.15 0.15 {}
+B 5 -122.5 1007.5 -117.5 1012.5 {name=CALB3 dir=in}
+L 4 -120 1010 -100 1010 {}
+T {CALB3} -95 1004 0 0 0.15 0.15 {}
+B 5 -122.5 1027.5 -117.5 1032.5 {name=CALB4 dir=in}
+L 4 -120 1030 -100 1030 {}
+T {CALB4} -95 1024 0 0 0.15 0.15 {}
+B 5 -122.5 1047.5 -117.5 1052.5 {name=CALB5 dir=in}
+L 4 -120 1050 -100 1050 {}
+T {CALB5} -95 1044 0 0 0.15 0.15 {}
+B 5 -122.5 1067.5 -117.5 1072.5 {name=CALB6 dir=in}
+L 4 -120 1070 -100 1070 {}
+T {CALB6} -95 1064 0 0 0.15 0.15 {}
+B 5 -122.5 1087.5 -117.5 1092.5 {name=CALB7 dir=in}
+L 4 -120 1090 -100 1090 {}
+T {CALB7} -95 1084 0 0 0.15 0.15 {}
+B 5 -122.5 1107.5 -117.5 1112.5 {name=CALB8 dir=in}
+L 4 -120 1110 -100 1110 {}
+T {CALB8} -95 1104 0 0 0.15 0.15 {}
+B 5 -122.5 1127.5 -117.5 1132.5 {name=CALB9 dir=in}
+L 4 -120 1130 -100 1130 {}
+T {CALB9} -95 1124 0 0 0.15 0.15 {}
+B 5 -122.5 1147.5 -117.5 1152.5 {name=CALB10 dir=in}
+L 4 -120 1150 -100 1150 {}
+T {CALB10} -95 1144 0 0 0.15 0.15 {}
+B 5 -122.5 1167.5 -117.5 1172.5 {name=CALB11 dir=in}
+L 4 -120 1170 -100 1170 {}
+T {CALB11} -95 1164 0 0 0.15 0.15 {}
+B 5 -122.5 1187.5 -117.5 1192.5 {name=CALB12 dir=in}
+L 4 -120 1190 -100 1190 {}
+T {CALB12} -95 1184 0 0 0.15 0.15 {}
+B 5 -122.5 1207.5 -117.5 1212.5 {name=CALB13 dir=in}
+L 4 -120 1210 -100 1210 {}
+T {CALB13} -95 1204 0 0 0.15 0.15 {}
+B 5 -122.5 1227.5 -117.5 1232.5 {name=CALB14 dir=in}
+L 4 -120 1230 -100 1230 {}
+T {CALB14} -95 1224 0 0 0.15 0.15 {}
+B 5 117.5 -1232.5 122.5 -1227.5 {name=VDDA dir=inout}
+L 4 120 -1230 100 -1230 {}
+T {VDDA} 95 -1236 0 1 0.15 0.15 {}
+B 5 117.5 -1212.5 122.5 -1207.5 {name=VSSA dir=inout}
+L 4 120 -1210 100 -1210 {}
+T {VSSA} 95 -1216 0 1 0.15 0.15 {}
+B 5 117.5 -1192.5 122.5 -1187.5 {name=IREF dir=inout}
+L 4 120 -1190 100 -1190 {}
+T {IREF} 95 -1196 0 1 0.15 0.15 {}
+B 5 117.5 -1172.5 122.5 -1167.5 {name=OUTP dir=inout}
+L 4 120 -1170 100 -1170 {}
+T {OUTP} 95 -1176 0 1 0.15 0.15 {}
+B 5 117.5 -1152.5 122.5 -1147.5 {name=OUTN dir=inout}
+L 4 120 -1150 100 -1150 {}
+T {OUTN} 95 -1156 0 1 0.15 0.15 {}
+B 5 117.5 -1132.5 122.5 -1127.5 {name=VCASC dir=inout}
+L 4 120 -1130 100 -1130 {}
+T {VCASC} 95 -1136 0 1 0.15 0.15 {}
+B 5 117.5 -1112.5 122.5 -1107.5 {name=SENSE dir=inout}
+L 4 120 -1110 100 -1110 {}
+T {SENSE} 95 -1116 0 1 0.15 0.15 {}
+B 5 117.5 -1092.5 122.5 -1087.5 {name=VT0 dir=inout}
+L 4 120 -1090 100 -1090 {}
+T {VT0} 95 -1096 0 1 0.15 0.15 {}
+B 5 117.5 -1072.5 122.5 -1067.5 {name=VT1 dir=inout}
+L 4 120 -1070 100 -1070 {}
+T {VT1} 95 -1076 0 1 0.15 0.15 {}
+B 5 117.5 -1052.5 122.5 -1047.5 {name=VT2 dir=inout}
+L 4 120 -1050 100 -1050 {}
+T {VT2} 95 -1056 0 1 0.15 0.15 {}
+B 5 117.5 -1032.5 122.5 -1027.5 {name=VT3 dir=inout}
+L 4 120 -1030 100 -1030 {}
+T {VT3} 95 -1036 0 1 0.15 0.15 {}
+B 5 117.5 -1012.5 122.5 -1007.5 {name=VT4 dir=inout}
+L 4 120 -1010 100 -1010 {}
+T {VT4} 95 -1016 0 1 0.15 0.15 {}
+B 5 117.5 -992.5 122.5 -987.5 {name=VT5 dir=inout}
+L 4 120 -990 100 -990 {}
+T {VT5} 95 -996 0 1 0.15 0.15 {}
+B 5 117.5 -972.5 122.5 -967.5 {name=VT6 dir=inout}
+L 4 120 -970 100 -970 {}
+T {VT6} 95 -976 0 1 0.15 0.15 {}
+B 5 117.5 -952.5 122.5 -947.5 {name=VT7 dir=inout}
+L 4 120 -950 100 -950 {}
+T {VT7} 95 -956 0 1 0.15 0.15 {}
+B 5 117.5 -932.5 122.5 -927.5 {name=VT8 dir=inout}
 L 4 120 -930 100 -930 {}
-T {VDDA} 95 -936 0 1 0.15 0.15 {}
-B 5 117.5 -912.5 122.5 -907.5 {name=VSSA dir=inout}
+T {VT8} 95 -936 0 1 0.15 0.15 {}
+B 5 117.5 -912.5 122.5 -907.5 {name=VT9 dir=inout}
 L 4 120 -910 100 -910 {}
-T {VSSA} 95 -916 0 1 0.15 0.15 {}
-B 5 117.5 -892.5 122.5 -887.5 {name=IREF dir=inout}
+T {VT9} 95 -916 0 1 0.15 0.15 {}
+B 5 117.5 -892.5 122.5 -887.5 {name=VT10 dir=inout}
 L 4 120 -890 100 -890 {}
-T {IREF} 95 -896 0 1 0.15 0.15 {}
-B 5 117.5 -872.5 122.5 -867.5 {name=OUTP dir=inout}
+T {VT10} 95 -896 0 1 0.15 0.15 {}
+B 5 117.5 -872.5 122.5 -867.5 {name=VT11 dir=inout}
 L 4 120 -870 100 -870 {}
-T {OUTP} 95 -876 0 1 0.15 0.15 {}
-B 5 117.5 -852.5 122.5 -847.5 {name=OUTN dir=inout}
+T {VT11} 95 -876 0 1 0.15 0.15 {}
+B 5 117.5 -852.5 122.5 -847.5 {name=VT12 dir=inout}
 L 4 120 -850 100 -850 {}
-T {OUTN} 95 -856 0 1 0.15 0.15 {}
+T {VT12} 95 -856 0 1 0.15 0.15 {}
+B 5 117.5 -832.5 122.5 -827.5 {name=VT13 dir=inout}
+L 4 120 -830 100 -830 {}
+T {VT13} 95 -836 0 1 0.15 0.15 {}
+B 5 117.5 -812.5 122.5 -807.5 {name=VT14 dir=inout}
+L 4 120 -810 100 -810 {}
+T {VT14} 95 -816 0 1 0.15 0.15 {}

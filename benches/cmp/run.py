@@ -46,14 +46,14 @@ DESIGN_RESULTS = BUILD / "design_checks"
 
 
 def _common(netlist: Path | None, bounce: bool) -> str:
-    sup = ("VDDA vdda 0 {vdda}\nVSSA vssa 0 0\n" if not bounce else
-           "VDDA vdda 0 PULSE({vdda} {vdda+0.1} {tclk/2} 100p 100p 300p {tclk})\n"
+    sup = ("VDDA vdda 0 {supply_a}\nVSSA vssa 0 0\n" if not bounce else
+           "VDDA vdda 0 PULSE({supply_a} {supply_a+0.1} {tclk/2} 100p 100p 300p {tclk})\n"
            "VSSA vssa 0 PULSE(0 0.1 {tclk/2} 100p 100p 300p {tclk})\n")
     # chgtol 1e-16 (default 1e-14): with the input held at the offset the latch sits near metastability,
     # and the default charge tolerance let the time step collapse there (seen in the trnoise runs)
     txt = (".include sizing_params.spice\n.include dut.spice\n.option chgtol=1e-16\n"
-           ".param tclk={1/timing_f_s} vcm={vdda-16*unit_i_unit*sense_r} vsn={-16*unit_i_unit*sense_r}\n" + sup +
-           "VCLK clk 0 PULSE(0 {vdda} {tclk/2} 50p 50p {tclk/2-50p} {tclk})\n"
+           ".param tclk={1/timing_f_s} vcm={supply_a-16*unit_i_unit*sense_r} vsn={-16*unit_i_unit*sense_r}\n" + sup +
+           "VCLK clk 0 PULSE(0 {supply_a} {tclk/2} 50p 50p {tclk/2-50p} {tclk})\n"
            "RSP inp_s inp {sense_r}\nRSN inn_s inn {sense_r}\n"
            "XCMP clk inp inn vdda vssa q qb cmp_strongarm\n")
     txt = bench.resolve(txt, top=TOP)
@@ -96,8 +96,8 @@ def noise_deck() -> str:
     (bench elements). The latch and reset devices are off in this phase; the latch's own noise, divided by
     the integration gain, is left out (hand analysis: a few tens of percent)."""
     return bench.resolve(
-        ".include sizing_params.spice\n.param vcm={vdda-16*unit_i_unit*sense_r}\n"
-        "VDDA vdda 0 {vdda}\nVX vx 0 {vdda-0.3}\n"
+        ".include sizing_params.spice\n.param vcm={supply_a-16*unit_i_unit*sense_r}\n"
+        "VDDA vdda 0 {supply_a}\nVX vx 0 {supply_a-0.3}\n"
         "XT s vdda 0 0 sky130_fd_pr__nfet_01v8 w={comparator_tail_w} l={comparator_tail_l}\n"
         "X1 d1 inp s 0 sky130_fd_pr__nfet_01v8 w={comparator_pair_w} l={comparator_pair_l}\n"
         "X2 d2 inn s 0 sky130_fd_pr__nfet_01v8 w={comparator_pair_w} l={comparator_pair_l}\n"
@@ -130,8 +130,8 @@ def trnoise_deck(netlist, sigma: float, vin: float) -> str:
     draw, so the comparator integrates the noise at u = (T_CLK_TN + t_int/2)/4 ns between two independent
     draws: its rms there is sigma sqrt((1-u)^2 + u^2) (see tn_factor)."""
     return _common(netlist, False).replace(
-        "VCLK clk 0 PULSE(0 {vdda} {tclk/2} 50p 50p {tclk/2-50p} {tclk})",
-        f"VCLK clk 0 PULSE(0 {{vdda}} {T_CLK_TN:g} 50p 50p {{tclk/2-50p}} {{tclk}})") + (
+        "VCLK clk 0 PULSE(0 {supply_a} {tclk/2} 50p 50p {tclk/2-50p} {tclk})",
+        f"VCLK clk 0 PULSE(0 {{supply_a}} {T_CLK_TN:g} 50p 50p {{tclk/2-50p}} {{tclk}})") + (
         f"VIP inp_n 0 DC {{vcm+{vin / 2:.6g}}}\nVNZ inp_s inp_n DC 0 TRNOISE({sigma:.6g} 4n 0 0)\n"
         f"VIN inn_s 0 DC {{vcm-{vin / 2:.6g}}}\n.option seed=4242\n"
         f".control\ntran 20p {N_NOISE * 4e-9:.5g}\nlinearize v(q)\nwrdata tn.dat v(q)\necho SLATE_DONE\n.endc\n")

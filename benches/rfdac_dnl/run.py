@@ -41,13 +41,17 @@ DESIGN_RESULTS = BUILD / "design_checks"
 
 
 def control() -> str:
-    vecs = " ".join(f"@m.xdut.xc{i}.xmt.msky130_fd_pr__nfet_01v8[id]" for i in range(rfdac.N_CELLS))
-    return (HERE / "rfdac_dnl.control").read_text().replace("CELL_CURRENTS", vecs)
+    # each cell's tail; an MSB cell's 16th unit (its trim unit, gate VT) is a separate device
+    vecs = [f"@m.xdut.xc{i}.xmt.msky130_fd_pr__nfet_01v8[id]" for i in range(rfdac.N_CELLS)]
+    vecs += [f"@m.xdut.xc{i}.xmtt.msky130_fd_pr__nfet_01v8[id]" for i in range(rfdac.N_LSB, rfdac.N_CELLS)]
+    return (HERE / "rfdac_dnl.control").read_text().replace("CELL_CURRENTS", " ".join(vecs))
 
 
 def read(d: Path, f_lo: float) -> tuple[complex, np.ndarray]:
     cells = np.atleast_2d(np.loadtxt(d / "cells.dat"))
-    i0 = np.abs(cells[0, 1::2])                         # t = 0: the operating point
+    v = np.abs(cells[0, 1::2])                          # t = 0: the operating point
+    i0 = v[:rfdac.N_CELLS].copy()
+    i0[rfdac.N_LSB:] += v[rfdac.N_CELLS:]                # + the MSB cells' trim units
     a = np.loadtxt(d / "out.dat")
     return tb.dft(a[:, 0], a[:, 1] - a[:, 3], f_lo, *T_MEAS), i0
 

@@ -18,7 +18,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from slate import ngspice, results, sizing, spec as sp  # noqa: E402
+from slate import bench, ngspice, results, sizing, spec as sp  # noqa: E402
 from slate.paths import BUILD, REPO  # noqa: E402
 
 DECK = REPO / "benches" / "unit_dc" / "unit_dc.spice"
@@ -28,11 +28,10 @@ COLS = ["vdda", "o1", "o2", "o16", "vbias", "vcasc", "vds_t", "vdsat_t", "vds_s"
 
 
 def body(deck: Path) -> str:
-    p = sizing.write_params()
     txt = deck.read_text()
     if ".include sizing_params.spice" not in txt:
         raise SystemExit(f"error: {deck} does not include sizing_params.spice")
-    return txt.replace(".include sizing_params.spice", f'.include "{p}"')
+    return bench.resolve(txt)
 
 
 def read(d: Path) -> dict:

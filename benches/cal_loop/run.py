@@ -1,0 +1,146 @@
+"""cal_loop: the calibration loop, behavioural, on the measured pieces -> INL after trim per Monte Carlo sample.
+
+    python -m benches.cal_loop.run [--corners tt,ss,ff] [--decisions 8]
+
+Inputs, all from benches that ran before (build/results/schematic/...):
+  rfdac_dnl  per seed: every cell's DC current and the complex LSB/MSB gains (the unit weights)
+  cal        per corner: the trim law (trim-unit current at codes 0..15, transistor level)
+  cmp        per seed: the comparator's offset; per corner: its input-referred noise
+The two things the benches do not give per seed are drawn from their Pelgrom sigma with the seed as the random
+seed: the reference cell's error (the measured spread of the MSB cells' currents) and the two sense resistors'
+mismatch (the kit's res_high_po slope, analysis/hand.py).
+
+Loop, per MSB cell: SWAP state 0 puts the cell on R_A / INP and the reference on R_B / INN; state 1 crosses
+both. Decision = majority of N decisions [V(INP) - V(INN) + V_os + noise > 0]. In each state a 4-bit
+successive approximation over the taps (monotonic: the trim law) finds where that state's decision changes;
+the offset moves the two change points in opposite directions, so their mean is the balance and the chosen
+tap is the one nearest to it (the comparator's offset and the resistors' mismatch cancel to first order). Then the 256-code loop of rfdac_dnl gives
+INL (end-point) and DNL after trim. Row: inl_trim (worst seed).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.rfdac_dnl.run import loop  # noqa: E402
+from slate import results, rfdac, sizing, spec as sp  # noqa: E402
+from slate.paths import BUILD, RESULTS  # noqa: E402
+
+
+def _load(bench: str, corner: str, root: Path) -> dict:
+    f = root / "schematic" / bench / f"{corner}.json"
+    if not f.is_file():
+        raise SystemExit(f"error: {f} missing; run the {bench} bench first")
+    return json.loads(f.read_text())
+
+
+def calibrate(i_cells: np.ndarray, law: np.ndarray, i_ref: float, r_a: float, r_b: float, vos: float, sigma_n: float,
+              n_dec: int, rng: np.random.Generator) -> tuple[np.ndarray, list[int]]:
+    """Trim every MSB cell; returns the trimmed currents and the codes."""
+    order = np.argsort(np.arange(16) ^ 8)           # codes by tap (tap = code ^ 8), low to high current
+    d_law = law - law[0]                             # trim current relative to code 0 (tap 8)
+    out = i_cells.copy()
+    codes = []
+    taps = np.arange(16) ^ 8                            # tap of each code
+    for k in range(rfdac.N_MSB):
+        i0 = i_cells[rfdac.N_LSB + k]
+
+        def ones(tap, state):
+            ic = i0 + d_law[int(order[tap])]
+            v = (r_b * i_ref - r_a * ic) if state == 0 else (r_b * ic - r_a * i_ref)
+            return np.sum(v + vos + rng.normal(0, sigma_n, n_dec) > 0) * 2 > n_dec
+
+        # state 0: decision 1 while the cell is below the reference (+ offset); state 1: 1 once above it.
+        # Each state's decision changes at a tap displaced from the balance by the offset, in opposite
+        # directions: their mean is the balance, free of the comparator's offset and the resistor mismatch.
+        def boundary(state):
+            lo = 0                                      # largest tap with decision == (state == 0), by SAR
+            for bit in (8, 4, 2, 1):
+                if ones(lo + bit, state) == (state == 0):
+                    lo += bit
+            return lo + 0.5
+        t0, t1 = boundary(0), boundary(1)
+        tap = int(np.clip(round((t0 + t1) / 2 - 0.5), 0, 15))
+        code = int(order[tap])
+        codes.append(code)
+        out[rfdac.N_LSB + k] = i0 + d_law[code]
+    return out, codes
+
+
+def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS) -> dict:
+    spec = sp.load()
+    z = sizing.load()
+    iu = z["unit"]["i_unit"]
+    hand = json.loads((BUILD / "hand.json").read_text()) if (BUILD / "hand.json").is_file() else None
+    if hand is None:
+        raise SystemExit("error: build/hand.json missing; run 'make hand' first")
+    s_r = hand["comparator"]["sense"]["sigma_R_rel"]
+    r_s = z["sense"]["R"]
+    out = {}
+    for c in corners:
+        d = _load("rfdac_dnl", c, root)
+        cal = _load("cal", c, root)
+        cmpr = _load("cmp", c, root)
+        law = np.array(cal["extra"]["trim_law"]["i_trim_unit_A"])
+        kl = complex(*d["extra"]["k_lsb"])
+        km = complex(*d["extra"]["k_msb"])
+        kvec = np.where(np.arange(rfdac.N_CELLS) < rfdac.N_LSB, kl, km)
+        mc = d["extra"]["mc"]
+        offs = cmpr["measured"]["cmp_offset_sigma"]["samples"]          # mV, per seed
+        sigma_n = cmpr["measured"]["cmp_noise"]["value"] * 1e-3
+        msb = np.array([m["i_cells_A"][rfdac.N_LSB:] for m in mc])
+        s_ref = float(np.std(msb / msb.mean(), ddof=1))                   # spread of a 16-unit cell
+        per = []
+        for i, m in enumerate(mc):
+            seed = m["seed"]
+            rng = np.random.default_rng(seed)
+            i_cells = np.array(m["i_cells_A"])
+            i_ref = float(np.mean(i_cells[rfdac.N_LSB:])) * (1 + rng.normal(0, s_ref))
+            r_a, r_b = r_s * (1 + rng.normal(0, s_r)), r_s * (1 + rng.normal(0, s_r))
+            vos = offs[i % len(offs)] * 1e-3
+            trimmed, codes = calibrate(i_cells, law, i_ref, r_a, r_b, vos, sigma_n, n_dec, rng)
+            before, after = loop(kvec * i_cells), loop(kvec * trimmed)
+            resid = (trimmed[rfdac.N_LSB:] - i_ref) / iu
+            per.append({"seed": seed, "codes": codes, "inl_before": before["inl_max"], "inl_after": after["inl_max"],
+                        "dnl_after": after["dnl_max"], "residual_lsb_max": float(np.max(np.abs(resid)))})
+        worst = max(p["inl_after"] for p in per)
+        meas = {"inl_trim": {"value": worst, "samples": [p["inl_after"] for p in per]}}
+        extra = {"decisions_per_state": n_dec, "sigma_ref": s_ref, "sigma_R": s_r, "sigma_noise_V": sigma_n,
+                 "inl_before_worst": max(p["inl_before"] for p in per),
+                 "dnl_after_worst": max(p["dnl_after"] for p in per),
+                 "residual_worst_lsb": max(p["residual_lsb_max"] for p in per), "samples": per}
+        out[c] = results.write("cal_loop", "schematic", c, "short", meas, extra, [p["seed"] for p in per], root=root)
+        print(f"cal_loop {c}: INL before {extra['inl_before_worst']:.3f} -> after {worst:.3f} LSB (worst of "
+              f"{len(per)}), DNL after {extra['dnl_after_worst']:.3f} LSB, worst trim residual "
+              f"{extra['residual_worst_lsb']:.3f} LSB")
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="benches.cal_loop.run")
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--decisions", type=int, default=8)
+    ap.add_argument("--results", type=Path, default=RESULTS)
+    a = ap.parse_args(argv)
+    try:
+        spec = sp.load()
+        corners = a.corners.split(",")
+        for c in corners:
+            spec.corner(c)
+    except sp.SpecError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    measure(corners, a.decisions, a.results)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -39,11 +39,28 @@ each as PENDING with the issue that will fill it; a listed cell that gets measur
 
 ## The RF-DAC (`xschem/rfdac.sym`)
 
-Pins, in the order of the subcircuit: `LOP LON CLK SIGN D7 D6 D5 D4 D3 D2 D1 D0 VDDA VSSA VDDD VSSD IREF OUTP OUTN`.
+Pins, in the order of the subcircuit: `LOP LON CLK SIGN D7 D6 D5 D4 D3 D2 D1 D0 CALEN CALSEL3..0 VDDA VSSA VDDD
+VSSD IREF OUTP OUTN VCASC SENSE VT0..VT14`.
 `LOP/LON` rail-to-rail LO (1 GHz), `CLK` sample clock (250 MHz, registers load on the rising edge), `SIGN` and
 `D7..D0` the code (sign-magnitude; SIGN = 0 steers the current to OUTP), `IREF` the reference current input
 (`bias.i_ref` of the sizing table into the pin; the pin is also the tails' gate bias), `OUTP/OUTN` open-drain
 outputs for 2 x 50 ohm to VDDA. VDDA/VSSA (analog core) and VDDD/VSSD (registers, decoder) are separate nets.
+Calibration (to the `cal` block): `CALEN` = 1 turns every data cell off and `CALSEL3..0` = k steers MSB cell k's
+current to `SENSE` (15 = none); `VCASC` is the cascode bias the reference cell needs; `VT0..VT14` are the gates of
+the MSB cells' trim units (the 16th unit of each MSB cell), driven by `cal`. Without `cal`, tie `VT_k` to `IREF`
+(trim code 0, the untrimmed DAC) and `SENSE` to VDDA.
+
+## The calibration block (`xschem/cal.sym`)
+
+Pins: `CLKC SWAP CALEN SDI SCK RSTN VDDA VSSA VDDD VSSD VB VCASC SENSE Q SDO VT0..VT14`. The StrongARM comparator
+(`cmp_strongarm`, clocked by `CLKC`, output `Q`) compares the two sense resistors (res_high_po): `SENSE` (the
+selected MSB cell) and the reference cell (16 units, on while `CALEN`), crossed over when `SWAP` = 1, through an
+equal R-C filter on each input. Trim: a 16-tap ladder centred on `VB` (= the RF-DAC's `IREF`); per MSB cell a
+16:1 selector drives `VT_k`; code 0 is the centre tap (untrimmed). Trim codes load through a 60-bit shift
+register: `SDI` in, `SDO` out, shifted on `SCK` rising edges, MSB cell k in bits 4k..4k+3 (bit 0 first in),
+cleared to 0 by `RSTN` = 0. The calibration loop (`benches/cal_loop`) runs the comparator at f_s/4 with both
+`SWAP` states and a successive approximation per state; the mean of the two change points cancels the
+comparator's offset and the resistors' mismatch.
 `rfdac = rfdac_core + rfdac_digital`; every schematic is generated from `analysis/sizing.json` and the Yosys
 netlist by `xschem/generate.py` (`make schematics`), committed, and checked current by `make test`.
 
@@ -64,6 +81,8 @@ against the table. Run one bench at one corner, e.g.:
 | rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG | 2 min | ~4 min |
 | rfdac_bounce | full chip + core, 104 ns | bounce_spur; VDDA rejection (reported) | 1 min | ~3 min |
 | cmp | comparator, 30 MC + bounce per corner | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift | 3.5 min | ~5 min |
+| cal | analog core + `cal`: trim law, sense decisions (tt) | trim design checks | ~4 min | ~8 min |
+| cal_loop | behavioural loop on the dnl, cmp and cal results | inl_trim | seconds | seconds |
 
 Where the analog core is simulated alone, the digital block's outputs come from bench sources that switch
 like its registers (see `benches/tb.py`); the full chip is simulated wherever the digital block matters
