@@ -23,16 +23,31 @@ def test_no_measurements_is_missing_and_fails(tmp_path, capsys):
     assert "MISSING" in out and "0 pass" in out and "PASS" not in out.replace("0 pass", "")
 
 
+def _pending_all(tmp_path):
+    """A pending list naming every cell of the table."""
+    s = sp.load()
+    f = tmp_path / "pending_all.toml"
+    f.write_text("".join(f'[[pending]]\nrow = "{r.id}"\nviews = {list(r.views)!r}\nreason = "test"\n'.replace("'", '"')
+                         for r in s.rows))
+    return f
+
+
 def test_pending_list_is_visible_and_allowed(tmp_path, capsys):
-    assert run(tmp_path, "--pending", str(check.PENDING_FILE)) == 0
+    assert run(tmp_path, "--pending", str(_pending_all(tmp_path))) == 0
     out = capsys.readouterr().out
-    assert "PENDING" in out and " 0 missing" in out
+    assert "PENDING" in out and " 0 missing" in out and "0 pass" in out
+
+
+def test_the_project_pending_list_names_known_cells(tmp_path):
+    spec = sp.load()
+    pend = check.load_pending(check.PENDING_FILE, spec)
+    assert pend and all(reason for reason in pend.values())
 
 
 def test_measured_but_pending_is_stale(tmp_path, capsys):
     for c in ("tt", "ss", "ff"):
-        put(tmp_path, "rfdac_fft", "schematic", c, {"fs_power": -2.0})
-    assert run(tmp_path, "--pending", str(check.PENDING_FILE)) == 1
+        put(tmp_path, "rfdac_static", "schematic", c, {"fs_power": -2.0})
+    assert run(tmp_path, "--pending", str(_pending_all(tmp_path))) == 1
     assert "STALE" in capsys.readouterr().out
 
 
