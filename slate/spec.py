@@ -62,15 +62,20 @@ class Row:
         return measured <= self.limit if self.direction == "max" else measured >= self.limit
 
     def margin(self, measured: float) -> tuple[float, str]:
-        """Signed margin (positive = inside the limit): dB for log units, % of |limit| otherwise."""
+        """Signed margin (positive = inside the limit): dB for log units, % of |limit| otherwise; a zero
+        limit (a count that must be 0) has no relative margin, so it is given in the row's own unit."""
         d = (self.limit - measured) if self.direction == "max" else (measured - self.limit)
         if self.unit in LOG_UNITS:
             return d, "dB"
+        if self.limit == 0.0:
+            return d, self.unit
         return 100.0 * d / abs(self.limit), "%"
 
     def margin_is_thin(self, measured: float) -> bool:
         """The guide's design target: >= 3 dB (log units) or >= 30 % (linear units)."""
         m, u = self.margin(measured)
+        if u not in ("dB", "%"):        # zero limit: passing at all is the whole requirement
+            return False
         return m < (3.0 if u == "dB" else 30.0)
 
 

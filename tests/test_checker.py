@@ -114,3 +114,11 @@ def test_results_are_written_whole(tmp_path):
     assert not list(p.parent.glob(".*"))         # no temp file left behind
     with pytest.raises(results.ResultsError):
         results.write("b", "schematic", "tt", "short", {"dnl": {"value": "x"}}, root=tmp_path / "res")
+
+
+def test_zero_limit_count_row(tmp_path):
+    """A 'must be 0' count (design checks) has no relative margin: 0 passes, 1 fails, no crash."""
+    row = sp.Row("n_bad", "count", 0.0, 0.0, "LSB", "max", "value", ("tt",), ("schematic",), "b")
+    assert row.passes(0.0) and not row.passes(1.0)
+    assert row.margin(0.0) == (0.0, "LSB") and row.margin(1.0) == (-1.0, "LSB")
+    assert not row.margin_is_thin(0.0)
