@@ -1,0 +1,146 @@
+"""Build a block's layout from the sizing table and check it: draw (Magic), DRC (full deck), extract, LVS
+(netgen against the xschem LVS netlist), parasitic extraction, and the area row.
+
+    python -m layout.build --block cal [--fault NAME] [--steps draw,drc,lvs,pex] [--out DIR]
+
+A block is a module `layout/<module>.py` with
+    TOP = "<schematic subckt name>"      the layout cell has the same name and the same ports
+    def build() -> Cell                  draws it (sizes from analysis/sizing.json only)
+    FAULTS = {name: fn(Cell) -> None}    planted faults (tests apply one to a fresh build)
+    AREA_ROW = "<spec row id>" | None    the area row the layout measures
+and writes into build/layout/<TOP>/ (or --out): .mag, GDS, DRC report, LVS report, netlists, report.json.
+Exit status: 0 clean, 1 any DRC error or LVS mismatch, 2 bad input.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import json
+import sys
+import time
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from slate import pdk, results  # noqa: E402
+from slate.fsutil import write_json_atomic, write_text_atomic  # noqa: E402
+from slate.netlist import NETLIST_DIR  # noqa: E402
+from slate.paths import BUILD  # noqa: E402
+
+from . import magic as M  # noqa: E402
+
+LAYOUT_DIR = BUILD / "layout"
+BLOCKS = {  # schematic top -> module under layout/
+    "cmp_strongarm": "layout.cmp",
+    "cal": "layout.cal",
+    "rfdac_digital": "layout.digital",
+    "rfdac_core": "layout.core",
+    "rfdac": "layout.top",
+}
+STEPS = ("draw", "drc", "lvs", "pex")
+
+
+def block_module(top: str):
+    if top not in BLOCKS:
+        raise SystemExit(f"error: unknown block '{top}' (known: {', '.join(BLOCKS)})")
+    try:
+        return importlib.import_module(BLOCKS[top])
+    except ModuleNotFoundError as e:
+        raise SystemExit(f"error: block '{top}' has no layout module yet ({e})") from None
+
+
+def lvs_schematic(top: str, folder: Path) -> Path:
+    """The schematic side of LVS: the kit's standard-cell SPICE (for the cells a block instantiates) and the
+    xschem LVS netlist of `top`."""
+    net = NETLIST_DIR / f"{top}_lvs.spice"
+    if not net.is_file():
+        raise SystemExit(f"error: {net} missing; run 'make netlist' first")
+    text = net.read_text()
+    if "sky130_fd_sc_hd__" in text:
+        text = f'.include "{pdk.stdcell_spice()}"\n' + text
+    return write_text_atomic(folder / f"{top}.schematic.spice", text)
+
+
+def area_mm2(cell) -> float:
+    b = cell.bbox()
+    return b.w * b.h * 1e-12
+
+
+def run(top: str, steps=STEPS, fault: str | None = None, out: Path | None = None, quiet: bool = False) -> dict:
+    mod = block_module(top)
+    folder = Path(out) if out else LAYOUT_DIR / top
+    folder.mkdir(parents=True, exist_ok=True)
+    say = (lambda *a: None) if quiet else (lambda *a: print(*a, file=sys.stderr, flush=True))
+    t0 = time.time()
+    cell = mod.build()
+    if cell.name != top:
+        raise SystemExit(f"error: layout.{mod.__name__} built cell '{cell.name}', expected '{top}'")
+    if fault:
+        faults = getattr(mod, "FAULTS", {})
+        if fault not in faults:
+            raise SystemExit(f"error: block {top} has no planted fault '{fault}' (known: {', '.join(faults) or 'none'})")
+        faults[fault](cell)
+    rep: dict = {"block": top, "fault": fault, "area_mm2": area_mm2(cell)}
+    b = cell.bbox()
+    rep["bbox_um"] = [b.x1 / 1000, b.y1 / 1000, b.x2 / 1000, b.y2 / 1000]
+    if "draw" in steps:
+        say(f"  [layout {top}] draw")
+        M.draw(cell, folder)
+    if "drc" in steps:
+        say(f"  [layout {top}] DRC (full deck) ({time.time() - t0:.0f} s)")
+        errs = M.drc(top, folder)
+        rep["drc"] = errs
+        rep["drc_count"] = sum(errs.values())
+    if "lvs" in steps:
+        say(f"  [layout {top}] extract + LVS ({time.time() - t0:.0f} s)")
+        lay = M.extract(top, folder)
+        r = M.lvs(lay, top, lvs_schematic(top, folder), top, folder)
+        rep["lvs_match"] = r["match"]
+        rep["lvs_final"] = r["final"]
+        rep["lvs_report"] = r["report"]
+    if "pex" in steps:
+        say(f"  [layout {top}] parasitic extraction ({time.time() - t0:.0f} s)")
+        rep["pex_netlist"] = str(M.extract(top, folder, pex=True))
+    rep["seconds"] = round(time.time() - t0, 1)
+    write_json_atomic(folder / "report.json", rep)
+    row = getattr(mod, "AREA_ROW", None)
+    if row and not fault and out is None:
+        results.write("layout_area", "layout", "tt", "short", {row: {"value": rep["area_mm2"]}},
+                      {"bbox_um": rep["bbox_um"]})
+    return rep
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="layout.build", description=__doc__.splitlines()[0])
+    ap.add_argument("--block", required=True)
+    ap.add_argument("--steps", default=",".join(STEPS))
+    ap.add_argument("--fault", default=None)
+    ap.add_argument("--out", type=Path, default=None)
+    a = ap.parse_args(argv)
+    steps = a.steps.split(",")
+    bad = [s for s in steps if s not in STEPS]
+    if bad:
+        print(f"error: unknown step '{bad[0]}' (known: {', '.join(STEPS)})", file=sys.stderr)
+        return 2
+    try:
+        rep = run(a.block, steps, a.fault, a.out)
+    except M.LayoutError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    ok = True
+    line = f"layout {a.block}: area {rep['area_mm2']:.5f} mm2"
+    if "drc_count" in rep:
+        line += f", DRC {rep['drc_count']} error(s)"
+        ok &= rep["drc_count"] == 0
+    if "lvs_match" in rep:
+        line += f", LVS {'match' if rep['lvs_match'] else 'MISMATCH'} ({rep['lvs_final']})"
+        ok &= rep["lvs_match"]
+    print(line + f" [{rep['seconds']} s]")
+    for why, n in sorted(rep.get("drc", {}).items()):
+        print(f"  DRC {n:5d}  {why}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,128 @@
+"""Run Magic (draw, DRC, extraction) and netgen (LVS) in batch, with the kit's set-up files.
+
+    draw(top, folder)            write the Tcl that draws `top` and its children, run it: .mag files + GDS
+    drc(cell, folder)            Magic's full sky130 deck on the whole cell: {rule: count}
+    extract(cell, folder, pex)   LVS netlist (pex=False) or a C-extracted netlist (pex=True)
+    lvs(layout, schematic, ...)  netgen with the kit's setup; parses its JSON result (netgen exits 0 on a mismatch)
+
+Every run writes its script and log beside its output; a tool that reports an error raises LayoutError
+with the log's line.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from slate.paths import pdk_root
+
+from .geom import Cell, library_tcl
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def _need(tool: str):
+    if shutil.which(tool) is None:
+        raise SystemExit(f"error: required tool '{tool}' not found on PATH")
+
+
+def magicrc() -> Path:
+    return pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def run_magic(script: str, folder: Path, name: str, timeout: float = 3600) -> str:
+    """Run a Magic Tcl script in `folder` (batch, no display); returns its log."""
+    _need("magic")
+    folder.mkdir(parents=True, exist_ok=True)
+    tcl = folder / f"{name}.tcl"
+    tcl.write_text(script.rstrip() + "\nquit -noprompt\n")
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent))
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), tcl.name], cwd=folder,
+                       capture_output=True, text=True, timeout=timeout, env=env)
+    log = p.stdout + p.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [l for l in log.splitlines() if re.search(r"^Error|error while|couldn't|invalid command|"
+                                                     r"wrong # args|expected|can't read", l)]
+    if p.returncode != 0 or bad:
+        raise LayoutError(f"magic {name}: {bad[0] if bad else 'exit ' + str(p.returncode)} (see {folder / (name + '.log')})")
+    return log
+
+
+def draw(top: Cell, folder: Path, gds: bool = True) -> Path:
+    """Draw `top` (and its children) into .mag files in `folder`; also writes <top>.gds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for f in folder.glob("*.mag"):
+        f.unlink()
+    script = "drc off\nsnap internal\n" + library_tcl(top)
+    if gds:
+        script += f"load {top.name}\ngds write {top.name}.gds\n"
+    run_magic(script, folder, f"draw_{top.name}")
+    return folder / f"{top.name}.mag"
+
+
+def drc(cell: str, folder: Path) -> dict[str, int]:
+    """Full-deck DRC of `cell` (flattened, the whole cell): {reason: count}; empty means clean."""
+    script = f"""load {cell}
+select top cell
+expand
+drc style drc(full)
+drc check
+drc catchup
+set fh [open drc_{cell}.txt w]
+foreach {{why boxes}} [drc listall why] {{ puts $fh "[llength $boxes]\\t$why" }}
+close $fh
+"""
+    run_magic(script, folder, f"drc_{cell}")
+    out: dict[str, int] = {}
+    for line in (folder / f"drc_{cell}.txt").read_text().splitlines():
+        n, why = line.split("\t", 1)
+        out[why] = out.get(why, 0) + int(n)
+    return out
+
+
+def extract(cell: str, folder: Path, pex: bool = False) -> Path:
+    """Extract `cell`: the LVS netlist <cell>.lvs.spice, or with pex the C-parasitic netlist <cell>.pex.spice."""
+    out = f"{cell}.pex.spice" if pex else f"{cell}.lvs.spice"
+    if pex:
+        opts = "ext2spice cthresh 0\next2spice rthresh 0\next2spice extresist off\n"
+    else:
+        opts = "ext2spice lvs\n"
+    script = f"""load {cell}
+select top cell
+extract path ext
+extract all
+ext2spice hierarchy on
+ext2spice scale off
+{opts}ext2spice -p ext -o {out}
+"""
+    (folder / "ext").mkdir(exist_ok=True)
+    run_magic(script, folder, f"ext_{cell}{'_pex' if pex else ''}")
+    return folder / out
+
+
+def lvs(layout: Path, layout_top: str, schematic: Path, schem_top: str, folder: Path) -> dict:
+    """netgen LVS; returns {'match': bool, 'summary': str, 'json': ...}. A property error is a mismatch."""
+    _need("netgen")
+    setup = pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    folder.mkdir(parents=True, exist_ok=True)
+    report = folder / f"lvs_{layout_top}.out"
+    cmd = ["netgen", "-batch", "lvs", f"{layout} {layout_top}", f"{schematic} {schem_top}", str(setup),
+           str(report), "-json"]
+    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=3600)
+    (folder / f"lvs_{layout_top}.log").write_text(p.stdout + p.stderr)
+    text = report.read_text(errors="replace") if report.is_file() else ""
+    js_file = report.with_suffix(".json")
+    js = json.loads(js_file.read_text()) if js_file.is_file() else None
+    finals = [l.strip() for l in text.splitlines() if l.startswith("Final result")]
+    final = finals[-1] if finals else "(no final result in the report)"
+    unique = "Circuits match uniquely." in text
+    prop_err = "Property errors were found" in text or "property errors" in text.lower().split("final result")[-1]
+    match = bool(re.search(r"Final result:\s*Circuits match uniquely\.", text)) and not prop_err
+    if not unique:
+        match = False
+    return {"match": match, "final": final, "report": str(report), "json": js}
