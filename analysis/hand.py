@@ -187,6 +187,22 @@ def rnd(x: float, grid: float = 0.01) -> float:
 # --------------------------------------------------------------------------------------------------
 # The analysis
 # --------------------------------------------------------------------------------------------------
+def tail_array(n_msb: int, w_msb: int, n_ref: int, n_units: int) -> dict:
+    """Common-centroid current-source array (layout/tails.py draws it): every MSB cell has two unit devices
+    per row at mirrored columns, so rows = w_msb / 2 and a row holds 2 (n_msb + 2) devices: the MSB cells,
+    two centre columns for the binary LSB cells and two end columns for the bias references (2 n_ref).
+    The 16th device of each MSB cell is its trim unit. A dummy row above and below and a dummy pair at both
+    ends of every row ring the array; a free data slot is a dummy too. The dummies are drawn and are in the
+    schematic (gate, drain, source on VSSA)."""
+    rows, pairs = w_msb // 2, n_msb + 2
+    slots = rows * 2 * pairs
+    used = n_msb * w_msb + (n_units - n_msb * w_msb) + 2 * n_ref
+    if used > slots:
+        raise SystemExit(f"error: tail array has {slots} slots for {used} devices")
+    ring = 2 * (2 * pairs + 4) + rows * 4
+    return {"rows": rows, "pairs": pairs, "trim_row": rows // 2, "n_dummy": slots - used + ring}
+
+
 def analyse() -> dict:
     spec = sp.load()
     D = DESIGN
@@ -554,6 +570,7 @@ def analyse() -> dict:
         "bias": {"i_ref": i_ref, "n_ref_units": n_ref, "M5": bias["M5"], "Mp": bias["Mp"], "vcasc_target": round(vcasc, 4),
                  "vds_tail_target": round(vds_tail_target, 4)},
         "bias_decap": {"vb": out["bias_decap"]["vb"], "vcasc": out["bias_decap"]["vcasc"]},
+        "tail_array": tail_array(n_msb, w_msb, n_ref, n_units),
         "lo_driver": {"inv_min": D["inv_min"], "stage_scale": [round(s, 2) for s in lo_msb["tt"]["stage_scale"]],
                       "tf_over_tr": D["lo_tf_over_tr"]},
         "switch": {k: {"tg_p_W": v["tg_p_W"], "tg_n_W": v["tg_n_W"], "pd_n_W": v["pd_n_W"], "L": v["L"]}

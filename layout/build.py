@@ -5,7 +5,9 @@
 
 A block is a module `layout/<module>.py` with
     TOP = "<schematic subckt name>"      the layout cell has the same name and the same ports
-    def build() -> Cell                  draws it (sizes from analysis/sizing.json only)
+    def build() -> Cell                  draws it (sizes from analysis/sizing.json only); a block made by
+                                         another flow returns an external Cell (bbox_fixed, source_dir =
+                                         build/layout/<TOP>, its .mag already written there)
     FAULTS = {name: fn(Cell) -> None}    planted faults (tests apply one to a fresh build)
     AREA_ROW = "<spec row id>" | None    the area row the layout measures
 and writes into build/layout/<TOP>/ (or --out): .mag, GDS, DRC report, LVS report, netlists, report.json.
@@ -84,7 +86,10 @@ def run(top: str, steps=STEPS, fault: str | None = None, out: Path | None = None
     rep: dict = {"block": top, "fault": fault, "area_mm2": area_mm2(cell)}
     b = cell.bbox()
     rep["bbox_um"] = [b.x1 / 1000, b.y1 / 1000, b.x2 / 1000, b.y2 / 1000]
-    if "draw" in steps:
+    if cell.external:      # made by another flow (e.g. OpenROAD + Magic DEF import) inside build()
+        if Path(cell.source_dir or "").resolve() != folder.resolve():
+            raise SystemExit(f"error: block {top} was made in {cell.source_dir}, not in {folder}")
+    elif "draw" in steps:
         say(f"  [layout {top}] draw")
         M.draw(cell, folder)
     if "drc" in steps:

@@ -74,8 +74,13 @@ drc style drc(full)
 drc check
 drc catchup
 set fh [open drc_{cell}.txt w]
-foreach {{why boxes}} [drc listall why] {{ puts $fh "[llength $boxes]\\t$why" }}
+set fb [open drc_{cell}_boxes.txt w]
+foreach {{why boxes}} [drc listall why] {{
+  puts $fh "[llength $boxes]\\t$why"
+  foreach b [lrange $boxes 0 9] {{ puts $fb "$why\\t$b" }}
+}}
 close $fh
+close $fb
 """
     run_magic(script, folder, f"drc_{cell}")
     out: dict[str, int] = {}

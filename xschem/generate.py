@@ -285,6 +285,10 @@ def core(z: dict) -> Schematic:
         s.add("lo_drv.sym", {"name": f"xlo{k}"},
               {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{k}",
                "LOP": f"LOP_M{k}", "LON": f"LON_M{k}"})
+    # the current-source array's dummy ring (layout/tails.py draws it; count from the sizing table): unit tail
+    # devices with gate, drain and source on VSSA, in the schematic so that LVS compares like with like
+    t = z["unit"]["tail"]
+    fet(s, "XDUM", t["model"], t["W"], t["L"], "VSSA", "VSSA", "VSSA", "VSSA", z["tail_array"]["n_dummy"])
     s.add("lo_drv.sym", {"name": "xlol"},
           {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{N_MSB}",
            "LOP": "LOP_L", "LON": "LON_L"})

@@ -583,11 +583,16 @@ C {devices/lab_pin.sym} 2880 380 0 0 {name=l394 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2880 400 0 0 {name=l395 sig_type=std_logic lab=LOEN14}
 C {devices/lab_pin.sym} 3120 400 0 0 {name=l396 sig_type=std_logic lab=LOP_M14}
 C {devices/lab_pin.sym} 3120 420 0 0 {name=l397 sig_type=std_logic lab=LON_M14}
-C {lo_drv.sym} 3000 550 0 0 {name=xlol}
-C {devices/lab_pin.sym} 3120 520 0 0 {name=l398 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 3120 540 0 0 {name=l399 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2880 520 0 0 {name=l400 sig_type=std_logic lab=LOP}
-C {devices/lab_pin.sym} 2880 540 0 0 {name=l401 sig_type=std_logic lab=LON}
-C {devices/lab_pin.sym} 2880 560 0 0 {name=l402 sig_type=std_logic lab=LOEN15}
-C {devices/lab_pin.sym} 3120 560 0 0 {name=l403 sig_type=std_logic lab=LOP_L}
-C {devices/lab_pin.sym} 3120 580 0 0 {name=l404 sig_type=std_logic lab=LON_L}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 550 0 0 {name=MDUM L=2 W=3.89 nf=1 ad=1.1281 pd=8.36 as=1.1281 ps=8.36 nrd=0.07455 nrs=0.07455 sa=0 sb=0 sd=0 mult=109 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 520 0 0 {name=l398 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2980 550 0 0 {name=l399 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3020 580 0 0 {name=l400 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3020 550 0 0 {name=l401 sig_type=std_logic lab=VSSA}
+C {lo_drv.sym} 3000 710 0 0 {name=xlol}
+C {devices/lab_pin.sym} 3120 680 0 0 {name=l402 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3120 700 0 0 {name=l403 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2880 680 0 0 {name=l404 sig_type=std_logic lab=LOP}
+C {devices/lab_pin.sym} 2880 700 0 0 {name=l405 sig_type=std_logic lab=LON}
+C {devices/lab_pin.sym} 2880 720 0 0 {name=l406 sig_type=std_logic lab=LOEN15}
+C {devices/lab_pin.sym} 3120 720 0 0 {name=l407 sig_type=std_logic lab=LOP_L}
+C {devices/lab_pin.sym} 3120 740 0 0 {name=l408 sig_type=std_logic lab=LON_L}
