@@ -36,7 +36,7 @@ class Strip:
 
 def mos_strip(c: Cell, x0: int, y0: int, kind: str, w: int, l: int, diff_nets: list[str],
               gate_nets: list[str], up: list[str], down: list[str], top_gates: list[str],
-              rail_gap: int = 200, lvt_extra: bool = True) -> Strip:
+              rail_gap: int = 300) -> Strip:
     """Draw a strip with len(gate_nets) fingers at (x0, y0) = lower-left of the diffusion.
 
     diff_nets: len(gate_nets) + 1 nets, left to right. `up`/`down`: the diffusion nets whose stripes run to

@@ -167,6 +167,15 @@ class Cell:
         self.insts.append(inst)
         return inst
 
+    def merge(self, other: "Cell", dx: int, dy: int):
+        """Copy another cell's shapes, labels and instances into this one, shifted by (dx, dy)."""
+        for layer, r in other.rects:
+            self.rects.append((layer, r.moved(dx, dy)))
+        for lb in other.labels:
+            self.labels.append(Label(lb.layer, lb.rect.moved(dx, dy), lb.text, lb.port, lb.use, lb.direction))
+        for i in other.insts:
+            self.insts.append(Inst(i.cell, i.name, i.x + dx, i.y + dy, i.orient))
+
     # ---- queries
     def bbox(self) -> Rect:
         if self.bbox_fixed is not None:

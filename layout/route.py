@@ -71,14 +71,14 @@ SPINE_PITCH = 700
 
 
 class Spines:
-    """Vertical met3 spines, one per net, at x positions handed out from a list of free tracks.
+    """Vertical met3 spines at given x positions (a spine id is a net, or 'NET#k' for an extra spine of the
+    same net, e.g. a grounded shield beside an LO line).
 
-    connect(net, terminals) joins every terminal of the net to its spine:
+    connect(id, terminals) joins every terminal to the spine:
       ('m2', rect)  a horizontal met2 rail that crosses the spine's x: via2 at the crossing
       ('m1', rect)  a met1 pad: via1 on the pad, a met2 jog to the spine, via2
       ('m4', rect)  a horizontal met4 bus crossing the spine: via3
-    The spine runs from the lowest to the highest terminal (or to y_lo/y_hi when given, for nets that leave
-    the cell).
+    The spine runs from the lowest to the highest terminal, or on to y_lo / y_hi when given.
     """
 
     def __init__(self, c: Cell):
@@ -86,38 +86,38 @@ class Spines:
         self.x: dict[str, int] = {}
         self.rects: dict[str, Rect] = {}
 
-    def assign(self, net: str, x: int):
-        if net in self.x:
-            raise GeomError(f"spine {net} assigned twice")
-        for n, v in self.x.items():
-            if abs(v - x) < SPINE_PITCH:
-                raise GeomError(f"spine {net} at {x} too close to spine {n} at {v}")
-        self.x[net] = x
+    def assign(self, sid: str, x: int):
+        if sid in self.x:
+            raise GeomError(f"spine {sid} assigned twice")
+        self.x[sid] = x
 
-    def connect(self, net: str, terminals: list[tuple[str, Rect]], y_lo: int | None = None,
+    def connect(self, sid: str, terminals: list[tuple[str, Rect]], y_lo: int | None = None,
                 y_hi: int | None = None) -> Rect:
-        x = self.x[net]
+        x = self.x[sid]
         ys = []
         for layer, r in terminals:
             if layer == "m2":
                 if not (r.x1 + 185 <= x <= r.x2 - 185):
-                    raise GeomError(f"spine {net} at x={x} misses its met2 rail {r}")
+                    raise GeomError(f"spine {sid} at x={x} misses its met2 rail {r}")
                 stack(self.c, x, r.cy, "m2", "m3", tight=True)
                 ys.append(r.cy)
             elif layer == "m1":
                 px = snap(min(max(x, r.x1 + 160), r.x2 - 160)) if r.w >= 320 else r.cx
-                stack(self.c, px, r.cy, "m1", "m2")
-                hwire(self.c, "m2", px, x, r.cy, 260)
-                stack(self.c, x, r.cy, "m2", "m3", tight=True)
+                pads = stack(self.c, px, r.cy, "m1", "m2", rot=r.w < 320)
+                self.c.add("m1", pads["m1"].union(r) if r.w < 400 and r.h < 400 else pads["m1"])   # no notch
+                top = stack(self.c, x, r.cy, "m2", "m3", tight=True)
+                # one met2 rectangle over both via pads and the jog between them: no notches
+                self.c.add("m2", pads["m2"].union(top["m2"]))
                 ys.append(r.cy)
             elif layer == "m4":
-                stack(self.c, x, r.cy, "m3", "m4")
+                stack(self.c, x, r.cy, "m3", "m4", tight=True)
                 ys.append(r.cy)
             else:
                 raise GeomError(f"spine terminal on {layer} not supported")
+        if not ys and (y_lo is None or y_hi is None):
+            raise GeomError(f"spine {sid} has no terminal")
         lo = min(ys + ([y_lo] if y_lo is not None else []))
         hi = max(ys + ([y_hi] if y_hi is not None else []))
-        lo, hi = lo - 245, hi + 245
-        r = vwire(self.c, "m3", lo, hi, x, SPINE_W)
-        self.rects[net] = r
+        r = vwire(self.c, "m3", lo - 245 if y_lo is None else lo, hi + 245 if y_hi is None else hi, x, SPINE_W)
+        self.rects[sid] = r
         return r

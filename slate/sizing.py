@@ -43,6 +43,17 @@ def params(z: dict | None = None) -> dict[str, float]:
     return out
 
 
+MAX_FINGER_W = 20.0        # um: a wider device is split into `m` equal parallel devices (schematic and layout)
+
+
+def split(W: float) -> tuple[float, int]:
+    """(width per device, number of devices) for a total width W: the one rule the schematic generator and
+    the layout share, so both draw the same devices."""
+    import math
+    m = max(1, math.ceil(W / MAX_FINGER_W - 1e-9))
+    return round(W / m, 3), m
+
+
 def write_params(path: Path = PARAMS_FILE) -> Path:
     p = params()
     lines = ["* generated from analysis/sizing.json by slate/sizing.py; do not edit"]

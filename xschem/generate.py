@@ -23,7 +23,6 @@ Cells
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -32,12 +31,12 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from slate import sizing  # noqa: E402
+from slate.sizing import split  # noqa: E402
 from slate.fsutil import write_text_atomic  # noqa: E402
 from slate.paths import BUILD  # noqa: E402
 from slate.xsch import XSCHEM_DIR, Schematic, box_symbol, register_symbol  # noqa: E402
 
 GL_NETLIST = BUILD / "rtl" / "rfdac_dec_gl.v"
-MAX_FINGER_W = 20.0        # um: wider devices are split into `mult` equal parallel devices
 N_LSB = 4
 N_MSB = 15
 N_CELLS = N_LSB + N_MSB
@@ -62,11 +61,6 @@ def fet(s: Schematic, name: str, model: str, W: float, L: float, d: str, g: str,
            "as": round(W * 0.29, 5), "ps": round(2 * (W + 0.29), 5), "nrd": round(0.29 / W, 5),
            "nrs": round(0.29 / W, 5), "sa": 0, "sb": 0, "sd": 0, "mult": mult, "model": model, "spiceprefix": "X"},
           {"D": d, "G": g, "S": src, "B": b})
-
-
-def split(W: float) -> tuple[float, int]:
-    m = max(1, math.ceil(W / MAX_FINGER_W - 1e-9))
-    return round(W / m, 3), m
 
 
 def ports(s: Schematic, plist):

@@ -1,0 +1,172 @@
+"""Analog leaf cells of the RF-DAC drawn from the sizing table: the LO driver (`lo_drv`, same name and ports as
+the schematic cell, so LVS compares it as a cell) and the switch column of each DAC cell.
+"""
+from __future__ import annotations
+
+from slate.sizing import split
+
+from . import compose as CP
+from .geom import Cell, Rect
+
+LO_PORTS = ["LOP_IN", "LON_IN", "EN", "VDDA", "VSSA", "LOP", "LON"]
+
+
+def lo_drv(z: dict) -> tuple[Cell, dict[str, Rect]]:
+    """NAND(LO, EN) then two inverters per phase (sizes: sizing table `lo_driver`, split as the schematic);
+    both phases share the inverter strips (one phase contacted above, the other below)."""
+    d = z["lo_driver"]
+    inv, sc, L = d["inv_min"], d["stage_scale"], d["inv_min"]["L"]
+    if len(sc) != 3:
+        raise ValueError("lo_drv layout is drawn for a NAND + 2 inverters chain")
+    wn0, mn0 = split(2 * inv["wn"] * sc[0])
+    wp0, mp0 = split(inv["wp"] * sc[0])
+    wn1, mn1 = split(inv["wn"] * sc[1])
+    wp1, mp1 = split(inv["wp"] * sc[1])
+    wn2, mn2 = split(max(inv["wn"] * sc[2] / d["tf_over_tr"], inv["wn"]))
+    wp2, mp2 = split(inv["wp"] * sc[2])
+    if max(mn0, mp0, mn1, mp1, mn2, mp2) > 1:
+        raise ValueError("lo_drv layout expects single devices (the last PMOS is drawn as two half fingers)")
+    # the last PMOS as two half-width fingers per phase
+    wp2f = round(wp2 / 2, 3)
+    devs = [
+        CP.Dev("nfet", wn0, L, ["P0", "Pm", "VSSA"], ["LOP_IN", "EN"], top=["LOP_IN"]),
+        CP.Dev("nfet", wn0, L, ["N0", "Nm", "VSSA"], ["LON_IN", "EN"], top=["LON_IN"]),
+        CP.Dev("nfet", wn1, L, ["P1", "VSSA", "N1"], ["P0", "N0"], top=["P0"]),
+        CP.Dev("nfet", wn2, L, ["LOP", "VSSA", "LON"], ["P1", "N1"], top=["P1"]),
+        CP.Dev("pfet", wp0, L, ["VDDA", "P0", "VDDA"], ["LOP_IN", "EN"], top=["LOP_IN"]),
+        CP.Dev("pfet", wp0, L, ["VDDA", "N0", "VDDA"], ["LON_IN", "EN"], top=["LON_IN"]),
+        CP.Dev("pfet", wp1, L, ["P1", "VDDA", "N1"], ["P0", "N0"], top=["P0"]),
+        CP.Dev("pfet", wp2f, L, ["VDDA", "LOP", "VDDA", "LON", "VDDA"], ["P1", "P1", "N1", "N1"], top=["P1"]),
+    ]
+    c, col, spines = CP.column("lo_drv", devs, [], leave={"LOP_IN": "both", "LON_IN": "both", "EN": "bottom", "LOP": "top",
+                                          "LON": "top", "VDDA": "both", "VSSA": "both"})
+    for net in LO_PORTS:
+        r = spines[net]
+        c.label("m3", Rect(r.x1, r.y2 - 400, r.x2, r.y2) if net != "EN" else Rect(r.x1, r.y1, r.x2, r.y1 + 400),
+                net, port=True)
+    return c, spines
+
+
+def lo_devs(z: dict, lop_in: str, lon_in: str, en: str, lop: str, lon: str, tag: str = "") -> tuple[list, list]:
+    """The LO driver's strips (nfets, pfets) with the given net names: the same devices as lo_drv()."""
+    d = z["lo_driver"]
+    inv, sc, L = d["inv_min"], d["stage_scale"], d["inv_min"]["L"]
+    wn0, _ = split(2 * inv["wn"] * sc[0])
+    wp0, _ = split(inv["wp"] * sc[0])
+    wn1, _ = split(inv["wn"] * sc[1])
+    wp1, _ = split(inv["wp"] * sc[1])
+    wn2, _ = split(max(inv["wn"] * sc[2] / d["tf_over_tr"], inv["wn"]))
+    wp2, _ = split(inv["wp"] * sc[2])
+    p0, n0, p1, n1, pm, nm = (f"{x}{tag}" for x in ("P0", "N0", "P1", "N1", "Pm", "Nm"))
+    nf = [CP.Dev("nfet", wn0, L, [p0, pm, "VSSA"], [lop_in, en], top=[lop_in]),
+          CP.Dev("nfet", wn0, L, [n0, nm, "VSSA"], [lon_in, en], top=[lon_in]),
+          CP.Dev("nfet", wn1, L, [p1, "VSSA", n1], [p0, n0], top=[p0]),
+          CP.Dev("nfet", wn2, L, [lop, "VSSA", lon], [p1, n1], top=[p1])]
+    pf = [CP.Dev("pfet", wp0, L, ["VDDA", p0, "VDDA"], [lop_in, en], top=[lop_in]),
+          CP.Dev("pfet", wp0, L, ["VDDA", n0, "VDDA"], [lon_in, en], top=[lon_in]),
+          CP.Dev("pfet", wp1, L, [p1, "VDDA", n1], [p0, n0], top=[p0]),
+          CP.Dev("pfet", round(wp2 / 2, 3), L, ["VDDA", lop, "VDDA", lon, "VDDA"], [p1, p1, n1, n1], top=[p1])]
+    return nf, pf
+
+
+def _kind(model: str) -> str:
+    """sky130_fd_pr model name -> strip kind."""
+    return {"nfet_01v8": "nfet", "nfet_01v8_lvt": "nfet_lvt", "pfet_01v8": "pfet"}[model]
+
+
+def _sign_quad(z: dict, w: int, sfx: str, lop: str, lon: str) -> tuple[list, list]:
+    """Sign pair (2w fingers: SA/SB interleaved on a shared T) and the two quad strips (2w fingers each)."""
+    u = z["unit"]
+    g, q = u["sign"], u["quad"]
+    n = 2 * w
+    sa, sb, t = f"SA{sfx}", f"SB{sfx}", f"T{sfx}"
+    ga, gb = f"GA{sfx}", f"GB{sfx}"
+    sign = CP.Dev(_kind(g["model"]), g["W"], g["L"], [[sa, t, sb, t][k % 4] for k in range(n + 1)],
+                  [[ga, gb, gb, ga][k % 4] for k in range(n)], top=[ga], down=[t])
+    kind = _kind(q["model"])
+    qa = CP.Dev(kind, q["W"], q["L"], [["OUTP", sa, "OUTN", sa][k % 4] for k in range(n + 1)],
+                [[lop, lon, lon, lop][k % 4] for k in range(n)], top=[lop], down=[sa])
+    qb = CP.Dev(kind, q["W"], q["L"], [["OUTN", sb, "OUTP", sb][k % 4] for k in range(n + 1)],
+                [[lop, lon, lon, lop][k % 4] for k in range(n)], top=[lop], down=[sb])
+    return [sign], [qb, qa]
+
+
+def _switches(z: dict, w: int, sfx: str, msb: bool) -> tuple[list, list]:
+    """Gate switches of the sign pair (and of the cal device): TG to VCASC + pull-down, per gate."""
+    sw = z["switch"][f"w{w}"]
+    L = sw["L"]
+    ga, gb, gc = f"GA{sfx}", f"GB{sfx}", f"GC{sfx}"
+    sp, spb, sn, snb = (f"{x}{sfx}" for x in ("SELP", "SELPB", "SELN", "SELNB"))
+    nf = [CP.Dev("nfet", sw["pd_n_W"], L, [ga, "VSSA", gb], [spb, snb], top=[spb]),
+          CP.Dev("nfet", sw["tg_n_W"], L, [ga, "VCASC", gb], [sp, sn], top=[sp])]
+    pf = [CP.Dev("pfet", sw["tg_p_W"], L, [ga, "VCASC", gb], [spb, snb], top=[spb])]
+    if msb:
+        nf += [CP.Dev("nfet", sw["pd_n_W"], L, [gc, "VSSA"], ["CALB"], top=["CALB"]),
+               CP.Dev("nfet", sw["tg_n_W"], L, [gc, "VCASC"], ["CAL"], top=["CAL"])]
+        pf += [CP.Dev("pfet", sw["tg_p_W"], L, [gc, "VCASC"], ["CALB"], top=["CALB"])]
+    return nf, pf
+
+
+LO_SHIELDED = ["VSSA#0", "LOP", "VSSA#1", "LON", "VSSA#2", "LOPM", "VSSA#3", "LONM", "VSSA#4"]
+TOP_NETS = ["T", "OUTP", "OUTN", "VCASC", "SENSE", "LOP", "LON", "VDDA", "VSSA"]
+
+
+def msb_column(z: dict, name: str = "sw_msb") -> tuple[Cell, CP.Column, dict[str, Rect]]:
+    """One MSB cell's switch column (bottom-up): gate switches, LO driver, quads, sign pair, cal device.
+    Ports: SEL*/CAL/CALB/LOEN leave at the bottom (from the digital block), the rest at the top."""
+    w = z["architecture"]["msb_weight"]
+    g = z["unit"]["sign"]
+    sw_n, sw_p = _switches(z, w, "", True)
+    lo_n, lo_p = lo_devs(z, "LOP", "LON", "LOEN", "LOPM", "LONM")
+    sign, quads = _sign_quad(z, w, "", "LOPM", "LONM")
+    sc = CP.Dev(_kind(g["model"]), g["W"], g["L"], [["SENSE", "T"][k % 2] for k in range(w + 1)], ["GC"] * w,
+                top=["GC"], down=["T"])
+    devs = sw_n + sw_p + lo_n + lo_p + quads + sign + [sc]
+    leave = {n: "top" for n in TOP_NETS}
+    leave.update({n: "bottom" for n in ("SELP", "SELPB", "SELN", "SELNB", "CAL", "CALB", "LOEN")})
+    c, col, sp = CP.column(name, devs, LO_SHIELDED, leave)
+    return c, col, sp
+
+
+def _quad_chain(z: dict, weights: list[int], sfx: list[str], lop: str, lon: str) -> list:
+    """The quads of several cells in two strips (A: Q1/Q2 on SA, B: Q3/Q4 on SB), cell after cell on one
+    diffusion: output regions alternate OUTP/OUTN and are shared by neighbouring fingers, also across cells.
+    Per source region: a finger from the output before it and one to the output after it (the other one)."""
+    q = z["unit"]["quad"]
+    opp = {"OUTP": "OUTN", "OUTN": "OUTP"}
+    out = []
+    for half, lop_side in (("SB", "OUTN"), ("SA", "OUTP")):   # A: Q1 OUTP-LOP-SA; B: Q3 OUTN-LOP-SB
+        g = lambda x: lop if x == lop_side else lon  # noqa: E731
+        x = "OUTP"
+        diff, gates = [x], []
+        for w, s in zip(weights, sfx):
+            for _ in range(w):
+                gates.append(g(x))
+                diff.append(f"{half}{s}")
+                x = opp[x]
+                gates.append(g(x))
+                diff.append(x)
+        out.append(CP.Dev(_kind(q["model"]), q["W"], q["L"], diff, gates, top=[lop],
+                          down=[f"{half}{s}" for s in sfx]))
+    return out
+
+
+def lsb_block(z: dict, name: str = "sw_lsb") -> tuple[Cell, CP.Column, dict[str, Rect]]:
+    """The binary LSB cells' switches in one column: gate switches per cell, the shared LO driver, the quads of
+    all four cells chained on two strips, and a sign pair per cell. Cell i's nets end in i (T0..T3, ...)."""
+    ws = z["architecture"]["lsb_weights"]
+    sfx = [str(i) for i in range(len(ws))]
+    sw_n, sw_p, signs = [], [], []
+    for w, s in zip(ws, sfx):
+        n, p = _switches(z, w, s, False)
+        sw_n += n
+        sw_p += p
+        sg, _ = _sign_quad(z, w, s, "LOPM", "LONM")
+        signs += sg
+    lo_n, lo_p = lo_devs(z, "LOP", "LON", "LOEN", "LOPM", "LONM")
+    quads = _quad_chain(z, ws, sfx, "LOPM", "LONM")
+    devs = sw_n + sw_p + lo_n + lo_p + quads + signs
+    leave = {n: "top" for n in ["OUTP", "OUTN", "VCASC", "LOP", "LON", "VDDA", "VSSA"] + [f"T{s}" for s in sfx]}
+    leave.update({f"{p}{s}": "bottom" for p in ("SELP", "SELPB", "SELN", "SELNB") for s in sfx})
+    leave["LOEN"] = "bottom"
+    return CP.column(name, devs, LO_SHIELDED, leave)
