@@ -170,3 +170,40 @@ def lsb_block(z: dict, name: str = "sw_lsb") -> tuple[Cell, CP.Column, dict[str,
     leave.update({f"{p}{s}": "bottom" for p in ("SELP", "SELPB", "SELN", "SELNB") for s in sfx})
     leave["LOEN"] = "bottom"
     return CP.column(name, devs, LO_SHIELDED, leave)
+
+
+def bias_periph(z: dict, name: str = "bias_periph") -> tuple[Cell, CP.Column, dict[str, Rect]]:
+    """The Sooch bias except its unit-device mirrors M3/MX (those sit in the current-source array):
+    M4 (branch-B cascode), M6 (diode) on M5 (triode), and the PMOS mirror MP1/MP2 interleaved on one strip."""
+    u, b = z["unit"], z["bias"]
+    n = int(b["n_ref_units"])
+    g = u["sign"]
+    wp, mp = split(b["Mp"]["W"])
+    devs = [
+        CP.Dev("nfet", b["M5"]["W"], b["M5"]["L"], ["N5", "VSSA"], ["VCASC"], top=["VCASC"]),
+        CP.Dev(_kind(g["model"]), g["W"], g["L"], [["VCASC", "N5"][k % 2] for k in range(n + 1)], ["VCASC"] * n,
+               top=["VCASC"], down=["N5"]),
+        CP.Dev(_kind(g["model"]), g["W"], g["L"], [["IREF", "N3"][k % 2] for k in range(n + 1)], ["VCASC"] * n,
+               top=["VCASC"], down=["N3"]),
+        CP.Dev(_kind(b["Mp"]["model"]), wp, b["Mp"]["L"],
+               [["PX", "VDDA", "VCASC", "VDDA"][k % 4] for k in range(2 * mp + 1)], ["PX"] * (2 * mp),
+               top=["PX"], down=["VDDA"]),
+    ]
+    leave = {"IREF": "top", "N3": "bottom", "PX": "bottom", "VCASC": "both", "VDDA": "top", "VSSA": "top"}
+    return CP.column(name, devs, [], leave)
+
+
+def decaps(z: dict, name: str = "decaps", per_strip: int = 91) -> tuple[Cell, CP.Column, dict[str, Rect]]:
+    """MOS decoupling of VB (the IREF node) and VCASC: the sizing table's W split as the schematic splits it,
+    drawn as fingers of that width, `per_strip` fingers a strip."""
+    devs = []
+    for key, gate in (("vcasc", "VCASC"), ("vb", "IREF")):
+        dc = z["bias_decap"][key]
+        wf, m = split(dc["W"])
+        while m > 0:
+            k = min(m, per_strip)
+            devs.append(CP.Dev(_kind(dc["model"]), wf, dc["L"], ["VSSA"] * (k + 1), [gate] * k, top=[gate],
+                               down=["VSSA"]))
+            m -= k
+    leave = {"IREF": "bottom", "VCASC": "bottom", "VSSA": "bottom"}
+    return CP.column(name, devs, [], leave)
