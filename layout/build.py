@@ -52,10 +52,13 @@ def block_module(top: str):
         raise SystemExit(f"error: block '{top}' has no layout module yet ({e})") from None
 
 
+NETLIST_OF = {"rfdac_core": "rfdac", "rfdac_digital": "rfdac"}   # blocks netlisted inside another top
+
+
 def lvs_schematic(top: str, folder: Path) -> Path:
     """The schematic side of LVS: the kit's standard-cell SPICE (for the cells a block instantiates) and the
-    xschem LVS netlist of `top`."""
-    net = NETLIST_DIR / f"{top}_lvs.spice"
+    xschem LVS netlist holding `top`."""
+    net = NETLIST_DIR / f"{NETLIST_OF.get(top, top)}_lvs.spice"
     if not net.is_file():
         raise SystemExit(f"error: {net} missing; run 'make netlist' first")
     text = net.read_text()

@@ -189,7 +189,7 @@ def bias_periph(z: dict, name: str = "bias_periph") -> tuple[Cell, CP.Column, di
                [["PX", "VDDA", "VCASC", "VDDA"][k % 4] for k in range(2 * mp + 1)], ["PX"] * (2 * mp),
                top=["PX"], down=["VDDA"]),
     ]
-    leave = {"IREF": "top", "N3": "bottom", "PX": "bottom", "VCASC": "both", "VDDA": "top", "VSSA": "top"}
+    leave = {"IREF": "top", "N3": "bottom", "PX": "bottom", "VCASC": "both", "VDDA": "bottom", "VSSA": "bottom"}
     return CP.column(name, devs, [], leave)
 
 
