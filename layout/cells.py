@@ -193,17 +193,32 @@ def bias_periph(z: dict, name: str = "bias_periph") -> tuple[Cell, CP.Column, di
     return CP.column(name, devs, [], leave)
 
 
-def decaps(z: dict, name: str = "decaps", per_strip: int = 91) -> tuple[Cell, CP.Column, dict[str, Rect]]:
-    """MOS decoupling of VB (the IREF node) and VCASC: the sizing table's W split as the schematic splits it,
-    drawn as fingers of that width, `per_strip` fingers a strip."""
-    devs = []
+def decap_plan(z: dict, capacity: list[int]) -> list[tuple[str, int]]:
+    """Split the decoupling fingers (sizing table `bias_decap`, split as the schematic splits them) over strips
+    of the given capacities: [(gate net, fingers)] per strip, VCASC first."""
+    left = []
     for key, gate in (("vcasc", "VCASC"), ("vb", "IREF")):
-        dc = z["bias_decap"][key]
-        wf, m = split(dc["W"])
-        while m > 0:
-            k = min(m, per_strip)
-            devs.append(CP.Dev(_kind(dc["model"]), wf, dc["L"], ["VSSA"] * (k + 1), [gate] * k, top=[gate],
-                               down=["VSSA"]))
-            m -= k
-    leave = {"IREF": "bottom", "VCASC": "bottom", "VSSA": "bottom"}
-    return CP.column(name, devs, [], leave)
+        wf, m = split(z["bias_decap"][key]["W"])
+        left.append([gate, m])
+    out = []
+    for cap in capacity:
+        while left and left[0][1] == 0:
+            left.pop(0)
+        if not left:
+            break
+        n = min(cap, left[0][1])
+        out.append((left[0][0], n))
+        left[0][1] -= n
+    if any(m for _, m in left):
+        raise ValueError(f"decoupling does not fit: {left} fingers left over")
+    return out
+
+
+def decaps(z: dict, name: str, strips: list[tuple[str, int]], leave: str = "bottom") -> tuple[Cell, CP.Column, dict[str, Rect]]:
+    """MOS decoupling strips (gate net, fingers) of the sizing table's finger width and length."""
+    wf = {"VCASC": split(z["bias_decap"]["vcasc"]["W"])[0], "IREF": split(z["bias_decap"]["vb"]["W"])[0]}
+    model = {"VCASC": z["bias_decap"]["vcasc"], "IREF": z["bias_decap"]["vb"]}
+    devs = [CP.Dev(_kind(model[g]["model"]), wf[g], model[g]["L"], ["VSSA"] * (k + 1), [g] * k, top=[g],
+                   down=["VSSA"]) for g, k in strips]
+    nets = sorted({g for g, _ in strips}) + ["VSSA"]
+    return CP.column(name, devs, [], {n: leave for n in nets})

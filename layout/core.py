@@ -141,27 +141,51 @@ def build() -> Cell:
         for r in up.get(net, []):
             RT.vwire(c, "m3", r.y2 - 10, ty + 200, r.cx, RT.SPINE_W)
             RT.stack(c, r.cx, ty, "m3", "m4", tight=True)
-    # ---- decoupling above the array -------------------------------------------------------------------
-    dc_c, dc_col, dc_sp = cells.decaps(z, "decaps")
-    _label_column(dc_c, dc_sp, dc_col)
-    db = dc_c.bbox()
-    arr_top = arr.bbox().y2
-    strap_y = arr_top + 1500                # IREF and VSSA straps (met4) between the array and the decaps
-    dec = c.place(dc_c, "xdecaps", -EDGE_L + 1000 - db.x1, strap_y + 3500 - db.y1)
-    # IREF: bias IREF, array VB spines, decap IREF
-    straps = {"IREF": strap_y, "VSSA": strap_y + 1200, "VCASC": strap_y + 2400}
+    # ---- decoupling: beside the array (left and right of it) and above it ------------------------------
+    arr_bb = arr.bbox()
+    pitch = round((z["bias_decap"]["vb"]["L"] + 0.28) * 1000)          # finger pitch of an L = 2 um strip
+    n_left = (arr_bb.x1 - 3000 - (bias.bbox().x2 + 2000)) // pitch - 2
+    n_right = (row_w + EDGE_R - 1000 - (arr_bb.x2 + 3000)) // pitch - 2
+    n_top = (row_w + EDGE_R - 2000 + EDGE_L) // pitch - 2
+    plan = cells.decap_plan(z, [n_left, n_left, n_right, n_right] + [n_top] * 8)
+    groups = {"L": plan[0:2], "R": plan[2:4], "T": plan[4:]}
+    dec = {}
+    straps_y = None
+    for side, strips in groups.items():
+        if not strips:
+            continue
+        dcell, dcol, dsp = cells.decaps(z, f"decaps_{side.lower()}", strips, leave="top" if side != "T" else "bottom")
+        _label_column(dcell, dsp, dcol)
+        db = dcell.bbox()
+        if side == "L":
+            inst = c.place(dcell, "xdecl", bias.bbox().x2 + 2000 - db.x1, arr_bb.y1 - db.y1)
+        elif side == "R":
+            inst = c.place(dcell, "xdecr", arr_bb.x2 + 3000 - db.x1, arr_bb.y1 - db.y1)
+        else:
+            top_of_side = max([arr_bb.y2] + [d[0].bbox().y2 for d in dec.values()])
+            straps_y = top_of_side + 1500
+            inst = c.place(dcell, "xdect", -EDGE_L + 1000 - db.x1, straps_y + 4800 - db.y1)
+        dec[side] = (inst, dsp)
+    if straps_y is None:
+        straps_y = max([arr_bb.y2] + [d[0].bbox().y2 for d in dec.values()]) + 1500
+    # straps (met4) between the array and the top decoupling: IREF, VSSA, VCASC
+    straps = {"IREF": straps_y, "VSSA": straps_y + 1200, "VCASC": straps_y + 2400}
     ends = {"IREF": [bias.rect(bias_sp["IREF"])] + [arr.rect(r) for r in ta.vb],
             "VSSA": [arr.rect(r) for r in ta.vssa],
             "VCASC": [bias.rect(bias_sp["VCASC"])]}
+    for side, (inst, dsp) in dec.items():
+        for net in ("IREF", "VCASC", "VSSA"):
+            if net in dsp:
+                ends[net].append(inst.rect(dsp[net]))
     for net, sy in straps.items():
-        xs = [r.cx for r in ends[net]] + [dec.rect(dc_sp[net]).cx]
+        xs = [r.cx for r in ends[net]]
         RT.hwire(c, "m4", min(xs) - 245, max(xs) + 245, sy, 600)
         for r in ends[net]:
-            RT.vwire(c, "m3", r.y2 - 10, sy + 245, r.cx, RT.SPINE_W)
+            if r.y2 <= sy:                     # a spine that ends below the strap
+                RT.vwire(c, "m3", r.y2 - 10, sy + 245, r.cx, RT.SPINE_W)
+            else:                              # the top decoupling's spines end above it
+                RT.vwire(c, "m3", sy - 245, r.y1 + 10, r.cx, RT.SPINE_W)
             RT.stack(c, r.cx, sy, "m3", "m4", tight=True)
-        r = dec.rect(dc_sp[net])
-        RT.vwire(c, "m3", sy - 245, r.y1 + 10, r.cx, RT.SPINE_W)
-        RT.stack(c, r.cx, sy, "m3", "m4", tight=True)
     # the bias's VCASC, VDDA and VSSA leave at its bottom, jog left (met4, between the channel and the bias)
     # to three vertical runs (met3) down the left edge to their buses; the VSSA run also rises to the strap
     runs = {"VSSA": -EDGE_L + 600, "VDDA": -EDGE_L + 1500, "VCASC": -EDGE_L + 2400}
@@ -176,7 +200,7 @@ def build() -> Cell:
     RT.hwire(c, "m4", runs["VSSA"] - 245, min(r.cx for r in ends["VSSA"]), straps["VSSA"], 600)
     RT.stack(c, runs["VSSA"], straps["VSSA"], "m3", "m4", tight=True)
     # ---- ports ------------------------------------------------------------------------------------------
-    top_y = dec.bbox().y2
+    top_y = max(i.bbox().y2 for i, _ in dec.values())
     pins: dict[str, tuple[str, Rect]] = {}
     pins["LOP"] = ("m4", R(bus["LOP"].x1, bus["LOP"].y1, bus["LOP"].x1 + 1000, bus["LOP"].y2))
     pins["LON"] = ("m4", R(bus["LON"].x1, bus["LON"].y1, bus["LON"].x1 + 1000, bus["LON"].y2))
