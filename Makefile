@@ -145,3 +145,9 @@ test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, spe
 
 clean: ## remove build output (keeps the venv)
 	rm -rf $(BUILD)
+
+# ---- layout: RF-DAC digital block (issue 6) ---------------------------------------------------------
+.PHONY: layout-digital
+layout-digital: netlist ## RF-DAC digital block: OpenROAD P&R, Magic deep n-well, DRC, LVS, PEX (~2 min)
+	@echo "== layout rfdac_digital (OpenROAD + Magic)"
+	@$(PY) -m layout.build --block rfdac_digital

@@ -153,7 +153,7 @@ def deck(dut: str, corner: Corner, codes: list[tuple[int, int]], control: str, f
     if full:
         parts.append(digital_full(codes, f_s))
         if static_ic and len(codes) == 1:
-            parts.append(rfdac.ic_line(*codes[0], corner.vddd))
+            parts.append(rfdac.ic_line(*codes[0], corner.vddd, view=view))
         parts.append(NO_CAL_FULL)
         parts.append(f"XDUT {FULL_PINS} rfdac")
     else:

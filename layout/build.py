@@ -25,7 +25,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from slate import pdk, results  # noqa: E402
+from slate import netreduce, pdk, results  # noqa: E402
 from slate.fsutil import write_json_atomic, write_text_atomic  # noqa: E402
 from slate.netlist import NETLIST_DIR  # noqa: E402
 from slate.paths import BUILD  # noqa: E402
@@ -109,7 +109,13 @@ def run(top: str, steps=STEPS, fault: str | None = None, out: Path | None = None
         rep["lvs_report"] = r["report"]
     if "pex" in steps:
         say(f"  [layout {top}] parasitic extraction ({time.time() - t0:.0f} s)")
-        rep["pex_netlist"] = str(M.extract(top, folder, pex=True))
+        raw = M.extract(top, folder, pex=True)
+        keep = raw.with_name(f"{top}.pex_raw.spice")
+        raw.replace(keep)
+        text, n_in, n_out = netreduce.reduce(keep.read_text())
+        write_text_atomic(raw, text)                     # what the benches simulate (slate.bench VIEWS)
+        rep["pex_netlist"] = str(raw)
+        rep["pex_devices"] = {"extracted": n_in, "after_parallel_merge": n_out}
     rep["seconds"] = round(time.time() - t0, 1)
     write_json_atomic(folder / "report.json", rep)
     row = getattr(mod, "AREA_ROW", None)

@@ -153,18 +153,42 @@ def _quad_chain(z: dict, weights: list[int], sfx: list[str], lop: str, lon: str)
 
 def lsb_block(z: dict, name: str = "sw_lsb") -> tuple[Cell, CP.Column, dict[str, Rect]]:
     """The binary LSB cells' switches in one column: gate switches per cell, the shared LO driver, the quads of
-    all four cells chained on two strips, and a sign pair per cell. Cell i's nets end in i (T0..T3, ...)."""
+    all four cells chained on two strips, and a sign pair per cell. Cell i's nets end in i (T0..T3, ...).
+    Each cell's sign pair sits right under its own stretch of the quad chain and its SA/SB/T rails are short
+    (local), so a small cell carries little wiring on its switching nodes: per unit of current about what an
+    MSB cell carries (the LSB and MSB groups then match in gain and phase)."""
     ws = z["architecture"]["lsb_weights"]
     sfx = [str(i) for i in range(len(ws))]
-    sw_n, sw_p, signs = [], [], []
+    sw_n, sw_p = [], []
     for w, s in zip(ws, sfx):
         n, p = _switches(z, w, s, False)
         sw_n += n
         sw_p += p
-        sg, _ = _sign_quad(z, w, s, "LOPM", "LONM")
-        signs += sg
     lo_n, lo_p = lo_devs(z, "LOP", "LON", "LOEN", "LOPM", "LONM")
     quads = _quad_chain(z, ws, sfx, "LOPM", "LONM")
+    local = [f"{h}{s}" for h in ("SA", "SB") for s in sfx]
+    x_off = (len(LO_SHIELDED) + 4) * 700 + 200      # right of the shielded LO tracks, 4 tracks to spare
+    for q in quads:
+        q.local = local
+        q.x = x_off
+    # finger pitch of the quad strip and the sign strips (both minimum length here): offset each sign strip
+    # so that its first source stripe sits over its cell's first source stripe in the chain
+    if z["unit"]["quad"]["L"] != z["unit"]["sign"]["L"]:
+        raise ValueError("lsb_block aligns the sign strips to the quad chain: equal L expected")
+    pitch = round(z["unit"]["quad"]["L"] * 1000) + 280
+    chain = quads[1].diff                                  # strip A: ... SA<i> ...
+    signs = {}
+    for w, s in zip(ws, sfx):
+        sg, _ = _sign_quad(z, w, s, "LOPM", "LONM")
+        k = chain.index(f"SA{s}")
+        sg[0].x = x_off + k * pitch
+        sg[0].local = [f"SA{s}", f"SB{s}", f"T{s}"]
+        signs[s] = sg[0]
+    # two rows of sign pairs right above the quads, cells 0 and 2 on one, 1 and 3 on the other: a cell's
+    # stretch of the chain never touches the other cell's on its row, so they can sit side by side
+    signs["2"].same_row = True
+    signs["3"].same_row = True
+    signs = [signs["0"], signs["2"], signs["1"], signs["3"]]
     devs = sw_n + sw_p + lo_n + lo_p + quads + signs
     leave = {n: "top" for n in ["OUTP", "OUTN", "VCASC", "LOP", "LON", "VDDA", "VSSA"] + [f"T{s}" for s in sfx]}
     leave.update({f"{p}{s}": "bottom" for p in ("SELP", "SELPB", "SELN", "SELNB") for s in sfx})

@@ -33,6 +33,9 @@ class Dev:
     gates: list[str]            # gate net of each finger
     top: list[str] = field(default_factory=list)   # gate nets contacted above the diffusion
     down: list[str] | None = None                  # diffusion nets on the lower rail band (default: the first)
+    x: int = 0                                     # offset of the strip's left edge from the column's (nm)
+    local: list[str] = field(default_factory=list)  # nets whose rails stay short (not over the whole column)
+    same_row: bool = False                         # beside the previous strip (x ranges must not meet)
 
 
 @dataclass
@@ -43,6 +46,7 @@ class Column:
     y1: int
     y2: int
     terms: dict[str, list[tuple[str, Rect]]] = field(default_factory=dict)
+    xlim: dict[str, tuple[int, int]] = field(default_factory=dict)    # net -> where its spine may go
     spines: RT.Spines | None = None
 
     def add_term(self, net: str, layer: str, r: Rect):
@@ -56,7 +60,7 @@ def _strip(dev: Dev) -> tuple[Cell, Strip]:
     up = [n for n in nets if n not in down]
     top = dev.top if dev.top else [dev.gates[0]]
     st = mos_strip(scratch, 0, 0, dev.kind, um(dev.w), um(dev.l), dev.diff, dev.gates, up=up, down=down,
-                   top_gates=top)
+                   top_gates=top, local=tuple(dev.local))
     return scratch, st
 
 
@@ -71,7 +75,7 @@ def stack(c: Cell, x0: int, y0: int, devs: list[Dev], min_width: int = 0, vssa: 
     """Stack the strips of `devs` bottom-up from (x0, y0), left-aligned; returns the column with every
     terminal (rails, gate pins, taps) by net."""
     built = [_strip(d) for d in devs]
-    width = max([st.bbox.w for _, st in built] + [min_width])
+    width = max([st.bbox.w + d.x for d, (_, st) in zip(devs, built)] + [min_width])
     x1, x2 = x0, x0 + width
     col = Column(c, x1, x2, y0, y0)
     y = y0
@@ -81,6 +85,7 @@ def stack(c: Cell, x0: int, y0: int, devs: list[Dev], min_width: int = 0, vssa: 
     y += TAP_H + GAP
     since_tap = 0
     i = 0
+    prev = None
     while i < len(devs):
         if devs[i].kind == "pfet":
             # a group of consecutive pfet strips in one n-well, with an n-tap on top
@@ -94,10 +99,10 @@ def stack(c: Cell, x0: int, y0: int, devs: list[Dev], min_width: int = 0, vssa: 
             y += TAP_H + GAP
             for k in range(i, j):
                 sc, st = built[k]
-                dx, dy = x1 - st.bbox.x1, y - st.bbox.y1
+                dx, dy = x1 + devs[k].x - st.bbox.x1, y - st.bbox.y1
                 c.merge(sc, dx, dy)
                 st = _moved_strip(st, dx, dy)
-                _collect(col, st, x1, x2, c)
+                _collect(col, st, x1, x2, c, devs[k].local)
                 y = st.bbox.y2 + GAP
             t = tap_row(c, x1, x2, y, "n", TAP_H)
             col.add_term(vdda, "m1", t)
@@ -108,10 +113,33 @@ def stack(c: Cell, x0: int, y0: int, devs: list[Dev], min_width: int = 0, vssa: 
             since_tap = 0
             continue
         sc, st = built[i]
-        dx, dy = x1 - st.bbox.x1, y - st.bbox.y1
+        if devs[i].same_row:
+            # beside the previous strip, on the same row: its gate pins must reach spines over itself only,
+            # so that the two strips' gate jogs (at the same height) never meet
+            if i == 0 or prev is None:
+                raise GeomError("same_row on the first strip of a column")
+            row_y = prev.bbox.y1
+            dx, dy = x1 + devs[i].x - st.bbox.x1, row_y - st.bbox.y1
+            st2 = _moved_strip(st, dx, dy)
+            if st2.bbox.x1 < prev.bbox.x2 + 400 and st2.bbox.x2 > prev.bbox.x1 - 400:
+                raise GeomError("same_row strips overlap")
+            c.merge(sc, dx, dy)
+            _collect(col, st2, x1, x2, c, devs[i].local)
+            # the left strip's gate spines stay left of its right end, the right strip's right of that
+            left, right = (prev, st2) if prev.bbox.x1 < st2.bbox.x1 else (st2, prev)
+            for p_, (lo, hi) in ((left, (-10 ** 9, left.bbox.x2 - 450)), (right, (left.bbox.x2 + 450, 10 ** 9))):
+                for net in p_.gate_pins:
+                    a, b = col.xlim.get(net, (-10 ** 9, 10 ** 9))
+                    col.xlim[net] = (max(a, lo), min(b, hi))
+            y = max(y, st2.bbox.y2 + GAP)
+            prev = st2
+            i += 1
+            continue
+        dx, dy = x1 + devs[i].x - st.bbox.x1, y - st.bbox.y1
         c.merge(sc, dx, dy)
         st = _moved_strip(st, dx, dy)
-        _collect(col, st, x1, x2, c)
+        _collect(col, st, x1, x2, c, devs[i].local)
+        prev = st
         y = st.bbox.y2 + GAP
         since_tap += st.bbox.h
         i += 1
@@ -127,8 +155,11 @@ def stack(c: Cell, x0: int, y0: int, devs: list[Dev], min_width: int = 0, vssa: 
     return col
 
 
-def _collect(col: Column, st: Strip, x1: int, x2: int, c: Cell):
+def _collect(col: Column, st: Strip, x1: int, x2: int, c: Cell, local=()):
     for net, r in st.rails.items():
+        if net in local:                             # a short rail: its spine must cross it
+            col.add_term(net, "m2", r)
+            continue
         c.add("m2", R(x1, r.y1, x2, r.y2))          # the rail over the whole column
         col.add_term(net, "m2", R(x1, r.y1, x2, r.y2))
     for net, pins in st.gate_pins.items():
@@ -171,14 +202,27 @@ def route(col: Column, fixed: list[str], leave: dict[str, str] | None = None,
         lo = col.y1 if lv in ("bottom", "both") else min(ys) - 245
         hi = col.y2 if lv in ("top", "both") else max(ys) + 245
         return lo, hi
-    rest = sorted((n for n in nets if n not in fixed), key=lambda n: span(n)[0])
+    def xrange(net):
+        """Where the net's spine may go: over every short rail it has (full-width rails allow any x)."""
+        lo, hi = col.xlim.get(net, (-10 ** 9, 10 ** 9))
+        for layer, r in terms[net]:
+            if layer == "m2" and r.w < col.x2 - col.x1:
+                lo, hi = max(lo, r.x1 + 185), min(hi, r.x2 - 185)
+        if lo > hi:
+            raise GeomError(f"net {net}: its short rails do not overlap in x")
+        return lo, hi
+    # nets with short rails first (they have fewest tracks to choose from), then by span
+    rest = sorted((n for n in nets if n not in fixed), key=lambda n: (xrange(n)[1] - xrange(n)[0], span(n)[0]))
     for net in rest:
         lo, hi = span(net)
+        xl, xh = xrange(net)
         t = len(fixed)
         while True:
             if t == len(occupied):
                 occupied.append([])
-            if all(hi + 600 <= a or lo >= b + 600 for a, b in occupied[t]):
+            if track_x(t) > xh:
+                raise GeomError(f"net {net}: no free spine track over its short rails ({xl}..{xh})")
+            if xl <= track_x(t) and all(hi + 600 <= a or lo >= b + 600 for a, b in occupied[t]):
                 occupied[t].append((lo, hi))
                 break
             t += 1

@@ -72,10 +72,10 @@ def build() -> Cell:
     msb_c, msb_col, msb_sp = cells.msb_column(z, "sw_msb")
     _label_column(lsb_c, lsb_sp, lsb_col)
     _label_column(msb_c, msb_sp, msb_col)
-    cols = [("lsb", c.place(lsb_c, "xlsb", -lsb_c.bbox().x1, -lsb_col.y1), lsb_sp, None)]
+    cols = [("lsb", c.place(lsb_c, "lsb", -lsb_c.bbox().x1, -lsb_col.y1), lsb_sp, None)]
     x = cols[0][1].bbox().x2 + COL_GAP
     for k in range(N_MSB):
-        inst = c.place(msb_c, f"xmsb{k}", x - msb_c.bbox().x1, -msb_col.y1)
+        inst = c.place(msb_c, f"msb{k}", x - msb_c.bbox().x1, -msb_col.y1)
         cols.append(("msb", inst, msb_sp, k))
         x = inst.bbox().x2 + COL_GAP
     row_w = x - COL_GAP
@@ -111,7 +111,7 @@ def build() -> Cell:
     ch_top = ch_y0 + n_tracks_est * TRACK_P + 1000
     arr_bb = ta.cell.bbox()
     ax = snap((row_w - arr_bb.w) / 2) - arr_bb.x1
-    arr = c.place(ta.cell, "xtails", ax, ch_top - arr_bb.y1)
+    arr = c.place(ta.cell, "tails", ax, ch_top - arr_bb.y1)
     down: dict[str, list[Rect]] = {n: [arr.rect(r) for r in rs] for n, rs in ta.bottom.items()}
     up: dict[str, list[Rect]] = {}
     for kind, inst, sp, k in cols:
@@ -123,7 +123,7 @@ def build() -> Cell:
     bias_c, bias_col, bias_sp = cells.bias_periph(z, "bias_periph")
     _label_column(bias_c, bias_sp, bias_col)
     bb = bias_c.bbox()
-    bias = c.place(bias_c, "xbias", -EDGE_L + 4000 - bb.x1, ch_top + 3000 - bb.y1)
+    bias = c.place(bias_c, "bias", -EDGE_L + 4000 - bb.x1, ch_top + 3000 - bb.y1)
     for n in ("N3", "PX"):
         down.setdefault(n, []).append(bias.rect(bias_sp[n]))
     nets = sorted(down, key=lambda n: (len(n), n))
@@ -158,13 +158,13 @@ def build() -> Cell:
         _label_column(dcell, dsp, dcol)
         db = dcell.bbox()
         if side == "L":
-            inst = c.place(dcell, "xdecl", bias.bbox().x2 + 2000 - db.x1, arr_bb.y1 - db.y1)
+            inst = c.place(dcell, "decl", bias.bbox().x2 + 2000 - db.x1, arr_bb.y1 - db.y1)
         elif side == "R":
-            inst = c.place(dcell, "xdecr", arr_bb.x2 + 3000 - db.x1, arr_bb.y1 - db.y1)
+            inst = c.place(dcell, "decr", arr_bb.x2 + 3000 - db.x1, arr_bb.y1 - db.y1)
         else:
             top_of_side = max([arr_bb.y2] + [d[0].bbox().y2 for d in dec.values()])
             straps_y = top_of_side + 1500
-            inst = c.place(dcell, "xdect", -EDGE_L + 1000 - db.x1, straps_y + 4800 - db.y1)
+            inst = c.place(dcell, "dect", -EDGE_L + 1000 - db.x1, straps_y + 4800 - db.y1)
         dec[side] = (inst, dsp)
     if straps_y is None:
         straps_y = max([arr_bb.y2] + [d[0].bbox().y2 for d in dec.values()]) + 1500
@@ -242,3 +242,5 @@ def _label_column(c: Cell, sp: dict[str, Rect], col) -> None:
             c.label("m3", R(r.x1, r.y2 - 400, r.x2, r.y2), sid, port=True)
         elif r.y1 <= col.y1:
             c.label("m3", R(r.x1, r.y1, r.x2, r.y1 + 400), sid, port=True)
+        else:                       # an internal net: a plain label names it in the extracted netlist
+            c.label("m3", R(r.x1, r.cy - 200, r.x2, r.cy + 200), sid)

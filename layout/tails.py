@@ -257,7 +257,8 @@ def build(z: dict, name: str = "rfdac_tails") -> TailArray:
             terms.append(("m1", m))
         ta.vb.append(sp.connect(f"VB_{side}", terms, y_lo=0, y_hi=top_y))
         ta.vssa.append(sp.connect(f"VSSA_{side}", [("m2", r) for r in band_rails], y_lo=0, y_hi=top_y))
-    # tracks: T nets run to the array bottom, VT nets to the top
+    # tracks: T nets run to the array bottom, VT nets to the top; each named by a port label at its end
+    # (the extracted netlist then names the array's nets as the plan does: benches sum each cell's fingers)
     for (pj, tix), net in tracks.items():
         ys = track_y[(pj, tix)]
         if not ys:
@@ -266,7 +267,11 @@ def build(z: dict, name: str = "rfdac_tails") -> TailArray:
         if net.startswith("VT"):
             r = RT.vwire(c, "m3", min(ys) - 245, top_y, x, RT.SPINE_W)
             ta.top.setdefault(net, []).append(r)
+            c.label("m3", R(r.x1, r.y2 - 400, r.x2, r.y2), net, port=True)
         else:
             r = RT.vwire(c, "m3", 0, max(ys) + 245, x, RT.SPINE_W)
             ta.bottom.setdefault(net, []).append(r)
+            c.label("m3", R(r.x1, r.y1, r.x2, r.y1 + 400), net, port=True)
+    for r, net in ((ta.vb[0], "VB"), (ta.vssa[0], "VSSA")):
+        c.label("m3", R(r.x1, r.y2 - 400, r.x2, r.y2), net, port=True)
     return ta

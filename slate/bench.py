@@ -11,8 +11,11 @@ from pathlib import Path
 
 from . import pdk, sizing
 from .netlist import NETLIST_DIR
+from .paths import BUILD
 
-VIEWS = {"schematic": NETLIST_DIR / "{top}.spice"}
+# the extracted view: Magic's parasitic-C netlist of the layout (layout/build.py, `make pex`); its cells keep
+# the schematic's names and ports (rfdac = rfdac_core + rfdac_digital), so a bench swaps one file for the other
+VIEWS = {"schematic": NETLIST_DIR / "{top}.spice", "extracted": BUILD / "layout" / "{top}" / "{top}.pex.spice"}
 
 
 def dut_netlist(top: str, view: str) -> Path:
@@ -20,7 +23,7 @@ def dut_netlist(top: str, view: str) -> Path:
         raise SystemExit(f"error: view '{view}' has no netlist yet (known: {', '.join(VIEWS)})")
     p = Path(str(VIEWS[view]).format(top=top))
     if not p.is_file():
-        raise SystemExit(f"error: {p} missing; run 'make netlist' first")
+        raise SystemExit(f"error: {p} missing; run 'make {'netlist' if view == 'schematic' else 'pex'}' first")
     return p
 
 

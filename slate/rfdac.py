@@ -45,12 +45,48 @@ def outputs(code: int, sign: int) -> dict[str, int]:
     return out
 
 
-def ic_line(code: int, sign: int, vddd: float, dut: str = "xdut") -> str:
+def ic_line(code: int, sign: int, vddd: float, dut: str = "xdut", view: str = "schematic") -> str:
+    """.ic for the registers. In the extracted netlist Magic names a cell instance 'X' + its layout name, so
+    the register xr<k> of the schematic is xxr<k> there (the layout keeps the schematic's instance names)."""
+    reg = "xr" if view == "schematic" else "xxr"
     vals = []
     for k, (q, cell) in enumerate(zip(register_state(code, sign), REG_CELLS), 1):
-        vals.append(f"v({dut}.xdig.xr{k}.a_891_413#)={vddd * q:g}")
-        vals.append(f"v({dut}.xdig.xr{k}.{INVERSE_NODE[cell]})={vddd * (1 - q):g}")
+        vals.append(f"v({dut}.xdig.{reg}{k}.a_891_413#)={vddd * q:g}")
+        vals.append(f"v({dut}.xdig.{reg}{k}.{INVERSE_NODE[cell]})={vddd * (1 - q):g}")
     return ".ic " + " ".join(vals) + "\n"
+
+
+def tail_current_vectors(view: str, netlist_text: str | None = None, dut: str = "xdut") -> list[list[str]]:
+    """Per cell (0..18), the ngspice vectors of its tail devices' drain currents (the cell current is their
+    sum). Schematic: the cell's tail and, in an MSB cell, its trim unit. Extracted: every finger of the
+    current-source array (subcircuit rfdac_tails, instance `tails` of rfdac_core) whose drain or source is
+    the cell's net T<i>; a missing cell is an error."""
+    dev = "msky130_fd_pr__nfet_01v8[id]"
+    if view == "schematic":
+        out = [[f"@m.{dut}.xc{i}.xmt.{dev}"] for i in range(N_CELLS)]
+        for i in range(N_LSB, N_CELLS):
+            out[i].append(f"@m.{dut}.xc{i}.xmtt.{dev}")
+        return out
+    import re
+    if netlist_text is None:
+        raise ValueError("the extracted view needs the netlist text")
+    m = re.search(r"^\.subckt rfdac_tails\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError("extracted netlist has no subcircuit rfdac_tails")
+    body = re.sub(r"\n\+", " ", m.group(0))
+    groups: dict[int, list[str]] = {}
+    for line in body.splitlines():
+        f = line.split()
+        if len(f) < 6 or not f[0].upper().startswith("X") or "nfet_01v8" not in line:
+            continue
+        for net in (f[1], f[3]):
+            mm = re.fullmatch(r"T(\d+)", net)
+            if mm:
+                groups.setdefault(int(mm.group(1)), []).append(f"@m.{dut}.xtails.{f[0].lower()}.{dev}")
+    missing = [i for i in range(N_CELLS) if i not in groups]
+    if missing:
+        raise ValueError(f"extracted netlist: no tail devices found for cells {missing}")
+    return [groups[i] for i in range(N_CELLS)]
 
 
 def code_params(code: int, sign: int) -> str:

@@ -1,8 +1,8 @@
 """cal_loop: the calibration loop, behavioural, on the measured pieces -> INL after trim per Monte Carlo sample.
 
-    python -m benches.cal_loop.run [--corners tt,ss,ff] [--decisions 8]
+    python -m benches.cal_loop.run [--corners tt,ss,ff] [--decisions 8] [--view schematic|extracted]
 
-Inputs, all from benches that ran before (build/results/schematic/...):
+Inputs, all from benches that ran before (build/results/<view>/...):
   rfdac_dnl  per seed: every cell's DC current and the complex LSB/MSB gains (the unit weights)
   cal        per corner: the trim law (trim-unit current at codes 0..15, transistor level)
   cmp        per seed: the comparator's offset; per corner: its input-referred noise
@@ -35,8 +35,8 @@ from slate import results, rfdac, sizing, spec as sp  # noqa: E402
 from slate.paths import BUILD, RESULTS  # noqa: E402
 
 
-def _load(bench: str, corner: str, root: Path) -> dict:
-    f = root / "schematic" / bench / f"{corner}.json"
+def _load(bench: str, corner: str, root: Path, view: str = "schematic") -> dict:
+    f = root / view / bench / f"{corner}.json"
     if not f.is_file():
         raise SystemExit(f"error: {f} missing; run the {bench} bench first")
     return json.loads(f.read_text())
@@ -75,7 +75,9 @@ def calibrate(i_cells: np.ndarray, law: np.ndarray, i_ref: float, r_a: float, r_
     return out, codes
 
 
-def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS) -> dict:
+def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS, view: str = "schematic") -> dict:
+    """view: whose unit weights and comparator figures the loop uses (the extracted view takes the post-layout
+    rfdac_dnl and cmp results; the trim law is the cal bench's, from the extracted view when it has run)."""
     spec = sp.load()
     z = sizing.load()
     iu = z["unit"]["i_unit"]
@@ -86,9 +88,10 @@ def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS) -> dict:
     r_s = z["sense"]["R"]
     out = {}
     for c in corners:
-        d = _load("rfdac_dnl", c, root)
-        cal = _load("cal", c, root)
-        cmpr = _load("cmp", c, root)
+        d = _load("rfdac_dnl", c, root, view)
+        cal_view = view if (root / view / "cal" / f"{c}.json").is_file() else "schematic"
+        cal = _load("cal", c, root, cal_view)
+        cmpr = _load("cmp", c, root, view)
         law = np.array(cal["extra"]["trim_law"]["i_trim_unit_A"])
         kl = complex(*d["extra"]["k_lsb"])
         km = complex(*d["extra"]["k_msb"])
@@ -117,7 +120,8 @@ def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS) -> dict:
                  "inl_before_worst": max(p["inl_before"] for p in per),
                  "dnl_after_worst": max(p["dnl_after"] for p in per),
                  "residual_worst_lsb": max(p["residual_lsb_max"] for p in per), "samples": per}
-        out[c] = results.write("cal_loop", "schematic", c, "short", meas, extra, [p["seed"] for p in per], root=root)
+        extra["trim_law_view"] = cal_view
+        out[c] = results.write("cal_loop", view, c, "short", meas, extra, [p["seed"] for p in per], root=root)
         print(f"cal_loop {c}: INL before {extra['inl_before_worst']:.3f} -> after {worst:.3f} LSB (worst of "
               f"{len(per)}), DNL after {extra['dnl_after_worst']:.3f} LSB, worst trim residual "
               f"{extra['residual_worst_lsb']:.3f} LSB")
@@ -129,6 +133,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="tt,ss,ff")
     ap.add_argument("--decisions", type=int, default=8)
     ap.add_argument("--results", type=Path, default=RESULTS)
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                    help="the netlist simulated: xschem's, or the layout's parasitic extraction")
     a = ap.parse_args(argv)
     try:
         spec = sp.load()
@@ -138,7 +144,7 @@ def main(argv=None) -> int:
     except sp.SpecError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    measure(corners, a.decisions, a.results)
+    measure(corners, a.decisions, a.results, view=a.view)
     return 0
 
 

@@ -75,6 +75,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="tt,ss,ff")
     ap.add_argument("--results", type=Path, default=RESULTS)
     ap.add_argument("--netlist", type=Path, default=None)
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                    help="the netlist simulated: xschem's, or the layout's parasitic extraction")
     a = ap.parse_args(argv)
     try:
         spec = sp.load()
@@ -85,7 +87,7 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     try:
-        measure(corners, a.results, netlist=a.netlist)
+        measure(corners, a.results, view=a.view, netlist=a.netlist)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -5,16 +5,17 @@ code loop, DNL/INL/amplitude range, LO leakage, and the carry codes at transisto
 
 DUT: `rfdac_core` (the analog core of the xschem netlist; digital outputs emulated, see benches/tb.py).
 
-1. Nominal, per corner, codes 15, 16, 127, 128, 240, 255, both signs: wanted = (X0 - X1)/2 at f_LO.
-   The weight of cell i is w_i = k_type * I_i, with I_i its DC tail current (operating point) and
-   k_LSB = wanted(15) / sum(I_LSB), k_MSB = wanted(240) / sum(I_MSB) (complex: the LSB cells share one LO chain,
-   the MSB cells each have their own, so the two groups may differ in gain and phase).
+1. Nominal, per corner, both signs: wanted = (X0 - X1)/2 at f_LO. Each cell's complex weight is measured at
+   transistor level: a binary cell's from the code that turns it on alone (w = X(2^b) - X(0)), MSB cell k's
+   from the thermometer step that turns it on (w = X(16(k+1)) - X(16k)). Its gain per unit of current is
+   k_i = w_i / I_i, with I_i its DC tail current at full scale (operating point). In the layout every cell has
+   its own wiring, so k_i is per cell, not per group.
 2. Behavioural loop: A(code) = |sum of the weights of the cells that code enables|; end-point LSB =
    A(255)/255; DNL(k) = (A(k) - A(k-1))/LSB - 1; INL(k) = A(k)/LSB - k.
 3. The carry codes 15->16 and 127->128 simulated at transistor level must agree with the loop (design check
    carry_agree, LSB).
 4. Monte Carlo (kit *_mm sections, spec seeds): per seed, code 255 at both signs -> that seed's I_i (with the
-   nominal k_type) and its LO leakage |X0 + X1| / |X0 - X1|. Rows: dnl (worst |DNL| of any code, worst seed),
+   nominal k_i) and its LO leakage |X0 + X1| / |X0 - X1|. Rows: dnl (worst |DNL| of any code, worst seed),
    amp_range (20log10 A(255)/A(1), worst seed), lo_leak (worst seed). The per-seed weights are saved for the
    calibration loop (comparator issue).
 """
@@ -36,22 +37,30 @@ from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 
 HERE = REPO / "benches" / "rfdac_dnl"
 T_MEAS = (1e-9, 4e-9)
-NOMINAL_CODES = (15, 16, 127, 128, 240, 255)
+# codes run at nominal: 0, each binary bit alone, every thermometer step (16 k), the carry codes and full scale
+WEIGHT_CODES = (0, 1, 2, 4, 8) + tuple(16 * k for k in range(1, 16))
+NOMINAL_CODES = tuple(sorted(set(WEIGHT_CODES) | {15, 16, 127, 128, 240, 255}))
 DESIGN_RESULTS = BUILD / "design_checks"
 
 
-def control() -> str:
-    # each cell's tail; an MSB cell's 16th unit (its trim unit, gate VT) is a separate device
-    vecs = [f"@m.xdut.xc{i}.xmt.msky130_fd_pr__nfet_01v8[id]" for i in range(rfdac.N_CELLS)]
-    vecs += [f"@m.xdut.xc{i}.xmtt.msky130_fd_pr__nfet_01v8[id]" for i in range(rfdac.N_LSB, rfdac.N_CELLS)]
+def groups(view: str) -> list[list[str]]:
+    """Per cell, the vectors of its tail devices (schematic: tail + trim unit; extracted: its array fingers)."""
+    text = tb.bench.dut_netlist("rfdac", view).read_text() if view != "schematic" else None
+    return rfdac.tail_current_vectors(view, text)
+
+
+def control(grp: list[list[str]]) -> str:
+    vecs = [v for g in grp for v in g]
     return (HERE / "rfdac_dnl.control").read_text().replace("CELL_CURRENTS", " ".join(vecs))
 
 
-def read(d: Path, f_lo: float) -> tuple[complex, np.ndarray]:
+def read(d: Path, f_lo: float, grp: list[list[str]]) -> tuple[complex, np.ndarray]:
     cells = np.atleast_2d(np.loadtxt(d / "cells.dat"))
     v = np.abs(cells[0, 1::2])                          # t = 0: the operating point
-    i0 = v[:rfdac.N_CELLS].copy()
-    i0[rfdac.N_LSB:] += v[rfdac.N_CELLS:]                # + the MSB cells' trim units
+    i0, k = np.zeros(len(grp)), 0
+    for i, g in enumerate(grp):                          # a cell's current: the sum of its tail devices
+        i0[i] = v[k:k + len(g)].sum()
+        k += len(g)
     a = np.loadtxt(d / "out.dat")
     return tb.dft(a[:, 0], a[:, 1] - a[:, 3], f_lo, *T_MEAS), i0
 
@@ -70,6 +79,14 @@ def loop(w: np.ndarray) -> dict:
             "inl_max": float(np.max(np.abs(inl))), "amp_range_dB": float(20 * math.log10(amp[255] / amp[1]))}
 
 
+def cell_weights(want: dict[int, complex]) -> np.ndarray:
+    """Per-cell complex weights from the nominal sweep: binary cell b from code 2^b against code 0, MSB cell k
+    from the thermometer step 16k -> 16(k+1)."""
+    w = [want[1 << b] - want[0] for b in range(rfdac.N_LSB)]
+    w += [want[16 * (k + 1)] - want[16 * k] for k in range(rfdac.N_MSB)]
+    return np.array(w)
+
+
 def carry_dnl(amp_of) -> dict:
     lsb = amp_of(255) / 255
     return {k: (amp_of(k) - amp_of(k - 1)) / lsb - 1 for k in (16, 128)}
@@ -80,7 +97,8 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
     spec = sp.load()
     z = sizing.params()
     f_lo, f_s = z["timing_f_lo"], z["timing_f_s"]
-    ctl = control()
+    grp = groups(view)
+    ctl = control(grp)
     seeds = spec.mc_seeds(n_mc)
     runs = []
 
@@ -104,27 +122,29 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
     for c in corners:
         nom = {}
         for code in NOMINAL_CODES:
-            x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s0"], f_lo)
-            x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s1"], f_lo)
+            x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s0"], f_lo, grp)
+            x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s1"], f_lo, grp)
             nom[code] = {"want": (x0 - x1) / 2, "leak": (x0 + x1) / 2, "i": i0}
         k_lsb = nom[15]["want"] / nom[15]["i"][lsb_mask].sum()
         k_msb = nom[240]["want"] / nom[240]["i"][~lsb_mask].sum()
-        kvec = np.where(lsb_mask, k_lsb, k_msb)
-        w_nom = kvec * nom[255]["i"]
+        w_nom = cell_weights({k: v["want"] for k, v in nom.items()})
+        kvec = w_nom / nom[255]["i"]
         ln = loop(w_nom)
         tl = carry_dnl(lambda k: abs(nom[k]["want"]))
         lp = carry_dnl(lambda k: ln["amp"][k])
         agree = max(abs(tl[k] - lp[k]) for k in tl)
         mc = []
         for s in seeds:
-            x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s0"], f_lo)
-            x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s1"], f_lo)
+            x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s0"], f_lo, grp)
+            x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s1"], f_lo, grp)
             lm = loop(kvec * i0)
             mc.append({"seed": s, "dnl_max": lm["dnl_max"], "inl_max": lm["inl_max"],
                        "amp_range_dB": lm["amp_range_dB"],
                        "lo_leak_dBc": 20 * math.log10(max(abs(x0 + x1), 1e-15) / abs(x0 - x1)),
                        "i_cells_A": i0.tolist()})
         extra = {"k_lsb": [k_lsb.real, k_lsb.imag], "k_msb": [k_msb.real, k_msb.imag],
+                 "k_cells_rel": [[float(abs(k) / abs(kvec[-1])), float(math.degrees(np.angle(k / kvec[-1])))]
+                                 for k in kvec],
                  "k_lsb_over_k_msb_dB": 20 * math.log10(abs(k_lsb) / abs(k_msb)),
                  "k_phase_diff_deg": math.degrees(np.angle(k_lsb / k_msb)),
                  "nominal": {"dnl_max": ln["dnl_max"], "inl_max": ln["inl_max"], "amp_range_dB": ln["amp_range_dB"],
@@ -158,6 +178,8 @@ def main(argv=None) -> int:
     ap.add_argument("--mc", type=int, default=None)
     ap.add_argument("--results", type=Path, default=RESULTS)
     ap.add_argument("--netlist", type=Path, default=None, help="simulate this netlist instead (fault planting)")
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                    help="the netlist simulated: xschem's, or the layout's parasitic extraction")
     a = ap.parse_args(argv)
     try:
         spec = sp.load()
@@ -168,7 +190,8 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     try:
-        measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, dut_netlist=a.netlist)
+        measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, view=a.view,
+                dut_netlist=a.netlist)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -107,6 +107,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="tt,ss,ff")
     ap.add_argument("--form", choices=sorted(FORMS), default="short")
     ap.add_argument("--results", type=Path, default=RESULTS)
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                    help="the netlist simulated: xschem's, or the layout's parasitic extraction")
     a = ap.parse_args(argv)
     try:
         spec = sp.load()
@@ -117,7 +119,7 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     try:
-        measure(corners, a.form, a.results)
+        measure(corners, a.form, a.results, view=a.view)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -1,0 +1,97 @@
+"""rfdac: the whole RF-DAC — the analog core above, the digital block (OpenROAD, in its deep n-well) below,
+joined by a routed channel; the top cell's ports are the schematic's.
+
+Channel: each of the digital block's outputs (met2 pins on its top edge) rises on met3 to a met4 track and
+continues on met3 up to its port at the bottom edge of the core (the foot of a switch-column spine). Tracks
+are filled bottom-up, left edge first (nets whose spans are apart share a track); where one net's rising
+vertical from the digital block shares an x with another net's vertical down from the core, the first net's
+track must lie below the second's (vertical constraint), so a track only takes nets whose constraints are met.
+"""
+from __future__ import annotations
+
+from . import core as CORE
+from . import digital as DIG
+from . import route as RT
+from .geom import Cell, GeomError, R, Rect, snap
+
+TOP = "rfdac"
+AREA_ROW = "area_rfdac"
+TRACK_P = 750
+X_CLEAR = 700
+N_MSB = 15
+PORTS = (["LOP", "LON", "CLK", "SIGN"] + [f"D{i}" for i in range(7, -1, -1)] + ["CALEN"]
+         + [f"CALSEL{i}" for i in range(3, -1, -1)]
+         + ["VDDA", "VSSA", "VDDD", "VSSD", "IREF", "OUTP", "OUTN", "VCASC", "SENSE"] + [f"VT{k}" for k in range(N_MSB)])
+MAG2 = {"metal1": "m1", "metal2": "m2", "metal3": "m3", "metal4": "m4", "metal5": "m5"}
+
+
+def channel_tracks(nets: list[str], bot: dict[str, int], top: dict[str, int]) -> dict[str, int]:
+    """Track index per net (0 = nearest the digital block): constrained left-edge."""
+    must_below = {j: {i for i in nets if i != j and abs(bot[i] - top[j]) < X_CLEAR} for j in nets}
+    span = {n: (min(bot[n], top[n]) - 400, max(bot[n], top[n]) + 400) for n in nets}
+    placed: dict[str, int] = {}
+    t = 0
+    while len(placed) < len(nets):
+        cand = sorted((n for n in nets if n not in placed and must_below[n] <= set(placed)), key=lambda n: span[n][0])
+        if not cand:
+            raise GeomError(f"channel: cyclic constraints among {sorted(set(nets) - set(placed))[:6]}")
+        end = None
+        for n in cand:
+            if end is None or span[n][0] >= end + 300:
+                placed[n] = t
+                end = span[n][1]
+        t += 1
+    return placed
+
+
+def build() -> Cell:
+    core = CORE.build()
+    dig = DIG.build()
+    c = Cell(TOP)
+    cb, db = core.bbox(), dig.bbox()
+    dig_pins = {lb.text: (MAG2.get(lb.layer, lb.layer), lb.rect) for lb in dig.labels if lb.port is not None}
+    core_pins = {lb.text: (lb.layer, lb.rect) for lb in core.labels if lb.port is not None}
+    # the digital block's outputs are the core's inputs, by name
+    nets = [n for n, (layer, r) in dig_pins.items() if n in core_pins and layer == "m2"]
+    # digital block at the origin; core above it, its column feet over the digital's outputs
+    dx = 0
+    feet_x = {n: core_pins[n][1].cx for n in nets}
+    pins_x = {n: dig_pins[n][1].cx for n in nets}
+    # centre the core's feet over the digital's pins
+    shift = snap(sum(pins_x.values()) / len(nets) - sum(feet_x.values()) / len(nets))
+    tr = channel_tracks(nets, pins_x, {n: feet_x[n] + shift for n in nets})
+    n_tr = max(tr.values()) + 1
+    ch_y0 = db.y2 + 2500                   # first track: clear of the digital block's n-well ring
+    core_y = ch_y0 + n_tr * TRACK_P + 2500
+    di = c.place(dig, "dig", dx - db.x1, -db.y1)
+    ci = c.place(core, "core", shift, core_y - cb.y1)
+    for n in nets:
+        pr = di.rect(dig_pins[n][1])
+        fr = ci.rect(core_pins[n][1])
+        ty = ch_y0 + tr[n] * TRACK_P
+        # from the digital pin: met2 up out of the block, via to met3, met3 up to the track
+        c.add("m2", R(pr.x1, pr.y1, pr.x2, pr.y2 + 900))
+        RT.stack(c, pr.cx, pr.y2 + 600, "m2", "m3", tight=True)
+        RT.vwire(c, "m3", pr.y2 + 400, ty + 200, pr.cx, RT.SPINE_W)
+        RT.stack(c, pr.cx, ty, "m3", "m4", tight=True)
+        RT.hwire(c, "m4", min(pr.cx, fr.cx) - 200, max(pr.cx, fr.cx) + 200, ty, 400)
+        RT.stack(c, fr.cx, ty, "m3", "m4", tight=True)
+        RT.vwire(c, "m3", ty - 200, fr.y1 + 10, fr.cx, RT.SPINE_W)
+        # name the net as the schematic does (benches probe these nodes)
+        c.label("m4", R(min(pr.cx, fr.cx) - 200, ty - 200, max(pr.cx, fr.cx) + 200, ty + 200), n)
+    # ---- ports --------------------------------------------------------------------------------------
+    pins: dict[str, tuple[str, Rect]] = {}
+    for p in PORTS:
+        if p in core_pins and p not in nets:
+            layer, r = core_pins[p]
+            pins[p] = (layer, ci.rect(r))
+        elif p in dig_pins:
+            layer, r = dig_pins[p]
+            pins[p] = (layer, di.rect(r))
+    for p in PORTS:
+        if p not in pins:
+            raise GeomError(f"rfdac: no pin for port {p}")
+        layer, r = pins[p]
+        c.add(layer, r)
+        c.label(layer, r, p, port=True)
+    return c
