@@ -46,7 +46,7 @@ def channel_tracks(nets: list[str], bot: dict[str, int], top: dict[str, int]) ->
 
 def build() -> Cell:
     core = CORE.build()
-    dig = DIG.build()
+    dig = DIG.load_cell()                      # made by `make layout-digital` (OpenROAD), loaded as is
     c = Cell(TOP)
     cb, db = core.bbox(), dig.bbox()
     dig_pins = {lb.text: (MAG2.get(lb.layer, lb.layer), lb.rect) for lb in dig.labels if lb.port is not None}
@@ -57,9 +57,23 @@ def build() -> Cell:
     dx = 0
     feet_x = {n: core_pins[n][1].cx for n in nets}
     pins_x = {n: dig_pins[n][1].cx for n in nets}
-    # centre the core's feet over the digital's pins
-    shift = snap(sum(pins_x.values()) / len(nets) - sum(feet_x.values()) / len(nets))
-    tr = channel_tracks(nets, pins_x, {n: feet_x[n] + shift for n in nets})
+    # centre the core's feet over the digital's pins, then try small shifts: some leave the vertical
+    # constraints cyclic (no track order exists); keep the shift that needs the fewest tracks
+    centre = snap(sum(pins_x.values()) / len(nets) - sum(feet_x.values()) / len(nets))
+    best = None
+    for d in range(0, 4000, 50):
+        for shift in (centre + d, centre - d):
+            try:
+                tr = channel_tracks(nets, pins_x, {n: feet_x[n] + shift for n in nets})
+            except GeomError:
+                continue
+            if best is None or max(tr.values()) < max(best[1].values()):
+                best = (shift, tr)
+        if best is not None and d >= 1000:
+            break
+    if best is None:
+        raise GeomError("channel: no core offset gives acyclic vertical constraints")
+    shift, tr = best
     n_tr = max(tr.values()) + 1
     ch_y0 = db.y2 + 2500                   # first track: clear of the digital block's n-well ring
     core_y = ch_y0 + n_tr * TRACK_P + 2500
@@ -74,7 +88,10 @@ def build() -> Cell:
         RT.stack(c, pr.cx, pr.y2 + 600, "m2", "m3", tight=True)
         RT.vwire(c, "m3", pr.y2 + 400, ty + 200, pr.cx, RT.SPINE_W)
         RT.stack(c, pr.cx, ty, "m3", "m4", tight=True)
-        RT.hwire(c, "m4", min(pr.cx, fr.cx) - 200, max(pr.cx, fr.cx) + 200, ty, 400)
+        hx1, hx2 = min(pr.cx, fr.cx) - 200, max(pr.cx, fr.cx) + 200
+        if hx2 - hx1 < 700:                     # met4 minimum area (0.24 um^2 at 0.4 um width)
+            hx1, hx2 = snap((hx1 + hx2) / 2) - 350, snap((hx1 + hx2) / 2) + 350
+        RT.hwire(c, "m4", hx1, hx2, ty, 400)
         RT.stack(c, fr.cx, ty, "m3", "m4", tight=True)
         RT.vwire(c, "m3", ty - 200, fr.y1 + 10, fr.cx, RT.SPINE_W)
         # name the net as the schematic does (benches probe these nodes)
