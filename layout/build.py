@@ -109,19 +109,32 @@ def run(top: str, steps=STEPS, fault: str | None = None, out: Path | None = None
         rep["lvs_report"] = r["report"]
     if "pex" in steps:
         say(f"  [layout {top}] parasitic extraction ({time.time() - t0:.0f} s)")
-        raw = M.extract(top, folder, pex=True)
-        keep = raw.with_name(f"{top}.pex_raw.spice")
-        raw.replace(keep)
-        text, n_in, n_out = netreduce.reduce(keep.read_text())
-        write_text_atomic(raw, text)                     # what the benches simulate (slate.bench VIEWS)
-        rep["pex_netlist"] = str(raw)
-        rep["pex_devices"] = {"extracted": n_in, "after_parallel_merge": n_out}
+        # every cell a bench simulates (the top, and e.g. rfdac_core for the core benches), each flat
+        texts, counts = [], {}
+        for cellname in getattr(mod, "PEX_CELLS", [top]):
+            raw = M.extract(cellname, folder, pex=True)
+            keep = raw.with_name(f"{cellname}.pex_raw.spice")
+            raw.replace(keep)
+            text, n_in, n_out = netreduce.reduce(keep.read_text())
+            texts.append(text)
+            counts[cellname] = {"extracted": n_in, "after_parallel_merge": n_out}
+        out_file = write_text_atomic(folder / f"{top}.pex.spice", "\n".join(texts))   # slate.bench VIEWS
+        rep["pex_netlist"] = str(out_file)
+        rep["pex_devices"] = counts
     rep["seconds"] = round(time.time() - t0, 1)
     write_json_atomic(folder / "report.json", rep)
     row = getattr(mod, "AREA_ROW", None)
     if row and not fault and out is None:
-        results.write("layout_area", "layout", "tt", "short", {row: {"value": rep["area_mm2"]}},
-                      {"bbox_um": rep["bbox_um"]})
+        # one results file holds every block's area row: keep the other blocks' rows (each build used to
+        # overwrite the file, so building `cal` dropped `area_rfdac` and vice versa)
+        f = results.result_path("layout_area", "layout", "tt")
+        measured, extra = {}, {}
+        if f.is_file():
+            old = json.loads(f.read_text())
+            measured, extra = old.get("measured", {}), old.get("extra", {})
+        measured[row] = {"value": rep["area_mm2"]}
+        extra[f"bbox_um_{row}"] = rep["bbox_um"]
+        results.write("layout_area", "layout", "tt", "short", measured, extra)
     return rep
 
 

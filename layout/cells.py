@@ -107,6 +107,25 @@ def _switches(z: dict, w: int, sfx: str, msb: bool) -> tuple[list, list]:
     return nf, pf
 
 
+def lo_local(lo_n: list, lo_p: list, x: int, outputs: tuple[str, str] = ("LOPM", "LONM")) -> None:
+    """The LO driver's nodes (NAND and inverter outputs, the NAND's series node) switch at f_LO: their rails
+    stay over their own fingers (short: little capacitance) and the strips sit at x, just right of the
+    shielded LO tracks, so that the inner nodes' spines run right over them and the outputs' rails reach
+    their shielded tracks."""
+    for d in lo_n + lo_p:
+        d.local = [n for n in d.diff if n[:2] in ("P0", "N0", "P1", "N1", "Pm", "Nm") or n in outputs]
+        d.local_ext = 4300                     # six spine tracks either way: the four inner nodes, the outputs
+        d.x = x
+
+
+def lo_order(sw_n: list, sw_p: list, lo_n: list, lo_p: list) -> list:
+    """Stacking order of the gate switches and the LO driver: each driver stage's NMOS and PMOS strips next
+    to each other and to the stage they drive (NAND n | switch p + NAND p + inverter-1 p | inverter-1 n,
+    inverter-2 n | inverter-2 p | then the quads), so every driver node's spine is short: the driver's
+    wiring capacitance, switched at f_LO, is most of what the layout adds to the supply power."""
+    return sw_n + lo_n[:2] + sw_p + lo_p[:3] + lo_n[2:] + lo_p[3:]
+
+
 LO_SHIELDED = ["VSSA#0", "LOP", "VSSA#1", "LON", "VSSA#2", "LOPM", "VSSA#3", "LONM", "VSSA#4"]
 TOP_NETS = ["T", "OUTP", "OUTN", "VCASC", "SENSE", "LOP", "LON", "VDDA", "VSSA"]
 
@@ -118,10 +137,11 @@ def msb_column(z: dict, name: str = "sw_msb") -> tuple[Cell, CP.Column, dict[str
     g = z["unit"]["sign"]
     sw_n, sw_p = _switches(z, w, "", True)
     lo_n, lo_p = lo_devs(z, "LOP", "LON", "LOEN", "LOPM", "LONM")
+    lo_local(lo_n, lo_p, len(LO_SHIELDED) * 700 + 200)
     sign, quads = _sign_quad(z, w, "", "LOPM", "LONM")
     sc = CP.Dev(_kind(g["model"]), g["W"], g["L"], [["SENSE", "T"][k % 2] for k in range(w + 1)], ["GC"] * w,
                 top=["GC"], down=["T"])
-    devs = sw_n + sw_p + lo_n + lo_p + quads + sign + [sc]
+    devs = lo_order(sw_n, sw_p, lo_n, lo_p) + quads + sign + [sc]
     leave = {n: "top" for n in TOP_NETS}
     leave.update({n: "bottom" for n in ("SELP", "SELPB", "SELN", "SELNB", "CAL", "CALB", "LOEN")})
     c, col, sp = CP.column(name, devs, LO_SHIELDED, leave)
@@ -165,9 +185,10 @@ def lsb_block(z: dict, name: str = "sw_lsb") -> tuple[Cell, CP.Column, dict[str,
         sw_n += n
         sw_p += p
     lo_n, lo_p = lo_devs(z, "LOP", "LON", "LOEN", "LOPM", "LONM")
+    lo_local(lo_n, lo_p, len(LO_SHIELDED) * 700 + 200)
     quads = _quad_chain(z, ws, sfx, "LOPM", "LONM")
     local = [f"{h}{s}" for h in ("SA", "SB") for s in sfx]
-    x_off = (len(LO_SHIELDED) + 4) * 700 + 200      # right of the shielded LO tracks, 4 tracks to spare
+    x_off = (len(LO_SHIELDED) + 8) * 700 + 200      # right of the shielded LO tracks and the driver
     for q in quads:
         q.local = local
         q.x = x_off
@@ -189,7 +210,7 @@ def lsb_block(z: dict, name: str = "sw_lsb") -> tuple[Cell, CP.Column, dict[str,
     signs["2"].same_row = True
     signs["3"].same_row = True
     signs = [signs["0"], signs["2"], signs["1"], signs["3"]]
-    devs = sw_n + sw_p + lo_n + lo_p + quads + signs
+    devs = lo_order(sw_n, sw_p, lo_n, lo_p) + quads + signs
     leave = {n: "top" for n in ["OUTP", "OUTN", "VCASC", "LOP", "LON", "VDDA", "VSSA"] + [f"T{s}" for s in sfx]}
     leave.update({f"{p}{s}": "bottom" for p in ("SELP", "SELPB", "SELN", "SELNB") for s in sfx})
     leave["LOEN"] = "bottom"

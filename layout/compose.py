@@ -36,6 +36,7 @@ class Dev:
     x: int = 0                                     # offset of the strip's left edge from the column's (nm)
     local: list[str] = field(default_factory=list)  # nets whose rails stay short (not over the whole column)
     same_row: bool = False                         # beside the previous strip (x ranges must not meet)
+    local_ext: int = 1050                          # how far a short rail reaches past its fingers (nm)
 
 
 @dataclass
@@ -60,7 +61,7 @@ def _strip(dev: Dev) -> tuple[Cell, Strip]:
     up = [n for n in nets if n not in down]
     top = dev.top if dev.top else [dev.gates[0]]
     st = mos_strip(scratch, 0, 0, dev.kind, um(dev.w), um(dev.l), dev.diff, dev.gates, up=up, down=down,
-                   top_gates=top, local=tuple(dev.local))
+                   top_gates=top, local=tuple(dev.local), local_ext=dev.local_ext)
     return scratch, st
 
 
@@ -92,6 +93,10 @@ def stack(c: Cell, x0: int, y0: int, devs: list[Dev], min_width: int = 0, vssa: 
             j = i
             while j < len(devs) and devs[j].kind == "pfet":
                 j += 1
+            if since_tap > 0:                 # p-tap between n-strips and the well (LU.2 distance)
+                t = tap_row(c, x1, x2, y, "p", TAP_H)
+                col.add_term(vssa, "m1", t)
+                y += TAP_H + GAP
             wy0 = y
             y += 200
             t = tap_row(c, x1, x2, y, "n", TAP_H)          # n-taps below and above the group (LU.3)
@@ -109,8 +114,12 @@ def stack(c: Cell, x0: int, y0: int, devs: list[Dev], min_width: int = 0, vssa: 
             y += TAP_H + 200
             c.add("nwell", R(x1 - 200, wy0, x2 + 200, y))
             y += 400           # n-well to n-diffusion
+            t = tap_row(c, x1, x2, y, "p", TAP_H)
+            col.add_term(vssa, "m1", t)
+            y += TAP_H + GAP
             i = j
             since_tap = 0
+            prev = None
             continue
         sc, st = built[i]
         if devs[i].same_row:

@@ -134,7 +134,8 @@ def build() -> Cell:
     for t, net in enumerate(order):
         ty = ch_y0 + 500 + t * TRACK_P
         xs = [r.cx for r in down[net]] + [r.cx for r in up.get(net, [])]
-        RT.hwire(c, "m4", min(xs) - 200, max(xs) + 200, ty, 400)
+        trk = RT.hwire(c, "m4", min(xs) - 200, max(xs) + 200, ty, 400)
+        c.label("m4", trk, net)               # names the net in the flat extraction (benches probe T<i>)
         for r in down[net]:
             RT.vwire(c, "m3", ty - 200, r.y1 + 10, r.cx, RT.SPINE_W)
             RT.stack(c, r.cx, ty, "m3", "m4", tight=True)

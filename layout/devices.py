@@ -36,13 +36,14 @@ class Strip:
 
 def mos_strip(c: Cell, x0: int, y0: int, kind: str, w: int, l: int, diff_nets: list[str],
               gate_nets: list[str], up: list[str], down: list[str], top_gates: list[str],
-              rail_gap: int = 300, local: tuple[str, ...] = ()) -> Strip:
+              rail_gap: int = 300, local: tuple[str, ...] = (), local_ext: int = 1050) -> Strip:
     """Draw a strip with len(gate_nets) fingers at (x0, y0) = lower-left of the diffusion.
 
     diff_nets: len(gate_nets) + 1 nets, left to right. `up`/`down`: the diffusion nets whose stripes run to
     the rail band above / below (listed bottom-up from the strip: index 0 is the rail nearest the strip).
     top_gates: gate nets contacted above the diffusion (the others below); each side carries one net.
-    local: diffusion nets whose rail spans only their own stripes (+- 1050 nm: 1.5 spine tracks either way)
+    local: diffusion nets whose rail spans only their own stripes (+- local_ext: 1050 nm is 1.5 spine
+    tracks either way)
     instead of the whole strip: less wiring capacitance on a net that has few fingers in a long strip.
     """
     n = len(gate_nets)
@@ -127,7 +128,7 @@ def mos_strip(c: Cell, x0: int, y0: int, kind: str, w: int, l: int, diff_nets: l
     for net, (ry1, ry2) in rail_y.items():
         if net in local:
             ks = [k for k in range(n + 1) if diff_nets[k] == net]
-            st.rails[net] = c.box("m2", cx[ks[0]] - 1050, ry1, cx[ks[-1]] + T.LICON + 1050, ry2)
+            st.rails[net] = c.box("m2", cx[ks[0]] - local_ext, ry1, cx[ks[-1]] + T.LICON + local_ext, ry2)
         else:
             st.rails[net] = c.box("m2", cx[0] - 45, ry1, cx[n] + T.LICON + 45, ry2)
     # contact columns

@@ -91,17 +91,21 @@ close $fb
 
 
 def extract(cell: str, folder: Path, pex: bool = False) -> Path:
-    """Extract `cell`: the LVS netlist <cell>.lvs.spice, or with pex the C-parasitic netlist <cell>.pex.spice."""
+    """Extract `cell`: the LVS netlist <cell>.lvs.spice (hierarchical, no parasitics), or with pex the flat
+    netlist with parasitic capacitance <cell>.pex.spice. The parasitic netlist is flat: Magic's hierarchical
+    capacitance puts negative corrections and references to children's inner nodes into the parent, which a
+    simulator cannot use; flattened, each net carries its total."""
     out = f"{cell}.pex.spice" if pex else f"{cell}.lvs.spice"
     if pex:
-        opts = "ext2spice cthresh 0\next2spice rthresh 0\next2spice extresist off\n"
+        pre = ""
+        opts = "ext2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0\next2spice rthresh 0\next2spice extresist off\n"
     else:
-        opts = "ext2spice lvs\n"
+        pre = "extract no capacitance\nextract no coupling\n"
+        opts = "ext2spice hierarchy on\next2spice lvs\n"
     script = f"""load {cell}
 select top cell
 extract path ext
-extract all
-ext2spice hierarchy on
+{pre}extract all
 ext2spice scale off
 {opts}ext2spice -p ext -o {out}
 """

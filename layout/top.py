@@ -16,6 +16,7 @@ from .geom import Cell, GeomError, R, Rect, snap
 
 TOP = "rfdac"
 AREA_ROW = "area_rfdac"
+PEX_CELLS = ["rfdac", "rfdac_core"]       # the full-chip benches simulate rfdac, the core benches rfdac_core
 TRACK_P = 750
 X_CLEAR = 700
 N_MSB = 15
@@ -92,8 +93,11 @@ def build() -> Cell:
         if hx2 - hx1 < 700:                     # met4 minimum area (0.24 um^2 at 0.4 um width)
             hx1, hx2 = snap((hx1 + hx2) / 2) - 350, snap((hx1 + hx2) / 2) + 350
         RT.hwire(c, "m4", hx1, hx2, ty, 400)
-        RT.stack(c, fr.cx, ty, "m3", "m4", tight=True)
+        if abs(pr.cx - fr.cx) >= 700:           # closer, the met3 bridge below joins them (one via)
+            RT.stack(c, fr.cx, ty, "m3", "m4", tight=True)
         RT.vwire(c, "m3", ty - 200, fr.y1 + 10, fr.cx, RT.SPINE_W)
+        if 0 < abs(pr.cx - fr.cx) < 1100:     # the net's two verticals nearly meet: one met3 shape, no gap
+            c.add("m3", R(min(pr.cx, fr.cx) - 200, ty - 200, max(pr.cx, fr.cx) + 200, ty + 200))
         # name the net as the schematic does (benches probe these nodes)
         c.label("m4", R(min(pr.cx, fr.cx) - 200, ty - 200, max(pr.cx, fr.cx) + 200, ty + 200), n)
     # ---- ports --------------------------------------------------------------------------------------

@@ -29,7 +29,8 @@ def dut_netlist(top: str, view: str) -> Path:
 
 def resolve(deck_text: str, top: str = "rfdac", view: str = "schematic") -> str:
     subs = {".include sizing_params.spice": f'.include "{sizing.write_params()}"',
-            ".include stdcells.spice": f'.include "{pdk.stdcell_spice()}"'}
+            ".include stdcells.spice": f'.include "{pdk.stdcell_spice()}"' if view == "schematic" else
+            "* standard cells: extracted with the layout (in the DUT netlist)"}
     if ".include dut.spice" in deck_text:
         subs[".include dut.spice"] = f'.include "{dut_netlist(top, view)}"'
     for k, v in subs.items():

@@ -60,6 +60,9 @@ def reduce(text: str) -> tuple[str, int, int]:
         order.clear()
 
     for line in _joined(text):
+        # Magic appends '**FLOATING' to a capacitor to a well or substrate region it found unconnected; an
+        # inline '*' is not a comment to ngspice: keep the capacitor, drop the remark
+        line = line.split(" **", 1)[0] if " **" in line else line
         m = _DEV.match(line)
         if m:
             name, d, g, s, b, model, rest = m.groups()

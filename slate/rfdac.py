@@ -46,21 +46,21 @@ def outputs(code: int, sign: int) -> dict[str, int]:
 
 
 def ic_line(code: int, sign: int, vddd: float, dut: str = "xdut", view: str = "schematic") -> str:
-    """.ic for the registers. In the extracted netlist Magic names a cell instance 'X' + its layout name, so
-    the register xr<k> of the schematic is xxr<k> there (the layout keeps the schematic's instance names)."""
-    reg = "xr" if view == "schematic" else "xxr"
+    """.ic for the registers. In the flat extracted netlist a register's node is named by its layout path,
+    dig/xr<k>/<node> (the layout keeps the schematic's instance names: dig = xdig, xr<k> from the DEF)."""
     vals = []
     for k, (q, cell) in enumerate(zip(register_state(code, sign), REG_CELLS), 1):
-        vals.append(f"v({dut}.xdig.{reg}{k}.a_891_413#)={vddd * q:g}")
-        vals.append(f"v({dut}.xdig.{reg}{k}.{INVERSE_NODE[cell]})={vddd * (1 - q):g}")
+        pre = f"{dut}.xdig.xr{k}." if view == "schematic" else f"{dut}.dig/xr{k}/"
+        vals.append(f"v({pre}a_891_413#)={vddd * q:g}")
+        vals.append(f"v({pre}{INVERSE_NODE[cell]})={vddd * (1 - q):g}")
     return ".ic " + " ".join(vals) + "\n"
 
 
 def tail_current_vectors(view: str, netlist_text: str | None = None, dut: str = "xdut") -> list[list[str]]:
     """Per cell (0..18), the ngspice vectors of its tail devices' drain currents (the cell current is their
-    sum). Schematic: the cell's tail and, in an MSB cell, its trim unit. Extracted: every finger of the
-    current-source array (subcircuit rfdac_tails, instance `tails` of rfdac_core) whose drain or source is
-    the cell's net T<i>; a missing cell is an error."""
+    sum). Schematic: the cell's tail and, in an MSB cell, its trim unit. Extracted (flat rfdac_core, its
+    channel tracks labelled T<i> by layout/core.py): every device with drain or source on T<i> and L of the
+    tail (the array's fingers, merged per gate); a cell with none is an error."""
     dev = "msky130_fd_pr__nfet_01v8[id]"
     if view == "schematic":
         out = [[f"@m.{dut}.xc{i}.xmt.{dev}"] for i in range(N_CELLS)]
@@ -70,19 +70,24 @@ def tail_current_vectors(view: str, netlist_text: str | None = None, dut: str = 
     import re
     if netlist_text is None:
         raise ValueError("the extracted view needs the netlist text")
-    m = re.search(r"^\.subckt rfdac_tails\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    m = re.search(r"^\.subckt rfdac_core\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not m:
-        raise ValueError("extracted netlist has no subcircuit rfdac_tails")
+        raise ValueError("extracted netlist has no subcircuit rfdac_core")
+    from . import sizing
+    tail = sizing.load()["unit"]["tail"]
     body = re.sub(r"\n\+", " ", m.group(0))
     groups: dict[int, list[str]] = {}
     for line in body.splitlines():
         f = line.split()
-        if len(f) < 6 or not f[0].upper().startswith("X") or "nfet_01v8" not in line:
+        if len(f) < 6 or not f[0].upper().startswith("X") or f[5] != f"sky130_fd_pr__{tail['model']}":
+            continue
+        p = dict(kv.split("=", 1) for kv in f[6:] if "=" in kv)
+        if abs(float(p.get("l", "0")) - tail["L"]) > 1e-3:     # the sign pair also touches T: not a tail
             continue
         for net in (f[1], f[3]):
             mm = re.fullmatch(r"T(\d+)", net)
             if mm:
-                groups.setdefault(int(mm.group(1)), []).append(f"@m.{dut}.xtails.{f[0].lower()}.{dev}")
+                groups.setdefault(int(mm.group(1)), []).append(f"@m.{dut}.{f[0].lower()}.{dev}")
     missing = [i for i in range(N_CELLS) if i not in groups]
     if missing:
         raise ValueError(f"extracted netlist: no tail devices found for cells {missing}")

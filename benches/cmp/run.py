@@ -1,7 +1,7 @@
 """Comparator benches: offset (Monte Carlo), noise (.noise -> trnoise, checked), resolution of 1 mV,
 regeneration time constant, kickback, and offset shift under a clock-synchronous 100 mV supply bounce.
 
-    python -m benches.cmp.run [--corners tt,ss,ff] [--mc 30] [--results DIR] [--netlist FILE]
+    python -m benches.cmp.run [--corners tt,ss,ff] [--mc 30] [--results DIR] [--view extracted] [--netlist FILE]
 
 DUT: `cmp_strongarm` (xschem netlist). Bench elements: VDDA (and the bounce), the clock at f_s (evaluate
 while high), the inputs at the sense common mode V_cm = VDDA - 16 I_u R_s, each through the sense resistance
@@ -247,8 +247,18 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="tt,ss,ff")
     ap.add_argument("--mc", type=int, default=None)
     ap.add_argument("--results", type=Path, default=RESULTS)
-    ap.add_argument("--netlist", type=Path, default=None)
+    ap.add_argument("--view", default="schematic", choices=["schematic", "extracted"],
+                    help="results view; 'extracted' simulates the layout's parasitic netlist (slate.bench VIEWS)")
+    ap.add_argument("--netlist", type=Path, default=None,
+                    help="a netlist with the cmp_strongarm subcircuit instead of the view's (experiments)")
     a = ap.parse_args(argv)
+    if a.netlist is None and a.view != "schematic":
+        a.netlist = bench.dut_netlist(TOP, a.view)          # exits with a message when it was not built
+    if a.netlist is not None and not a.netlist.is_file():
+        print(f"error: {a.netlist} not found (build it: make layout-cal)", file=sys.stderr)
+        return 2
+    if a.netlist is not None:
+        a.netlist = a.netlist.resolve()
     try:
         spec = sp.load()
         corners = a.corners.split(",")
@@ -258,7 +268,7 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     try:
-        measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, netlist=a.netlist)
+        measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, view=a.view, netlist=a.netlist)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
