@@ -33,7 +33,7 @@ $(STAMP): requirements.txt
 	@echo "== creating $(VENV) from requirements.txt"
 	@rm -rf $(VENV) && $(PYTHON) -m venv $(VENV) && \
 	  $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt && \
-	  $(PY) -c 'import numpy, scipy, sympy, pytest, spicelib, matplotlib' || \
+	  $(PY) -c 'import numpy, scipy, sympy, pytest, spicelib, matplotlib, klayout.db' || \
 	  { rm -rf $(VENV); echo "error: could not build $(VENV) from requirements.txt"; exit 2; }
 	@touch $(STAMP)
 
@@ -80,22 +80,24 @@ idealcheck: netlist ## (part of netlist) no ideal element inside rfdac
 
 # ---- RF-DAC benches (FORM=short for CI, FORM=full for sign-off) ----------------------------------------
 FORM ?= short
+VIEW ?= schematic
+VIEWARG = $(if $(filter extracted,$(VIEW)),--view extracted)
 
 static: netlist ## bench: full chip at static codes, both signs: full scale, power, code-1 power (+ issue-3 functional check)
-	@echo "== bench rfdac_static ($(FORM), $(CORNERS))"
-	@$(PY) -m benches.rfdac_static.run --corners $(CORNERS) --form $(FORM)
+	@echo "== bench rfdac_static ($(FORM), $(CORNERS), $(VIEW))"
+	@$(PY) -m benches.rfdac_static.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
 
 dnl: netlist ## bench: unit weights nominal + 30 MC seeds, code loop: DNL/INL, amplitude range, LO leakage, carry codes
-	@echo "== bench rfdac_dnl ($(CORNERS), MC $(if $(MC),$(MC),30))"
-	@$(PY) -m benches.rfdac_dnl.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
+	@echo "== bench rfdac_dnl ($(CORNERS), MC $(if $(MC),$(MC),30), $(VIEW))"
+	@$(PY) -m benches.rfdac_dnl.run --corners $(CORNERS) $(if $(MC),--mc $(MC)) $(VIEWARG)
 
 fft: netlist ## bench: coherent single-tone FFT (tones, LO leakage, SFDR, PNG in build/plots)
-	@echo "== bench rfdac_fft ($(FORM), $(CORNERS))"
-	@$(PY) -m benches.rfdac_fft.run --corners $(CORNERS) --form $(FORM)
+	@echo "== bench rfdac_fft ($(FORM), $(CORNERS), $(VIEW))"
+	@$(PY) -m benches.rfdac_fft.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
 
 bounce: netlist ## bench: 50 mV 10 MHz digital-supply bounce through a bond wire (spur) and VDDA rejection
-	@echo "== bench rfdac_bounce ($(CORNERS))"
-	@$(PY) -m benches.rfdac_bounce.run --corners $(CORNERS)
+	@echo "== bench rfdac_bounce ($(CORNERS), $(VIEW))"
+	@$(PY) -m benches.rfdac_bounce.run --corners $(CORNERS) $(VIEWARG)
 
 cmp: $(STAMP) ## bench: comparator offset (30 MC), noise (.noise + trnoise check), 1 mV resolve, kickback, bounce shift
 	@echo "== bench cmp ($(CORNERS), MC $(if $(MC),$(MC),30))"
@@ -108,8 +110,8 @@ cal: netlist ## bench: calibration path at transistor level (trim law, sense dec
 	@$(PY) -m benches.cal.run --corners $(CORNERS) --form $(FORM)
 
 cal-loop: hand ## behavioural calibration loop on the measured pieces -> INL after trim (needs dnl, cmp, cal)
-	@echo "== calibration loop ($(CORNERS))"
-	@$(PY) -m benches.cal_loop.run --corners $(CORNERS)
+	@echo "== calibration loop ($(CORNERS), $(VIEW))"
+	@$(PY) -m benches.cal_loop.run --corners $(CORNERS) $(VIEWARG)
 
 benches: static dnl fft bounce cmp cal cal-loop ## all benches
 
@@ -151,3 +153,37 @@ clean: ## remove build output (keeps the venv)
 layout-digital: netlist ## RF-DAC digital block: OpenROAD P&R, Magic deep n-well, DRC, LVS, PEX (~2 min)
 	@echo "== layout rfdac_digital (OpenROAD + Magic)"
 	@$(PY) -m layout.build --block rfdac_digital
+
+# ---- layout: comparator and calibration (issue 7) -------------------------------------------------
+.PHONY: layout-cal layoutcheck-rings pex-cmp
+layout-cal: netlist ## layout: cmp_strongarm then cal (draw, full DRC, extract, LVS, PEX); fails on a DRC error or LVS mismatch
+	@echo "== layout cmp_strongarm, cal"
+	@$(PY) -m slate.tools magic netgen
+	@$(PY) -m layout.build --block cmp_strongarm
+	@$(PY) -m layout.build --block cal
+
+layoutcheck-rings: layout-cal ## layout check: the comparator inside a closed p+ ring, n-well ring and deep n-well (in cmp_strongarm and in cal)
+	@echo "== layout check: comparator guard rings"
+	@$(PY) -m layout.check_rings $(BUILD)/layout/cmp_strongarm/cmp_strongarm.gds --top cmp_strongarm
+	@$(PY) -m layout.check_rings $(BUILD)/layout/cal/cal.gds --top cal
+
+pex-cmp: layout-cal ## bench: comparator after extraction (parasitic C), CORNERS, MC: cmp rows, view extracted
+	@echo "== bench cmp, extracted ($(CORNERS), MC $(if $(MC),$(MC),30))"
+	@$(PY) -m benches.cmp.run --view extracted --corners $(CORNERS) $(if $(MC),--mc $(MC))
+
+# ---- layout: RF-DAC (issue 6) and the layout checks ---------------------------------------------------
+.PHONY: layout-rfdac layoutcheck layout post-layout
+layout-rfdac: layout-digital ## RF-DAC whole: analog core + digital block, full DRC, LVS, PEX, area row (~2.5 min)
+	@echo "== layout rfdac (core + digital)"
+	@$(PY) -m layout.build --block rfdac
+
+layoutcheck: layout-rfdac layoutcheck-rings ## layout checks from the GDS: LO lines shielded, comparator rings
+	@echo "== layout check: LO shields"
+	@$(PY) -m layout.check_shields $(BUILD)/layout/rfdac/rfdac.gds --top rfdac --quiet
+
+layout: layout-rfdac layout-cal layoutcheck ## every layout: DRC, LVS, extraction, the layout checks
+
+post-layout: layout ## every RF-DAC and comparator bench on the extracted netlists (FORM, CORNERS, MC)
+	@$(MAKE) --no-print-directory VIEW=extracted static dnl fft bounce
+	@$(MAKE) --no-print-directory pex-cmp
+	@$(MAKE) --no-print-directory VIEW=extracted cal-loop

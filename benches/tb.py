@@ -52,13 +52,17 @@ class Bounce:
 
 
 def supplies(corner: Corner, bounce: Bounce | None = None) -> str:
+    """Ideal supplies; with a bounce, every supply pin reaches the board through its own bond wire (the
+    package), and the bounce sine rides on the board side of the chosen pins only. (With ideal analog pins
+    a short between the chip's two grounds would sink the digital bounce into an ideal VSSA and hide it.)"""
     lines = []
     vals = {"VDDA": "{supply_a}", "VSSA": "0", "VDDD": "{supply_d}", "VSSD": "0"}
     for pin, v in vals.items():
         n = pin.lower()
-        if bounce and pin in bounce.pins:
+        if bounce:
             w = bounce.wire
-            lines += [f"{pin} {n}_brd 0 SIN({v} {bounce.amp_v:g} {bounce.freq_hz:g})",
+            src = f"SIN({v} {bounce.amp_v:g} {bounce.freq_hz:g})" if pin in bounce.pins else v
+            lines += [f"{pin} {n}_brd 0 {src}",
                       f"R{pin}_bw {n}_brd {n}_w {w.r_ohm:g}",
                       f"L{pin}_bw {n}_w {n} {w.l_h:g}",
                       f"C{pin}_pad {n} 0 {w.c_pad_f:g}"]
@@ -160,7 +164,9 @@ def deck(dut: str, corner: Corner, codes: list[tuple[int, int]], control: str, f
         parts.append(digital_core(codes, f_s))
         parts.append(NO_CAL_CORE)
         parts.append(f"XDUT {core_pins()} rfdac_core")
-    parts.append("RLP vdda outp {load_r_se}\nRLN vdda outn {load_r_se}")
+    # the 2 x 50 ohm load is on the board: with bond wires (bounce benches) it returns to the board's VDDA
+    rail = "vdda_brd" if bounce else "vdda"
+    parts.append(f"RLP {rail} outp {{load_r_se}}\nRLN {rail} outn {{load_r_se}}")
     if extra:
         parts.append(extra)
     parts.append(control)

@@ -116,3 +116,67 @@ def build() -> Cell:
         c.add(layer, r)
         c.label(layer, r, p, port=True)
     return c
+
+
+# ---- planted faults (tests apply one to a fresh build, drawn into a temporary folder) -------------------
+def _child(c: Cell, name: str) -> Cell:
+    for i in c.insts:
+        if i.cell.name == name:
+            return i.cell
+        if not i.cell.external:
+            try:
+                return _child(i.cell, name)
+            except GeomError:
+                pass
+    raise GeomError(f"no cell {name} below {c.name}")
+
+
+def _inst(c: Cell, name: str):
+    return next(i for i in c.insts if i.name == name)
+
+
+def fault_quad_spacing(c: Cell) -> None:
+    """Cut the spacing between two quad fingers: one LO-quad gate (low-Vt finger) of the MSB column widened
+    into its neighbour's contact gap."""
+    sw = _child(c, "sw_msb")
+    gate = next(r for layer, r in sw.rects if layer == "nfetlvt")
+    sw.add("poly", R(gate.x2, gate.y1 - 100, gate.x2 + 150, gate.y2 + 100))
+
+
+def fault_vssa_vssd_short(c: Cell) -> None:
+    """Short the analog and the digital ground: a met5 strap from a VSSD strap of the digital block (met4)
+    to the core's VSSA bus (met4), with a via4 at each end."""
+    dig, core = _inst(c, "dig"), _inst(c, "core")
+    vssd = next(dig.rect(lb.rect) for lb in dig.cell.labels if lb.text == "VSSD")
+    vssa = next(core.rect(lb.rect) for lb in core.cell.labels if lb.text == "VSSA")
+    bus_y = vssa.cy
+    x = vssd.cx
+    top_of_dig = dig.bbox().y2
+    RT.stack(c, x, top_of_dig - 2000, "m4", "m5")
+    RT.stack(c, x, bus_y, "m4", "m5")
+    RT.vwire(c, "m5", top_of_dig - 2800, bus_y + 800, x, 1600)
+
+
+def fault_open_output(c: Cell) -> None:
+    """Open a net: the first MSB column's OUTP no longer reaches the OUTP bus (its via3 removed)."""
+    core = _inst(c, "core").cell
+    outp = next(lb.rect for lb in core.labels if lb.text == "OUTP")
+    vias = sorted((r for layer, r in core.rects if layer == "via3" and outp.y1 <= r.cy <= outp.y2),
+                  key=lambda r: r.x1)
+    core.rects.remove(("via3", vias[1]))          # vias[0]: the LSB block; [1]: MSB column 0
+
+
+def fault_lo_shield(c: Cell) -> None:
+    """Remove one grounded shield spine beside the LO driver outputs in the MSB columns."""
+    from .cells import LO_SHIELDED
+    sw = _child(c, "sw_msb")
+    x = 450 + LO_SHIELDED.index("VSSA#3") * RT.SPINE_PITCH
+    hit = [(layer, r) for layer, r in sw.rects if layer == "m3" and r.cx == x and r.h > 10000]
+    for item in hit:
+        sw.rects.remove(item)
+    if not hit:
+        raise GeomError("shield spine not found")
+
+
+FAULTS = {"quad_spacing": fault_quad_spacing, "vssa_vssd_short": fault_vssa_vssd_short,
+          "open_output": fault_open_output, "lo_shield": fault_lo_shield}

@@ -7,11 +7,18 @@ model, W and L) are electrically one device of m fingers. Each such group become
 every other line are kept as they are. Only devices inside one subcircuit are merged. The reduction is
 exact for the nominal circuit (up to the fingers' slightly different diffusion geometry) and statistically
 equivalent under Monte Carlo mismatch; it cuts the device count of the RF-DAC core about tenfold.
+
+Coupling capacitors below COUPLE_MIN (0.1 fF) between two signal nets are moved to ground: each net keeps its
+total capacitance, the matrix loses most of its off-diagonal entries (in the RF-DAC core about 60 % of the
+couplings, together under 0.1 % of the capacitance). Larger couplings stay as they are. Capacitors between
+the same two nets are summed into one.
 """
 from __future__ import annotations
 
 import re
 
+COUPLE_MIN = 0.1e-15
+SUPPLIES = ("VSSA", "VDDA", "VSSD", "VDDD", "VSUBS")
 _DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.I)
 _KV = re.compile(r"(\w+)\s*=\s*(\S+)")
 
@@ -30,19 +37,25 @@ def _num(v: str) -> float:
     m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
     if not m:
         raise ValueError(f"not a number: {v}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}[m.group(2).lower()[:1]]
+    scale = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}[m.group(2).lower()[:1]]
     return float(m.group(1)) * scale
 
 
 def reduce(text: str) -> tuple[str, int, int]:
     """Returns (reduced netlist, devices before, devices after)."""
     out: list[str] = []
+    ground = "0"
+    caps: dict[tuple[str, str], float] = {}
     groups: dict[tuple, list] = {}
     order: list[tuple] = []
     n_in = n_out = 0
 
     def flush():
         nonlocal n_out
+        for i, ((a, b), v) in enumerate(caps.items()):
+            if a != b:
+                out.append(f"C{i} {a} {b} {v * 1e15:.6g}f")
+        caps.clear()
         for key in order:
             name, d, g, s, b, model, params, rows = groups[key]
             m = len(rows)
@@ -63,6 +76,19 @@ def reduce(text: str) -> tuple[str, int, int]:
         # Magic appends '**FLOATING' to a capacitor to a well or substrate region it found unconnected; an
         # inline '*' is not a comment to ngspice: keep the capacitor, drop the remark
         line = line.split(" **", 1)[0] if " **" in line else line
+        f = line.split()
+        if f and f[0].lower() == ".subckt":
+            ground = next((p for p in ("VSSA", "VSSD") if p in f[2:]), "0")
+        if f and f[0][0] in "Cc" and len(f) >= 4:
+            v = _num(f[3])
+            a, b = f[1], f[2]
+            if abs(v) < COUPLE_MIN and a not in SUPPLIES and b not in SUPPLIES:
+                pairs = [((a, ground), v), ((b, ground), v)]    # a weak coupling: both ends to ground
+            else:
+                pairs = [(tuple(sorted((a, b))), v)]
+            for k, val in pairs:                                # one capacitor per pair of nets
+                caps[k] = caps.get(k, 0.0) + val
+            continue
         m = _DEV.match(line)
         if m:
             name, d, g, s, b, model, rest = m.groups()
