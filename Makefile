@@ -40,7 +40,7 @@ $(STAMP): requirements.txt
 venv: $(STAMP) ## create the Python venv (done automatically by every target that needs it)
 
 tools: $(STAMP) ## check that the EDA tools this stage needs are on PATH
-	@$(PY) -m slate.tools ngspice xschem yosys
+	@$(PY) -m slate.tools ngspice xschem yosys magic netgen openroad
 
 pdk: tools ## generate the trimmed sky130 model library (build/pdk) from the kit
 	@$(PY) -c 'from slate import pdk; print("model library:", pdk.build_lib())'
@@ -89,7 +89,7 @@ static: netlist ## bench: full chip at static codes, both signs: full scale, pow
 
 dnl: netlist ## bench: unit weights nominal + 30 MC seeds, code loop: DNL/INL, amplitude range, LO leakage, carry codes
 	@echo "== bench rfdac_dnl ($(CORNERS), MC $(if $(MC),$(MC),30), $(VIEW))"
-	@$(PY) -m benches.rfdac_dnl.run --corners $(CORNERS) $(if $(MC),--mc $(MC)) $(VIEWARG)
+	@$(PY) -m benches.rfdac_dnl.run --corners $(CORNERS) $(if $(MC),--mc $(MC)) --form $(FORM) $(VIEWARG)
 
 fft: netlist ## bench: coherent single-tone FFT (tones, LO leakage, SFDR, PNG in build/plots)
 	@echo "== bench rfdac_fft ($(FORM), $(CORNERS), $(VIEW))"
@@ -97,7 +97,7 @@ fft: netlist ## bench: coherent single-tone FFT (tones, LO leakage, SFDR, PNG in
 
 bounce: netlist ## bench: 50 mV 10 MHz digital-supply bounce through a bond wire (spur) and VDDA rejection
 	@echo "== bench rfdac_bounce ($(CORNERS), $(VIEW))"
-	@$(PY) -m benches.rfdac_bounce.run --corners $(CORNERS) $(VIEWARG)
+	@$(PY) -m benches.rfdac_bounce.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
 
 cmp: $(STAMP) ## bench: comparator offset (30 MC), noise (.noise + trnoise check), 1 mV resolve, kickback, bounce shift
 	@echo "== bench cmp ($(CORNERS), MC $(if $(MC),$(MC),30))"
@@ -132,13 +132,15 @@ spec-strict: $(STAMP) ## spec check with no pending cells (sign-off form: MISSIN
 	@$(PY) -m spec.check
 
 # ---- top level ------------------------------------------------------------------------------------
-signoff: ## main job: every bench in its full form at tt/ss/ff with MC, the design checks, the strict spec check
+signoff: ## main job: every bench in its full form at tt/ss/ff with MC, the layouts and their checks, every bench again on the extracted netlists, the strict spec check
 	@$(MAKE) --no-print-directory FORM=full design-checks benches
+	@$(MAKE) --no-print-directory FORM=full post-layout
 	@echo "== specification (strict)"
 	@$(MAKE) --no-print-directory spec-strict
 
-test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, spec check (pending allowed), pytest
+test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, layouts (DRC/LVS/PEX/checks), post-layout short benches, spec check, pytest
 	@$(MAKE) --no-print-directory FORM=short design-checks benches
+	@$(MAKE) --no-print-directory FORM=short post-layout
 	@echo "== specification (CI form: cells in spec/pending.toml may be PENDING)"
 	@$(MAKE) --no-print-directory spec
 	@echo "== pytest"
@@ -183,7 +185,7 @@ layoutcheck: layout-rfdac layoutcheck-rings ## layout checks from the GDS: LO li
 
 layout: layout-rfdac layout-cal layoutcheck ## every layout: DRC, LVS, extraction, the layout checks
 
-post-layout: layout ## every RF-DAC and comparator bench on the extracted netlists (FORM, CORNERS, MC)
-	@$(MAKE) --no-print-directory VIEW=extracted static dnl fft bounce
+post-layout: layout ## every bench with a spec row on the extracted netlists (FORM, CORNERS, MC; fft in the full form)
+	@$(MAKE) --no-print-directory VIEW=extracted static dnl bounce $(if $(filter full,$(FORM)),fft)
 	@$(MAKE) --no-print-directory pex-cmp
 	@$(MAKE) --no-print-directory VIEW=extracted cal-loop

@@ -11,6 +11,7 @@ TOOLS = {
     "netgen": "netgen (LVS)",
     "yosys": "Yosys (thermometer decoder synthesis)",
     "klayout": "KLayout (second DRC deck)",
+    "openroad": "OpenROAD (placement and routing of the RF-DAC's digital block)",
     "openvaf": "OpenVAF (Verilog-A views)",
 }
 

@@ -39,9 +39,17 @@ def test_pending_list_is_visible_and_allowed(tmp_path, capsys):
 
 
 def test_the_project_pending_list_names_known_cells(tmp_path):
+    """The project's pending list loads against the table; every entry it still has gives its reason."""
     spec = sp.load()
     pend = check.load_pending(check.PENDING_FILE, spec)
-    assert pend and all(reason for reason in pend.values())
+    assert all(reason for reason in pend.values())
+
+
+def test_a_pending_entry_naming_an_unknown_row_is_an_error(tmp_path):
+    f = tmp_path / "p.toml"
+    f.write_text('[[pending]]\nrow = "no_such_row"\nviews = ["schematic"]\nreason = "x"\n')
+    with pytest.raises(sp.SpecError):
+        check.load_pending(f, sp.load())
 
 
 def test_measured_but_pending_is_stale(tmp_path, capsys):

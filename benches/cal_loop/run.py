@@ -3,7 +3,7 @@
     python -m benches.cal_loop.run [--corners tt,ss,ff] [--decisions 8] [--view schematic|extracted]
 
 Inputs, all from benches that ran before (build/results/<view>/...):
-  rfdac_dnl  per seed: every cell's DC current and the complex LSB/MSB gains (the unit weights)
+  rfdac_dnl  per seed: every cell's DC current; per cell its complex gain per unit of current (the weights)
   cal        per corner: the trim law (trim-unit current at codes 0..15, transistor level)
   cmp        per seed: the comparator's offset; per corner: its input-referred noise
 The two things the benches do not give per seed are drawn from their Pelgrom sigma with the seed as the random
@@ -93,9 +93,7 @@ def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS, view: str 
         cal = _load("cal", c, root, cal_view)
         cmpr = _load("cmp", c, root, view)
         law = np.array(cal["extra"]["trim_law"]["i_trim_unit_A"])
-        kl = complex(*d["extra"]["k_lsb"])
-        km = complex(*d["extra"]["k_msb"])
-        kvec = np.where(np.arange(rfdac.N_CELLS) < rfdac.N_LSB, kl, km)
+        kvec = np.array([complex(*k) for k in d["extra"]["k_cells"]])     # per-cell gain (rfdac_dnl)
         mc = d["extra"]["mc"]
         offs = cmpr["measured"]["cmp_offset_sigma"]["samples"]          # mV, per seed
         sigma_n = cmpr["measured"]["cmp_noise"]["value"] * 1e-3

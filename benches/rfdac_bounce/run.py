@@ -1,7 +1,7 @@
 """rfdac_bounce: spur from a 50 mV, 10 MHz supply bounce through a bond-wire RLC (benches/tb.py BondWire:
 1 nH, 0.1 ohm, 1 pF pad), at full scale (code 255), per corner.
 
-    python -m benches.rfdac_bounce.run [--corners tt,ss,ff] [--results DIR]
+    python -m benches.rfdac_bounce.run [--corners tt,ss,ff] [--results DIR] [--view V] [--form short|full]
 
 Digital bounce (the spec row bounce_spur): the full chip `rfdac`; the sine rides on the board side of both
 VDDD and VSSD (the digital domain's ground bounce moves its whole supply). Analog (PSRR, reported): the same
@@ -42,7 +42,9 @@ def spur(d: Path, f_lo: float) -> dict:
             "spur_dBc": 20 * math.log10(max(abs(up), abs(lo), 1e-15) / abs(car))}
 
 
-def measure(corners: list[str], root: Path = RESULTS, view: str = "schematic", netlist: Path | None = None) -> dict:
+def measure(corners: list[str], root: Path = RESULTS, view: str = "schematic", netlist: Path | None = None,
+            psrr: bool = True) -> dict:
+    """psrr=False skips the VDDA (analog PSRR) run, which no spec row reads (the extracted short form)."""
     spec = sp.load()
     z = sizing.params()
     runs = []
@@ -54,19 +56,21 @@ def measure(corners: list[str], root: Path = RESULTS, view: str = "schematic", n
                       bounce=tb.Bounce(("VDDA",), BOUNCE_AMP, BOUNCE_F))
         if netlist is not None:                      # a planted-fault copy of the netlist
             dig = dig.replace(str(tb.bench.dut_netlist("rfdac", view)), str(netlist))
-        runs += [ngspice.Run(f"rfdac_bounce/{view}/{c}/digital", dig, cn),
-                 ngspice.Run(f"rfdac_bounce/{view}/{c}/analog", ana, cn)]
+        runs.append(ngspice.Run(f"rfdac_bounce/{view}/{c}/digital", dig, cn))
+        if psrr:
+            runs.append(ngspice.Run(f"rfdac_bounce/{view}/{c}/analog", ana, cn))
     dirs = ngspice.run_many(runs, BUILD / "sim", "rfdac_bounce")
     out = {}
     for c in corners:
         d = spur(dirs[f"rfdac_bounce/{view}/{c}/digital"], z["timing_f_lo"])
-        a = spur(dirs[f"rfdac_bounce/{view}/{c}/analog"], z["timing_f_lo"])
+        a = spur(dirs[f"rfdac_bounce/{view}/{c}/analog"], z["timing_f_lo"]) if psrr else None
         extra = {"digital": d, "analog_psrr": a, "bounce": {"amp_V": BOUNCE_AMP, "freq_Hz": BOUNCE_F,
                                                             "bond_wire": tb.BondWire().__dict__}}
         out[c] = {"file": results.write("rfdac_bounce", view, c, "short", {"bounce_spur": {"value": d["spur_dBc"]}},
                                         extra, root=root), "digital": d, "analog": a}
         print(f"rfdac_bounce {view} {c}: digital-supply bounce spur {d['spur_dBc']:.1f} dBc "
-              f"(upper {d['upper_dBc']:.1f}, lower {d['lower_dBc']:.1f}); VDDA bounce (PSRR) {a['spur_dBc']:.1f} dBc")
+              f"(upper {d['upper_dBc']:.1f}, lower {d['lower_dBc']:.1f})"
+              + (f"; VDDA bounce (PSRR) {a['spur_dBc']:.1f} dBc" if a else "; VDDA bounce not run (short form)"))
     return out
 
 
@@ -75,6 +79,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="tt,ss,ff")
     ap.add_argument("--results", type=Path, default=RESULTS)
     ap.add_argument("--netlist", type=Path, default=None)
+    ap.add_argument("--form", choices=("short", "full"), default="short",
+                    help="extracted view, short: the digital-supply bounce only (the spec row)")
     ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
                     help="the netlist simulated: xschem's, or the layout's parasitic extraction")
     a = ap.parse_args(argv)
@@ -87,7 +93,8 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     try:
-        measure(corners, a.results, view=a.view, netlist=a.netlist)
+        measure(corners, a.results, view=a.view, netlist=a.netlist,
+                psrr=not (a.view == "extracted" and a.form == "short"))
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

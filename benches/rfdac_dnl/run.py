@@ -2,12 +2,14 @@
 code loop, DNL/INL/amplitude range, LO leakage, and the carry codes at transistor level.
 
     python -m benches.rfdac_dnl.run [--corners tt,ss,ff] [--mc 30] [--results DIR] [--netlist FILE]
+                                    [--view schematic|extracted] [--form short|full]
 
 DUT: `rfdac_core` (the analog core of the xschem netlist; digital outputs emulated, see benches/tb.py).
 
-1. Nominal, per corner, both signs: wanted = (X0 - X1)/2 at f_LO. Each cell's complex weight is measured at
-   transistor level: a binary cell's from the code that turns it on alone (w = X(2^b) - X(0)), MSB cell k's
-   from the thermometer step that turns it on (w = X(16(k+1)) - X(16k)). Its gain per unit of current is
+1. Nominal, per corner: each cell's complex weight is measured at transistor level (SIGN = 0, output
+   fundamental X at f_LO): a binary cell's from the code that turns it on alone (w = X(2^b) - X(0)), MSB
+   cell k's from the thermometer step that turns it on (w = X(16(k+1)) - X(16k)). The carry codes and full
+   scale also run at SIGN = 1: wanted = (X0 - X1)/2, LO leakage = (X0 + X1)/2. Its gain per unit of current is
    k_i = w_i / I_i, with I_i its DC tail current at full scale (operating point). In the layout every cell has
    its own wiring, so k_i is per cell, not per group.
 2. Behavioural loop: A(code) = |sum of the weights of the cells that code enables|; end-point LSB =
@@ -18,6 +20,11 @@ DUT: `rfdac_core` (the analog core of the xschem netlist; digital outputs emulat
    nominal k_i) and its LO leakage |X0 + X1| / |X0 - X1|. Rows: dnl (worst |DNL| of any code, worst seed),
    amp_range (20log10 A(255)/A(1), worst seed), lo_leak (worst seed). The per-seed weights are saved for the
    calibration loop (comparator issue).
+Extracted view, short form (CI): the nominal part runs on the extracted core; the Monte Carlo part takes each
+seed's deviation from the schematic's Monte Carlo of the same seed (mismatch is a device property; the layout
+adds the systematic part): I_i(seed) = I_i,sch(seed) I_i,ext(nom) / I_i,sch(nom), and the seed's LO-leakage
+deviation rotated and scaled by the extracted/schematic gain. The full form (sign-off) runs every seed on the
+extracted core. Results name the method in extra["mc_method"].
 """
 from __future__ import annotations
 
@@ -37,9 +44,11 @@ from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 
 HERE = REPO / "benches" / "rfdac_dnl"
 T_MEAS = (1e-9, 4e-9)
-# codes run at nominal: 0, each binary bit alone, every thermometer step (16 k), the carry codes and full scale
+# codes run at nominal: 0, each binary bit alone, every thermometer step (16 k) at SIGN = 0 (the weights);
+# the carry codes, 15 and 240 (the group gains) and full scale at both signs
 WEIGHT_CODES = (0, 1, 2, 4, 8) + tuple(16 * k for k in range(1, 16))
-NOMINAL_CODES = tuple(sorted(set(WEIGHT_CODES) | {15, 16, 127, 128, 240, 255}))
+BOTH_SIGNS = (15, 16, 127, 128, 240, 255)
+NOMINAL_RUNS = sorted({(k, 0) for k in WEIGHT_CODES + BOTH_SIGNS} | {(k, 1) for k in BOTH_SIGNS})
 DESIGN_RESULTS = BUILD / "design_checks"
 
 
@@ -93,13 +102,14 @@ def carry_dnl(amp_of) -> dict:
 
 
 def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
-            view: str = "schematic", dut_netlist: Path | None = None) -> dict:
+            view: str = "schematic", dut_netlist: Path | None = None, form: str = "short") -> dict:
     spec = sp.load()
     z = sizing.params()
     f_lo, f_s = z["timing_f_lo"], z["timing_f_s"]
     grp = groups(view)
     ctl = control(grp)
     seeds = spec.mc_seeds(n_mc)
+    hybrid = view != "schematic" and form == "short"
     runs = []
 
     def deck(cn, code, sign):
@@ -108,45 +118,80 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
             d = d.replace(str(tb.bench.dut_netlist("rfdac", view)), str(dut_netlist))
         return d
 
+    sch = {}
+    if hybrid:
+        for c in corners:
+            f = root / "schematic" / "rfdac_dnl" / f"{c}.json"
+            if not f.is_file():
+                raise SystemExit(f"error: {f} missing: the extracted short form needs the schematic Monte Carlo "
+                                 "(make dnl) first")
+            sch[c] = results_json(f)
+            if [m["seed"] for m in sch[c]["extra"]["mc"]] != seeds:
+                raise SystemExit(f"error: {f} has other Monte Carlo seeds than {seeds[:3]}...")
     for c in corners:
         cn = spec.corner(c)
-        for code in NOMINAL_CODES:
-            for sign in (0, 1):
-                runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/nom/c{code}s{sign}", deck(cn, code, sign), cn))
-        for s in seeds:
-            for sign in (0, 1):
-                runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/mc{s}/s{sign}", deck(cn, 255, sign), cn, seed=s))
+        for code, sign in NOMINAL_RUNS:
+            runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/nom/c{code}s{sign}", deck(cn, code, sign), cn))
+        if not hybrid:
+            for s in seeds:
+                for sign in (0, 1):
+                    runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/mc{s}/s{sign}", deck(cn, 255, sign), cn, seed=s))
     dirs = ngspice.run_many(runs, BUILD / "sim", "rfdac_dnl")
     lsb_mask = np.arange(rfdac.N_CELLS) < rfdac.N_LSB
     out = {}
     for c in corners:
-        nom = {}
-        for code in NOMINAL_CODES:
-            x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s0"], f_lo, grp)
-            x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s1"], f_lo, grp)
-            nom[code] = {"want": (x0 - x1) / 2, "leak": (x0 + x1) / 2, "i": i0}
+        x, cur = {}, {}
+        for code, sign in NOMINAL_RUNS:
+            x[(code, sign)], cur[(code, sign)] = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s{sign}"], f_lo, grp)
+        nom = {k: {"want": (x[(k, 0)] - x[(k, 1)]) / 2, "leak": (x[(k, 0)] + x[(k, 1)]) / 2, "i": cur[(k, 0)]}
+               for k in BOTH_SIGNS}
         k_lsb = nom[15]["want"] / nom[15]["i"][lsb_mask].sum()
         k_msb = nom[240]["want"] / nom[240]["i"][~lsb_mask].sum()
-        w_nom = cell_weights({k: v["want"] for k, v in nom.items()})
-        kvec = w_nom / nom[255]["i"]
+        w_nom = cell_weights({k: x[(k, 0)] for k in WEIGHT_CODES})
+        i_nom = nom[255]["i"]
+        kvec = w_nom / i_nom
         ln = loop(w_nom)
         tl = carry_dnl(lambda k: abs(nom[k]["want"]))
         lp = carry_dnl(lambda k: ln["amp"][k])
         agree = max(abs(tl[k] - lp[k]) for k in tl)
         mc = []
-        for s in seeds:
-            x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s0"], f_lo, grp)
-            x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s1"], f_lo, grp)
-            lm = loop(kvec * i0)
-            mc.append({"seed": s, "dnl_max": lm["dnl_max"], "inl_max": lm["inl_max"],
-                       "amp_range_dB": lm["amp_range_dB"],
-                       "lo_leak_dBc": 20 * math.log10(max(abs(x0 + x1), 1e-15) / abs(x0 - x1)),
-                       "i_cells_A": i0.tolist()})
-        extra = {"k_lsb": [k_lsb.real, k_lsb.imag], "k_msb": [k_msb.real, k_msb.imag],
+        if hybrid:
+            se = sch[c]["extra"]
+            i_sch_nom = np.array(se["i_nominal_A"])
+            w_sch = complex(*se["want_255_nominal"])
+            l_sch = complex(*se["leak_255_nominal"])
+            rot = nom[255]["want"] / w_sch
+            for m in se["mc"]:
+                i0 = np.array(m["i_cells_A"]) * i_nom / i_sch_nom
+                lm = loop(kvec * i0)
+                leak = nom[255]["leak"] + (complex(*m["leak_255"]) - l_sch) * rot
+                want = nom[255]["want"] + (complex(*m["want_255"]) - w_sch) * rot
+                mc.append({"seed": m["seed"], "dnl_max": lm["dnl_max"], "inl_max": lm["inl_max"],
+                           "amp_range_dB": lm["amp_range_dB"],
+                           "lo_leak_dBc": 20 * math.log10(max(abs(leak), 1e-15) / abs(want)), "i_cells_A": i0.tolist(),
+                           "want_255": [want.real, want.imag], "leak_255": [leak.real, leak.imag]})
+        else:
+            for s in seeds:
+                x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s0"], f_lo, grp)
+                x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s1"], f_lo, grp)
+                lm = loop(kvec * i0)
+                want, leak = (x0 - x1) / 2, (x0 + x1) / 2
+                mc.append({"seed": s, "dnl_max": lm["dnl_max"], "inl_max": lm["inl_max"],
+                           "amp_range_dB": lm["amp_range_dB"],
+                           "lo_leak_dBc": 20 * math.log10(max(abs(leak), 1e-15) / abs(want)),
+                           "i_cells_A": i0.tolist(), "want_255": [want.real, want.imag],
+                           "leak_255": [leak.real, leak.imag]})
+        extra = {"mc_method": ("schematic Monte Carlo deviations on the extracted nominal" if hybrid else
+                               f"every seed simulated ({view})"),
+                 "k_lsb": [k_lsb.real, k_lsb.imag], "k_msb": [k_msb.real, k_msb.imag],
+                 "k_cells": [[float(k.real), float(k.imag)] for k in kvec],
                  "k_cells_rel": [[float(abs(k) / abs(kvec[-1])), float(math.degrees(np.angle(k / kvec[-1])))]
                                  for k in kvec],
                  "k_lsb_over_k_msb_dB": 20 * math.log10(abs(k_lsb) / abs(k_msb)),
                  "k_phase_diff_deg": math.degrees(np.angle(k_lsb / k_msb)),
+                 "i_nominal_A": i_nom.tolist(),
+                 "want_255_nominal": [nom[255]["want"].real, nom[255]["want"].imag],
+                 "leak_255_nominal": [nom[255]["leak"].real, nom[255]["leak"].imag],
                  "nominal": {"dnl_max": ln["dnl_max"], "inl_max": ln["inl_max"], "amp_range_dB": ln["amp_range_dB"],
                              "carry_dnl_transistor": tl, "carry_dnl_loop": lp,
                              "lo_leak_dBc": 20 * math.log10(max(abs(nom[255]["leak"]), 1e-15) / abs(nom[255]["want"]))},
@@ -157,19 +202,25 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                                   "samples": [m["amp_range_dB"] for m in mc]},
                     "lo_leak": {"value": max(m["lo_leak_dBc"] for m in mc), "samples": [m["lo_leak_dBc"] for m in mc]}}
             extra["inl_untrimmed_worst_lsb"] = max(m["inl_max"] for m in mc)
-            f = results.write("rfdac_dnl", view, c, "short", meas, extra, seeds, root=root)
+            f = results.write("rfdac_dnl", view, c, form, meas, extra, seeds, root=root)
         else:
             meas, f = {}, None
-        results.write("rfdac_dnl", view, c, "short", {"carry_agree": {"value": agree}}, root=design_root)
+        results.write("rfdac_dnl", view, c, form, {"carry_agree": {"value": agree}}, root=design_root)
         out[c] = {"file": f, "meas": meas, "extra": extra, "carry_agree": agree, "nominal_loop": ln}
         msg = (f"rfdac_dnl {view} {c}: nominal DNL {ln['dnl_max']:.3f} INL {ln['inl_max']:.3f} LSB; carry 16/128 "
                f"transistor {tl[16]:+.3f}/{tl[128]:+.3f} vs loop {lp[16]:+.3f}/{lp[128]:+.3f} LSB; "
                f"k_LSB/k_MSB {extra['k_lsb_over_k_msb_dB']:+.2f} dB {extra['k_phase_diff_deg']:+.1f} deg")
         if mc:
-            msg += (f"; MC({len(mc)}) worst DNL {meas['dnl']['value']:.3f} LSB, INL {extra['inl_untrimmed_worst_lsb']:.3f}"
-                    f" LSB, range {meas['amp_range']['value']:.2f} dB, LO leak {meas['lo_leak']['value']:.1f} dBc")
+            msg += (f"; MC({len(mc)}, {'hybrid' if hybrid else 'direct'}) worst DNL {meas['dnl']['value']:.3f} LSB, "
+                    f"INL {extra['inl_untrimmed_worst_lsb']:.3f} LSB, range {meas['amp_range']['value']:.2f} dB, "
+                    f"LO leak {meas['lo_leak']['value']:.1f} dBc")
         print(msg)
     return out
+
+
+def results_json(f: Path) -> dict:
+    import json
+    return json.loads(f.read_text())
 
 
 def main(argv=None) -> int:
@@ -178,6 +229,8 @@ def main(argv=None) -> int:
     ap.add_argument("--mc", type=int, default=None)
     ap.add_argument("--results", type=Path, default=RESULTS)
     ap.add_argument("--netlist", type=Path, default=None, help="simulate this netlist instead (fault planting)")
+    ap.add_argument("--form", choices=("short", "full"), default="short",
+                    help="extracted view: short = the schematic's Monte Carlo deviations on the extracted nominal")
     ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
                     help="the netlist simulated: xschem's, or the layout's parasitic extraction")
     a = ap.parse_args(argv)
@@ -191,7 +244,7 @@ def main(argv=None) -> int:
         return 2
     try:
         measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, view=a.view,
-                dut_netlist=a.netlist)
+                dut_netlist=a.netlist, form=a.form)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -9,7 +9,8 @@ Rows: fs_power (code 255, P = |wanted|^2 / (2 x 100 ohm)), power_fs (VDDA and VD
 current included: it comes from VDDA), power_code1_ratio. Extras: nominal amplitude range and LO leakage
 (their spec rows come from the Monte Carlo bench rfdac_dnl). Design checks at tt (issue 3's functional
 test): func_amp_err, func_phase_err against A_hand = 2 R_se (2/pi) code I_u.
-Short form: tt codes 0/1/16/255, ss and ff codes 1/255. Full form: codes 0,1,15,16,127,128,255 everywhere.
+Short form: tt codes 0/1/16/255, ss and ff codes 1/255 (extracted view: 1/255 everywhere). Full form: codes
+0,1,15,16,127,128,255 everywhere.
 """
 from __future__ import annotations
 
@@ -34,6 +35,8 @@ T_MEAS = (2e-9, 8e-9)
 DESIGN_RESULTS = BUILD / "design_checks"
 FORMS = {"short": {"tt": (0, 1, 16, 255), "ss": (1, 255), "ff": (1, 255)},
          "full": {c: (0, 1, 15, 16, 127, 128, 255) for c in ("tt", "ss", "ff")}}
+# the extracted full chip is the slowest netlist there is: its short form runs only the two codes its rows need
+EXTRACTED_SHORT = {c: (1, 255) for c in ("tt", "ss", "ff")}
 
 
 def analyse(d: Path, f_lo: float, corner: sp.Corner, code: int, sign: int) -> dict:
@@ -56,9 +59,10 @@ def measure(corners: list[str], form: str = "short", root: Path = RESULTS, desig
     spec = sp.load()
     z = sizing.params()
     runs, cases = [], {}
+    table = EXTRACTED_SHORT if (view != "schematic" and form == "short") else FORMS[form]
     for c in corners:
         cn = spec.corner(c)
-        for code in FORMS[form][c]:
+        for code in table[c]:
             for sign in (0, 1):
                 name = f"rfdac_static/{view}/{c}/c{code}s{sign}"
                 runs.append(ngspice.Run(name, tb.deck("full", cn, [(code, sign)], CONTROL, z["timing_f_s"], view=view), cn))
@@ -73,7 +77,7 @@ def measure(corners: list[str], form: str = "short", root: Path = RESULTS, desig
         bad = [k for k, r in res.items() if not r["registers_held"]]
         if bad:
             raise ngspice.SimError(f"rfdac_static {c}: registers did not hold the coded state for (code, sign) {bad}")
-        codes = FORMS[form][c]
+        codes = table[c]
         want = {k: (res[(k, 0)]["X"] - res[(k, 1)]["X"]) / 2 for k in codes}
         leak = {k: (res[(k, 0)]["X"] + res[(k, 1)]["X"]) / 2 for k in codes}
         p_fs = abs(want[255]) ** 2 / (2 * r_diff)
