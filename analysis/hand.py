@@ -42,8 +42,11 @@ DESIGN = {
     "f_lo": 1.0e9, "f_s": 250e6,                 # brief: 1.0 GHz LO, 250 MS/s
     "r_load_se": 50.0,                           # 2 x 50 ohm to VDDA = 100 ohm differential (brief)
     # full scale: aim 3 dB above the limit (guide) plus an allowance for what the ideal (2/pi) I_tail
-    # formula leaves out: finite LO edges, the quad crossover dip and the output pole at 1 GHz.
-    "fs_margin_db": 3.0, "fs_impl_loss_db": 1.0,
+    # formula leaves out: finite LO edges, the quad crossover dip and the output pole at 1 GHz. First sizing
+    # allowed 1 dB; measured, the full chip gave 0.5 dB *more* than the formula (schematic) and 1.2 dB more
+    # after extraction, so the allowance is dropped: 1 dB less unit current, which the post-layout supply
+    # power needed (the LO drivers' wiring added ~6 mW).
+    "fs_margin_db": 3.0, "fs_impl_loss_db": 0.0,
     "i_unit_step": 1e-6,                         # unit current rounded up to 1 uA
     # tail: long device for output resistance (thesis 1864) and matching; gm/Id 6 puts it in strong
     # inversion, where Vth mismatch turns into the least current mismatch per area.
@@ -87,11 +90,14 @@ DESIGN = {
     "cmp_pair": {"model": "nfet_01v8", "L": 0.5},
     "cmp_latch_n": {"W": 2.0, "L": 0.5}, "cmp_latch_p": {"W": 4.0, "L": 0.5},
     # model-to-simulation factor of this offset estimate, from the comparator MC bench at the first sizing
-    # (6.5/0.5 pair, 2/0.5 and 4/0.5 latch: 3.8 mV estimated, 4.7 mV simulated): sizing uses estimate x 1.25
-    "cmp_offset_model_factor": 1.25,
+    # (6.5/0.5 pair, 2/0.5 and 4/0.5 latch: 3.8 mV estimated, 4.7 mV simulated): 1.25. At the second sizing
+    # (10/0.5 pair): 3.03 mV estimated, 4.24 mV simulated over 100 seeds (schematic) and 4.87 mV (extracted,
+    # other draws), 30-seed figures up to 5.1 mV: 1.5, so that the 30 % margin holds on 30 samples
+    "cmp_offset_model_factor": 1.5,
     # comparator dynamics (estimates for M1; the comparator issue measures them): tail current during
     # integration, integration-node and output-node capacitance, latch device widths (L = 0.15)
-    "cmp_i_tail": 200e-6, "cmp_c_int": 20e-15, "cmp_c_int_per_um": 1.0e-15, "cmp_c_out": 25e-15,
+    # (tail current raised with the input pair's width so that the integration time stays: 200 -> 260 uA)
+    "cmp_i_tail": 260e-6, "cmp_c_int": 20e-15, "cmp_c_int_per_um": 1.0e-15, "cmp_c_out": 25e-15,
     "cmp_gamma": 1.0, "cmp_reset_wp": 1.0,
     "cmp_tail_drop": 0.15,                       # V across the clocked tail switch at cmp_i_tail
     # sense resistor: res_high_po 1p41 (1.41 um wide); the trim step is 1/16 LSB (4 bits, +-0.5 LSB)

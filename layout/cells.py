@@ -1,5 +1,5 @@
-"""Analog leaf cells of the RF-DAC drawn from the sizing table: the LO driver (`lo_drv`, same name and ports as
-the schematic cell, so LVS compares it as a cell) and the switch column of each DAC cell.
+"""Analog leaf cells of the RF-DAC drawn from the sizing table: the switch columns (each with its cell's LO
+driver: the schematic's lo_drv, flattened into the column), the bias periphery and the MOS decoupling.
 """
 from __future__ import annotations
 
@@ -8,47 +8,8 @@ from slate.sizing import split
 from . import compose as CP
 from .geom import Cell, Rect
 
-LO_PORTS = ["LOP_IN", "LON_IN", "EN", "VDDA", "VSSA", "LOP", "LON"]
-
-
-def lo_drv(z: dict) -> tuple[Cell, dict[str, Rect]]:
-    """NAND(LO, EN) then two inverters per phase (sizes: sizing table `lo_driver`, split as the schematic);
-    both phases share the inverter strips (one phase contacted above, the other below)."""
-    d = z["lo_driver"]
-    inv, sc, L = d["inv_min"], d["stage_scale"], d["inv_min"]["L"]
-    if len(sc) != 3:
-        raise ValueError("lo_drv layout is drawn for a NAND + 2 inverters chain")
-    wn0, mn0 = split(2 * inv["wn"] * sc[0])
-    wp0, mp0 = split(inv["wp"] * sc[0])
-    wn1, mn1 = split(inv["wn"] * sc[1])
-    wp1, mp1 = split(inv["wp"] * sc[1])
-    wn2, mn2 = split(max(inv["wn"] * sc[2] / d["tf_over_tr"], inv["wn"]))
-    wp2, mp2 = split(inv["wp"] * sc[2])
-    if max(mn0, mp0, mn1, mp1, mn2, mp2) > 1:
-        raise ValueError("lo_drv layout expects single devices (the last PMOS is drawn as two half fingers)")
-    # the last PMOS as two half-width fingers per phase
-    wp2f = round(wp2 / 2, 3)
-    devs = [
-        CP.Dev("nfet", wn0, L, ["P0", "Pm", "VSSA"], ["LOP_IN", "EN"], top=["LOP_IN"]),
-        CP.Dev("nfet", wn0, L, ["N0", "Nm", "VSSA"], ["LON_IN", "EN"], top=["LON_IN"]),
-        CP.Dev("nfet", wn1, L, ["P1", "VSSA", "N1"], ["P0", "N0"], top=["P0"]),
-        CP.Dev("nfet", wn2, L, ["LOP", "VSSA", "LON"], ["P1", "N1"], top=["P1"]),
-        CP.Dev("pfet", wp0, L, ["VDDA", "P0", "VDDA"], ["LOP_IN", "EN"], top=["LOP_IN"]),
-        CP.Dev("pfet", wp0, L, ["VDDA", "N0", "VDDA"], ["LON_IN", "EN"], top=["LON_IN"]),
-        CP.Dev("pfet", wp1, L, ["P1", "VDDA", "N1"], ["P0", "N0"], top=["P0"]),
-        CP.Dev("pfet", wp2f, L, ["VDDA", "LOP", "VDDA", "LON", "VDDA"], ["P1", "P1", "N1", "N1"], top=["P1"]),
-    ]
-    c, col, spines = CP.column("lo_drv", devs, [], leave={"LOP_IN": "both", "LON_IN": "both", "EN": "bottom", "LOP": "top",
-                                          "LON": "top", "VDDA": "both", "VSSA": "both"})
-    for net in LO_PORTS:
-        r = spines[net]
-        c.label("m3", Rect(r.x1, r.y2 - 400, r.x2, r.y2) if net != "EN" else Rect(r.x1, r.y1, r.x2, r.y1 + 400),
-                net, port=True)
-    return c, spines
-
-
 def lo_devs(z: dict, lop_in: str, lon_in: str, en: str, lop: str, lon: str, tag: str = "") -> tuple[list, list]:
-    """The LO driver's strips (nfets, pfets) with the given net names: the same devices as lo_drv()."""
+    """The LO driver's strips (nfets, pfets) with the given net names: the schematic's lo_drv, device by device."""
     d = z["lo_driver"]
     inv, sc, L = d["inv_min"], d["stage_scale"], d["inv_min"]["L"]
     wn0, _ = split(2 * inv["wn"] * sc[0])
@@ -58,12 +19,16 @@ def lo_devs(z: dict, lop_in: str, lon_in: str, en: str, lop: str, lon: str, tag:
     wn2, _ = split(max(inv["wn"] * sc[2] / d["tf_over_tr"], inv["wn"]))
     wp2, _ = split(inv["wp"] * sc[2])
     p0, n0, p1, n1, pm, nm = (f"{x}{tag}" for x in ("P0", "N0", "P1", "N1", "Pm", "Nm"))
-    nf = [CP.Dev("nfet", wn0, L, [p0, pm, "VSSA"], [lop_in, en], top=[lop_in]),
-          CP.Dev("nfet", wn0, L, [n0, nm, "VSSA"], [lon_in, en], top=[lon_in]),
+    enb, eni = f"ENB{tag}", f"ENI{tag}"
+    # EN buffered by two minimum inverters on VDDA (the NANDs see a clean analog-domain level)
+    nf = [CP.Dev("nfet", inv["wn"], L, [enb, "VSSA", eni], [en, enb], top=[en]),
+          CP.Dev("nfet", wn0, L, [p0, pm, "VSSA"], [lop_in, eni], top=[lop_in]),
+          CP.Dev("nfet", wn0, L, [n0, nm, "VSSA"], [lon_in, eni], top=[lon_in]),
           CP.Dev("nfet", wn1, L, [p1, "VSSA", n1], [p0, n0], top=[p0]),
           CP.Dev("nfet", wn2, L, [lop, "VSSA", lon], [p1, n1], top=[p1])]
-    pf = [CP.Dev("pfet", wp0, L, ["VDDA", p0, "VDDA"], [lop_in, en], top=[lop_in]),
-          CP.Dev("pfet", wp0, L, ["VDDA", n0, "VDDA"], [lon_in, en], top=[lon_in]),
+    pf = [CP.Dev("pfet", inv["wp"], L, [enb, "VDDA", eni], [en, enb], top=[en]),
+          CP.Dev("pfet", wp0, L, ["VDDA", p0, "VDDA"], [lop_in, eni], top=[lop_in]),
+          CP.Dev("pfet", wp0, L, ["VDDA", n0, "VDDA"], [lon_in, eni], top=[lon_in]),
           CP.Dev("pfet", wp1, L, [p1, "VDDA", n1], [p0, n0], top=[p0]),
           CP.Dev("pfet", round(wp2 / 2, 3), L, ["VDDA", lop, "VDDA", lon, "VDDA"], [p1, p1, n1, n1], top=[p1])]
     return nf, pf
@@ -121,9 +86,10 @@ def lo_local(lo_n: list, lo_p: list, x: int, outputs: tuple[str, str] = ("LOPM",
 def lo_order(sw_n: list, sw_p: list, lo_n: list, lo_p: list) -> list:
     """Stacking order of the gate switches and the LO driver: each driver stage's NMOS and PMOS strips next
     to each other and to the stage they drive (NAND n | switch p + NAND p + inverter-1 p | inverter-1 n,
-    inverter-2 n | inverter-2 p | then the quads), so every driver node's spine is short: the driver's
+    inverter-2 n | inverter-2 p | then the quads; the EN buffer with the NANDs), so every driver node's
+    spine is short: the driver's
     wiring capacitance, switched at f_LO, is most of what the layout adds to the supply power."""
-    return sw_n + lo_n[:2] + sw_p + lo_p[:3] + lo_n[2:] + lo_p[3:]
+    return sw_n + lo_n[:3] + sw_p + lo_p[:4] + lo_n[3:] + lo_p[4:]
 
 
 LO_SHIELDED = ["VSSA#0", "LOP", "VSSA#1", "LON", "VSSA#2", "LOPM", "VSSA#3", "LONM", "VSSA#4"]

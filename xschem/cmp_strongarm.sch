@@ -12,17 +12,17 @@ C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VDDA}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSSA}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=Q}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MM0 L=0.15 W=3.5 nf=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.08286 nrs=0.08286 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MM0 L=0.15 W=4.5 nf=1 ad=1.305 pd=9.58 as=1.305 ps=9.58 nrd=0.06444 nrs=0.06444 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l1 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} -20 70 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l3 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l4 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MM1 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MM1 L=0.5 W=15.5 nf=1 ad=4.495 pd=31.58 as=4.495 ps=31.58 nrd=0.01871 nrs=0.01871 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l5 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} -20 230 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l8 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MM2 L=0.5 W=10 nf=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MM2 L=0.5 W=15.5 nf=1 ad=4.495 pd=31.58 as=4.495 ps=31.58 nrd=0.01871 nrs=0.01871 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l9 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} -20 390 0 0 {name=l10 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l11 sig_type=std_logic lab=S}

@@ -114,9 +114,15 @@ def lo_driver(z: dict) -> Schematic:
     inv = d["inv_min"]
     scale = d["stage_scale"]
     s = Schematic("lo_drv", f"LO driver: NAND(LO, EN) + {len(scale) - 1} inverters per phase; "
-                  f"EN = 0 parks both outputs high; last stage NMOS / tf_over_tr for a high LOP/LON crossing")
+                  f"EN = 0 parks both outputs high; last stage NMOS / tf_over_tr for a high LOP/LON crossing; "
+                  f"EN buffered by two VDDA inverters")
     ports(s, LO_PORTS)
     L = inv["L"]
+    # EN comes from the digital block at VDDD/VSSD levels; its bounce moved the NANDs' edges (a 10 MHz,
+    # 50 mV digital bounce gave a -54 dBc spur through EN alone): two minimum VDDA inverters restore it
+    for k, (a, y) in enumerate((("EN", "ENB"), ("ENB", "ENI")), 1):
+        fet(s, f"XNE{k}", "nfet_01v8", inv["wn"], L, y, a, "VSSA", "VSSA")
+        fet(s, f"XPE{k}", "pfet_01v8", inv["wp"], L, y, a, "VDDA", "VDDA")
     for ph in ("P", "N"):
         x = f"LO{ph}_IN"
         nodes = [f"{ph}{k}" for k in range(len(scale) - 1)] + [f"LO{ph}"]
@@ -124,9 +130,9 @@ def lo_driver(z: dict) -> Schematic:
         wn, mn = split(2 * inv["wn"] * scale[0])
         wp, mp = split(inv["wp"] * scale[0])
         fet(s, f"XNA{ph}", "nfet_01v8", wn, L, nodes[0], x, f"{ph}m", "VSSA", mn)
-        fet(s, f"XNB{ph}", "nfet_01v8", wn, L, f"{ph}m", "EN", "VSSA", "VSSA", mn)
+        fet(s, f"XNB{ph}", "nfet_01v8", wn, L, f"{ph}m", "ENI", "VSSA", "VSSA", mn)
         fet(s, f"XPA{ph}", "pfet_01v8", wp, L, nodes[0], x, "VDDA", "VDDA", mp)
-        fet(s, f"XPB{ph}", "pfet_01v8", wp, L, nodes[0], "EN", "VDDA", "VDDA", mp)
+        fet(s, f"XPB{ph}", "pfet_01v8", wp, L, nodes[0], "ENI", "VDDA", "VDDA", mp)
         for k in range(1, len(scale)):
             last = k == len(scale) - 1
             wn_t = inv["wn"] * scale[k] / (d["tf_over_tr"] if last else 1.0)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {LO driver: NAND(LO, EN) + 2 inverters per phase; EN = 0 parks both outputs high; last stage NMOS / tf_over_tr for a high LOP/LON crossing} -400 -200 0 0 0.3 0.3 {}
+T {LO driver: NAND(LO, EN) + 2 inverters per phase; EN = 0 parks both outputs high; last stage NMOS / tf_over_tr for a high LOP/LON crossing; EN buffered by two VDDA inverters} -400 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=LOP_IN}
@@ -12,83 +12,103 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=LON_IN}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=EN}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=LOP}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=LON}
-C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MNAP L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 40 0 0 {name=l1 sig_type=std_logic lab=P0}
-C {devices/lab_pin.sym} -20 70 0 0 {name=l2 sig_type=std_logic lab=LOP_IN}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l3 sig_type=std_logic lab=Pm}
+C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MNE1 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 40 0 0 {name=l1 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} -20 70 0 0 {name=l2 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l3 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l4 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MNBP L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l5 sig_type=std_logic lab=Pm}
+C {sky130_fd_pr/pfet_01v8.sym} 0 230 0 0 {name=MPE1 L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l5 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -20 230 0 0 {name=l6 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l7 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l8 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 390 0 0 {name=MPAP L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 420 0 0 {name=l9 sig_type=std_logic lab=P0}
-C {devices/lab_pin.sym} -20 390 0 0 {name=l10 sig_type=std_logic lab=LOP_IN}
-C {devices/lab_pin.sym} 20 360 0 0 {name=l11 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 20 390 0 0 {name=l12 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MPBP L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 580 0 0 {name=l13 sig_type=std_logic lab=P0}
-C {devices/lab_pin.sym} -20 550 0 0 {name=l14 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l7 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l8 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MNE2 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 360 0 0 {name=l9 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} -20 390 0 0 {name=l10 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 20 420 0 0 {name=l11 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 20 390 0 0 {name=l12 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MPE2 L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 580 0 0 {name=l13 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l14 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l15 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MN1P L=0.15 W=1.373 nf=1 ad=0.39817 pd=3.326 as=0.39817 ps=3.326 nrd=0.21122 nrs=0.21122 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 680 0 0 {name=l17 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} -20 710 0 0 {name=l18 sig_type=std_logic lab=P0}
-C {devices/lab_pin.sym} 20 740 0 0 {name=l19 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MNAP L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 680 0 0 {name=l17 sig_type=std_logic lab=P0}
+C {devices/lab_pin.sym} -20 710 0 0 {name=l18 sig_type=std_logic lab=LOP_IN}
+C {devices/lab_pin.sym} 20 740 0 0 {name=l19 sig_type=std_logic lab=Pm}
 C {devices/lab_pin.sym} 20 710 0 0 {name=l20 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 870 0 0 {name=MP1P L=0.15 W=2.747 nf=1 ad=0.79663 pd=6.074 as=0.79663 ps=6.074 nrd=0.10557 nrs=0.10557 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 900 0 0 {name=l21 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} -20 870 0 0 {name=l22 sig_type=std_logic lab=P0}
-C {devices/lab_pin.sym} 20 840 0 0 {name=l23 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1030 0 0 {name=MN2P L=0.15 W=1.492 nf=1 ad=0.43268 pd=3.564 as=0.43268 ps=3.564 nrd=0.19437 nrs=0.19437 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l25 sig_type=std_logic lab=LOP}
-C {devices/lab_pin.sym} -20 1030 0 0 {name=l26 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 20 1060 0 0 {name=l27 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l28 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 70 0 0 {name=MP2P L=0.15 W=8.954 nf=1 ad=2.59666 pd=18.488 as=2.59666 ps=18.488 nrd=0.03239 nrs=0.03239 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 100 0 0 {name=l29 sig_type=std_logic lab=LOP}
-C {devices/lab_pin.sym} 480 70 0 0 {name=l30 sig_type=std_logic lab=P1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 870 0 0 {name=MNBP L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 840 0 0 {name=l21 sig_type=std_logic lab=Pm}
+C {devices/lab_pin.sym} -20 870 0 0 {name=l22 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l23 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l24 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1030 0 0 {name=MPAP L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1060 0 0 {name=l25 sig_type=std_logic lab=P0}
+C {devices/lab_pin.sym} -20 1030 0 0 {name=l26 sig_type=std_logic lab=LOP_IN}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l27 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l28 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 500 70 0 0 {name=MPBP L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l29 sig_type=std_logic lab=P0}
+C {devices/lab_pin.sym} 480 70 0 0 {name=l30 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 520 40 0 0 {name=l31 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 520 70 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 230 0 0 {name=MNAN L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 200 0 0 {name=l33 sig_type=std_logic lab=N0}
-C {devices/lab_pin.sym} 480 230 0 0 {name=l34 sig_type=std_logic lab=LON_IN}
-C {devices/lab_pin.sym} 520 260 0 0 {name=l35 sig_type=std_logic lab=Nm}
+C {sky130_fd_pr/nfet_01v8.sym} 500 230 0 0 {name=MN1P L=0.15 W=1.348 nf=1 ad=0.39092 pd=3.276 as=0.39092 ps=3.276 nrd=0.21513 nrs=0.21513 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 200 0 0 {name=l33 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 480 230 0 0 {name=l34 sig_type=std_logic lab=P0}
+C {devices/lab_pin.sym} 520 260 0 0 {name=l35 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l36 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 390 0 0 {name=MNBN L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 360 0 0 {name=l37 sig_type=std_logic lab=Nm}
-C {devices/lab_pin.sym} 480 390 0 0 {name=l38 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 520 420 0 0 {name=l39 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 520 390 0 0 {name=l40 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 550 0 0 {name=MPAN L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 580 0 0 {name=l41 sig_type=std_logic lab=N0}
-C {devices/lab_pin.sym} 480 550 0 0 {name=l42 sig_type=std_logic lab=LON_IN}
-C {devices/lab_pin.sym} 520 520 0 0 {name=l43 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 520 550 0 0 {name=l44 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 710 0 0 {name=MPBN L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 740 0 0 {name=l45 sig_type=std_logic lab=N0}
-C {devices/lab_pin.sym} 480 710 0 0 {name=l46 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/pfet_01v8.sym} 500 390 0 0 {name=MP1P L=0.15 W=2.696 nf=1 ad=0.78184 pd=5.972 as=0.78184 ps=5.972 nrd=0.10757 nrs=0.10757 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 420 0 0 {name=l37 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 480 390 0 0 {name=l38 sig_type=std_logic lab=P0}
+C {devices/lab_pin.sym} 520 360 0 0 {name=l39 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 520 390 0 0 {name=l40 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 500 550 0 0 {name=MN2P L=0.15 W=1.446 nf=1 ad=0.41934 pd=3.472 as=0.41934 ps=3.472 nrd=0.20055 nrs=0.20055 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 520 0 0 {name=l41 sig_type=std_logic lab=LOP}
+C {devices/lab_pin.sym} 480 550 0 0 {name=l42 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 520 580 0 0 {name=l43 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 520 550 0 0 {name=l44 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 500 710 0 0 {name=MP2P L=0.15 W=8.677 nf=1 ad=2.51633 pd=17.934 as=2.51633 ps=17.934 nrd=0.03342 nrs=0.03342 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 740 0 0 {name=l45 sig_type=std_logic lab=LOP}
+C {devices/lab_pin.sym} 480 710 0 0 {name=l46 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 520 680 0 0 {name=l47 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 520 710 0 0 {name=l48 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 870 0 0 {name=MN1N L=0.15 W=1.373 nf=1 ad=0.39817 pd=3.326 as=0.39817 ps=3.326 nrd=0.21122 nrs=0.21122 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 840 0 0 {name=l49 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 480 870 0 0 {name=l50 sig_type=std_logic lab=N0}
-C {devices/lab_pin.sym} 520 900 0 0 {name=l51 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 500 870 0 0 {name=MNAN L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 840 0 0 {name=l49 sig_type=std_logic lab=N0}
+C {devices/lab_pin.sym} 480 870 0 0 {name=l50 sig_type=std_logic lab=LON_IN}
+C {devices/lab_pin.sym} 520 900 0 0 {name=l51 sig_type=std_logic lab=Nm}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l52 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1030 0 0 {name=MP1N L=0.15 W=2.747 nf=1 ad=0.79663 pd=6.074 as=0.79663 ps=6.074 nrd=0.10557 nrs=0.10557 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1060 0 0 {name=l53 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 480 1030 0 0 {name=l54 sig_type=std_logic lab=N0}
-C {devices/lab_pin.sym} 520 1000 0 0 {name=l55 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 520 1030 0 0 {name=l56 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 70 0 0 {name=MN2N L=0.15 W=1.492 nf=1 ad=0.43268 pd=3.564 as=0.43268 ps=3.564 nrd=0.19437 nrs=0.19437 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 40 0 0 {name=l57 sig_type=std_logic lab=LON}
-C {devices/lab_pin.sym} 980 70 0 0 {name=l58 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 1020 100 0 0 {name=l59 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1020 70 0 0 {name=l60 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 230 0 0 {name=MP2N L=0.15 W=8.954 nf=1 ad=2.59666 pd=18.488 as=2.59666 ps=18.488 nrd=0.03239 nrs=0.03239 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 260 0 0 {name=l61 sig_type=std_logic lab=LON}
-C {devices/lab_pin.sym} 980 230 0 0 {name=l62 sig_type=std_logic lab=N1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1030 0 0 {name=MNBN L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1000 0 0 {name=l53 sig_type=std_logic lab=Nm}
+C {devices/lab_pin.sym} 480 1030 0 0 {name=l54 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 520 1060 0 0 {name=l55 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 520 1030 0 0 {name=l56 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 70 0 0 {name=MPAN L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 100 0 0 {name=l57 sig_type=std_logic lab=N0}
+C {devices/lab_pin.sym} 980 70 0 0 {name=l58 sig_type=std_logic lab=LON_IN}
+C {devices/lab_pin.sym} 1020 40 0 0 {name=l59 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1020 70 0 0 {name=l60 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 230 0 0 {name=MPBN L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.34524 nrs=0.34524 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l61 sig_type=std_logic lab=N0}
+C {devices/lab_pin.sym} 980 230 0 0 {name=l62 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l63 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l64 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 390 0 0 {name=MN1N L=0.15 W=1.348 nf=1 ad=0.39092 pd=3.276 as=0.39092 ps=3.276 nrd=0.21513 nrs=0.21513 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 360 0 0 {name=l65 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 980 390 0 0 {name=l66 sig_type=std_logic lab=N0}
+C {devices/lab_pin.sym} 1020 420 0 0 {name=l67 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1020 390 0 0 {name=l68 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 550 0 0 {name=MP1N L=0.15 W=2.696 nf=1 ad=0.78184 pd=5.972 as=0.78184 ps=5.972 nrd=0.10757 nrs=0.10757 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 580 0 0 {name=l69 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 980 550 0 0 {name=l70 sig_type=std_logic lab=N0}
+C {devices/lab_pin.sym} 1020 520 0 0 {name=l71 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1020 550 0 0 {name=l72 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 710 0 0 {name=MN2N L=0.15 W=1.446 nf=1 ad=0.41934 pd=3.472 as=0.41934 ps=3.472 nrd=0.20055 nrs=0.20055 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 680 0 0 {name=l73 sig_type=std_logic lab=LON}
+C {devices/lab_pin.sym} 980 710 0 0 {name=l74 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1020 740 0 0 {name=l75 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1020 710 0 0 {name=l76 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 870 0 0 {name=MP2N L=0.15 W=8.677 nf=1 ad=2.51633 pd=17.934 as=2.51633 ps=17.934 nrd=0.03342 nrs=0.03342 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 900 0 0 {name=l77 sig_type=std_logic lab=LON}
+C {devices/lab_pin.sym} 980 870 0 0 {name=l78 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1020 840 0 0 {name=l79 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1020 870 0 0 {name=l80 sig_type=std_logic lab=VDDA}

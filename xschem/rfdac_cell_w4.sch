@@ -17,37 +17,37 @@ C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=SELN}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=SELNB}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=OUTP}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MT L=2 W=3.89 nf=1 ad=1.1281 pd=8.36 as=1.1281 ps=8.36 nrd=0.07455 nrs=0.07455 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MT L=2 W=3.53 nf=1 ad=1.0237 pd=7.64 as=1.0237 ps=7.64 nrd=0.08215 nrs=0.08215 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l1 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} -20 70 0 0 {name=l2 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l3 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l4 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MSA L=0.15 W=1.64 nf=1 ad=0.4756 pd=3.86 as=0.4756 ps=3.86 nrd=0.17683 nrs=0.17683 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MSA L=0.15 W=1.49 nf=1 ad=0.4321 pd=3.56 as=0.4321 ps=3.56 nrd=0.19463 nrs=0.19463 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l5 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} -20 230 0 0 {name=l6 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l7 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l8 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MSB L=0.15 W=1.64 nf=1 ad=0.4756 pd=3.86 as=0.4756 ps=3.86 nrd=0.17683 nrs=0.17683 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MSB L=0.15 W=1.49 nf=1 ad=0.4321 pd=3.56 as=0.4321 ps=3.56 nrd=0.19463 nrs=0.19463 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l9 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} -20 390 0 0 {name=l10 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l11 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l12 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 550 0 0 {name=MQ1 L=0.15 W=1.05 nf=1 ad=0.3045 pd=2.68 as=0.3045 ps=2.68 nrd=0.27619 nrs=0.27619 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 550 0 0 {name=MQ1 L=0.15 W=0.95 nf=1 ad=0.2755 pd=2.48 as=0.2755 ps=2.48 nrd=0.30526 nrs=0.30526 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l13 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l14 sig_type=std_logic lab=LOP}
 C {devices/lab_pin.sym} 20 580 0 0 {name=l15 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l16 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 710 0 0 {name=MQ2 L=0.15 W=1.05 nf=1 ad=0.3045 pd=2.68 as=0.3045 ps=2.68 nrd=0.27619 nrs=0.27619 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 710 0 0 {name=MQ2 L=0.15 W=0.95 nf=1 ad=0.2755 pd=2.48 as=0.2755 ps=2.48 nrd=0.30526 nrs=0.30526 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 680 0 0 {name=l17 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -20 710 0 0 {name=l18 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 20 740 0 0 {name=l19 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 20 710 0 0 {name=l20 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 870 0 0 {name=MQ3 L=0.15 W=1.05 nf=1 ad=0.3045 pd=2.68 as=0.3045 ps=2.68 nrd=0.27619 nrs=0.27619 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 870 0 0 {name=MQ3 L=0.15 W=0.95 nf=1 ad=0.2755 pd=2.48 as=0.2755 ps=2.48 nrd=0.30526 nrs=0.30526 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 840 0 0 {name=l21 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -20 870 0 0 {name=l22 sig_type=std_logic lab=LOP}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l23 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l24 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1030 0 0 {name=MQ4 L=0.15 W=1.05 nf=1 ad=0.3045 pd=2.68 as=0.3045 ps=2.68 nrd=0.27619 nrs=0.27619 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1030 0 0 {name=MQ4 L=0.15 W=0.95 nf=1 ad=0.2755 pd=2.48 as=0.2755 ps=2.48 nrd=0.30526 nrs=0.30526 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 1030 0 0 {name=l26 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 20 1060 0 0 {name=l27 sig_type=std_logic lab=SB}

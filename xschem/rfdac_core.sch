@@ -583,7 +583,7 @@ C {devices/lab_pin.sym} 2880 380 0 0 {name=l394 sig_type=std_logic lab=LON}
 C {devices/lab_pin.sym} 2880 400 0 0 {name=l395 sig_type=std_logic lab=LOEN14}
 C {devices/lab_pin.sym} 3120 400 0 0 {name=l396 sig_type=std_logic lab=LOP_M14}
 C {devices/lab_pin.sym} 3120 420 0 0 {name=l397 sig_type=std_logic lab=LON_M14}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 550 0 0 {name=MDUM L=2 W=3.89 nf=1 ad=1.1281 pd=8.36 as=1.1281 ps=8.36 nrd=0.07455 nrs=0.07455 sa=0 sb=0 sd=0 mult=109 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 550 0 0 {name=MDUM L=2 W=3.53 nf=1 ad=1.0237 pd=7.64 as=1.0237 ps=7.64 nrd=0.08215 nrs=0.08215 sa=0 sb=0 sd=0 mult=109 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 520 0 0 {name=l398 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2980 550 0 0 {name=l399 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3020 580 0 0 {name=l400 sig_type=std_logic lab=VSSA}
