@@ -97,6 +97,27 @@ U:635–642, cells summed in parallel, U:654). Our figures are not retyped here:
     bond-wire RLC (spec row `bounce_spur`), and the brief plants an analog/digital ground short as a fault that
     LVS and the bounce row must catch.
 
+11. **Layout: one current-source array instead of a current source inside every cell.** The source draws each
+    MSB unit cell with its output-branch devices around a common symmetry axis, dummy fingers beside them, the
+    switches at the sides, each cell in its own deep-n-well p-well, and the binary LSB cells in common centroid
+    (T:1868–1878, Fig. 6.10/6.11). We separate the matching-critical part from the switching part, as
+    current-steering DACs of this size usually do: every tail device (15 × 16 MSB, 1+2+4+8 LSB and the bias's two
+    reference mirrors) sits in one array in which each MSB cell has two devices in every row at mirrored
+    columns (its centroid is the array centre in x and y) and the LSB cells and the references sit on the centre
+    line, ringed by dummies (`layout/tails.py`); the sign pairs, quads and gate switches of each cell, with its
+    own LO driver, form a switch column. One array cancels gradients across *all* cells, which a per-cell axis
+    does not; the per-cell p-wells are not used (SKY130's deep n-well costs ~3 µm of ring per well; the
+    substrate is the analog ground and only the digital block and the comparator get deep n-wells, below).
+    The dummies are in the schematic (`XDUM`), because netgen keeps shorted devices in LVS.
+
+12. **Isolation and shielding.** The source names ground bounce, substrate noise and LO feed-through as the
+    limits of its silicon and asks for deep n-wells, more decoupling and shielded LO and clock wires
+    (T:2072, T:2236, T:2294). Here: the digital block (OpenROAD) and the comparator each sit in a deep n-well
+    (the comparator inside p+ and n-well guard rings); every LO wire — the LO input bus and each driver's output
+    to its quads — runs between grounded lines on its own layer, checked from the GDS by `make layoutcheck`; each
+    LO driver's enable is re-buffered on VDDA (a digital-supply bounce on the enable moved the LO edges: a
+    −54 dBc spur through that path alone, found in simulation).
+
 ## Numbers that moved, where to find ours
 
 | Quantity | Source | Ours |

@@ -7,19 +7,21 @@ Carlo, in DRC/LVS, and after extraction. See `PORTING.md` for what changed from 
 
 ## Two commands (fresh machine)
 
-    make signoff     # main job: every bench, corner and Monte Carlo, then the strict spec check (+ datasheet, later)
-    make test        # CI form: pytest with the short benches, tt/ss/ff, 30 fixed-seed MC; .ci/run calls this
+    make signoff     # main job: every bench (full forms, tt/ss/ff, 30-seed MC), the layouts with DRC/LVS/PEX
+                     # and their checks, every bench again on the extracted netlists, the strict spec check
+    make test        # CI form: the short benches, tt/ss/ff, 30 fixed-seed MC, the layouts and their checks,
+                     # the post-layout short benches, the spec check, pytest (planted faults); .ci/run calls this
 
 Each creates `.venv` from `requirements.txt` on first use (Python ≥ 3.11) and stops with a one-line error
 naming any missing EDA tool. No apt packages are needed on the `chip` machine: ngspice 45, xschem, Magic,
-netgen, Yosys, KLayout, OpenVAF and sky130A in `$PDK_ROOT` (default `/opt/pdk`) are preinstalled.
+netgen, Yosys, OpenROAD, KLayout, OpenVAF and sky130A in `$PDK_ROOT` (default `/opt/pdk`) are preinstalled.
 `make help` lists every target. All generated files go to `build/` (ignored by git).
 
-**State:** the hand analysis, the RF-DAC and the comparator at schematic level with every schematic bench
-exist. `make signoff` runs them in their full forms and then the strict specification check, which still
-**fails**: the extracted-view rows (layout issues), the areas and INL-after-trim have no bench yet (MISSING is
-never a pass). `make test` passes: its spec check accepts the cells listed in `spec/pending.toml`, printing
-each as PENDING with the issue that will fill it; a listed cell that gets measured fails as STALE.
+**State:** the hand analysis, the RF-DAC and the comparator at schematic level with every bench, and the whole
+RF-DAC and the calibration block laid out in Magic (DRC 0 on the full deck, LVS clean, extracted) with every
+spec row measured again on the extracted netlists. `make test` and `make signoff` measure every cell of the
+table (`spec/pending.toml` is empty; MISSING is never a pass). The closing notes of the issues give the
+measured tables; margins thinner than the guide's 3 dB / 30 % are printed THIN by the checker.
 
 ## Layout of the repository
 
@@ -34,7 +36,8 @@ each as PENDING with the issue that will fill it; a listed cell that gets measur
 | `analysis/M1.md` | the milestone-1 review |
 | `analysis/checks.toml` | design checks: simulation held against the hand analysis |
 | `benches/<bench>/` | SPICE decks with ngspice `.control` and their Python measurement scripts |
-| `slate/` | glue: spec loading, trimmed kit library, ngspice runs via spicelib, results files, sizing params |
+| `slate/` | glue: spec loading, trimmed kit library, ngspice runs via spicelib, results files, sizing params, extracted-netlist reduction |
+| `layout/` | the layouts, drawn by Python that writes Magic Tcl (see `layout/README.md`); DRC/LVS/PEX driver; layout checks |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere |
 
 ## The RF-DAC (`xschem/rfdac.sym`)
@@ -64,14 +67,41 @@ comparator's offset and the resistors' mismatch.
 `rfdac = rfdac_core + rfdac_digital`; every schematic is generated from `analysis/sizing.json` and the Yosys
 netlist by `xschem/generate.py` (`make schematics`), committed, and checked current by `make test`.
 
+## Layout (`make layout`)
+
+Every cell is drawn by script from `analysis/sizing.json` (`layout/README.md` says how and why Python writes the
+Magic Tcl). `python -m layout.build --block <top>` draws, runs Magic's full DRC deck (`drc(full)`, no waiver),
+extracts, runs netgen LVS against the xschem LVS netlist (a property error is a mismatch) and extracts again
+with parasitic capacitance; its report is `build/layout/<top>/report.json`.
+
+| target | block | what |
+|---|---|---|
+| `make layout-digital` | `rfdac_digital` | OpenROAD places and routes the schematic's gate netlist unchanged (no buffering), Magic imports the DEF and puts it in a deep n-well (VSSD stays its own net) |
+| `make layout-rfdac` | `rfdac` | the analog core (switch row of 15 MSB columns and the LSB block, each with its LO driver; bus band with the shielded LO input pair; T channel; common-centroid current-source array with a dummy ring; bias; decoupling) above the digital block, joined by a routed channel; area row `area_rfdac` |
+| `make layout-cal` | `cmp_strongarm`, `cal` | point-symmetric StrongARM in a deep n-well with guard rings; trim slices, ladder, sense resistors with dummies, shift register in its own deep n-well; area row `area_cal` |
+| `make layoutcheck` | both | from the GDS alone: every LO line (met3/met4) has grounded metal beside it over its length (`layout/check_shields.py`); the comparator is enclosed by closed p+ and n-well rings and a deep n-well (`layout/check_rings.py`) |
+
+Extraction for simulation is flat (Magic's hierarchical capacitance puts negative corrections into parent cells),
+then reduced by `slate/netreduce.py`: parallel fingers become one multi-finger device (`mult`/`m`, as xschem
+writes them), couplings under 0.1 fF go to ground, capacitors between the same two nets are summed. The
+reduction is exact for the nominal circuit up to the fingers' diffusion geometry; the raw netlist stays beside
+it (`*.pex_raw.spice`). The tail array's dummies are in the schematic too (`XDUM`, count from the sizing table):
+netgen keeps shorted devices.
+
+Planted faults (`FAULTS` in `layout/top.py`, `layout/cmp.py`, `layout/cal.py`; tests draw each into a temporary
+folder): a cut quad spacing fails DRC; VSSA shorted to VSSD fails LVS; an opened output net fails LVS; a removed
+LO shield fails the shield check; a removed comparator guard ring fails the ring check.
+
 ## Benches
 
 Each bench is `benches/<name>/run.py` (with its ngspice `.control` script); `benches/tb.py` writes the bench
-elements around the DUT. Results go to `build/results/<view>/<bench>/<corner>.json`; `make spec` holds them
-against the table. Run one bench at one corner, e.g.:
+elements around the DUT. Every bench runs on the schematic netlist or, with `VIEW=extracted` (`--view
+extracted`), on the layout's extraction; results go to `build/results/<view>/<bench>/<corner>.json` and
+`make spec` holds both views against the table. Run one bench at one corner, e.g.:
 
     make dnl CORNERS=tt MC=5          # or: .venv/bin/python -m benches.rfdac_dnl.run --corners tt --mc 5
     make static CORNERS=ss FORM=full
+    make dnl CORNERS=tt VIEW=extracted     # after make layout-rfdac
 
 | bench | DUT | measures (rows) | time here, 8 cores | CI machine, 2 cores |
 |---|---|---|---|---|
@@ -110,4 +140,5 @@ Times: `make hand` ~3 s (first run also characterises, ~1 s); `make test` about 
 
 ## Packages
 
-`requirements.txt` pins numpy, scipy, sympy, pytest, spicelib and matplotlib; all are served by PyPI here.
+`requirements.txt` pins numpy, scipy, sympy, pytest, spicelib, matplotlib and klayout (its `klayout.db` reads the
+GDS for the layout checks); all are served by PyPI here.

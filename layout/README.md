@@ -12,10 +12,18 @@ the output (`build/layout/<block>/draw_<block>.tcl`).
 |---|---|
 | `geom.py` | `Rect`, `Cell` (rects on Magic layers, labels/ports, instances), Tcl writer; integer nm on the 5 nm grid |
 | `tech.py` | the sky130A rules the generators draw to (nm) |
-| `devices.py` | `mos_strip` (multi-finger MOS with contact stripes, met2 rails, gate li bars and met1 gate pins), `tap_row` |
+| `devices.py` | `mos_strip` (multi-finger MOS with contact stripes, met2 rails — whole-strip or short — gate li bars and met1 gate pins), `tap_row` |
+| `route.py` | via stacks with legal pads, wires, vertical met3 spines |
+| `compose.py` | a column of stacked strips (n-wells and taps added) joined by spines: left-edge track packing, shield spines, strips side by side |
+| `cells.py` | the switch columns (MSB column, LSB block, each with its LO driver), bias periphery, decoupling |
+| `tails.py` | the common-centroid current-source array with its dummy ring |
+| `core.py` | `rfdac_core`: switch row, bus band, T channel, array, bias, decoupling, ports |
+| `digital.py`, `digital_pnr.tcl` | `rfdac_digital`: OpenROAD place and route of the schematic's gates, DEF into Magic, deep n-well |
+| `top.py` | `rfdac`: core + digital block + the routed channel between them; planted faults |
+| `cells_cal.py`, `cmp.py`, `cal.py` | the comparator and the calibration block; planted faults |
+| `check_shields.py`, `check_rings.py` | layout checks from the GDS (KLayout): LO shields, comparator guard rings |
 | `magic.py` | batch Magic (draw, DRC `drc(full)`, extraction for LVS / with parasitic C) and netgen LVS (JSON result) |
 | `build.py` | `python -m layout.build --block <top>`: draw → DRC → extract → LVS → PEX, `report.json`, area row |
-| `<block>.py` | one module per block (`TOP`, `build()`, `FAULTS`, `AREA_ROW`); see `build.py` |
 
 ## Conventions
 - A layout cell has the **name and ports of its schematic subcircuit** (`build/netlist/<top>_lvs.spice`):
