@@ -83,6 +83,9 @@ DESIGN = {
     # <= 20 mV (charge / capacitance), and the sign-gate charge drawn at a heavy switching activity (a quarter
     # of the units every sample) may pull VCASC down by <= 20 mV on average
     "vb_kick_max": 0.015, "vcasc_kick_max": 0.020, "switch_activity": 0.25,
+    # supply decoupling: VDDA ripple per LO period from the LO drivers' charge (section 9a); the bounce bench
+    # with a bond wire on every supply pin gave a -45 dBc spur without it and -65 dBc with 25-50 pF
+    "vdda_ripple_max": 0.05,
     # comparator: input pair for offset sigma with 30 % margin; the latch adds ~25 % (assumed, checked by
     # the MC bench of the comparator issue)
     # comparator offset: input pair plus the latch pairs divided by the integration gain (first sizing used a
@@ -444,6 +447,16 @@ def analyse() -> dict:
                          "vb": {"model": "nfet_01v8", "L": 2.0, "W": rnd(max(c_vb - c_tails, 0) / k2, 1.0)},
                          "vcasc": {"model": "nfet_01v8", "L": 2.0, "W": rnd(c_vc / k2, 1.0)}}
 
+    # ---- 9a. supply decoupling: the LO drivers draw their charge in every LO period; through a bond wire
+    # (1 nH, benches/tb.py) the supply cannot deliver it within the period, so VDDA-VSSA decoupling on chip
+    # holds it (the source: ~100 pF of decoupling around the blocks, "essential", T:2072). Sized for a ripple
+    # of `vdda_ripple_max` of VDDA per LO period at full scale (tt); a MOS capacitor (gate on VDDA).
+    q_lo = pwr["tt"]["lo_fs_W"] / (corners["tt"].vdda * D["f_lo"])
+    c_dd = q_lo / (D["vdda_ripple_max"] * corners["tt"].vdda)
+    k2d = dev["tt"][ch.key("nfet_01v8", 2.0)].at_vgs(corners["tt"].vdda)["cgg_w"]
+    out["bias_decap"].update({"q_lo_period_C": q_lo, "c_vdda_needed_F": c_dd,
+                              "vdda": {"model": "nfet_01v8", "L": 2.0, "W": rnd(c_dd / k2d, 1.0)}})
+
     # ---- 9b. sign-gate switches: TG from Vcasc (PMOS does the work: its |Vgs| = Vcasc) + pull-down
     # Time constant of the sign gate through the TG: T_s / 40 (a cell must reach its current early in the
     # sample: with T_s / 10 the sine test showed -29 dBc third harmonic from slow turn-on).
@@ -539,7 +552,7 @@ def analyse() -> dict:
     a_unit = a_dev(tail["W"], tail["L"]) + 2 * a_dev(sign["W"], sign["L"]) + 4 * a_dev(quad["W"], quad["L"])
     a_cells = (n_units + 2 * (n_msb + 4)) * a_unit * D["area_overhead_core"]   # + dummy ring ~2 per cell
     a_lo = (n_msb + 1) * 2 * sum(lo_msb["tt"]["stage_scale"]) * 3.0 * D["area_overhead_core"]
-    a_decap = (out["bias_decap"]["vb"]["W"] + out["bias_decap"]["vcasc"]["W"]) * 2.6
+    a_decap = (out["bias_decap"]["vb"]["W"] + out["bias_decap"]["vcasc"]["W"] + out["bias_decap"]["vdda"]["W"]) * 2.6
     a_dig = (n_regs * 20.0 + 30 * 7.5) * D["area_overhead_digital"]    # dfxtp_1 ~20 um^2, ~30 gates
     a_sw = (n_msb + 4) * 60.0                                                # TG/pull-down + gate logic
     a_rfdac = (a_cells + a_lo + a_decap + a_dig + a_sw) * 1e-6
@@ -575,7 +588,8 @@ def analyse() -> dict:
                  "quad": {k: quad[k] for k in ("model", "W", "L")}},
         "bias": {"i_ref": i_ref, "n_ref_units": n_ref, "M5": bias["M5"], "Mp": bias["Mp"], "vcasc_target": round(vcasc, 4),
                  "vds_tail_target": round(vds_tail_target, 4)},
-        "bias_decap": {"vb": out["bias_decap"]["vb"], "vcasc": out["bias_decap"]["vcasc"]},
+        "bias_decap": {"vb": out["bias_decap"]["vb"], "vcasc": out["bias_decap"]["vcasc"],
+                       "vdda": out["bias_decap"]["vdda"]},
         "tail_array": tail_array(n_msb, w_msb, n_ref, n_units),
         "lo_driver": {"inv_min": D["inv_min"], "stage_scale": [round(s, 2) for s in lo_msb["tt"]["stage_scale"]],
                       "tf_over_tr": D["lo_tf_over_tr"]},

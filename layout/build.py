@@ -1,7 +1,7 @@
-"""Build a block's layout from the sizing table and check it: draw (Magic), DRC (full deck), extract, LVS
-(netgen against the xschem LVS netlist), parasitic extraction, and the area row.
+"""Build a block's layout from the sizing table and check it: draw (Magic), DRC (Magic's full deck, then the
+kit's KLayout deck), extract, LVS (netgen against the xschem LVS netlist), parasitic extraction, area row.
 
-    python -m layout.build --block cal [--fault NAME] [--steps draw,drc,lvs,pex] [--out DIR]
+    python -m layout.build --block cal [--fault NAME] [--steps draw,drc,kdrc,lvs,pex] [--out DIR]
 
 A block is a module `layout/<module>.py` with
     TOP = "<schematic subckt name>"      the layout cell has the same name and the same ports
@@ -40,7 +40,7 @@ BLOCKS = {  # schematic top -> module under layout/
     "rfdac_core": "layout.core",
     "rfdac": "layout.top",
 }
-STEPS = ("draw", "drc", "lvs", "pex")
+STEPS = ("draw", "drc", "kdrc", "lvs", "pex")
 
 
 def block_module(top: str):
@@ -100,6 +100,11 @@ def run(top: str, steps=STEPS, fault: str | None = None, out: Path | None = None
         errs = M.drc(top, folder)
         rep["drc"] = errs
         rep["drc_count"] = sum(errs.values())
+    if "kdrc" in steps:
+        say(f"  [layout {top}] DRC, the kit's KLayout deck ({time.time() - t0:.0f} s)")
+        kerr = M.klayout_drc(folder / f"{top}.gds", top, folder)
+        rep["klayout_drc"] = kerr
+        rep["klayout_drc_count"] = sum(kerr.values())
     if "lvs" in steps:
         say(f"  [layout {top}] extract + LVS ({time.time() - t0:.0f} s)")
         lay = M.extract(top, folder)
@@ -160,12 +165,17 @@ def main(argv=None) -> int:
     if "drc_count" in rep:
         line += f", DRC {rep['drc_count']} error(s)"
         ok &= rep["drc_count"] == 0
+    if "klayout_drc_count" in rep:
+        line += f", KLayout DRC {rep['klayout_drc_count']}"
+        ok &= rep["klayout_drc_count"] == 0
     if "lvs_match" in rep:
         line += f", LVS {'match' if rep['lvs_match'] else 'MISMATCH'} ({rep['lvs_final']})"
         ok &= rep["lvs_match"]
     print(line + f" [{rep['seconds']} s]")
     for why, n in sorted(rep.get("drc", {}).items()):
         print(f"  DRC {n:5d}  {why}")
+    for why, n in sorted(rep.get("klayout_drc", {}).items()):
+        print(f"  KLayout DRC {n:5d}  {why}")
     return 0 if ok else 1
 
 

@@ -78,7 +78,8 @@ def lo_local(lo_n: list, lo_p: list, x: int, outputs: tuple[str, str] = ("LOPM",
     shielded LO tracks, so that the inner nodes' spines run right over them and the outputs' rails reach
     their shielded tracks."""
     for d in lo_n + lo_p:
-        d.local = [n for n in d.diff if n[:2] in ("P0", "N0", "P1", "N1", "Pm", "Nm") or n in outputs]
+        d.local = [n for n in d.diff if n[:2] in ("P0", "N0", "P1", "N1", "Pm", "Nm") or n[:3] in ("ENB", "ENI")
+                   or n in outputs]
         d.local_ext = 4300                     # six spine tracks either way: the four inner nodes, the outputs
         d.x = x
 
@@ -96,7 +97,7 @@ LO_SHIELDED = ["VSSA#0", "LOP", "VSSA#1", "LON", "VSSA#2", "LOPM", "VSSA#3", "LO
 TOP_NETS = ["T", "OUTP", "OUTN", "VCASC", "SENSE", "LOP", "LON", "VDDA", "VSSA"]
 
 
-def msb_column(z: dict, name: str = "sw_msb") -> tuple[Cell, CP.Column, dict[str, Rect]]:
+def msb_column(z: dict, name: str = "sw_msb", n_vdda_decap: int = 0) -> tuple[Cell, CP.Column, dict[str, Rect]]:
     """One MSB cell's switch column (bottom-up): gate switches, LO driver, quads, sign pair, cal device.
     Ports: SEL*/CAL/CALB/LOEN leave at the bottom (from the digital block), the rest at the top."""
     w = z["architecture"]["msb_weight"]
@@ -108,6 +109,8 @@ def msb_column(z: dict, name: str = "sw_msb") -> tuple[Cell, CP.Column, dict[str
     sc = CP.Dev(_kind(g["model"]), g["W"], g["L"], [["SENSE", "T"][k % 2] for k in range(w + 1)], ["GC"] * w,
                 top=["GC"], down=["T"])
     devs = lo_order(sw_n, sw_p, lo_n, lo_p) + quads + sign + [sc]
+    if n_vdda_decap:             # part of the VDDA decoupling, right beside this column's LO driver
+        devs.append(decap_dev(z, "VDDA", n_vdda_decap))
     leave = {n: "top" for n in TOP_NETS}
     leave.update({n: "bottom" for n in ("SELP", "SELPB", "SELN", "SELNB", "CAL", "CALB", "LOEN")})
     c, col, sp = CP.column(name, devs, LO_SHIELDED, leave)
@@ -204,32 +207,43 @@ def bias_periph(z: dict, name: str = "bias_periph") -> tuple[Cell, CP.Column, di
     return CP.column(name, devs, [], leave)
 
 
-def decap_plan(z: dict, capacity: list[int]) -> list[tuple[str, int]]:
-    """Split the decoupling fingers (sizing table `bias_decap`, split as the schematic splits them) over strips
-    of the given capacities: [(gate net, fingers)] per strip, VCASC first."""
-    left = []
-    for key, gate in (("vcasc", "VCASC"), ("vb", "IREF")):
-        wf, m = split(z["bias_decap"][key]["W"])
-        left.append([gate, m])
+DECAPS = (("vcasc", "VCASC"), ("vb", "IREF"), ("vdda", "VDDA"))   # sizing-table key, gate net
+
+
+def decap_fingers(z: dict, key: str) -> tuple[float, int]:
+    """(finger width, fingers) of a decoupling capacitor: its W split as the schematic splits it."""
+    return split(z["bias_decap"][key]["W"])
+
+
+def decap_plan(z: dict, capacity: list[int], placed: dict[str, int] | None = None) -> list[tuple[str, int]]:
+    """Split the decoupling fingers over strips of the given capacities: [(gate net, fingers)] per strip, in
+    the order VCASC, IREF (VB), VDDA; `placed` = fingers already drawn elsewhere (e.g. in the switch columns)."""
+    placed = placed or {}
+    left = [[gate, decap_fingers(z, key)[1] - placed.get(gate, 0)] for key, gate in DECAPS]
     out = []
     for cap in capacity:
-        while left and left[0][1] == 0:
+        while left and left[0][1] <= 0:
             left.pop(0)
         if not left:
             break
         n = min(cap, left[0][1])
         out.append((left[0][0], n))
         left[0][1] -= n
-    if any(m for _, m in left):
+    if any(m > 0 for _, m in left):
         raise ValueError(f"decoupling does not fit: {left} fingers left over")
     return out
 
 
+def decap_dev(z: dict, gate: str, n: int) -> CP.Dev:
+    """A strip of n decoupling fingers, gate on `gate`, diffusion on VSSA."""
+    key = next(k for k, g in DECAPS if g == gate)
+    dc = z["bias_decap"][key]
+    return CP.Dev(_kind(dc["model"]), decap_fingers(z, key)[0], dc["L"], ["VSSA"] * (n + 1), [gate] * n,
+                  top=[gate], down=["VSSA"])
+
+
 def decaps(z: dict, name: str, strips: list[tuple[str, int]], leave: str = "bottom") -> tuple[Cell, CP.Column, dict[str, Rect]]:
     """MOS decoupling strips (gate net, fingers) of the sizing table's finger width and length."""
-    wf = {"VCASC": split(z["bias_decap"]["vcasc"]["W"])[0], "IREF": split(z["bias_decap"]["vb"]["W"])[0]}
-    model = {"VCASC": z["bias_decap"]["vcasc"], "IREF": z["bias_decap"]["vb"]}
-    devs = [CP.Dev(_kind(model[g]["model"]), wf[g], model[g]["L"], ["VSSA"] * (k + 1), [g] * k, top=[g],
-                   down=["VSSA"]) for g, k in strips]
+    devs = [decap_dev(z, g, k) for g, k in strips]
     nets = sorted({g for g, _ in strips}) + ["VSSA"]
     return CP.column(name, devs, [], {n: leave for n in nets})

@@ -22,13 +22,14 @@ from .geom import Cell, GeomError, R, Rect, snap
 TOP = "rfdac_core"
 AREA_ROW = None           # the area row is the whole RF-DAC's (layout/top.py)
 N_LSB, N_MSB = 4, 15
-COL_GAP = 2000
+COL_GAP = 1700            # n-wells reach 200 nm past a column: 1.3 um between neighbours' wells (nwell.2a)
 BUS_W = {"VSSA": 2000, "VDDA": 2000, "VCASC": 600, "SENSE": 600, "LOSH": 400, "LO": 400, "OUT": 3000}
 BUS_S = 400
 TRACK_P = 750             # channel track pitch (met4, 400 wide)
 X_CLEAR = 700             # met3 verticals closer than this in x must not overlap in y
 EDGE_L = 32000            # room left of the switch row (bias periphery, vertical power/VCASC runs)
 EDGE_R = 6000
+VDDA_DECAP_PER_COLUMN = 5  # VDDA decoupling fingers on top of each MSB column (level with the taller LSB block)
 
 # ports in the order of the schematic's .subckt line (xschem/generate.py CORE_PORTS)
 PORTS = (["LOP", "LON"] + [f"{p}{i}" for p in ("SELP", "SELPB", "SELN", "SELNB") for i in range(N_LSB + N_MSB)]
@@ -69,7 +70,7 @@ def build() -> Cell:
     c = Cell(TOP)
     # ---- switch row --------------------------------------------------------------------------------
     lsb_c, lsb_col, lsb_sp = cells.lsb_block(z, "sw_lsb")
-    msb_c, msb_col, msb_sp = cells.msb_column(z, "sw_msb")
+    msb_c, msb_col, msb_sp = cells.msb_column(z, "sw_msb", n_vdda_decap=VDDA_DECAP_PER_COLUMN)
     _label_column(lsb_c, lsb_sp, lsb_col)
     _label_column(msb_c, msb_sp, msb_col)
     cols = [("lsb", c.place(lsb_c, "lsb", -lsb_c.bbox().x1, -lsb_col.y1), lsb_sp, None)]
@@ -147,8 +148,10 @@ def build() -> Cell:
     pitch = round((z["bias_decap"]["vb"]["L"] + 0.28) * 1000)          # finger pitch of an L = 2 um strip
     n_left = (arr_bb.x1 - 3000 - (bias.bbox().x2 + 2000)) // pitch - 2
     n_right = (row_w + EDGE_R - 1000 - (arr_bb.x2 + 3000)) // pitch - 2
-    n_top = (row_w + EDGE_R - 2000 + EDGE_L) // pitch - 2
-    plan = cells.decap_plan(z, [n_left, n_left, n_right, n_right] + [n_top] * 8)
+    top_x1 = bias.bbox().x2 + 2000 + 4 * RT.SPINE_PITCH      # see the top decoupling's placement below
+    n_top = (row_w + EDGE_R - top_x1) // pitch - 2
+    plan = cells.decap_plan(z, [n_left, n_left, n_right, n_right] + [n_top] * 8,
+                            placed={"VDDA": N_MSB * VDDA_DECAP_PER_COLUMN})
     groups = {"L": plan[0:2], "R": plan[2:4], "T": plan[4:]}
     dec = {}
     straps_y = None
@@ -165,20 +168,24 @@ def build() -> Cell:
         else:
             top_of_side = max([arr_bb.y2] + [d[0].bbox().y2 for d in dec.values()])
             straps_y = top_of_side + 1500
-            inst = c.place(dcell, "dect", -EDGE_L + 1000 - db.x1, straps_y + 4800 - db.y1)
+            # its spines come down to the straps: keep them off the tracks of the spines that rise to the
+            # straps from the left decoupling below (4 tracks to the right of those)
+            inst = c.place(dcell, "dect", top_x1 - db.x1, straps_y + 6000 - db.y1)
         dec[side] = (inst, dsp)
     if straps_y is None:
         straps_y = max([arr_bb.y2] + [d[0].bbox().y2 for d in dec.values()]) + 1500
     # straps (met4) between the array and the top decoupling: IREF, VSSA, VCASC
-    straps = {"IREF": straps_y, "VSSA": straps_y + 1200, "VCASC": straps_y + 2400}
+    straps = {"IREF": straps_y, "VSSA": straps_y + 1200, "VCASC": straps_y + 2400, "VDDA": straps_y + 3600}
     ends = {"IREF": [bias.rect(bias_sp["IREF"])] + [arr.rect(r) for r in ta.vb],
             "VSSA": [arr.rect(r) for r in ta.vssa],
-            "VCASC": [bias.rect(bias_sp["VCASC"])]}
+            "VCASC": [bias.rect(bias_sp["VCASC"])], "VDDA": []}
     for side, (inst, dsp) in dec.items():
-        for net in ("IREF", "VCASC", "VSSA"):
+        for net in ("IREF", "VCASC", "VSSA", "VDDA"):
             if net in dsp:
                 ends[net].append(inst.rect(dsp[net]))
     for net, sy in straps.items():
+        if not ends[net]:
+            continue
         xs = [r.cx for r in ends[net]]
         RT.hwire(c, "m4", min(xs) - 245, max(xs) + 245, sy, 600)
         for r in ends[net]:
@@ -196,10 +203,13 @@ def build() -> Cell:
         RT.stack(c, r.cx, jy, "m3", "m4", tight=True)
         RT.hwire(c, "m4", runs[net] - 245, r.cx + 245, jy, 400)
         RT.stack(c, runs[net], jy, "m3", "m4", tight=True)
-        RT.vwire(c, "m3", bus[net].cy - 245, jy + 245 if net != "VSSA" else straps["VSSA"] + 245, runs[net], RT.SPINE_W)
+        top = straps[net] + 245 if net in ("VSSA", "VDDA") and ends.get(net) else jy + 245
+        RT.vwire(c, "m3", bus[net].cy - 245, top, runs[net], RT.SPINE_W)
         RT.stack(c, runs[net], bus[net].cy, "m3", "m4", tight=True)
-    RT.hwire(c, "m4", runs["VSSA"] - 245, min(r.cx for r in ends["VSSA"]), straps["VSSA"], 600)
-    RT.stack(c, runs["VSSA"], straps["VSSA"], "m3", "m4", tight=True)
+    for net in ("VSSA", "VDDA"):          # the straps reach left to their runs
+        if ends.get(net):
+            RT.hwire(c, "m4", runs[net] - 245, min(r.cx for r in ends[net]), straps[net], 600)
+            RT.stack(c, runs[net], straps[net], "m3", "m4", tight=True)
     # ---- ports ------------------------------------------------------------------------------------------
     top_y = max(i.bbox().y2 for i, _ in dec.values())
     pins: dict[str, tuple[str, Rect]] = {}

@@ -22,6 +22,8 @@ build/layout/rfdac_digital); its labels are the port rectangles (layer, rect) re
 """
 from __future__ import annotations
 
+import math
+
 import os
 import re
 import shutil
@@ -56,7 +58,7 @@ FILL_CELLS = [f"{LIB}__fill_{n}" for n in (8, 4, 2, 1)]   # no devices (decap ce
 DIE_W = 260.0
 CORE_MARGIN_X = 10.58     # die edge -> first site (23 sites of 0.46 um)
 CORE_MARGIN_Y = 10.88     # die edge -> first row (4 rows of 2.72 um)
-ROWS = 6                  # rows of 2.72 um (utilisation in pnr.json)
+ROWS = 5                  # rows of 2.72 um (utilisation in pnr.json)
 PIN_PITCH = 1.84          # top-edge outputs: 4 met2 tracks (0.46 um)
 IN_PITCH = 9.66           # bottom-edge inputs: 21 met2 tracks
 PIN_W, PIN_H = 0.28, 1.0  # met2 pin rectangle at the die edge
@@ -283,12 +285,36 @@ def _pin_xs(n: int, pitch: float, width: float) -> list[float]:
     return [round(x0 + i * pitch, 3) for i in range(n)]
 
 
+PIN_LEFT = 2.0            # leftmost output pin, from the core area's left edge
+
+
+def pin_plan() -> tuple[list[float], float]:
+    """Top-edge pin x (um) for TOP_PINS and the x at which rfdac_core must sit in the same frame: each output
+    as close as it can be to its input's foot at the analog core's bottom edge (rfdac_core's ports there), in
+    TOP_PINS order at PIN_PITCH at least, on the met2 track grid. The channel between the blocks then has short
+    nets, and few tracks."""
+    from . import core
+    feet = {lb.text: lb.rect.cx / 1000 for lb in core.build().labels if lb.port is not None and lb.text in TOP_PINS}
+    missing = [p for p in TOP_PINS if p not in feet]
+    if missing:
+        raise DigitalError(f"rfdac_core has no foot for {missing[:4]}")
+    core_x = CORE_MARGIN_X + PIN_LEFT - min(feet.values())
+    xs, prev = [], -1e9
+    for p in TOP_PINS:
+        x = max(feet[p] + core_x, prev + PIN_PITCH)
+        x = 0.23 + math.ceil(round((x - 0.23) / 0.46, 6)) * 0.46
+        xs.append(round(x, 3))
+        prev = x
+    return xs, core_x
+
+
 def floorplan() -> dict:
+    top_x, core_x = pin_plan()
+    die_w = max(DIE_W, 0.46 * math.ceil((top_x[-1] + PIN_LEFT + CORE_MARGIN_X) / 0.46))
     die_h = round(2 * CORE_MARGIN_Y + ROWS * 2.72, 3)
-    core = (CORE_MARGIN_X, CORE_MARGIN_Y, round(DIE_W - CORE_MARGIN_X, 3), round(CORE_MARGIN_Y + ROWS * 2.72, 3))
-    return {"die": (0.0, 0.0, DIE_W, die_h), "core": core,
-            "top_x": _pin_xs(len(TOP_PINS), PIN_PITCH, DIE_W),
-            "bot_x": _pin_xs(len(INPUTS), IN_PITCH, DIE_W)}
+    core = (CORE_MARGIN_X, CORE_MARGIN_Y, round(die_w - CORE_MARGIN_X, 3), round(CORE_MARGIN_Y + ROWS * 2.72, 3))
+    return {"die": (0.0, 0.0, round(die_w, 3), die_h), "core": core, "top_x": top_x, "core_x_um": core_x,
+            "bot_x": _pin_xs(len(INPUTS), IN_PITCH, die_w)}
 
 
 def run_openroad(vfile: Path, folder: Path, fp: dict) -> Path:
@@ -491,7 +517,7 @@ def build(folder: Path | None = None) -> Cell:
         "cells_tap": sum(1 for c in comps.values() if c == TAP_CELL),
         "cells_fill": sum(1 for c in comps.values() if c in FILL_CELLS),
         "cell_counts": dict(sorted(counts.items())), "times": times,
-        "utilisation": _utilisation(gates, fp), "top_pins": TOP_PINS,
+        "utilisation": _utilisation(gates, fp), "top_pins": TOP_PINS, "core_x_um": fp["core_x_um"],
     })
     return cell
 

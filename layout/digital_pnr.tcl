@@ -57,6 +57,9 @@ odb::dbObstruction_create $block $m1 [expr {int($cx2*$dbu)}] [expr {int($cy1*$db
 # ---- placement (wirelength driven; no timing-driven or routability-driven resizing)
 set_routing_layers -signal met1-met4
 global_placement -density 0.5 -pad_left 1 -pad_right 1
+# one free site on each side of every cell: abutted cells of some pairs leave 5 nm implant notches
+# (nsdm.1/psdm.1 in the kit's KLayout deck)
+set_placement_padding -global -left 1 -right 1
 detailed_placement
 optimize_mirroring
 check_placement -verbose

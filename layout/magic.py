@@ -90,6 +90,23 @@ close $fb
     return out
 
 
+def klayout_drc(gds: Path, top: str, folder: Path) -> dict[str, int]:
+    """The kit's KLayout deck (sky130A_mr.drc: front end, back end, off-grid) on the GDS: {rule: count}."""
+    _need("klayout")
+    deck = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    report = folder / f"kdrc_{top}.lyrdb"
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=3600)
+    (folder / f"kdrc_{top}.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not report.is_file():
+        raise LayoutError(f"KLayout DRC of {top} failed (exit {p.returncode}, see {folder / f'kdrc_{top}.log'})")
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase()
+    db.load(str(report))
+    return {c.name(): c.num_items() for c in db.each_category() if c.num_items()}
+
+
 def extract(cell: str, folder: Path, pex: bool = False) -> Path:
     """Extract `cell`: the LVS netlist <cell>.lvs.spice (hierarchical, no parasitics), or with pex the flat
     netlist with parasitic capacitance <cell>.pex.spice. The parasitic netlist is flat: Magic's hierarchical

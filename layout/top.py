@@ -9,6 +9,8 @@ track must lie below the second's (vertical constraint), so a track only takes n
 """
 from __future__ import annotations
 
+from pathlib import Path
+
 from . import core as CORE
 from . import digital as DIG
 from . import route as RT
@@ -58,11 +60,14 @@ def build() -> Cell:
     dx = 0
     feet_x = {n: core_pins[n][1].cx for n in nets}
     pins_x = {n: dig_pins[n][1].cx for n in nets}
-    # centre the core's feet over the digital's pins, then try small shifts: some leave the vertical
-    # constraints cyclic (no track order exists); keep the shift that needs the fewest tracks
-    centre = snap(sum(pins_x.values()) / len(nets) - sum(feet_x.values()) / len(nets))
+    # the digital block's pins were placed under the core's feet with the core at core_x (pnr.json); try small
+    # shifts around it: some leave the vertical constraints cyclic (no track order exists); keep the shift
+    # that needs the fewest tracks
+    import json
+    pnr = json.loads((Path(dig.source_dir) / "pnr.json").read_text())
+    centre = snap(pnr["core_x_um"] * 1000)
     best = None
-    for d in range(0, 4000, 50):
+    for d in range(0, 2000, 25):
         for shift in (centre + d, centre - d):
             try:
                 tr = channel_tracks(nets, pins_x, {n: feet_x[n] + shift for n in nets})
@@ -70,7 +75,7 @@ def build() -> Cell:
                 continue
             if best is None or max(tr.values()) < max(best[1].values()):
                 best = (shift, tr)
-        if best is not None and d >= 1000:
+        if best is not None and d >= 500:
             break
     if best is None:
         raise GeomError("channel: no core offset gives acyclic vertical constraints")

@@ -289,6 +289,10 @@ def core(z: dict) -> Schematic:
     # devices with gate, drain and source on VSSA, in the schematic so that LVS compares like with like
     t = z["unit"]["tail"]
     fet(s, "XDUM", t["model"], t["W"], t["L"], "VSSA", "VSSA", "VSSA", "VSSA", z["tail_array"]["n_dummy"])
+    # VDDA-VSSA decoupling (MOS, gate on VDDA): holds the LO drivers' charge per LO period (sizing table)
+    dc = z["bias_decap"]["vdda"]
+    wf, m = split(dc["W"])
+    fet(s, "XDCVDD", dc["model"], wf, dc["L"], "VSSA", "VDDA", "VSSA", "VSSA", m)
     s.add("lo_drv.sym", {"name": "xlol"},
           {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{N_MSB}",
            "LOP": "LOP_L", "LON": "LON_L"})

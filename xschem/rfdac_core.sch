@@ -588,11 +588,16 @@ C {devices/lab_pin.sym} 3020 520 0 0 {name=l398 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2980 550 0 0 {name=l399 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3020 580 0 0 {name=l400 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3020 550 0 0 {name=l401 sig_type=std_logic lab=VSSA}
-C {lo_drv.sym} 3000 710 0 0 {name=xlol}
-C {devices/lab_pin.sym} 3120 680 0 0 {name=l402 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 3120 700 0 0 {name=l403 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2880 680 0 0 {name=l404 sig_type=std_logic lab=LOP}
-C {devices/lab_pin.sym} 2880 700 0 0 {name=l405 sig_type=std_logic lab=LON}
-C {devices/lab_pin.sym} 2880 720 0 0 {name=l406 sig_type=std_logic lab=LOEN15}
-C {devices/lab_pin.sym} 3120 720 0 0 {name=l407 sig_type=std_logic lab=LOP_L}
-C {devices/lab_pin.sym} 3120 740 0 0 {name=l408 sig_type=std_logic lab=LON_L}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 710 0 0 {name=MDCVDD L=2 W=19.943 nf=1 ad=5.78347 pd=40.466 as=5.78347 ps=40.466 nrd=0.01454 nrs=0.01454 sa=0 sb=0 sd=0 mult=174 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 680 0 0 {name=l402 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2980 710 0 0 {name=l403 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3020 740 0 0 {name=l404 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3020 710 0 0 {name=l405 sig_type=std_logic lab=VSSA}
+C {lo_drv.sym} 3000 870 0 0 {name=xlol}
+C {devices/lab_pin.sym} 3120 840 0 0 {name=l406 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3120 860 0 0 {name=l407 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2880 840 0 0 {name=l408 sig_type=std_logic lab=LOP}
+C {devices/lab_pin.sym} 2880 860 0 0 {name=l409 sig_type=std_logic lab=LON}
+C {devices/lab_pin.sym} 2880 880 0 0 {name=l410 sig_type=std_logic lab=LOEN15}
+C {devices/lab_pin.sym} 3120 880 0 0 {name=l411 sig_type=std_logic lab=LOP_L}
+C {devices/lab_pin.sym} 3120 900 0 0 {name=l412 sig_type=std_logic lab=LON_L}
