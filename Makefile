@@ -113,7 +113,11 @@ cal-loop: hand ## behavioural calibration loop on the measured pieces -> INL aft
 	@echo "== calibration loop ($(CORNERS), $(VIEW))"
 	@$(PY) -m benches.cal_loop.run --corners $(CORNERS) $(VIEWARG)
 
-benches: static dnl fft bounce cmp cal cal-loop ## all benches
+sim-benches: static dnl fft bounce cmp cal ## every simulation bench (they run side by side under make -j)
+
+benches: ## all benches, then the calibration loop on their results
+	@$(MAKE) --no-print-directory sim-benches
+	@$(MAKE) --no-print-directory cal-loop
 
 # ---- benches --------------------------------------------------------------------------------------
 unit-dc: hand-check netlist ## bench: Sooch bias + unit cells at DC, nominal and fixed-seed MC, all corners
@@ -132,17 +136,30 @@ spec-strict: $(STAMP) ## spec check with no pending cells (sign-off form: MISSIN
 	@$(PY) -m spec.check
 
 # ---- top level ------------------------------------------------------------------------------------
-signoff: ## main job: every bench in its full form at tt/ss/ff with MC, the layouts and their checks, every bench again on the extracted netlists, the strict spec check
-	@$(MAKE) --no-print-directory FORM=full design-checks benches
-	@$(MAKE) --no-print-directory FORM=full post-layout
+# Phases of the top-level jobs; within a phase the jobs run side by side (make -j$(JOBS) and parallel sub-makes):
+# 1. schematic benches and the layouts; 2. the post-layout benches, the schematic calibration loop, the
+# bounce-spur fault and pytest; 3. the post-layout calibration loop and the specification check.
+JOBS ?= 4
+define PARALLEL
+rc=0; pids=""; for t in $(1); do $(MAKE) --no-print-directory $$t & pids="$$pids $$!"; done; \
+for p in $$pids; do wait $$p || rc=1; done; exit $$rc
+endef
+
+signoff: tools ## main job: every bench (full forms, tt/ss/ff, 30-seed MC), the layouts with DRC/LVS/PEX and their checks, every bench again on the extracted netlists, the strict spec check
+	@$(MAKE) --no-print-directory -j$(JOBS) FORM=full design-checks sim-benches layout
+	@$(call PARALLEL,"-j$(JOBS) FORM=full VIEW=extracted static dnl bounce fft" "FORM=full cmp-extracted" "cal-loop" "fault-bounce")
+	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
 	@echo "== specification (strict)"
 	@$(MAKE) --no-print-directory spec-strict
 
-test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, layouts (DRC/LVS/PEX/checks), post-layout short benches, spec check, pytest
-	@$(MAKE) --no-print-directory FORM=short design-checks benches
-	@$(MAKE) --no-print-directory FORM=short post-layout
+test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, layouts (DRC/LVS/PEX/checks), post-layout short benches, planted faults, spec check, pytest
+	@$(MAKE) --no-print-directory -j$(JOBS) FORM=short design-checks sim-benches layout
+	@$(call PARALLEL,"-j$(JOBS) FORM=short VIEW=extracted static dnl bounce" "FORM=short cmp-extracted" "cal-loop" "fault-bounce" "pytest")
+	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
 	@echo "== specification (CI form: cells in spec/pending.toml may be PENDING)"
 	@$(MAKE) --no-print-directory spec
+
+pytest: $(STAMP) ## the test suite (uses what the benches and layouts built; builds what it lacks)
 	@echo "== pytest"
 	@rc=0; $(PY) -m pytest -q tests || rc=$$?; \
 	 if [ $$rc -eq 5 ]; then echo "error: pytest collected no tests"; exit 1; fi; exit $$rc
@@ -170,11 +187,10 @@ layoutcheck-rings: layout-cal ## layout check: the comparator inside a closed p+
 	@$(PY) -m layout.check_rings $(BUILD)/layout/cal/cal.gds --top cal
 
 pex-cmp: layout-cal ## bench: comparator after extraction (parasitic C), CORNERS, MC: cmp rows, view extracted
-	@echo "== bench cmp, extracted ($(CORNERS), MC $(if $(MC),$(MC),30))"
-	@$(PY) -m benches.cmp.run --view extracted --corners $(CORNERS) $(if $(MC),--mc $(MC))
+	@$(MAKE) --no-print-directory cmp-extracted
 
 # ---- layout: RF-DAC (issue 6) and the layout checks ---------------------------------------------------
-.PHONY: layout-rfdac layoutcheck layout post-layout
+.PHONY: layout-rfdac layoutcheck layout post-layout cmp-extracted fault-bounce pytest sim-benches
 layout-rfdac: layout-digital ## RF-DAC whole: analog core + digital block, full DRC, LVS, PEX, area row (~2.5 min)
 	@echo "== layout rfdac (core + digital)"
 	@$(PY) -m layout.build --block rfdac
@@ -187,5 +203,13 @@ layout: layout-rfdac layout-cal layoutcheck ## every layout: DRC, LVS, extractio
 
 post-layout: layout ## every bench with a spec row on the extracted netlists (FORM, CORNERS, MC; fft in the full form)
 	@$(MAKE) --no-print-directory VIEW=extracted static dnl bounce $(if $(filter full,$(FORM)),fft)
-	@$(MAKE) --no-print-directory pex-cmp
+	@$(MAKE) --no-print-directory cmp-extracted
 	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
+
+cmp-extracted: $(STAMP) ## bench: the comparator rows on the extracted cmp_strongarm (needs make layout-cal)
+	@echo "== bench cmp, extracted ($(CORNERS), MC $(if $(MC),$(MC),30))"
+	@$(PY) -m benches.cmp.run --view extracted --corners $(CORNERS) $(if $(MC),--mc $(MC))
+
+fault-bounce: $(STAMP) ## planted fault: VSSA shorted to VSSD in the layout must fail the bounce-spur row (needs make layout-rfdac)
+	@echo "== planted fault: VSSA-VSSD short, bounce spur (tt)"
+	@$(PY) -m layout.fault_bounce
