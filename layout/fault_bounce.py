@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+from pathlib import Path
 
 from slate import ngspice, spec as sp
 from slate.paths import BUILD
@@ -19,6 +20,30 @@ from slate.paths import BUILD
 from . import build as B
 
 FAULT = "vssa_vssd_short"
+
+
+def _repin(pex: Path) -> Path:
+    """With the grounds shorted, the extraction has one ground pin where the schematic has two (VSSA, VSSD):
+    name the missing one again and tie it to the merged net (that tie is the layout's short itself), so that
+    the bench's instance line, written for the schematic's pins, still fits."""
+    from slate.netlist import NETLIST_DIR, subckt_ports
+    text = pex.read_text()
+    want = subckt_ports((NETLIST_DIR / "rfdac.spice").read_text(), "rfdac")
+    have = subckt_ports(text, "rfdac")
+    missing = [p for p in want if p not in have]
+    if not set(missing) <= {"VSSA", "VSSD"} or len(missing) != 1:
+        raise SystemExit(f"error: the faulted extraction lacks pins {missing}, not one of the two grounds")
+    m = missing[0]
+    keep = "VSSA" if m == "VSSD" else "VSSD"
+    start = text.index(".subckt rfdac ")
+    end = text.index("\n", start)
+    while text[end + 1:end + 2] == "+":
+        end = text.index("\n", end + 1)
+    head = ".subckt rfdac " + " ".join(want)
+    text = text[:start] + head + f"\nVfault_{m} {m} {keep} 0" + text[end:]
+    out = pex.with_name("rfdac.fault.spice")
+    out.write_text(text)
+    return out
 
 
 def main(argv=None) -> int:
@@ -33,10 +58,11 @@ def main(argv=None) -> int:
         return 2
     folder = BUILD / "layout_faults" / FAULT
     rep = B.run("rfdac", steps=("draw", "pex"), fault=FAULT, out=folder)
+    net = _repin(folder / "rfdac.pex.spice")
     from benches.rfdac_bounce import run as bounce
     try:
         res = bounce.measure([a.corner], root=BUILD / "layout_faults" / "results", view="extracted",
-                             netlist=folder / "rfdac.pex.spice", psrr=False)[a.corner]
+                             netlist=net, psrr=False, tag=f"_fault_{FAULT}")[a.corner]
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

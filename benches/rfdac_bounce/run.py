@@ -43,8 +43,9 @@ def spur(d: Path, f_lo: float) -> dict:
 
 
 def measure(corners: list[str], root: Path = RESULTS, view: str = "schematic", netlist: Path | None = None,
-            psrr: bool = True) -> dict:
-    """psrr=False skips the VDDA (analog PSRR) run, which no spec row reads (the extracted short form)."""
+            psrr: bool = True, tag: str = "") -> dict:
+    """psrr=False skips the VDDA (analog PSRR) run, which no spec row reads (the extracted short form); `tag`
+    names the runs apart (a planted-fault netlist runs beside the real one)."""
     spec = sp.load()
     z = sizing.params()
     runs = []
@@ -56,14 +57,14 @@ def measure(corners: list[str], root: Path = RESULTS, view: str = "schematic", n
                       bounce=tb.Bounce(("VDDA",), BOUNCE_AMP, BOUNCE_F))
         if netlist is not None:                      # a planted-fault copy of the netlist
             dig = dig.replace(str(tb.bench.dut_netlist("rfdac", view)), str(netlist))
-        runs.append(ngspice.Run(f"rfdac_bounce/{view}/{c}/digital", dig, cn))
+        runs.append(ngspice.Run(f"rfdac_bounce/{view}{tag}/{c}/digital", dig, cn))
         if psrr:
-            runs.append(ngspice.Run(f"rfdac_bounce/{view}/{c}/analog", ana, cn))
+            runs.append(ngspice.Run(f"rfdac_bounce/{view}{tag}/{c}/analog", ana, cn))
     dirs = ngspice.run_many(runs, BUILD / "sim", "rfdac_bounce")
     out = {}
     for c in corners:
-        d = spur(dirs[f"rfdac_bounce/{view}/{c}/digital"], z["timing_f_lo"])
-        a = spur(dirs[f"rfdac_bounce/{view}/{c}/analog"], z["timing_f_lo"]) if psrr else None
+        d = spur(dirs[f"rfdac_bounce/{view}{tag}/{c}/digital"], z["timing_f_lo"])
+        a = spur(dirs[f"rfdac_bounce/{view}{tag}/{c}/analog"], z["timing_f_lo"]) if psrr else None
         extra = {"digital": d, "analog_psrr": a, "bounce": {"amp_V": BOUNCE_AMP, "freq_Hz": BOUNCE_F,
                                                             "bond_wire": tb.BondWire().__dict__}}
         out[c] = {"file": results.write("rfdac_bounce", view, c, "short", {"bounce_spur": {"value": d["spur_dBc"]}},
