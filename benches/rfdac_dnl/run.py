@@ -6,10 +6,10 @@ code loop, DNL/INL/amplitude range, LO leakage, and the carry codes at transisto
 
 DUT: `rfdac_core` (the analog core of the xschem netlist; digital outputs emulated, see benches/tb.py).
 
-1. Nominal, per corner: each cell's complex weight is measured at transistor level (SIGN = 0, output
-   fundamental X at f_LO): a binary cell's from the code that turns it on alone (w = X(2^b) - X(0)), MSB
-   cell k's from the thermometer step that turns it on (w = X(16(k+1)) - X(16k)). The carry codes and full
-   scale also run at SIGN = 1: wanted = (X0 - X1)/2, LO leakage = (X0 + X1)/2. Its gain per unit of current is
+1. Nominal, per corner, both signs (X0, X1: output fundamentals at f_LO): wanted = (X0 - X1)/2, LO leakage =
+   (X0 + X1)/2. Each cell's complex weight is measured at transistor level: a binary cell's from the code
+   that turns it on alone (w = W(2^b) - W(0)), MSB cell k's from the thermometer step that turns it on
+   (w = W(16(k+1)) - W(16k)), W = wanted. Its gain per unit of current is
    k_i = w_i / I_i, with I_i its DC tail current at full scale (operating point). In the layout every cell has
    its own wiring, so k_i is per cell, not per group.
 2. Behavioural loop: A(code) = |sum of the weights of the cells that code enables|; end-point LSB =
@@ -44,11 +44,13 @@ from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 
 HERE = REPO / "benches" / "rfdac_dnl"
 T_MEAS = (1e-9, 4e-9)
-# codes run at nominal: 0, each binary bit alone, every thermometer step (16 k) at SIGN = 0 (the weights);
-# the carry codes, 15 and 240 (the group gains) and full scale at both signs
+# codes run at nominal, both signs: 0, each binary bit alone, every thermometer step (16 k) (the weights), the
+# carry codes, 15 and 240 (the group gains) and full scale. Both signs everywhere: a weight taken from one sign
+# carries the LO feed-through of the driver it turns on (the LSB cells' shared driver: after extraction a
+# quarter of an LSB, which turned the 1-LSB cell's weight by 30 degrees); (X0 - X1) / 2 cancels it.
 WEIGHT_CODES = (0, 1, 2, 4, 8) + tuple(16 * k for k in range(1, 16))
-BOTH_SIGNS = (15, 16, 127, 128, 240, 255)
-NOMINAL_RUNS = sorted({(k, 0) for k in WEIGHT_CODES + BOTH_SIGNS} | {(k, 1) for k in BOTH_SIGNS})
+BOTH_SIGNS = tuple(sorted(set(WEIGHT_CODES) | {15, 16, 127, 128, 240, 255}))
+NOMINAL_RUNS = sorted({(k, s) for k in BOTH_SIGNS for s in (0, 1)})
 DESIGN_RESULTS = BUILD / "design_checks"
 
 
@@ -147,7 +149,7 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                for k in BOTH_SIGNS}
         k_lsb = nom[15]["want"] / nom[15]["i"][lsb_mask].sum()
         k_msb = nom[240]["want"] / nom[240]["i"][~lsb_mask].sum()
-        w_nom = cell_weights({k: x[(k, 0)] for k in WEIGHT_CODES})
+        w_nom = cell_weights({k: nom[k]["want"] for k in WEIGHT_CODES})
         i_nom = nom[255]["i"]
         kvec = w_nom / i_nom
         ln = loop(w_nom)
