@@ -4,7 +4,7 @@ and per MSB cell a 4-bit trim register, a 16:1 selector and the VT decoupling ca
 from the schematic generator (layout.cells_cal.schematic_devices: analysis/sizing.json through
 xschem/generate.py); nothing is typed twice.
 
-Floorplan (y up; about 208 x 64 um):
+Floorplan (y up; about 208 x 62 um at the present sizes):
 
   +-- slice 0 --+-- slice 1 --+ ... +-- slice 14 --+-----------------------------------+
   | VT decap    | VT decap    |     | VT decap     | logic, crossbar  | reference cell |
@@ -27,6 +27,15 @@ The trim ladder's 15 stripes (res_high_po_0p35) lie between the bus lines at the
 drops straight onto its line; the sense resistors (res_high_po_1p41) are one row with dummies at both ends
 (uncontacted stripes of the same resistor poly: Magic extracts no device from a stripe without contacts). The
 comparator's INP/INN are reached on met4 over its rings onto its own input tracks; its Q line on met4.
+
+Every position that depends on a device size is derived from it (`floorplan()` and the analog functions):
+the tree's level pitch from the switch width, the bus height from the tree and the ladder sink, the VT and
+filter capacitors' finger plans (rows of equal fingers no taller than latch-up allows between their tap rows,
+`finger_plan`), the filter above the comparator's actual extent, the reference cell above the filter, the
+crossbar above the ladder mirror, the GR/REF lines above the logic, the comparator's input lines at free
+heights. build() ends with a self-check (`Groups`): the device, tap, resistor and well shapes of different
+parts of the floorplan must keep the rules' spacings, else GeometryError names the two parts, instead of
+drawing an illegal layout.
 """
 from __future__ import annotations
 
@@ -62,12 +71,104 @@ Q_AT = [2735] + TR_Q[1:]
 TR_LINK = 1475             # the serial input's met3/met4 stack (a slot no slice track uses)
 Y_LINK = 2560              # row-local height of the slice-to-slice link (met2)
 # selector tree
-ISL = 1380                 # level-0 island pitch
-MUX_PITCH = 1900           # row pitch of the tree levels
-Y_L0 = 20800               # level 0 (nearest the bus) diffusion bottom
-BUS_PITCH = 560          # also the trim ladder's stripe pitch (0.35 um + 0.21 um spacing)
+ISL = 1380                 # level-0 island pitch (an island: two L = 0.15 um fingers, 1110 nm, + diffusion spacing)
+MUX_PITCH_MIN = 1900       # minimum row pitch of the tree levels (see mux_pitch)
+BUS_PITCH_MIN = 560        # also the trim ladder's stripe pitch (0.35 um + 0.21 um spacing)
 RING_GAP = 400             # register rows to the n-well ring
-VB_TAP_X = 3005 + 185      # (right of the slices) where VB leaves the bus line for the ladder sinks
+Y_PTAP = 4 * ROW_H + RING_GAP + K.NW_RING_W + 400     # the selector's p-tap row (VSSA) above the band's ring
+LU_H_MAX = 27500           # tallest MOS-capacitor finger between its two tap rows (LU.2: every point of the
+                           # diffusion < 15 um from a p-tap; the farthest lies (W + 1.6 um) / 2 from one)
+
+
+class GeometryError(ValueError):
+    """The generator would draw overlapping or too-close devices (raised by the self-check in build())."""
+
+
+# device layer classes the self-check compares between groups, and the spacing each pair needs (nm): the
+# rules of sky130A that separate unrelated devices (difftap.3, poly.4/.2, poly.9, nwell.2/difftap.8,
+# nwell.7 / dnwell.3); 0: must not overlap
+CLASSES = {"diff": ("ndiff", "pdiff", "psd", "nsd", "ndc", "pdc", "psc", "nsc"), "poly": ("poly", "pc"),
+           "res": ("xhrpoly", "xpc"), "nwell": ("nwell",), "dnwell": ("dnwell",)}
+SPACING = {("diff", "diff"): T.DIFF_S, ("diff", "poly"): T.POLY_DIFF_S, ("poly", "poly"): T.POLY_S,
+           ("diff", "res"): K.RES_DIFF_S, ("poly", "res"): K.RES_DIFF_S, ("res", "res"): K.RES_DIFF_S,
+           ("diff", "nwell"): T.NWELL_S_NDIFF, ("nwell", "nwell"): T.NWELL_S, ("dnwell", "nwell"): K.DNW_NWELL_S,
+           ("dnwell", "dnwell"): 6300, ("diff", "dnwell"): 0, ("dnwell", "poly"): 0, ("dnwell", "res"): 0,
+           ("nwell", "res"): 0}
+_CLASS_OF = {layer: k for k, v in CLASSES.items() for layer in v}
+
+
+def _dist(a: Rect, b: Rect) -> float:
+    dx = max(0, a.x1 - b.x2, b.x1 - a.x2)
+    dy = max(0, a.y1 - b.y2, b.y1 - a.y2)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+class Groups:
+    """Which part of the floorplan each drawn shape belongs to (`mark(name)` starts a part; None: wiring,
+    not checked), and the self-check that no two parts' devices, taps, resistors or wells come closer than
+    the rules allow. A part is drawn as one unit with its own spacing; two parts never share a device layer
+    shape, so any conflict between them means the floorplan no longer fits the device sizes."""
+
+    def __init__(self, cell: Cell):
+        self.cell = cell
+        self.marks: list[tuple[int, str | None]] = [(0, None)]
+        self.extra: dict[str, list[tuple[str, Rect]]] = {}
+
+    def mark(self, name: str | None):
+        self.marks.append((len(self.cell.rects), name))
+
+    def add_inst(self, name: str, inst):
+        self.extra.setdefault(name, []).extend((layer, inst.rect(r)) for layer, r in inst.cell.rects)
+
+    def shapes(self) -> dict[str, dict[str, list[Rect]]]:
+        out: dict[str, dict[str, list[Rect]]] = {}
+        bounds = self.marks + [(len(self.cell.rects), None)]
+        for (i0, name), (i1, _) in zip(bounds, bounds[1:]):
+            if name is None:
+                continue
+            for layer, r in self.cell.rects[i0:i1]:
+                if layer in _CLASS_OF:
+                    out.setdefault(name, {}).setdefault(_CLASS_OF[layer], []).append(r)
+        for name, lst in self.extra.items():
+            for layer, r in lst:
+                if layer in _CLASS_OF:
+                    out.setdefault(name, {}).setdefault(_CLASS_OF[layer], []).append(r)
+        return out
+
+    def check(self) -> list[str]:
+        """Conflicts between parts, as messages (empty: none)."""
+        sh = self.shapes()
+
+        def bb(rs):
+            b = rs[0]
+            for r in rs[1:]:
+                b = b.union(r)
+            return b
+        bbs = {g: {k: bb(v) for k, v in d.items()} for g, d in sh.items()}
+        names = sorted(sh)
+        out = []
+        for i, ga in enumerate(names):
+            for gb in names[i + 1:]:
+                for (ka, kb), sp in SPACING.items():
+                    for ka_, kb_ in {(ka, kb), (kb, ka)}:
+                        if ka_ not in bbs[ga] or kb_ not in bbs[gb]:
+                            continue
+                        if not (bbs[ga][ka_].overlaps(bbs[gb][kb_]) or _dist(bbs[ga][ka_], bbs[gb][kb_]) < sp):
+                            continue
+                        for ra in sh[ga][ka_]:
+                            if not (ra.overlaps(bbs[gb][kb_]) or _dist(ra, bbs[gb][kb_]) < sp):
+                                continue
+                            hit = next((rb for rb in sh[gb][kb_] if ra.overlaps(rb) or _dist(ra, rb) < sp), None)
+                            if hit is not None:
+                                out.append(f"{ga} ({ka_} {_um(ra)}) and {gb} ({kb_} {_um(hit)}): "
+                                           f"{'overlap' if ra.overlaps(hit) else f'{_dist(ra, hit):.0f} nm apart'}"
+                                           f", need {sp} nm")
+                                break
+        return out
+
+
+def _um(r: Rect) -> str:
+    return f"({r.x1 / 1000:.3f}, {r.y1 / 1000:.3f})-({r.x2 / 1000:.3f}, {r.y2 / 1000:.3f}) um"
 
 
 def rowinfo(r: int) -> tuple[int, str]:
@@ -169,18 +270,25 @@ def mux_x(b: int, t: int) -> int:
     return centre - 555
 
 
-def mux_y(b: int) -> int:
-    return Y_L0 - MUX_PITCH * b
+def mux_pitch(w: int) -> int:
+    """Row pitch of the tree levels for switch width w: below a level's diffusion lie its QN_b li line
+    (y - 360), its Q_b poly line (y - 810, poly.2 to the next level's gate ends) and the output jog (met1,
+    y - 1225, met1.2 to the next level's contact pads at its diffusion top)."""
+    return max(MUX_PITCH_MIN, w + 1480)
 
 
-def selector(c: Cell, F, k: int, sx: int, taps_line: dict, bus_y: list[int], y_track_from: dict):
+def mux_y(b: int, pl: dict) -> int:
+    return pl["y_l0"] - pl["mux_pitch"] * b
+
+
+def selector(c: Cell, F, k: int, sx: int, taps_line: dict, bus_y: list[int], y_track_from: dict, pl: dict):
     """Slice k's 16:1 tree. Level b islands: [in_a | QN_b | out | Q_b | in_c]; QN_b fingers contacted on an li
     line below the row, Q_b fingers on a poly line below that; middles go down to the next level with a met1
     jog; level-0 inputs go up to the tap bus; the output (VT) goes to met3 at TR_VT."""
     w, l = F["w"], F["l"]
     vt_y = None
     for b in range(N_BITS):
-        y = mux_y(b)
+        y = mux_y(b, pl)
         h1, h2 = y - 360, y - 810
         n_isl = 8 >> b
         for t in range(n_isl):
@@ -202,9 +310,9 @@ def selector(c: Cell, F, k: int, sx: int, taps_line: dict, bus_y: list[int], y_t
                 yj = y - 1225
                 c.box("m1", xm - 115, yj - 115, xm + 115, y + 10)
                 c.box("m1", min(xm, xin) - 115, yj - 115, max(xm, xin) + 115, yj + 115)
-                c.box("m1", xin - 115, mux_y(b + 1) + 410, xin + 115, yj + 115)
+                c.box("m1", xin - 115, mux_y(b + 1, pl) + 410, xin + 115, yj + 115)
             else:
-                vt_y = y - 1225 + MUX_PITCH            # between level 3 and level 2
+                vt_y = y - 1225 + pl["mux_pitch"]           # between level 3 and level 2
                 c.box("m1", xm - 115, y + 410, xm + 115, vt_y + 115)
                 K.via1(c, xm, vt_y, horiz=True)
                 c.box("m2", xm, vt_y - 130, sx + TR_VT + 185, vt_y + 130)
@@ -231,24 +339,98 @@ def selector(c: Cell, F, k: int, sx: int, taps_line: dict, bus_y: list[int], y_t
     return vt_y
 
 
-def decap(c: Cell, sx: int, y0: int, w: int, l: int, n_f: int, net: str) -> dict:
-    """The VT decoupling NMOS of one slice: n_f fingers (gate `net`), source/drain VSSA, a poly bar with a gate
-    contact below, p+ tap rows below and above (latch-up: every point within 15 um of a tap)."""
+def finger_plan(w_total: int, l: int, width: int, rows_max: int = 4) -> tuple[int, list[int]]:
+    """(fingers per row, finger width of each row) for a MOS capacitor of total width w_total and length l in
+    a column `width` wide: each row one chain of equal fingers, rows within 5 nm of each other in height,
+    every finger at most LU_H_MAX tall (tap rows above and below every row); fewest rows first, then the
+    most fingers per row that fit. (netgen adds the widths of parallel fingers.) Raises if no plan exists."""
+    if K.chain_x(0, [l])[2] > width:
+        raise ValueError(f"cal layout: a MOS capacitor finger of L {l} nm does not fit in {width} nm")
+    nf_max = 1
+    while K.chain_x(0, [l] * (nf_max + 1))[2] <= width:
+        nf_max += 1
+    for rows in range(1, rows_max + 1):
+        for nf in range(nf_max, 0, -1):
+            if w_total % (5 * nf):
+                continue
+            units = w_total // nf // 5                    # one row-set's height in 5 nm units
+            ws = [5 * (units // rows + (1 if r < units % rows else 0)) for r in range(rows)]
+            if max(ws) <= LU_H_MAX and min(ws) >= 420:
+                return nf, ws
+    raise ValueError(f"cal layout: no finger plan for a MOS capacitor W {w_total} nm L {l} nm in {width} nm "
+                     f"(<= {LU_H_MAX} nm per finger, <= {rows_max} rows)")
+
+
+DEC_TAP_GAP = 900          # decap row: tap row top to diffusion (the gate bar and its contact lie between)
+DEC_TOP_GAP = 300          # decap row: diffusion top to the next tap row
+
+
+def decap(c: Cell, sx: int, y_tap0: int, ws: list[int], l: int, n_f: int, net: str, x_tr: int) -> dict:
+    """The VT decoupling NMOS of one slice: rows of n_f fingers of width ws[r] (gate `net`), source/drain VSSA, each
+    row on a poly bar with a gate contact at x_tr (li -> met3), between p+ tap rows (latch-up: every point
+    within 15 um of a tap). y_tap0: the bottom tap row. Returns the chains, the bars' y, the tap rows' y."""
     cw = K.chain_x(0, [l] * n_f)[2]
     x0 = sx + (SW - cw) // 2
-    ybar = y0 - T.PC_DIFF_S - T.LICON // 2 - 200
-    ch = K.chain(c, x0, y0, "nfet", w, ["VSSA"] * (n_f + 1), [(net, l)] * n_f, ext_bot=y0 - ybar + 165)
-    c.box("poly", ch.gx[0] - l // 2, ybar - 165, ch.gx[-1] + l // 2, ybar + 165)
-    return {"chain": ch, "ybar": ybar, "x0": x0, "x1": x0 + cw}
+    out = {"chains": [], "ybar": [], "taps": [y_tap0], "x0": x0, "x1": x0 + cw}
+    y_t = y_tap0
+    for w in ws:
+        y0 = y_t + 290 + DEC_TAP_GAP
+        ybar = y0 - T.PC_DIFF_S - T.LICON // 2 - 200
+        ch = K.chain(c, x0, y0, "nfet", w, ["VSSA"] * (n_f + 1), [(net, l)] * n_f, ext_bot=y0 - ybar + 165)
+        bx1 = min(ch.gx[0] - l // 2, x_tr - 200)
+        bx2 = max(ch.gx[-1] + l // 2, x_tr + 200)
+        c.box("poly", bx1, ybar - 165, bx2, ybar + 165)
+        K.polycon(c, x_tr, ybar, horiz=True)
+        K.stack(c, x_tr, ybar, "li", "m3", horiz=False)
+        y_t = y0 + w + DEC_TOP_GAP
+        for pad in ch.m1:                     # sources/drains up to the tap row above
+            c.box("m1", pad.x1, pad.y2 - 10, pad.x2, y_t + 100)
+        out["chains"].append(ch)
+        out["ybar"].append(ybar)
+        out["taps"].append(y_t)
+    return out
+
+
+def floorplan(devs) -> dict:
+    """The heights and pitches that depend on device sizes (nm), worked out before anything is drawn:
+    the analog column left of the comparator stacks sense resistors, the ladder sink, the tap bus (whose
+    height also sets the selector tree's), the ladder mirror, the crossbar and the logic; the slices stack
+    the tree, the bus and the VT capacitors."""
+    pl: dict = {}
+    mx = devs["XMMX0_0_0"]
+    isl = K.chain_x(0, [mx.l, mx.l])[2]
+    if isl + T.DIFF_S > ISL:
+        raise ValueError(f"cal layout: a selector island with L {mx.l} nm is {isl} nm wide, more than the "
+                         f"{ISL - T.DIFF_S} nm the slice ({SW} nm, 8 islands) leaves")
+    pl["mux_pitch"] = mux_pitch(mx.w)
+    # sense resistors (bottom of the analog column); the ladder sink above them, below the bus
+    pl["y_r0"] = 2700
+    pl["res_top"] = pl["y_r0"] + max(devs[n].l for n in ("XRA", "XRB", "XRIP", "XRIN")) - K.RES_L_EXTRA \
+        + K.RES_HEAD
+    sa = devs["XMLSA"]
+    pl["y_s0"] = max(pl["res_top"] + 800, Y_PTAP + 1480)
+    pl["y_sb"] = pl["y_s0"] + sa.w + 475                     # the sink's gate bar
+    # level 0 of the tree: above the tree's three lower levels, and the bus clear of the sink's gate bar
+    pl["y_l0"] = max(Y_PTAP + 290 + 1290 + 3 * pl["mux_pitch"], pl["y_sb"] + 165 + 800 - mx.w - 500)
+    lw = devs["XRL0"].w
+    pl["bus_pitch"] = max(BUS_PITCH_MIN, lw + 210)
+    pl["bus_y"] = [pl["y_l0"] + mx.w + 500 + pl["bus_pitch"] * i for i in range(16)]
+    # sink chain contacts (x from the analog column's left edge): VB leaves the bus at the middle one
+    pl["sink_cx"] = K.chain_x(600, [devs["XMLSB"].l, sa.l])[0]
+    pl["y_p0"] = pl["bus_y"][-1] + 1680                      # ladder mirror (PMOS) above the bus
+    return pl
 
 
 def build() -> Cell:
     devs = K.schematic_devices(TOP)
+    pl = floorplan(devs)
     c = Cell(TOP)
+    G = Groups(c)
     n = N_MSB
     mx = devs["XMMX0_0_0"]
     F = {"w": mx.w, "l": mx.l, "dev": lambda k, b, j: devs[f"XMMX{k}_{b}_{j}"]}
     # ---- register band and its deep n-well
+    G.mark("register band")
     info = register_slices(c, n)
     band_w = n * SW + 460
     nw_in = R(-190, -RING_GAP, band_w + 190, 4 * ROW_H + RING_GAP)
@@ -260,44 +442,49 @@ def build() -> Cell:
     ring = K.tap_ring(c, nw_out.grown(-(K.NW_RING_W - K.NTAP_W) // 2 // 5 * 5), K.NTAP_W, "n")
     # ---- selector p-tap row between the band ring and the tree (drawn with the other tap rows)
     y_ptap = nw_out.y2 + 400
+    assert y_ptap == Y_PTAP
     # ---- tap bus
+    G.mark("trim ladder")
     taps = [f"TAP{i}" if i != 8 else "VB" for i in range(16)]
     taps_line = {t: i for i, t in enumerate(taps)}
-    bus_y = [Y_L0 + 420 + 500 + BUS_PITCH * i for i in range(16)]
+    bus_y = pl["bus_y"]
     lad = ladder(c, devs, n * SW + 500 + K.RES_HEAD, bus_y, taps)
+    G.mark(None)
+    x_vb_tap = n * SW + pl["sink_cx"][1] + 185
     for i, y in enumerate(bus_y):
-        c.box("m2", -200, y - 130, max(lad["x_end"][i], n * SW + VB_TAP_X if taps[i] == "VB" else 0) + 130,
-              y + 130)
+        c.box("m2", -200, y - 130, max(lad["x_end"][i], x_vb_tap if taps[i] == "VB" else 0) + 130, y + 130)
     # ---- selectors, tracks, decaps
     dv = devs["XMDVT0"]
-    n_f = 4
-    wdc = dv.w // n_f
-    if wdc * n_f != dv.w or any(devs[f"XMDVT{k}"].w != dv.w or devs[f"XMDVT{k}"].l != dv.l
-                                for k in range(N_MSB)):
-        raise ValueError("cal layout: the VT capacitors do not split into 4 equal fingers")
+    if any(devs[f"XMDVT{k}"].w != dv.w or devs[f"XMDVT{k}"].l != dv.l or devs[f"XMDVT{k}"].mult != 1
+           for k in range(N_MSB)):
+        raise ValueError("cal layout: the VT capacitors differ between slices")
+    n_f, wdc = finger_plan(dv.w, dv.l, SW - 600)
     y_dec_tap = bus_y[-1] + 160 + 400
-    y_dec = y_dec_tap + 290 + 900
+    pl["decap"] = (n_f, wdc)
     for k in range(n):
         sx = k * SW
         yt: dict = {}
-        vt_y = selector(c, F, k, sx, taps_line, bus_y, yt)
+        G.mark("selectors")
+        vt_y = selector(c, F, k, sx, taps_line, bus_y, yt, pl)
+        G.mark(None)
         for b in range(N_BITS):
             for kind, tr, ys in (("q", TR_Q[b], info["q"][k][b]), ("qn", TR_QN[b], info["qn"][k][b])):
                 y_top = yt[(kind, b)][0]
                 c.box("m3", sx + tr - 165, min(ys) - 165, sx + tr + 165, y_top + 165)
-        dc = decap(c, sx, y_dec, wdc, dv.l, n_f, f"VT{k}")
-        K.polycon(c, sx + TR_VT, dc["ybar"], horiz=True)
-        K.stack(c, sx + TR_VT, dc["ybar"], "li", "m3", horiz=False)
-        c.box("m3", sx + TR_VT - 165, vt_y - 165, sx + TR_VT + 165, dc["ybar"] + 165)
-        ytop = y_dec + wdc + 300
-        for pad in dc["chain"].m1:
-            c.box("m1", pad.x1, pad.y2 - 10, pad.x2, ytop + 100)
-        # VT_k leaves on its met3 track over the capacitor to the top edge
-        c.box("m3", sx + TR_VT - 165, dc["ybar"], sx + TR_VT + 165, ytop + 290 + 600)
+        G.mark("VT capacitors")
+        dc = decap(c, sx, y_dec_tap, wdc, dv.l, n_f, f"VT{k}", sx + TR_VT)
+        G.mark(None)
+        ytop = dc["taps"][-1]
+        # VT_k: from the tree on met3 over the capacitor(s) to the top edge
+        c.box("m3", sx + TR_VT - 165, vt_y - 165, sx + TR_VT + 165, ytop + 290 + 600)
         c.label("m3", R(sx + TR_VT - 165, ytop + 290 + 270, sx + TR_VT + 165, ytop + 290 + 600), f"VT{k}",
                 port=True)
-    # ---- VSSA tap rows (continuous): under the tree, under and over the capacitors
-    rows_vssa = [_tap_row(c, 300, n * SW - 300, y) for y in (y_ptap, y_dec_tap, ytop)]
+    # ---- VSSA tap rows (continuous): under the tree, under, between and over the capacitors
+    G.mark("selectors")
+    rows_vssa = [_tap_row(c, 300, n * SW - 300, y_ptap)]
+    G.mark("VT capacitors")
+    rows_vssa += [_tap_row(c, 300, n * SW - 300, y) for y in dc["taps"]]
+    G.mark(None)
     # ---- register band supplies: VPWR rails to the n-well ring (met1), VGND rails to a met2 strap (VSSD)
     for yr in (ROW_H, 3 * ROW_H):
         c.box("m1", ring[2].x1, yr - 240, 0, yr + 240)
@@ -333,8 +520,11 @@ def build() -> Cell:
              "VDDD": ("m1", ring[2]),
              "VSSD": ("m2", R(x_vssd - 130, nw_out.y1 - 600, x_vssd + 130, nw_out.y1 - 300))}
     ctx = dict(ports=ports, band_w=band_w, bus_y=bus_y, taps=taps, rows_vssa=rows_vssa, nw_out=nw_out,
-               y_top=ytop + 290 + 600, y_dec=y_dec, y_ptap=y_ptap, ytop=ytop, xs=n * SW, lad=lad, n=n)
+               y_ptap=y_ptap, ytop=ytop, xs=n * SW, lad=lad, n=n, pl=pl, G=G)
     analog(c, devs, ctx)
+    bad = G.check()
+    if bad:
+        raise GeometryError("cal layout: the floorplan does not fit the device sizes:\n  " + "\n  ".join(bad))
     for name in PORTS:
         if name in ctx["ports"]:
             layer, r = ctx["ports"][name]
@@ -435,94 +625,194 @@ def gate_bar(c: Cell, ch, y: int, xs: list[int] | None = None, pc: bool = True):
             K.polycon(c, x, y, horiz=True)
 
 
+RES_PITCH_GAP = 590         # sense resistor stripes: spacing between neighbours (1.41 um stripes on 2 um)
+M3_SPACE = 330 + T.M3_S     # met3 riser pitch (330 wide)
+
+
+def cap_plan(w_total: int, l: int, width: int) -> tuple[int, int]:
+    """(fingers, finger width) of an input filter capacitor: the most fingers for which two capacitors side
+    by side (1 um apart) stay within `width` (the comparator's), else the fewest fingers that keep a finger
+    within LU_H_MAX (the pair then is wider than the comparator)."""
+    try:
+        nf, wf = finger_plan(w_total, l, (width - 1000) // 2, rows_max=1)
+        return nf, wf[0]
+    except ValueError:
+        pass
+    for nf in range(2, 65):
+        if w_total % nf == 0 and (w_total // nf) % 5 == 0 and w_total // nf <= LU_H_MAX:
+            return nf, w_total // nf
+    raise ValueError(f"cal layout: no finger plan for the filter capacitor W {w_total} nm L {l} nm")
+
+
+def _track(inst, cell: Cell, port: str) -> Rect:
+    """The met3 column under a port label of the comparator (its input track), in parent coordinates."""
+    lab = next(lb.rect for lb in cell.labels if lb.text == port and lb.port is not None)
+    cand = [r for layer, r in cell.rects if layer == "m3" and r.x1 <= lab.x1 and r.x2 >= lab.x2
+            and r.y1 <= lab.y1 and r.y2 >= lab.y2]
+    if not cand:
+        raise GeometryError(f"cal layout: no met3 track under the comparator's {port} pin")
+    return inst.rect(max(cand, key=lambda r: r.h))
+
+
+def _free_y(y_pref: int, y_lo: int, y_hi: int, x1: int, x2: int, obstacles: list[Rect], w: int = 330,
+            space: int = T.M4_S + 50) -> int:
+    """The height nearest y_pref (within y_lo..y_hi) for a horizontal met4 line of width w from x1 to x2 that
+    keeps `space` from every obstacle."""
+    obs = [o for o in obstacles if o.x1 < x2 + space and o.x2 > x1 - space]
+    for d in range(0, max(y_hi - y_lo, 0) + 5, 5):
+        for y in (y_pref - d, y_pref + d):
+            if not y_lo <= y <= y_hi:
+                continue
+            r = R(x1, y - w // 2, x2, y - w // 2 + w)
+            if all(not r.grown(space).overlaps(o) for o in obs):
+                return y
+    raise GeometryError(f"cal layout: no free height for a met4 line from x {x1} to {x2} nm "
+                        f"between y {y_lo} and {y_hi} nm")
+
+
 def analog(c: Cell, devs, ctx):
     """The analog column right of the slices (see the module docstring); every device is checked against the
     schematic (Devs) and every schematic device must be drawn."""
     from . import cmp as CMP
     D = Devs(devs)
+    G = ctx["G"]
+    pl = ctx["pl"]
     for i in range(15):                     # the ladder's stripes (checked against the schematic in ladder())
         D.fingers[f"XRL{i}"] = [devs[f"XRL{i}"].w]
     XS = ctx["xs"]
     nw_out = ctx["nw_out"]
+    # ================= x of the sense-resistor column: its RIP riser (met3, up to the filter) clear of the
+    # ladder sink's LPD riser; the crossbar's risers move with it (XA: the column's shift)
+    la = devs["XRA"]
+    if devs["XRB"].l != la.l or any(devs[n].w != la.w for n in ("XRB", "XRIP", "XRIN")):
+        raise ValueError("cal layout: the sense resistors RA/RB (and the filter's RIP/RIN) differ in size")
+    r_pitch = la.w + RES_PITCH_GAP
+    x_lpd = XS + pl["sink_cx"][2]
+    x_res0 = max(XS + 4100, x_lpd + M3_SPACE - r_pitch)
+    XA = x_res0 - 4100                      # == XS at the reference sizes
+    ctx["xa"] = XA
     # ================= comparator (cmp_strongarm cell), bottom right, its bottom edge on the block's
     cc = CMP.build()
     cb = cc.bbox()
-    x_cmp = XS + 15500 - cb.x1
+    x_cmp1 = max(XA + 15500, x_res0 + 5 * r_pitch + la.w // 2 + 695)
+    x_cmp = x_cmp1 - cb.x1
     y_cmp = nw_out.y1 - cb.y1
     ci = c.place(cc, "xcmp", x_cmp, y_cmp)
+    G.add_inst("comparator", ci)
     cmp_box = ci.bbox()
     cpin = {lb.text: ci.rect(lb.rect) for lb in cc.labels if lb.port is not None}
     x_inp, x_inn = cpin["INP"].cx, cpin["INN"].cx
     # ================= sense resistors with dummies: D RIP RA RB RIN D (RA, RB in the middle)
+    G.mark("sense resistors")
     rr = {}
-    y_r0 = 2700
-    la = devs["XRA"]
+    y_r0 = pl["y_r0"]
     for i, nm in enumerate([None, "XRIP", "XRA", "XRB", "XRIN", None]):
-        x = XS + 4100 + 2000 * i
+        x = x_res0 + r_pitch * i
         if nm is None:
             K.res_high_po(c, x, y_r0, la.w, la.l, dummy=True)
         else:
             rr[nm] = K.res_high_po(c, x, y_r0, devs[nm].w, devs[nm].l)
             D.fingers[nm] = [devs[nm].w]
+    G.mark(None)
     # nets at the heads: RA, RB: SA/SB below, VDDA above; RIP, RIN: SA/SB below, CIP/CIN above
+    y_lo = rr["XRA"].lo.cy                  # the lower heads' straps (SA: RIP-RA, SB: RB-RIN)
     for a, b in (("XRIP", "XRA"), ("XRB", "XRIN")):
-        c.box("m1", rr[a].lo.x1, 1200, rr[b].lo.x2, 1500)
-    c.box("m1", rr["XRA"].hi.x1, 9600, rr["XRB"].hi.x2, 9900)
+        c.box("m1", rr[a].lo.x1, y_lo - 150, rr[b].lo.x2, y_lo + 150)
+    y_hi = rr["XRA"].hi.cy                  # RA, RB upper heads joined (VDDA)
+    c.box("m1", rr["XRA"].hi.x1, y_hi - 150, rr["XRB"].hi.x2, y_hi + 150)
     for nm, net in (("XRA", ("SA", "VDDA")), ("XRB", ("SB", "VDDA")), ("XRIP", ("SA", "CIP")),
                     ("XRIN", ("SB", "CIN"))):
         if {devs[nm].pins["P"], devs[nm].pins["M"]} != set(net):
             raise ValueError(f"cal layout: {nm} is not between {net}")
-    # ================= input filter capacitors above the comparator
+    # ================= input filter capacitors above the comparator, between two tap rows
     dcp = devs["XMCIP"]
-    n_f = 4
-    wcf = dcp.w // n_f
-    y_c0 = 22600
+    if devs["XMCIN"].w != dcp.w or devs["XMCIN"].l != dcp.l:
+        raise ValueError("cal layout: the filter capacitors differ in size")
+    n_f, wcf = cap_plan(dcp.w, dcp.l, cb.w)
+    wch = K.chain_x(0, [dcp.l] * n_f)[2]
+    y_ct1 = cmp_box.y2 + 400
+    y_c0 = y_ct1 + 1600
+    ybar = y_c0 - 475
+    G.mark("filter capacitors")
     caps = {}
-    for nm, x0 in (("XMCIP", XS + 15500), ("XMCIN", XS + 15500 + K.chain_x(0, [dcp.l] * n_f)[2] + 1000)):
+    for nm, x0 in (("XMCIP", cmp_box.x1), ("XMCIN", cmp_box.x1 + wch + 1000)):
         net = devs[nm].pins["G"]
         ch = dchain(c, D, x0, y_c0, "nfet", ["VSSA"] * (n_f + 1), [net] * n_f, [nm] * n_f, w=wcf,
                     ext_bot=640)
-        gate_bar(c, ch, y_c0 - 475, pc=False)
+        gate_bar(c, ch, ybar, pc=False)
         caps[nm] = ch
     cap_x1 = caps["XMCIP"].diff.x1
     cap_x2 = caps["XMCIN"].diff.x2
-    y_ct1, y_ct2 = 21000, y_c0 + wcf + 300
+    y_ct2 = y_c0 + wcf + 300
+    # the reference cell sits on the top tap row: the rows span it too
+    ref_x0 = cmp_box.x1 + 1000
+    ref_x1 = ref_x0 + K.chain_x(0, [devs["XMRT"].l] * 8)[2] + 700
+    ctx.update(ref_x0=ref_x0)
     for y in (y_ct1, y_ct2):
-        _tap_row(c, cap_x1, cap_x2, y)
+        _tap_row(c, cap_x1, max(cap_x2, ref_x1), y)
+    G.mark(None)
     for ch in caps.values():
         for pad in ch.m1:
             c.box("m1", pad.x1, pad.y2 - 10, pad.x2, y_ct2 + 100)
     # bottom tap row onto the comparator's substrate ring (VSSA)
     for x in (cap_x1 + 400, cap_x2 - 400):
         c.box("m1", x - 150, cmp_box.y2 - 260, x + 150, y_ct1 + 100)
-    # CIN: the comparator's INN pad (top edge) straight up to the CIN gate bar
-    ybar = y_c0 - 475
-    K.polycon(c, x_inn, ybar, horiz=True)
-    K.stack(c, x_inn, ybar, "li", "m3", horiz=False)
-    c.box("m3", x_inn - 165, cpin["INN"].y1, x_inn + 165, ybar + 165)
-    # CIP gate contact, reached on met2 from the RIP head
-    x_cipc = caps["XMCIP"].gx[1] + 1140
+    # CIP gate contact (between two gates of its bar), reached on met2 from the RIP head
+    gp = caps["XMCIP"].gx
+    x_cipc = (gp[1] + gp[2]) // 2 if n_f >= 3 else (gp[0] + gp[1]) // 2
+    G.mark("filter capacitors")
     K.polycon(c, x_cipc, ybar, horiz=True)
+    G.mark(None)
     K.stack(c, x_cipc, ybar, "li", "m2", horiz=False)
+    # CIN: the comparator's INN pad (top edge) straight up on met3 to the CIN gate bar; where the bar does not
+    # reach over the pad (a wide capacitor pair), met2 along the bar to a contact on its first gate
+    gin = caps["XMCIN"]
+    if gin.gx[0] - gin.gl[0] // 2 + 200 <= x_inn <= gin.gx[-1] + gin.gl[-1] // 2 - 200:
+        x_cnc = x_inn
+    else:
+        x_cnc = gin.gx[0]
+        if x_inn - 185 < x_cipc + 130 + T.M2_S:
+            raise GeometryError(f"cal layout: the comparator's INN pad (x {x_inn} nm) lies under the CIP "
+                                f"contact (x {x_cipc} nm): no room for CIN's met2")
+    G.mark("filter capacitors")
+    K.polycon(c, x_cnc, ybar, horiz=True)
+    G.mark(None)
+    if x_cnc == x_inn:
+        K.stack(c, x_inn, ybar, "li", "m3", horiz=False)
+    else:
+        K.stack(c, x_cnc, ybar, "li", "m2", horiz=False)
+        c.box("m2", min(x_inn, x_cnc) - 185, ybar - 130, max(x_inn, x_cnc) + 185, ybar + 130)
+        K.via2(c, x_inn, ybar)
+    c.box("m3", x_inn - 165, cpin["INN"].y1, x_inn + 165, ybar + 165)
     # RIP head (CIP) -> met3 up -> met2 across to the gate contact; met4 across the comparator to its INP track
     xr, yr = rr["XRIP"].hi.cx, rr["XRIP"].hi.cy
     K.stack(c, xr, yr, "m1", "m4", horiz=False)
     c.box("m3", xr - 165, yr - 165, xr + 165, ybar + 165)
     K.via2(c, xr, ybar)
     c.box("m2", xr - 185, ybar - 130, x_cipc + 130, ybar + 130)
-    y_inp = y_cmp - 2500
+    # the comparator's inputs on met4 over its rings to its INP / INN tracks (met3 columns), at heights clear
+    # of its own met4, of the Q line and of each other (RIN's riser must not cross RIP's line)
+    xr2, yr2 = rr["XRIN"].hi.cx, rr["XRIN"].hi.cy
+    m4_cmp = [ci.rect(r) for layer, r in cc.rects if layer == "m4"]
+    q = cpin["Q"]
+    q_line = R(cmp_box.x1 - 600, q.y1, q.x2, q.y2)
+    tr_inn, tr_inp = _track(ci, cc, "INN"), _track(ci, cc, "INP")
+    y_inn = _free_y(y_cmp + 2000, tr_inn.y1 + 500, tr_inn.y2 - 500, xr2 - 165, x_inn + 165,
+                    m4_cmp + [q_line])
+    rin_riser = R(xr2 - 165, min(yr2, y_inn) - 165, xr2 + 165, max(yr2, y_inn) + 165)
+    rin_line = R(xr2 - 165, y_inn - 165, x_inn + 165, y_inn + 165)
+    y_inp = _free_y(y_cmp - 2500, tr_inp.y1 + 500, tr_inp.y2 - 500, xr - 165, x_inp + 165,
+                    m4_cmp + [q_line, rin_riser, rin_line])
     c.box("m4", xr - 165, min(yr, y_inp) - 165, xr + 165, max(yr, y_inp) + 165)
     c.box("m4", xr - 165, y_inp - 165, x_inp + 165, y_inp + 165)
     K.via3(c, x_inp, y_inp, horiz=False)
     # RIN head (CIN) -> met4 across to the comparator's INN track
-    xr2, yr2 = rr["XRIN"].hi.cx, rr["XRIN"].hi.cy
     K.stack(c, xr2, yr2, "m1", "m4", horiz=False)
-    y_inn = y_cmp + 2000
-    c.box("m4", xr2 - 165, min(yr2, y_inn) - 165, xr2 + 165, max(yr2, y_inn) + 165)
-    c.box("m4", xr2 - 165, y_inn - 165, x_inn + 165, y_inn + 165)
+    c.add("m4", rin_riser)
+    c.add("m4", rin_line)
     K.via3(c, x_inn, y_inn, horiz=False)
     ctx.update(D=D, rr=rr, caps=caps, ci=ci, cpin=cpin, cmp_box=cmp_box, y_ct2=y_ct2, cap_x1=cap_x1,
-               cap_x2=cap_x2, y_cmp=y_cmp)
+               cap_x2=cap_x2, y_cmp=y_cmp, y_cip=ybar, x_cip=(xr, x_cipc))
     analog_top(c, devs, ctx)
 
 
@@ -532,12 +822,18 @@ def analog_top(c: Cell, devs, ctx):
     bus_y = ctx["bus_y"]
     lad = ctx["lad"]
     heads = lad["heads"]
+    G = ctx["G"]
+    pl = ctx["pl"]
     # ================= ladder current: sink pair (MLSB on TAP0, MLSA on LPD) below the bus
-    y_s0 = 15000
+    y_s0 = pl["y_s0"]
+    G.mark("ladder sink")
     sk = dchain(c, D, XS + 600, y_s0, "nfet", ["TAP0", "VSSA", "LPD"], ["VB", "VB"], ["XMLSB", "XMLSA"],
                 ext_top=640)
-    y_sb = y_s0 + sk.w + 475
+    y_sb = pl["y_sb"]
+    if sk.cx != [XS + x for x in pl["sink_cx"]]:
+        raise GeometryError("cal layout: the ladder sink is not where the floorplan put it")
     gate_bar(c, sk, y_sb, [sk.cx[1]])
+    G.mark(None)
     K.stack(c, sk.cx[1], y_sb, "li", "m3", horiz=False)
     c.box("m3", sk.cx[1] - 165, y_sb - 165, sk.cx[1] + 165, bus_y[8] + 165)
     K.via2(c, sk.cx[1], bus_y[8])
@@ -551,11 +847,13 @@ def analog_top(c: Cell, devs, ctx):
     c.box("m1", sk.m1[1].x1, y_vsp - 115, sk.m1[1].x2, sk.m1[1].y1 + 10)
     c.box("m1", x_sp - 115, y_vsp - 115, sk.m1[1].x2, y_vsp + 115)
     # ================= ladder current: PMOS mirror (MLP1 diode on LPD, MLP2 into TAP15) above the bus
-    y_p0 = 31800
+    y_p0 = pl["y_p0"]
+    G.mark("ladder mirror")
     mp = dchain(c, D, XS + 600, y_p0, "pfet", ["LPD", "VDDA", "TAP15"], ["LPD", "LPD"], ["XMLP1", "XMLP2"],
                 ext_top=640)
     y_pb = y_p0 + mp.w + 475
     gate_bar(c, mp, y_pb, [mp.cx[1]])
+    G.mark(None)
     K.mcon(c, mp.cx[1], y_pb, horiz=True)
     c.box("m1", mp.m1[0].x1, mp.m1[0].y2 - 10, mp.m1[0].x2, y_pb + 115)
     x_lpd = sk.cx[2]
@@ -567,11 +865,13 @@ def analog_top(c: Cell, devs, ctx):
     j15 = heads[14].hi
     c.box("m1", mp.m1[2].x1, j15.y1 + 85, mp.m1[2].x2, mp.m1[2].y1 + 10)
     c.box("m1", mp.m1[2].x1, j15.y1 + 85, j15.x1 + 200, j15.y1 + 385)
+    G.mark("ladder mirror")
     nw = R(mp.diff.x1 - 180, mp.diff.y1 - 180, mp.diff.x2 + 180 + 900, mp.diff.y2 + 180)
     c.add("nwell", nw)
     ntp = R(mp.diff.x2 + 400, mp.diff.y1, mp.diff.x2 + 690, mp.diff.y2)
     K.tap_bar(c, ntp, "n")
-    ctx.update(mp=mp, sk=sk, ntap_mp=ntp, x_sp=x_sp)
+    G.mark(None)
+    ctx.update(mp=mp, sk=sk, ntap_mp=ntp, x_sp=x_sp, mirror_top=max(y_pb + 165, nw.y2))
     analog_sense(c, devs, ctx)
 
 
@@ -579,10 +879,17 @@ def analog_sense(c: Cell, devs, ctx):
     """Swap crossbar (transmission gates), its and the enable's inverters, the reference cell's gate switch,
     the reference cell itself, and the analog supplies and ports."""
     D = ctx["D"]
-    XS = ctx["xs"]
-    # met3 risers of the crossbar's nets (x)
-    xr = {"SA": XS + 7000, "SENSE": XS + 7700, "REF": XS + 8400, "SB": XS + 11100, "SWAP": XS + 12300,
-          "SWAPB": XS + 13000, "VDDA": XS + 14300}
+    G = ctx["G"]
+    XA = ctx["xa"]
+    # met3 risers of the crossbar's nets (x; they move with the sense resistors, whose straps SA/SB reach)
+    xr = {"SA": XA + 7000, "SENSE": XA + 7700, "REF": XA + 8400, "SB": XA + 11100, "SWAP": XA + 12300,
+          "SWAPB": XA + 13000, "VDDA": XA + 14300}
+    rr = ctx["rr"]
+    for net, (a, b) in (("SA", ("XRIP", "XRA")), ("SB", ("XRB", "XRIN"))):
+        if not rr[a].lo.x1 + 200 <= xr[net] <= rr[b].lo.x2 - 200:
+            raise GeometryError(f"cal layout: the {net} riser misses its resistor strap")
+    if xr["VDDA"] + 165 + T.M3_S > ctx["cmp_box"].x1:
+        raise GeometryError("cal layout: the VDDA riser runs into the comparator")
     # ================= swap crossbar: NMOS strip (SWAPB on top) and PMOS strip (above it)
     nn = ["SA", "SENSE", "SB", "REF"]
     dn, dp = devs["XMNS1"], devs["XMPS1"]
@@ -599,9 +906,13 @@ def analog_sense(c: Cell, devs, ctx):
         for k, g in enumerate(spec["gate_nets"]):
             a, b = spec["diff_nets"][k], spec["diff_nets"][k + 1]
             D.finger(mp_[(a, g)], a, g, b, w)
-    sn = mos_strip(c, XS + 6500, 37000, **tgn, rail_gap=300)
+    # the NMOS strip's lowest rail 1 um above the ladder mirror
+    probe = mos_strip(Cell("_probe"), 0, 0, **tgn, rail_gap=300)
+    G.mark("crossbar and logic")
+    sn = mos_strip(c, XA + 6500, ctx["mirror_top"] + 1000 - probe.bbox.y1, **tgn, rail_gap=300)
     y_p = sn.bbox.y2 + 200 + 1485
-    sp = mos_strip(c, XS + 6000, y_p, **tgp, rail_gap=300)
+    sp = mos_strip(c, XA + 6000, y_p, **tgp, rail_gap=300)
+    G.mark(None)
     # rails out to their risers; SA / SB risers run down to the sense resistors
     for st in (sn, sp):
         for net, rail in st.rails.items():
@@ -609,7 +920,8 @@ def analog_sense(c: Cell, devs, ctx):
             c.box("m2", min(rail.x1, x - 185), rail.y1, max(rail.x2, x + 185), rail.y2)
             K.via2(c, x, rail.cy)
     ys = {net: [r.cy for st in (sn, sp) for n2, r in st.rails.items() if n2 == net] for net in nn}
-    for net, ybot in (("SA", 1350), ("SB", 1350)):
+    y_lo = rr["XRA"].lo.cy
+    for net, ybot in (("SA", y_lo), ("SB", y_lo)):
         x = xr[net]
         K.via1(c, x, ybot, horiz=True)
         K.via2(c, x, ybot, horiz=True)
@@ -625,10 +937,12 @@ def analog_sense(c: Cell, devs, ctx):
             K.via2(c, xr[net], p.cy)
             yg[net].append(p.cy)
     # n-well of the PMOS strip, with an n+ tap column at its left
+    G.mark("crossbar and logic")
     nwp = R(sp.diff.x1 - 180 - 1000, sp.diff.y1 - 180, sp.diff.x2 + 180, sp.diff.y2 + 180)
     c.add("nwell", nwp)
     ntp = R(sp.diff.x1 - 900, sp.diff.y1, sp.diff.x1 - 610, sp.diff.y2)
     K.tap_bar(c, ntp, "n")
+    G.mark(None)
     ctx.update(xr=xr, sn=sn, sp=sp, yg=yg, ys=ys, nwp=nwp, ntp_tg=ntp)
     analog_logic(c, devs, ctx)
 
@@ -640,6 +954,8 @@ def analog_logic(c: Cell, devs, ctx):
     XS = ctx["xs"]
     xr = ctx["xr"]
     ports = ctx["ports"]
+    ctx["G"].mark("crossbar and logic")
+    i_logic = len(c.rects)
     G = 300                                         # contact-to-gate spacing in the logic chains
     y_lp = ctx["sp"].bbox.y2 + 800                  # PMOS row bottom
     # L1: inverters, gates CALEN (left) and SWAP (right); outputs CALENB (left column), SWAPB (right)
@@ -708,7 +1024,9 @@ def analog_logic(c: Cell, devs, ctx):
     c.add("nwell", nwl)
     ntl = R(p1.diff.x2 + 400, y_lp, p1.diff.x2 + 690, y_lp + max(p1.w, p3.w))
     K.tap_bar(c, ntl, "n")
-    ctx.update(p1=p1, n1=n1, p3=p3, n2=n2, n3=n3, y_ln=y_ln, nwl=nwl)
+    ctx["G"].mark(None)
+    ctx.update(p1=p1, n1=n1, p3=p3, n2=n2, n3=n3, y_ln=y_ln, nwl=nwl,
+               logic_top=max(r.y2 for _, r in c.rects[i_logic:]))
     analog_ref(c, devs, ctx)
 
 
@@ -721,8 +1039,9 @@ def analog_ref(c: Cell, devs, ctx):
     xr = ctx["xr"]
     rt, rc = devs["XMRT"], devs["XMRC"]
     nt = 8                                          # fingers per tail chain (two chains)
-    x0 = XS + 16500
-    y_ba = 45100                                    # chain A gate bar (VB)
+    x0 = ctx["ref_x0"]
+    y_ba = ctx["y_ct2"] + 825                       # chain A gate bar (VB), above the filter's top tap row
+    ctx["G"].mark("reference cell")
     ya0 = y_ba + 475
     nets_t = [("VSSA" if k % 2 == 0 else "RT") for k in range(nt + 1)]
     ca = dchain(c, D, x0, ya0, "nfet", nets_t, ["VB"] * nt, ["XMRT"] * nt, ext_bot=ya0 - y_ba + 165)
@@ -764,7 +1083,10 @@ def analog_ref(c: Cell, devs, ctx):
     x_gr = cc.gx[-1] + 600
     c.box("poly", cc.gx[0] - 75, y_gr - 165, x_gr + 200, y_gr + 165)
     K.polycon(c, x_gr, y_gr, horiz=True)
-    y_ref = y_gr + 700
+    # GR and REF run left on met2 over the logic (its top plus met1.2/met2.2 room), REF 700 above GR
+    y_grl = max(y_gr, ctx["logic_top"] + 160 + T.M1_S + 100)
+    y_ref = y_grl + 700
+    ctx.update(y_ref_line=y_ref)
     for k, x in enumerate(cb.cx):
         if k % 2:
             pad = cb.m1[k]
@@ -790,13 +1112,16 @@ def analog_ref(c: Cell, devs, ctx):
     c.box("m3", xr["REF"] - 165, min(ysr) - 165, xr["REF"] + 165, y_ref + 165)
     # GR: from the switch (L2's GR column) on met2 to the cascodes' gate contact
     n2 = ctx["n2"]
-    c.box("m1", n2.m1[0].x1, n2.m1[0].y2 - 10, n2.m1[0].x2, y_gr + 160)
-    K.via1(c, n2.cx[0], y_gr, horiz=False)
-    c.box("m2", n2.cx[0] - 130, y_gr - 130, x_gr + 130, y_gr + 130)
+    c.box("m1", n2.m1[0].x1, n2.m1[0].y2 - 10, n2.m1[0].x2, y_grl + 160)
+    K.via1(c, n2.cx[0], y_grl, horiz=False)
+    c.box("m2", n2.cx[0] - 130, y_grl - 130, x_gr + 130, y_grl + 130)
     K.mcon(c, x_gr, y_gr, horiz=True)
-    K.via1(c, x_gr, y_gr, horiz=True)
+    if y_grl > y_gr:
+        c.box("m1", x_gr - 145, y_gr - 145, x_gr + 145, y_grl + 160)
+    K.via1(c, x_gr, y_grl, horiz=True)
     # VB: from the sink's VB riser up and across on met4 to the tail chains' gate contacts
     sk = ctx["sk"]
+    ctx["G"].mark(None)
     x_vbr = sk.cx[1]
     K.via3(c, x_vbr, y_ba, horiz=False)
     c.box("m3", x_vbr - 165, bus_y[8], x_vbr + 165, y_ba + 365)
@@ -814,11 +1139,14 @@ def supplies(c: Cell, devs, ctx):
     x_sp = ctx["x_sp"]
     # ---- VSSA spine (met1) right of the slices, joining the slices' tap rows; top tap row over the column
     rows = ctx["rows_vssa"]
-    y_hi = ctx["ytop"] + 290
+    y_ta = max(ctx["ytop"], ctx["logic_top"] + 600, ctx["y_ref_line"] + 130 + 600)   # the column's top tap row
+    y_hi = y_ta + 290
     c.box("m1", x_sp - 115, rows[0].y1, x_sp + 115, y_hi)
     for r in rows:
         c.box("m1", r.x2 - 10, r.y1, x_sp + 115, r.y2)
-    top = _tap_row(c, XS + 600, XS + 15000, ctx["ytop"])
+    ctx["G"].mark("top tap row")
+    top = _tap_row(c, XS + 600, min(XS + 15000, ctx["cmp_box"].x1 - 500), y_ta)
+    ctx["G"].mark(None)
     c.box("m1", x_sp - 115, top.y1, top.x1 + 10, top.y2)
     # logic NMOS sources up to the top tap row
     for ch, k in ((ctx["n1"], 1), (ctx["n2"], 1)):
@@ -834,10 +1162,12 @@ def supplies(c: Cell, devs, ctx):
     # ---- VDDA riser (met3) with met2 branches
     xv = xr["VDDA"]
     rr = ctx["rr"]
-    yv0 = 9750
-    c.box("m1", rr["XRB"].hi.x2 - 10, yv0 - 150, rr["XRB"].hi.x2 + 600, yv0 + 150)
-    K.via1(c, rr["XRB"].hi.x2 + 400, yv0, horiz=True)
-    c.box("m2", rr["XRB"].hi.x2 + 400, yv0 - 130, xv + 185, yv0 + 130)
+    # from RB's upper head (VDDA) on met2 over RIN's head, as far as the head allows from RIN's own stack
+    hb = rr["XRB"].hi
+    y_rin = rr["XRIN"].hi.cy
+    yv0 = max((hb.y1 + 200, hb.cy, hb.y2 - 200), key=lambda y: abs(y - y_rin))
+    K.via1(c, hb.cx, yv0, horiz=True)
+    c.box("m2", hb.cx, yv0 - 130, xv + 185, yv0 + 130)
     branches = [yv0]
     mp = ctx["mp"]
     y_mp = mp.y0 + mp.w // 2
@@ -861,6 +1191,11 @@ def supplies(c: Cell, devs, ctx):
     K.via1(c, x_nr, y_cv, horiz=False)
     c.box("m2", xv - 185, y_cv - 130, x_nr + 130, y_cv + 130)
     branches.append(y_cv)
+    y_cip = ctx["y_cip"]
+    if min(abs(y - y_cip) for y in branches) < 700:
+        raise GeometryError("cal layout: the CIP line (met2) would cross a VDDA branch at the VDDA riser")
+    if abs(yv0 - y_rin) < 700:
+        raise GeometryError("cal layout: VDDA (met2) from RB's head would meet RIN's stack")
     for y in branches:
         K.via2(c, xv, y)
     c.box("m3", xv - 165, min(branches) - 165, xv + 165, max(branches) + 165)
@@ -884,7 +1219,7 @@ def supplies(c: Cell, devs, ctx):
 def fault_vssa_vssd_short(cell: Cell):
     """Analog and digital ground shorted: the register band's VSSD strap (met2) extended up over the n-well
     ring and dropped (via1) onto the selector's VSSA tap row. LVS must fail (VSSA and VSSD merge)."""
-    y_tap = 4 * ROW_H + RING_GAP + K.NW_RING_W + 400 + 145          # the tap row under the tree (its centre)
+    y_tap = Y_PTAP + 145                                             # the tap row under the tree (its centre)
     x = 230
     cell.box("m2", x - 130, 4 * ROW_H, x + 130, y_tap + 130)
     cell.box("m2", x - 130, y_tap - 130, 800 + 130, y_tap + 130)

@@ -12,8 +12,9 @@ the extracted capacitances come out pairwise equal.
 H, from the centre outwards:
   - the input pair's row a (ABBA, W/4 per finger); row b (BAAB) is its turn: a cross-coupled common-centroid
     quad on one common-source rail on the centre line, X1/X2 rails above and below;
-  - at x = -XL a latch column: M3 (NMOS) and M5 (PMOS) on one pair of poly lines (gate B), node A a single
-    met1 column from M3 through M5 up to the reset PMOS M7 (whose chain M7|M9 also resets X1); H's poly bar
+  - at x = -XL (XL_GAP clear of the pair, at least XL_MIN) a latch column: M3 (NMOS) and M5 (PMOS) on one
+    pair of poly lines (gate B), node A a single met1 column from M3 through M5 up to the reset PMOS M7
+    (whose chain M7|M9 also resets X1); H's poly bar
     carries its gate contact, and a met2 wire over the pair's row b reaches the turned half's B column, which
     lies at the same height (no two cross-coupling wires cross);
   - outside it the output stage: the inverter A -> OP and the NOR latch for Q, in the same N/P bands; OP and
@@ -45,7 +46,8 @@ SW.update({v: k for k, v in list(SW.items())})
 DEV_SW = {"XMM1": "XMM2", "XMM3": "XMM4", "XMM5": "XMM6", "XMM7": "XMM8", "XMM9": "XMM10", "XMNIA": "XMNIB",
           "XMPIA": "XMPIB", "XMNRQa": "XMNRQBa", "XMNRQb": "XMNRQBb", "XMPRQa": "XMPRQBa", "XMPRQb": "XMPRQBb"}
 DEV_SW.update({v: k for k, v in list(DEV_SW.items())})
-XL = 3400            # latch node columns at x = -XL (A) and +XL (B)
+XL_MIN = 3400        # latch node columns at x = -XL (A) and +XL (B), at least here (the wiring between them)
+XL_GAP = 810         # pair diffusion edge to the latch column's: the pair's gate landings (435) + 375 clear
 Y_GAP = -1000        # the latch's gate-contact gap (its cross-coupling wire runs over the pair's row b there)
 M3_PITCH = 430 + 300  # met3 track pitch (330 wide + 300 space, rounded up)
 
@@ -148,6 +150,8 @@ def build() -> Cell:
     w5, l5 = F.size("XMM5")
     if l3 != l5:
         raise ValueError("cmp layout: the latch NMOS and PMOS share poly lines and need one length")
+    # latch node columns at x = -XL (A) and +XL (B): the latch chains XL_GAP clear of the pair's diffusion
+    XL = max(XL_MIN, s0.diff.w // 2 + XL_GAP + chain_width(F, ["XMM3", "XMM3"]) // 2)
     x0l = -XL - chain_width(F, ["XMM3", "XMM3"]) // 2
     y_g = Y_GAP
     yT = y_g - T.LICON // 2 - T.PC_DIFF_S            # NMOS band top
@@ -157,7 +161,8 @@ def build() -> Cell:
     if m3c.cx[1] != -XL:
         raise ValueError("cmp layout: latch column misplaced")
     w7, l7 = F.size("XMM7")
-    yv = yB + w5 + 420                               # VDDA strap (met2)
+    # VDDA strap (met2) above M5, clear of the turned half's cross-coupling wire (met2 at y = -y_g)
+    yv = max(yB + w5 + 420, -y_g + 130 + T.M2_S + 160 + 20)
     y_ck = yv + 520                                  # clock poly bar
     y79 = y_ck + T.LICON // 2 + T.PC_PDIFF_S
     x079 = -XL - T.LICON // 2 - T.DIFF_ENC_LICON
@@ -184,12 +189,16 @@ def build() -> Cell:
     H.box("m1", -XL - 115, m3c.m1[1].y1, -XL + 115, m79.m1[0].y2)
     # cross-coupling: H's poly bar (gate B) with its contact on the inner poly, met2 (W1) over row b of the pair
     # to the B column of the turned half (which is the A column turned: it exists at y = y_g)
+    # (the contact at the inner gate, between the A column and the outer X1 contact; where a short gate
+    # leaves too little room for its pad there (met1.2: via1 pad half 130 + 140 + column half 115 either
+    # side), past the outer contact)
     g0, g1 = m3c.gx
-    H.box("poly", g0 - l3 // 2, y_g - 75, g1 + l3 // 2, y_g + 75)
-    K.polycon(H, g1, y_g)
-    K.mcon(H, g1, y_g, horiz=False)
-    K.via1(H, g1, y_g, horiz=False)
-    H.box("m2", g1, y_g - 130, XL + 160, y_g + 130)
+    xg = g1 if m3c.cx[2] - m3c.cx[1] >= 2 * 385 else m3c.cx[2] + 385
+    H.box("poly", g0 - l3 // 2, y_g - 75, max(g1 + l3 // 2, xg), y_g + 75)
+    K.polycon(H, xg, y_g)
+    K.mcon(H, xg, y_g, horiz=False)
+    K.via1(H, xg, y_g, horiz=False)
+    H.box("m2", xg, y_g - 130, XL + 160, y_g + 130)
     K.via1(H, XL, y_g, horiz=True)
     # A into the inverter: met1 from the A column to the inverter's gate contact in the gap (level y_g)
     gi = pi.gx[0]
@@ -291,7 +300,8 @@ def build() -> Cell:
     c.box("m4", x_clk - 165, -165, -x_clk + 165, 165)
     # ================= wells: H's PMOS band (and its turn), n+ tap column at its outer edge
     xw1 = x0n - 900
-    nw = R(xw1, yB - T.NWELL_ENC_PDIFF - 50, m5c.diff.x2 + T.NWELL_ENC_PDIFF + 200, m79.y0 + m79.w + 500)
+    nw = R(xw1, yB - T.NWELL_ENC_PDIFF - 50, max(m5c.diff.x2 + T.NWELL_ENC_PDIFF + 200, m79.diff.x2 + 300),
+           m79.y0 + m79.w + 500)
     ntap = R(nw.x1 + 300, nw.y1 + 400, nw.x1 + 590, nw.y2 - 400)
     K.tap_bar(c, ntap, "n")
     K.tap_bar(c, rot(ntap), "n")

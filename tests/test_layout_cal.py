@@ -4,7 +4,14 @@ planted ring fault, also on a ring cut directly in the GDS (so the check reads t
 
 Each layout is built into a temporary folder (layout.build.run(..., out=tmp)): cmp_strongarm ~5 s, cal ~30 s
 (draw, DRC, extraction, LVS; no parasitic extraction), each fault ~1 s (draw only).
+
+The cal generator derives its floorplan from the device sizes: with every size of the comparator, sense, trim
+and unit sections of the sizing table scaled by 0.7 ... 1.4 it still draws (its self-check passes and every
+schematic device is drawn with its size), at 0.75 and 1.3 Magic's full deck finds no error (~10 s each), and
+the self-check does raise when a part is forced onto another.
 """
+import copy
+import json
 import shutil
 import subprocess
 import sys
@@ -14,7 +21,9 @@ import klayout.db as db
 import pytest
 
 from layout import build, check_rings
+from layout import cal as cal_layout
 from layout import cmp as cmp_layout
+from slate import sizing
 
 REPO = Path(__file__).resolve().parent.parent
 STEPS = ("draw", "drc", "lvs")
@@ -100,3 +109,76 @@ def test_cal_ring_fault_fails(lvs_netlists, tmp_path):
     build.run("cal", steps=("draw",), fault="no_cmp_substrate_ring", out=tmp_path, quiet=True)
     problems = check_rings.check(tmp_path / "cal.gds", "cal", verbose=False)
     assert any("substrate ring" in p for p in problems), problems
+
+
+# ---- the floorplan follows the sizing table ---------------------------------------------------------
+
+SCALED_PARTS = ("comparator", "sense", "trim", "unit")
+
+
+def scaled_table(f: float) -> dict:
+    """The sizing table with every MOS width and every length >= 0.5 um of the parts the cal block draws
+    scaled by f (widths on a 0.08 um grid, lengths on 0.01 um; resistor widths are their models' and stay)."""
+    z = copy.deepcopy(sizing.load())
+
+    def walk(d, path):
+        for k, v in d.items():
+            if isinstance(v, dict):
+                walk(v, path + (k,))
+            elif isinstance(v, bool) or not isinstance(v, (int, float)):
+                continue
+            elif (k == "W" and not (path[-1] in ("iso_r", "ladder_r") or path == ("sense",))) or \
+                    k in ("swap_n_W", "swap_p_W"):
+                d[k] = max(0.42, round(round(v * f / 0.08) * 0.08, 3))
+            elif k == "L" and v >= 0.5:
+                d[k] = round(round(v * f / 0.01) * 0.01, 3)
+    for part in SCALED_PARTS:
+        walk(z[part], (part,))
+    return z
+
+
+@pytest.fixture
+def scaled(monkeypatch):
+    def use(f: float) -> dict:
+        z = scaled_table(f)
+        monkeypatch.setattr(sizing, "load", lambda *a, **k: json.loads(json.dumps(z)))
+        return z
+    return use
+
+
+@pytest.mark.parametrize("f", [0.7, 0.85, 1.2, 1.4])
+def test_cal_floorplan_follows_sizes(scaled, f):
+    """build() at scaled sizes: no GeometryError, every device drawn at its (scaled) size, and the filter
+    capacitors sit above the comparator's real extent."""
+    from layout import cells_cal
+    ref = cal_layout.build().bbox()
+    ref_w = {n: cells_cal.schematic_devices("cal")[n].w for n in ("XMCIP", "XMDVT0", "XMLSA")}
+    scaled(f)
+    devs = cells_cal.schematic_devices("cal")
+    assert all(devs[n].w != w for n, w in ref_w.items())          # the scaled table is the one drawn
+    cell = cal_layout.build()
+    cmp_box = next(i for i in cell.insts if i.cell.name == cmp_layout.TOP).bbox()
+    caps = [r for layer, r in cell.rects if layer == "ndiff" and r.x1 >= cmp_box.x1 and r.y1 > cmp_box.y1]
+    assert caps and min(r.y1 for r in caps) > cmp_box.y2
+    assert (cell.bbox().w * cell.bbox().h > ref.w * ref.h) == (f > 1)
+
+
+@pytest.mark.parametrize("f", [0.75, 1.3])
+def test_cal_scaled_drc_clean(scaled, tmp_path, f):
+    """Magic's full deck on the layout drawn at scaled sizes (LVS would need the scaled schematic)."""
+    scaled(f)
+    rep = build.run("cal", steps=("draw", "drc"), out=tmp_path, quiet=True)
+    assert rep["drc_count"] == 0, rep["drc"]
+
+
+def test_cal_self_check_raises(monkeypatch):
+    """The ladder mirror forced down onto the trim ladder: build() must refuse with the two parts named."""
+    orig = cal_layout.floorplan
+
+    def squeezed(devs):
+        pl = orig(devs)
+        pl["y_p0"] = pl["bus_y"][-1] - 1500
+        return pl
+    monkeypatch.setattr(cal_layout, "floorplan", squeezed)
+    with pytest.raises(cal_layout.GeometryError, match="ladder mirror"):
+        cal_layout.build()
