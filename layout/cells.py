@@ -3,7 +3,7 @@ driver: the schematic's lo_drv, flattened into the column), the bias periphery a
 """
 from __future__ import annotations
 
-from slate.sizing import split
+from slate.sizing import decap_split, split
 
 from . import compose as CP
 from .geom import Cell, Rect
@@ -212,38 +212,51 @@ DECAPS = (("vcasc", "VCASC"), ("vb", "IREF"), ("vdda", "VDDA"))   # sizing-table
 
 def decap_fingers(z: dict, key: str) -> tuple[float, int]:
     """(finger width, fingers) of a decoupling capacitor: its W split as the schematic splits it."""
-    return split(z["bias_decap"][key]["W"])
+    return decap_split(z["bias_decap"][key]["W"])
 
 
-def decap_plan(z: dict, capacity: list[int], placed: dict[str, int] | None = None) -> list[tuple[str, int]]:
-    """Split the decoupling fingers over strips of the given capacities: [(gate net, fingers)] per strip, in
-    the order VCASC, IREF (VB), VDDA; `placed` = fingers already drawn elsewhere (e.g. in the switch columns)."""
+def decap_plan(z: dict, capacity: list[int], placed: dict[str, int] | None = None) -> list[list[tuple[str, int]]]:
+    """Split the decoupling fingers over strips of the given capacities, in the order VCASC, IREF (VB), VDDA;
+    `placed` = fingers already drawn elsewhere (e.g. in the switch columns). A strip takes up to two nets (one
+    contacted above the diffusion, one below), so a net's last fingers and the next net's first share a strip
+    instead of leaving it part empty. Returns per strip [(gate net, fingers), ...]."""
     placed = placed or {}
     left = [[gate, decap_fingers(z, key)[1] - placed.get(gate, 0)] for key, gate in DECAPS]
+    left = [x for x in left if x[1] > 0]
     out = []
     for cap in capacity:
-        while left and left[0][1] <= 0:
-            left.pop(0)
-        if not left:
+        strip = []
+        while left and cap > 0 and len(strip) < 2:
+            n = min(cap, left[0][1])
+            strip.append((left[0][0], n))
+            cap -= n
+            left[0][1] -= n
+            if left[0][1] == 0:
+                left.pop(0)
+        if not strip:
             break
-        n = min(cap, left[0][1])
-        out.append((left[0][0], n))
-        left[0][1] -= n
-    if any(m > 0 for _, m in left):
+        out.append(strip)
+    if left:
         raise ValueError(f"decoupling does not fit: {left} fingers left over")
     return out
 
 
-def decap_dev(z: dict, gate: str, n: int) -> CP.Dev:
-    """A strip of n decoupling fingers, gate on `gate`, diffusion on VSSA."""
-    key = next(k for k, g in DECAPS if g == gate)
-    dc = z["bias_decap"][key]
-    return CP.Dev(_kind(dc["model"]), decap_fingers(z, key)[0], dc["L"], ["VSSA"] * (n + 1), [gate] * n,
-                  top=[gate], down=["VSSA"])
+def decap_dev(z: dict, gate: str | list[tuple[str, int]], n: int = 0) -> CP.Dev:
+    """A strip of decoupling fingers, diffusion on VSSA: `gate` fingers on one net, or segments
+    [(net, fingers), ...] of up to two nets (the first contacted above the diffusion, the second below)."""
+    segs = [(gate, n)] if isinstance(gate, str) else gate
+    keys = [next(k for k, g in DECAPS if g == net) for net, _ in segs]
+    dcs = [z["bias_decap"][k] for k in keys]
+    w = {decap_fingers(z, k)[0] for k in keys}
+    if len(w) > 1 or len({(d["model"], d["L"]) for d in dcs}) > 1:
+        raise ValueError(f"decoupling nets {[g for g, _ in segs]} of different finger size cannot share a strip")
+    gates = [net for net, k in segs for _ in range(k)]
+    return CP.Dev(_kind(dcs[0]["model"]), w.pop(), dcs[0]["L"], ["VSSA"] * (len(gates) + 1), gates,
+                  top=[segs[0][0]], down=["VSSA"])
 
 
-def decaps(z: dict, name: str, strips: list[tuple[str, int]], leave: str = "bottom") -> tuple[Cell, CP.Column, dict[str, Rect]]:
-    """MOS decoupling strips (gate net, fingers) of the sizing table's finger width and length."""
-    devs = [decap_dev(z, g, k) for g, k in strips]
-    nets = sorted({g for g, _ in strips}) + ["VSSA"]
+def decaps(z: dict, name: str, strips: list[list[tuple[str, int]]], leave: str = "bottom") -> tuple[Cell, CP.Column, dict[str, Rect]]:
+    """MOS decoupling strips ([(gate net, fingers), ...] each) of the sizing table's finger width and length."""
+    devs = [decap_dev(z, segs) for segs in strips]
+    nets = sorted({g for segs in strips for g, _ in segs}) + ["VSSA"]
     return CP.column(name, devs, [], {n: leave for n in nets})

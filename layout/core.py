@@ -150,17 +150,39 @@ def build() -> Cell:
     n_right = (row_w + EDGE_R - 1000 - (arr_bb.x2 + 3000)) // pitch - 2
     top_x1 = bias.bbox().x2 + 2000 + 4 * RT.SPINE_PITCH      # see the top decoupling's placement below
     n_top = (row_w + EDGE_R - top_x1) // pitch - 2
-    plan = cells.decap_plan(z, [n_left, n_left, n_right, n_right] + [n_top] * 8,
-                            placed={"VDDA": N_MSB * VDDA_DECAP_PER_COLUMN})
-    groups = {"L": plan[0:2], "R": plan[2:4], "T": plan[4:]}
+    # and the last VDDA fingers in the free corner left of the switch row, under the bus band (its VDDA and
+    # VSSA spines rise straight to their buses); as few top strips as let everything fit that way
+    b_x1, b_x2 = -EDGE_L + 3300, -COL_GAP
+    n_bl = (b_x2 - b_x1 - 1500) // pitch - 1
+    n_bl_strips = max(0, (row_top - 2000) // 25000)
+    for k in range(1, 9):
+        try:
+            plan = cells.decap_plan(z, [n_left, n_left, n_right, n_right] + [n_top] * k + [n_bl] * n_bl_strips,
+                                    placed={"VDDA": N_MSB * VDDA_DECAP_PER_COLUMN})
+        except ValueError:
+            continue
+        if all(g == "VDDA" for segs in plan[4 + k:] for g, _ in segs):
+            break
+    else:
+        raise GeomError("decoupling: no plan fits")
+    groups = {"L": plan[0:2], "R": plan[2:4], "T": plan[4:4 + k], "B": plan[4 + k:]}
     dec = {}
     straps_y = None
     for side, strips in groups.items():
         if not strips:
             continue
-        dcell, dcol, dsp = cells.decaps(z, f"decaps_{side.lower()}", strips, leave="top" if side != "T" else "bottom")
+        dcell, dcol, dsp = cells.decaps(z, f"decaps_{side.lower()}", strips, leave="bottom" if side == "T" else "top")
         _label_column(dcell, dsp, dcol)
         db = dcell.bbox()
+        if side == "B":
+            inst = c.place(dcell, "decb", b_x1 - db.x1, -db.y1)
+            if inst.bbox().x2 > b_x2 or inst.bbox().y2 > row_top:
+                raise GeomError(f"decoupling below the bus band does not fit: {inst.bbox()}")
+            for net in ("VDDA", "VSSA"):
+                r = inst.rect(dsp[net])
+                RT.vwire(c, "m3", r.y2 - 10, bus[net].cy + 245, r.cx, RT.SPINE_W)
+                RT.stack(c, r.cx, bus[net].cy, "m3", "m4", tight=True)
+            continue
         if side == "L":
             inst = c.place(dcell, "decl", bias.bbox().x2 + 2000 - db.x1, arr_bb.y1 - db.y1)
         elif side == "R":

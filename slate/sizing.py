@@ -54,6 +54,16 @@ def split(W: float) -> tuple[float, int]:
     return round(W / m, 3), m
 
 
+DECAP_FINGER_W = 20.0      # um: every MOS decoupling capacitor is fingers of this width
+
+
+def decap_split(W: float) -> tuple[float, int]:
+    """(finger width, fingers) of a MOS decoupling capacitor of total width W: fingers of DECAP_FINGER_W,
+    their number rounded (the total within half a finger of W). One finger size for all decoupling, so that
+    the layout can put fingers of two capacitors on one strip."""
+    return DECAP_FINGER_W, max(1, round(W / DECAP_FINGER_W))
+
+
 def write_params(path: Path = PARAMS_FILE) -> Path:
     p = params()
     lines = ["* generated from analysis/sizing.json by slate/sizing.py; do not edit"]

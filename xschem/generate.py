@@ -31,7 +31,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from slate import sizing  # noqa: E402
-from slate.sizing import split  # noqa: E402
+from slate.sizing import decap_split, split  # noqa: E402
 from slate.fsutil import write_text_atomic  # noqa: E402
 from slate.paths import BUILD  # noqa: E402
 from slate.xsch import XSCHEM_DIR, Schematic, box_symbol, register_symbol  # noqa: E402
@@ -172,7 +172,7 @@ def bias(z: dict) -> Schematic:
     # MOS decoupling of VB (the IREF node) and VCASC against the charge the switching cells move
     for nm, node in (("vb", "IREF"), ("vcasc", "VCASC")):
         dc = z["bias_decap"][nm]
-        wf, m = split(dc["W"])
+        wf, m = decap_split(dc["W"])
         fet(s, f"XDC{nm.upper()}", dc["model"], wf, dc["L"], "VSSA", node, "VSSA", "VSSA", m)
     return s
 
@@ -291,7 +291,7 @@ def core(z: dict) -> Schematic:
     fet(s, "XDUM", t["model"], t["W"], t["L"], "VSSA", "VSSA", "VSSA", "VSSA", z["tail_array"]["n_dummy"])
     # VDDA-VSSA decoupling (MOS, gate on VDDA): holds the LO drivers' charge per LO period (sizing table)
     dc = z["bias_decap"]["vdda"]
-    wf, m = split(dc["W"])
+    wf, m = decap_split(dc["W"])
     fet(s, "XDCVDD", dc["model"], wf, dc["L"], "VSSA", "VDDA", "VSSA", "VSSA", m)
     s.add("lo_drv.sym", {"name": "xlol"},
           {"VDDA": "VDDA", "VSSA": "VSSA", "LOP_IN": "LOP", "LON_IN": "LON", "EN": f"LOEN{N_MSB}",

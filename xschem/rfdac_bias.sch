@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 520 40 0 0 {name=l29 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 480 70 0 0 {name=l30 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l31 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 520 70 0 0 {name=l32 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 230 0 0 {name=MDCVCASC L=2 W=19.866 nf=1 ad=5.76114 pd=40.312 as=5.76114 ps=40.312 nrd=0.0146 nrs=0.0146 sa=0 sb=0 sd=0 mult=82 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 230 0 0 {name=MDCVCASC L=2 W=20 nf=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=81 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l33 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l34 sig_type=std_logic lab=VCASC}
 C {devices/lab_pin.sym} 520 260 0 0 {name=l35 sig_type=std_logic lab=VSSA}

@@ -588,7 +588,7 @@ C {devices/lab_pin.sym} 3020 520 0 0 {name=l398 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2980 550 0 0 {name=l399 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3020 580 0 0 {name=l400 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3020 550 0 0 {name=l401 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 710 0 0 {name=MDCVDD L=2 W=19.943 nf=1 ad=5.78347 pd=40.466 as=5.78347 ps=40.466 nrd=0.01454 nrs=0.01454 sa=0 sb=0 sd=0 mult=174 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 710 0 0 {name=MDCVDD L=2 W=20 nf=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=174 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 680 0 0 {name=l402 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2980 710 0 0 {name=l403 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 3020 740 0 0 {name=l404 sig_type=std_logic lab=VSSA}
