@@ -72,13 +72,60 @@ class Run:
     deck: str            # body (without header)
     corner: Corner
     seed: int | None = None
-    timeout: float = 1800.0
+    timeout: float = 3600.0
     threads: int = 0         # OpenMP threads for device evaluation; 0 = ngspice's default
     klu: bool = True
 
 
+SLOTS_DIR = Path(os.environ.get("SLATE_SLOTS", "/tmp")) / f"slate-ngspice-slots-{os.getuid()}"
+
+
+class _Slot:
+    """Machine-wide simulation slots, `jobs_default()` of them (one lock file each, fcntl): a run that uses t
+    OpenMP threads holds t slots, so benches that run side by side (make -j) share the cores instead of each
+    starting one simulator per core. Released on exit, also when the process dies."""
+
+    def __init__(self, threads: int = 1):
+        self.want = max(1, min(int(threads or 1), jobs_default()))
+        self.held: list = []
+
+    def __enter__(self):
+        import fcntl
+        SLOTS_DIR.mkdir(parents=True, exist_ok=True)
+        n = jobs_default()
+        # the gate makes the queue fair: whoever holds it collects slots as they free up, and nobody else
+        # takes one meanwhile, so a run that needs many slots is not starved by a stream of small ones
+        with open(SLOTS_DIR / "gate.lock", "w") as gate:
+            fcntl.flock(gate, fcntl.LOCK_EX)
+            while True:
+                for i in range(n):
+                    f = open(SLOTS_DIR / f"slot{i}.lock", "w")
+                    try:
+                        fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        self.held.append(f)
+                        if len(self.held) == self.want:
+                            return self
+                    except OSError:
+                        f.close()
+                time.sleep(0.2)
+
+    def _release(self):
+        for f in self.held:
+            f.close()
+        self.held = []
+
+    def __exit__(self, *exc):
+        self._release()
+
+
 def run(r: Run, root: Path) -> Path:
-    """Run one deck; returns its run folder (holding deck, log and whatever the deck wrote)."""
+    """Run one deck in machine-wide slots (one per thread); returns its run folder (holding deck, log and
+    whatever the deck wrote)."""
+    with _Slot(r.threads or 1):
+        return _run(r, root)
+
+
+def _run(r: Run, root: Path) -> Path:
     if shutil.which("ngspice") is None:
         raise SystemExit("error: required tool 'ngspice' not found on PATH: ngspice 45 (simulator)")
     d = Path(root) / r.name
