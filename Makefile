@@ -153,15 +153,18 @@ signoff: tools ## main job: every bench (full forms, tt/ss/ff, 30-seed MC), the 
 	@$(MAKE) --no-print-directory spec-strict
 
 test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, layouts (DRC/LVS/PEX/checks), post-layout short benches, planted faults, spec check, pytest
+	@echo "== phase 1 of 3: schematic benches and layouts ($$(date +%T))"
 	@$(MAKE) --no-print-directory -j$(JOBS) FORM=short design-checks sim-benches layout
+	@echo "== phase 2 of 3: post-layout benches, calibration loop, planted faults, pytest ($$(date +%T))"
 	@$(call PARALLEL,"-j$(JOBS) FORM=short VIEW=extracted static dnl bounce" "FORM=short cmp-extracted" "cal-loop" "fault-bounce" "pytest")
+	@echo "== phase 3 of 3: post-layout calibration loop, specification ($$(date +%T))"
 	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
 	@echo "== specification (CI form: cells in spec/pending.toml may be PENDING)"
 	@$(MAKE) --no-print-directory spec
 
 pytest: $(STAMP) ## the test suite (uses what the benches and layouts built; builds what it lacks)
 	@echo "== pytest"
-	@rc=0; $(PY) -m pytest -q tests || rc=$$?; \
+	@rc=0; $(PY) -m pytest -q --durations=20 tests || rc=$$?; \
 	 if [ $$rc -eq 5 ]; then echo "error: pytest collected no tests"; exit 1; fi; exit $$rc
 
 clean: ## remove build output (keeps the venv)

@@ -108,10 +108,13 @@ def test_netlist_kept_intact(built):
 
 
 def test_ports_and_pin_order(built):
-    _, _, cell = built
+    _, pnr, cell = built
     b = cell.bbox()
     assert (b.x1, b.y1) == (0, 0)
-    assert abs(b.w - 260_000) <= 1_000
+    # the die is at least DIE_W wide and grows to hold the output pins under the core's input feet
+    assert b.w >= D.DIE_W * 1000 - 1
+    assert abs(b.w - round(pnr["die_um"][2] * 1000)) <= 1
+    assert abs(b.h - round(pnr["die_um"][3] * 1000)) <= 1
     assert cell.port_names() == _schematic_ports()
     top = sorted((lb.rect.cx, lb.text) for lb in cell.labels if lb.rect.y2 == b.y2)
     assert [t for _, t in top] == D.TOP_PINS
