@@ -124,7 +124,7 @@ unit-dc: hand-check netlist ## bench: Sooch bias + unit cells at DC, nominal and
 	@echo "== bench unit_dc (corners $(CORNERS))"
 	@$(PY) -m benches.unit_dc.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
 
-design-checks: unit-dc static dnl cmp cal ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
+design-checks: unit-dc static dnl cmp cal bounce ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
 	@$(PY) -m spec.check --spec analysis/checks.toml --lock none --results $(BUILD)/design_checks \
 	  --md $(BUILD)/design_checks.md
 
@@ -147,7 +147,7 @@ endef
 
 signoff: tools ## main job: every bench (full forms, tt/ss/ff, 30-seed MC), the layouts with DRC/LVS/PEX and their checks, every bench again on the extracted netlists, the strict spec check
 	@$(MAKE) --no-print-directory -j$(JOBS) FORM=full design-checks sim-benches layout
-	@$(call PARALLEL,"-j$(JOBS) FORM=full VIEW=extracted static dnl bounce fft" "FORM=full cmp-extracted" "cal-loop" "fault-bounce")
+	@$(call PARALLEL,"-j$(JOBS) FORM=full VIEW=extracted static dnl bounce fft" "FORM=full cmp-extracted" "cal-loop" "FORM=full fault-bounce")
 	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
 	@echo "== specification (strict)"
 	@$(MAKE) --no-print-directory spec-strict
@@ -156,7 +156,7 @@ test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, lay
 	@echo "== phase 1 of 3: schematic benches and layouts ($$(date +%T))"
 	@$(MAKE) --no-print-directory -j$(JOBS) FORM=short design-checks sim-benches layout
 	@echo "== phase 2 of 3: post-layout benches, calibration loop, planted faults, pytest ($$(date +%T))"
-	@$(call PARALLEL,"-j$(JOBS) FORM=short VIEW=extracted static dnl bounce" "FORM=short cmp-extracted" "cal-loop" "fault-bounce" "pytest")
+	@$(call PARALLEL,"-j$(JOBS) FORM=short VIEW=extracted static dnl bounce" "FORM=short cmp-extracted" "cal-loop" "FORM=short fault-bounce" "pytest")
 	@echo "== phase 3 of 3: post-layout calibration loop, specification ($$(date +%T))"
 	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
 	@echo "== specification (CI form: cells in spec/pending.toml may be PENDING)"
@@ -214,5 +214,5 @@ cmp-extracted: $(STAMP) ## bench: the comparator rows on the extracted cmp_stron
 	@$(PY) -m benches.cmp.run --view extracted --corners $(CORNERS) $(if $(MC),--mc $(MC))
 
 fault-bounce: $(STAMP) ## planted fault: VSSA shorted to VSSD in the layout must fail the bounce-spur row (needs make layout-rfdac)
-	@echo "== planted fault: VSSA-VSSD short, bounce spur (tt)"
-	@$(PY) -m layout.fault_bounce
+	@echo "== planted fault: VSSA-VSSD short, bounce spur (tt, $(FORM) form)"
+	@$(PY) -m layout.fault_bounce --form $(FORM)

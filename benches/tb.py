@@ -44,11 +44,13 @@ class BondWire:
 
 @dataclass
 class Bounce:
-    """A sine on the board side of the chosen supply pins: amplitude (V) and frequency (Hz)."""
+    """A sine on the board side of the chosen supply pins: amplitude (V) and frequency (Hz). With `shift_v`
+    set, a constant shift of the pins instead (the quasi-static form: the bounce frozen at one phase)."""
     pins: tuple[str, ...]
     amp_v: float = 50e-3
     freq_hz: float = 10e6
     wire: BondWire = field(default_factory=BondWire)
+    shift_v: float | None = None
 
 
 def supplies(corner: Corner, bounce: Bounce | None = None) -> str:
@@ -61,7 +63,12 @@ def supplies(corner: Corner, bounce: Bounce | None = None) -> str:
         n = pin.lower()
         if bounce:
             w = bounce.wire
-            src = f"SIN({v} {bounce.amp_v:g} {bounce.freq_hz:g})" if pin in bounce.pins else v
+            if pin not in bounce.pins:
+                src = v
+            elif bounce.shift_v is not None:
+                src = "{" + v.strip("{}") + f"{bounce.shift_v:+g}" + "}"
+            else:
+                src = f"SIN({v} {bounce.amp_v:g} {bounce.freq_hz:g})"
             lines += [f"{pin} {n}_brd 0 {src}",
                       f"R{pin}_bw {n}_brd {n}_w {w.r_ohm:g}",
                       f"L{pin}_bw {n}_w {n} {w.l_h:g}",

@@ -1,6 +1,6 @@
 """Planted fault: the analog and the digital ground shorted in the layout must fail the bounce-spur row.
 
-    python -m layout.fault_bounce [--corner tt]
+    python -m layout.fault_bounce [--corner tt] [--form short|full]
 
 Draws `rfdac` with the fault `vssa_vssd_short` (layout/top.py) into build/layout_faults/, extracts it, and runs
 the digital-supply bounce of benches/rfdac_bounce on that extracted netlist (the bench's bond wire on every
@@ -49,6 +49,8 @@ def _repin(pex: Path) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="layout.fault_bounce", description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--form", choices=("short", "full"), default="short",
+                    help="the bounce bench's form: short = quasi-static, full = the 10 MHz transient")
     a = ap.parse_args(argv)
     try:
         spec = sp.load()
@@ -62,7 +64,7 @@ def main(argv=None) -> int:
     from benches.rfdac_bounce import run as bounce
     try:
         res = bounce.measure([a.corner], root=BUILD / "layout_faults" / "results", view="extracted",
-                             netlist=net, psrr=False, tag=f"_fault_{FAULT}")[a.corner]
+                             netlist=net, psrr=False, tag=f"_fault_{FAULT}", form=a.form)[a.corner]
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -53,8 +53,10 @@ def netlist(top: str = "rfdac", lvs: bool = False, out_dir: Path = NETLIST_DIR) 
     text = re.sub(r"^\*\*\.ends\s*$", ".ends", text, count=1, flags=re.M)
     if not re.search(rf"^\.subckt {top}\b", text, re.M):
         raise NetlistError(f"top subcircuit {top} not found in the xschem netlist")
-    out = write_text_atomic(out_dir / f"{top}{'_lvs' if lvs else ''}.spice", text)
-    return out
+    out = out_dir / f"{top}{'_lvs' if lvs else ''}.spice"
+    if out.is_file() and out.read_text() == text:
+        return out                      # unchanged: keep its time, so what was built from it stays fresh
+    return write_text_atomic(out, text)
 
 
 def subckt_ports(text: str, name: str) -> list[str]:

@@ -63,7 +63,8 @@ def test_half_width_comparator_input_device_fails_offset(tmp_path, capsys):
     assert n == 1
     bad = tmp_path / "cmp_fault.spice"
     bad.write_text(bad_text)
-    out = cmp.measure(["tt"], 4, root=tmp_path / "res", design_root=tmp_path / "dc", netlist=bad)["tt"]
+    out = cmp.measure(["tt"], 4, root=tmp_path / "res", design_root=tmp_path / "dc", netlist=bad,
+                      trnoise=False)["tt"]
     assert out["meas"]["cmp_offset_sigma"]["value"] > 5.0
     capsys.readouterr()
     rc = check.main(["--results", str(tmp_path / "res"), "--md", str(tmp_path / "r.md"), "--bench", "cmp",
@@ -73,5 +74,5 @@ def test_half_width_comparator_input_device_fails_offset(tmp_path, capsys):
     line = next(l for l in text.splitlines() if l.startswith("cmp_offset_sigma") and " tt " in l)
     assert "FAIL" in line
     # and the same bench on the good netlist passes that row
-    ok = cmp.measure(["tt"], 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok")["tt"]
+    ok = cmp.measure(["tt"], 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok", trnoise=False)["tt"]
     assert ok["meas"]["cmp_offset_sigma"]["value"] < 5.0

@@ -8,8 +8,9 @@ while high), the inputs at the sense common mode V_cm = VDDA - 16 I_u R_s, each 
 R_s (the source impedance the comparator sees in the calibration loop), the input ramp, and trnoise.
 
 The inputs hang from the comparator's VDDA like the sense resistors in `cal`, so a VDDA bounce moves them too.
-Offset: the differential input steps by DV each clock period (changing while the latch resets) over
-+-V_RANGE; the offset is where the decision flips. cmp_offset_sigma = the root-mean-square of the 30 seeds'
+Offset: the differential input steps once each clock period (changing while the latch resets): a coarse ramp
+over +-V_RANGE in DV_COARSE steps, then a fine ramp of DV_FINE steps about the coarse flip; the offset is where
+the decision flips. cmp_offset_sigma = the root-mean-square of the 30 seeds'
 offsets about zero (so a systematic offset counts, not only the spread). Bounce: the same ramp with VDDA and
 VSSA both lifted 100 mV for 0.5 ns at every rising clock edge; cmp_bounce_shift = worst |shift| over seeds.
 Noise: `.noise` of the integration phase (noise_deck) gives the input-referred density; integrated from
@@ -37,7 +38,11 @@ from slate.netlist import NETLIST_DIR  # noqa: E402
 from slate.paths import BUILD, RESULTS  # noqa: E402
 
 TOP = "cmp_strongarm"
-V_RANGE, DV = 16e-3, 0.25e-3
+# Offset in two ramps per seed: a coarse one over +-V_RANGE (about 4 sigma of the hand-analysis offset) in
+# DV_COARSE steps finds the flip within DV_COARSE; a fine one over +-HALF_FINE about it, in DV_FINE steps,
+# measures it (with and without the supply bounce, so the bounce shift is resolved to DV_FINE).
+V_RANGE, DV_COARSE = 16e-3, 1e-3
+HALF_FINE, DV_FINE = 1.5e-3, 0.1e-3
 N_NOISE = 400
 # Noise below F_MIN (f_s / 1000: slower than a calibration measurement of ~1000 decisions) is offset drift,
 # which the calibration's input swap removes; it is not counted as decision noise.
@@ -62,31 +67,36 @@ def _common(netlist: Path | None, bounce: bool) -> str:
     return txt
 
 
-def ramp_deck(netlist, bounce: bool) -> tuple[str, int]:
-    n = int(round(2 * V_RANGE / DV)) + 1
+def ramp_points(center: float, half: float, dv: float) -> np.ndarray:
+    """The differential input of a ramp: center - half .. center + half in steps of dv, one per clock period."""
+    return center + np.arange(-half, half + dv / 2, dv)
+
+
+def ramp_deck(netlist, bounce: bool, vin: np.ndarray) -> str:
     pts = []
-    for k in range(n):
-        v = -V_RANGE + k * DV
+    for k, v in enumerate(vin):
         t = k * 4e-9                           # one clock period (f_s = 250 MHz); steps while the latch resets
         pts += [(t, v), (t + 3.9e-9, v)]
     pwl_p = " ".join(f"{t:.5g} {{vsn+{v / 2:.6g}}}" for t, v in pts)
     pwl_n = " ".join(f"{t:.5g} {{vsn-{v / 2:.6g}}}" for t, v in pts)
     # the inputs are the sense nodes: I R below the comparator's own VDDA (they move with a VDDA bounce)
-    d = _common(netlist, bounce) + (f"VIP inp_s vdda PWL({pwl_p})\nVIN inn_s vdda PWL({pwl_n})\n"
-                                   f".control\ntran 50p {n * 4e-9:.5g}\nlinearize v(q) v(clk)\n"
-                                   "wrdata ramp.dat v(q) v(clk)\necho SLATE_DONE\n.endc\n")
-    return d, n
+    return _common(netlist, bounce) + (f"VIP inp_s vdda PWL({pwl_p})\nVIN inn_s vdda PWL({pwl_n})\n"
+                                       f".control\ntran 50p {len(vin) * 4e-9:.5g}\nlinearize v(q) v(clk)\n"
+                                       "wrdata ramp.dat v(q) v(clk)\necho SLATE_DONE\n.endc\n")
 
 
-def offset_from(d: Path, n: int) -> float:
+def offset_from(d: Path, vin: np.ndarray) -> float:
+    """The input where the decision flips: midway between the last '0' and the first '1' of the ramp. A ramp
+    that never flips reports a value beyond its end (so a fine ramp that missed the flip shows, never hides)."""
     a = np.loadtxt(d / "ramp.dat")
     t, q = a[:, 0], a[:, 1]
-    dec = np.array([np.interp(k * 4e-9 + 3.8e-9, t, q) for k in range(n)]) > 0.9
-    vin = -V_RANGE + np.arange(n) * DV
+    dec = np.array([np.interp(k * 4e-9 + 3.8e-9, t, q) for k in range(len(vin))]) > 0.9
+    dv = float(vin[1] - vin[0])
     if dec.all() or not dec.any():
-        return math.copysign(2 * V_RANGE, 0.5 - dec.mean())         # out of range: report beyond the ramp
+        edge = vin[0] if dec.all() else vin[-1]
+        return float(edge + math.copysign(2 * (vin[-1] - vin[0]), 0.5 - dec.mean()))
     k = int(np.argmax(dec))                                           # first '1'
-    return float(vin[k] - DV / 2)
+    return float(vin[k] - dv / 2)
 
 
 def noise_deck() -> str:
@@ -122,6 +132,7 @@ def dyn_deck(netlist) -> str:
         "wrdata dyn.dat v(q) v(clk) v(xcmp.a) v(xcmp.b) v(inp) v(inn) v(inp_s) v(inn_s)\necho SLATE_DONE\n.endc\n")
 
 
+TN_STEP = 20e-12    # trnoise deck: time step (50 ps, that of the offset ramps, reads ~15 % more noise)
 T_CLK_TN = 0.1e-9   # trnoise deck: clock rises 0.1 ns after each trnoise sample point (period 4 ns)
 
 
@@ -134,7 +145,7 @@ def trnoise_deck(netlist, sigma: float, vin: float) -> str:
         f"VCLK clk 0 PULSE(0 {{supply_a}} {T_CLK_TN:g} 50p 50p {{tclk/2-50p}} {{tclk}})") + (
         f"VIP inp_n 0 DC {{vcm+{vin / 2:.6g}}}\nVNZ inp_s inp_n DC 0 TRNOISE({sigma:.6g} 4n 0 0)\n"
         f"VIN inn_s 0 DC {{vcm-{vin / 2:.6g}}}\n.option seed=4242\n"
-        f".control\ntran 20p {N_NOISE * 4e-9:.5g}\nlinearize v(q)\nwrdata tn.dat v(q)\necho SLATE_DONE\n.endc\n")
+        f".control\ntran {TN_STEP:g} {N_NOISE * 4e-9:.5g}\nlinearize v(q)\nwrdata tn.dat v(q)\necho SLATE_DONE\n.endc\n")
 
 
 def analyse_dyn(d: Path, vdda: float) -> dict:
@@ -165,22 +176,33 @@ def analyse_dyn(d: Path, vdda: float) -> dict:
 
 
 def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
-            view: str = "schematic", netlist: Path | None = None) -> dict:
+            view: str = "schematic", netlist: Path | None = None, trnoise: bool = True) -> dict:
+    """trnoise: run the trnoise check (design check cmp_noise_agree, schematic view); no spec row reads it."""
     spec = sp.load()
     z = sizing.params()
     seeds = spec.mc_seeds(n_mc)
-    ramp, n = ramp_deck(netlist, False)
-    ramp_b, _ = ramp_deck(netlist, True)
+    coarse = ramp_points(0.0, V_RANGE, DV_COARSE)
+    ramp = ramp_deck(netlist, False, coarse)
+    tags = ["nom"] + [f"mc{s}" for s in seeds]
     runs = []
     for c in corners:
         cn = spec.corner(c)
         runs += [ngspice.Run(f"cmp/{view}/{c}/noise", noise_deck(), cn, klu=False),
                  ngspice.Run(f"cmp/{view}/{c}/dyn", dyn_deck(netlist), cn),
-                 ngspice.Run(f"cmp/{view}/{c}/nom", ramp, cn)]
-        for s in seeds:
-            runs += [ngspice.Run(f"cmp/{view}/{c}/mc{s}", ramp, cn, seed=s, klu=False),
-                     ngspice.Run(f"cmp/{view}/{c}/mc{s}b", ramp_b, cn, seed=s, klu=False)]
-    dirs = ngspice.run_many(runs, BUILD / "sim", "cmp")
+                 ngspice.Run(f"cmp/{view}/{c}/nomc", ramp, cn)]
+        runs += [ngspice.Run(f"cmp/{view}/{c}/mc{s}c", ramp, cn, seed=s, klu=False) for s in seeds]
+    dirs = ngspice.run_many(runs, BUILD / "sim", "cmp offset, coarse")
+    fine, runs = {}, []
+    for c in corners:
+        cn = spec.corner(c)
+        for tag, s in zip(tags, [None] + list(seeds)):
+            vin = ramp_points(offset_from(dirs[f"cmp/{view}/{c}/{tag}c"], coarse), HALF_FINE, DV_FINE)
+            fine[(c, tag)] = vin
+            runs.append(ngspice.Run(f"cmp/{view}/{c}/{tag}", ramp_deck(netlist, False, vin), cn, seed=s, klu=False))
+            if s is not None:
+                runs.append(ngspice.Run(f"cmp/{view}/{c}/{tag}b", ramp_deck(netlist, True, vin), cn, seed=s,
+                                        klu=False))
+    dirs.update(ngspice.run_many(runs, BUILD / "sim", "cmp offset, fine"))
     out, tn_runs, pre = {}, [], {}
     for c in corners:
         cn = spec.corner(c)
@@ -191,28 +213,30 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         b_n = 1 / (2 * t_int)
         m = (f >= F_MIN) & (f <= b_n)
         sigma_n = float(math.sqrt(np.trapezoid(s[m] ** 2, f[m])))
-        offs = [offset_from(dirs[f"cmp/{view}/{c}/mc{s}"], n) for s in seeds]
-        offs_b = [offset_from(dirs[f"cmp/{view}/{c}/mc{s}b"], n) for s in seeds]
+        offs = [offset_from(dirs[f"cmp/{view}/{c}/mc{s}"], fine[(c, f"mc{s}")]) for s in seeds]
+        offs_b = [offset_from(dirs[f"cmp/{view}/{c}/mc{s}b"], fine[(c, f"mc{s}")]) for s in seeds]
         pre[c] = {"dyn": dyn, "t_int": t_int, "sigma_n": sigma_n, "b_n": b_n, "offs": offs, "offs_b": offs_b,
-                  "nominal_offset": offset_from(dirs[f"cmp/{view}/{c}/nom"], n)}
-        for lvl in (0.0, 1.0):
+                  "nominal_offset": offset_from(dirs[f"cmp/{view}/{c}/nom"], fine[(c, "nom")])}
+        for lvl in ((0.0, 1.0) if trnoise else ()):
             tn_runs.append(ngspice.Run(f"cmp/{view}/{c}/tn{int(lvl)}",
                                        trnoise_deck(netlist, sigma_n, lvl * sigma_n + pre[c]["nominal_offset"]), cn))
-    tdirs = ngspice.run_many(tn_runs, BUILD / "sim", "cmp trnoise")
+    tdirs = ngspice.run_many(tn_runs, BUILD / "sim", "cmp trnoise") if tn_runs else {}
     for c in corners:
         p = pre[c]
         probs = []
-        for lvl in (0, 1):
+        for lvl in ((0, 1) if trnoise else ()):
             a = np.loadtxt(tdirs[f"cmp/{view}/{c}/tn{lvl}"] / "tn.dat")
             dec = np.array([np.interp(k * 4e-9 + T_CLK_TN + 1.8e-9, a[:, 0], a[:, 1])
                             for k in range(1, N_NOISE - 1)]) > 0.9
             probs.append(min(max(dec.mean(), 0.5 / N_NOISE), 1 - 0.5 / N_NOISE))
-        z0, z1 = norm.ppf(probs[0]), norm.ppf(probs[1])
-        u = (T_CLK_TN + p["t_int"] / 2) / 4e-9
-        tn_factor = math.sqrt((1 - u) ** 2 + u ** 2)
-        # inputs differ by sigma_n between the two runs: sigma seen = sigma_n / (z1 - z0); the trnoise source
-        # should give sigma_n * tn_factor at the decision
-        sigma_tr = p["sigma_n"] / (z1 - z0) / tn_factor if z1 > z0 else float("inf")
+        sigma_tr = None
+        if trnoise:
+            z0, z1 = norm.ppf(probs[0]), norm.ppf(probs[1])
+            u = (T_CLK_TN + p["t_int"] / 2) / 4e-9
+            tn_factor = math.sqrt((1 - u) ** 2 + u ** 2)
+            # inputs differ by sigma_n between the two runs: sigma seen = sigma_n / (z1 - z0); the trnoise
+            # source should give sigma_n * tn_factor at the decision
+            sigma_tr = p["sigma_n"] / (z1 - z0) / tn_factor if z1 > z0 else float("inf")
         offs = np.array(p["offs"])
         meas = {"cmp_noise": {"value": p["sigma_n"] * 1e3},
                 "cmp_resolve_time": {"value": max(p["dyn"]["t_resolve_s"]) * 1e9}}
@@ -228,14 +252,17 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                  "t_resolve_ps": [x * 1e12 for x in p["dyn"]["t_resolve_s"]],
                  "kickback_diff_mV": p["dyn"]["kick_diff_mV"], "kickback_cm_mV": p["dyn"]["kick_cm_mV"],
                  "trnoise": {"sigma_in_mV": p["sigma_n"] * 1e3, "p_at_0": probs[0], "p_at_sigma": probs[1],
-                             "sigma_measured_mV": sigma_tr * 1e3, "decisions": N_NOISE - 1}}
+                             "sigma_measured_mV": sigma_tr * 1e3, "decisions": N_NOISE - 1} if trnoise else None}
         f = results.write("cmp", view, c, "short", meas, extra, seeds or None, root=root)
-        agree = abs(sigma_tr / p["sigma_n"] - 1) * 100
-        results.write("cmp", view, c, "short", {"cmp_noise_agree": {"value": agree}}, root=design_root)
+        agree = abs(sigma_tr / p["sigma_n"] - 1) * 100 if trnoise else None
+        if trnoise:
+            results.write("cmp", view, c, "short", {"cmp_noise_agree": {"value": agree}}, root=design_root)
         out[c] = {"file": f, "meas": meas, "extra": extra, "noise_agree_pct": agree}
         print(f"cmp {view} {c}: offset rms {meas.get('cmp_offset_sigma', {}).get('value', float('nan')):.2f} mV "
               f"(mean {extra['offset_mean_mV'] if extra['offset_mean_mV'] is not None else float('nan'):.2f}), noise "
-              f"{meas['cmp_noise']['value']:.3f} mV rms (trnoise check {sigma_tr*1e3:.3f} mV, {agree:.0f} %), "
+              f"{meas['cmp_noise']['value']:.3f} mV rms ("
+              + (f"trnoise check {sigma_tr*1e3:.3f} mV, {agree:.0f} %" if trnoise else "trnoise check not run")
+              + "), "
               f"resolve {meas['cmp_resolve_time']['value']*1e3:.0f} ps, tau {extra['tau_ps']:.1f} ps, t_int "
               f"{extra['t_int_ps']:.0f} ps, kickback {extra['kickback_diff_mV']:.2f} mV diff / "
               f"{extra['kickback_cm_mV']:.1f} mV cm, bounce shift {meas.get('cmp_bounce_shift', {}).get('value', float('nan')):.3f} mV")
@@ -268,7 +295,8 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     try:
-        measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, view=a.view, netlist=a.netlist)
+        measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, view=a.view, netlist=a.netlist,
+                trnoise=a.view == "schematic")
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

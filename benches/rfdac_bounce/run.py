@@ -6,8 +6,17 @@
 Digital bounce (the spec row bounce_spur): the full chip `rfdac`; the sine rides on the board side of both
 VDDD and VSSD (the digital domain's ground bounce moves its whole supply). Analog (PSRR, reported): the same
 bounce on VDDA alone, on the analog core `rfdac_core` with the digital outputs held by ideal sources.
-Spur = the larger of the f_LO +- 10 MHz components relative to the carrier at f_LO, over exactly one bounce
-period (also 100 LO periods).
+
+Two methods:
+  transient      the 10 MHz sine itself; spur = the larger of the f_LO +- 10 MHz components relative to the
+                 carrier at f_LO, over exactly one bounce period (100 LO periods). The full form (sign-off).
+  quasi-static   10 MHz is slow for the chip (its settling is a few ns, the bond wire's 2 pi f L is 63 mOhm
+                 and the 1 pF pad 16 kOhm at 10 MHz), so the carrier follows the bounce's instantaneous value:
+                 c(t) = C0 + S A sin(2 pi f t) puts S A / 2 in each sideband. Two short runs with the board
+                 pins held at +A and -A give S = (C+ - C-) / (2 A): spur = |C+ - C-| / (2 |C+ + C-|). The
+                 short form (CI), a ninth of the simulated time. The short form also runs the transient at tt
+                 on the schematic and the full form at every corner; design check bounce_qs_agree holds the two
+                 methods together.
 """
 from __future__ import annotations
 
@@ -27,8 +36,11 @@ from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 
 HERE = REPO / "benches" / "rfdac_bounce"
 CONTROL = (HERE / "rfdac_bounce.control").read_text()
+CONTROL_QS = (HERE / "rfdac_bounce_qs.control").read_text()
 BOUNCE_AMP, BOUNCE_F = 50e-3, 10e6
 T0 = 4e-9
+T_QS = 8e-9             # quasi-static window after T0: whole LO (1 ns) and clock (4 ns) periods
+DESIGN_RESULTS = BUILD / "design_checks"
 
 
 def spur(d: Path, f_lo: float) -> dict:
@@ -42,36 +54,74 @@ def spur(d: Path, f_lo: float) -> dict:
             "spur_dBc": 20 * math.log10(max(abs(up), abs(lo), 1e-15) / abs(car))}
 
 
+def spur_qs(d_plus: Path, d_minus: Path, f_lo: float) -> dict:
+    """Quasi-static spur from the carriers with the bounce pins held at +A and -A (module docstring)."""
+    cp, cm = [tb.dft(a[:, 0], a[:, 1] - a[:, 3], f_lo, T0, T0 + T_QS)
+              for a in (np.loadtxt(d / "bounce.dat") for d in (d_plus, d_minus))]
+    r = 20 * math.log10(max(abs(cp - cm), 1e-15) / (2 * abs(cp + cm)))
+    return {"carrier_V": abs(cp + cm) / 2, "upper_dBc": r, "lower_dBc": r, "spur_dBc": r,
+            "carrier_shift_rel": abs(cp - cm) / abs(cp + cm) * 2}
+
+
+def _runs(kind: str, dut: str, pins: tuple[str, ...], cn, view: str, netlist: Path | None, prefix: str,
+          method: str, z: dict) -> list[ngspice.Run]:
+    def one(bounce, control, name):
+        d = tb.deck(dut, cn, [(255, 0)], control, z["timing_f_s"], view=view, bounce=bounce)
+        if netlist is not None:                      # a planted-fault copy of the netlist
+            d = d.replace(str(tb.bench.dut_netlist("rfdac", view)), str(netlist))
+        return ngspice.Run(f"{prefix}/{name}", d, cn)
+    if method == "transient":
+        return [one(tb.Bounce(pins, BOUNCE_AMP, BOUNCE_F), CONTROL, kind)]
+    return [one(tb.Bounce(pins, BOUNCE_AMP, BOUNCE_F, shift_v=sgn * BOUNCE_AMP), CONTROL_QS, f"{kind}_qs{n}")
+            for n, sgn in (("p", 1), ("m", -1))]
+
+
+def _spur(dirs: dict, prefix: str, kind: str, method: str, f_lo: float) -> dict:
+    if method == "transient":
+        return dict(spur(dirs[f"{prefix}/{kind}"], f_lo), method=method)
+    return dict(spur_qs(dirs[f"{prefix}/{kind}_qsp"], dirs[f"{prefix}/{kind}_qsm"], f_lo), method=method)
+
+
 def measure(corners: list[str], root: Path = RESULTS, view: str = "schematic", netlist: Path | None = None,
-            psrr: bool = True, tag: str = "") -> dict:
-    """psrr=False skips the VDDA (analog PSRR) run, which no spec row reads (the extracted short form); `tag`
-    names the runs apart (a planted-fault netlist runs beside the real one)."""
+            psrr: bool = True, tag: str = "", form: str = "short", design_root: Path = DESIGN_RESULTS) -> dict:
+    """form short: the quasi-static method (and, on the schematic at tt, the transient beside it); full: the
+    transient, and the quasi-static beside it at every corner. psrr=False skips the VDDA (analog PSRR) runs,
+    which no spec row reads; `tag` names the runs apart (a planted-fault netlist runs beside the real one)."""
     spec = sp.load()
     z = sizing.params()
-    runs = []
+    f_lo = z["timing_f_lo"]
+    method = "quasistatic" if form == "short" else "transient"
+    runs, both = [], {}
     for c in corners:
         cn = spec.corner(c)
-        dig = tb.deck("full", cn, [(255, 0)], CONTROL, z["timing_f_s"], view=view,
-                      bounce=tb.Bounce(("VDDD", "VSSD"), BOUNCE_AMP, BOUNCE_F))
-        ana = tb.deck("core", cn, [(255, 0)], CONTROL, z["timing_f_s"], view=view,
-                      bounce=tb.Bounce(("VDDA",), BOUNCE_AMP, BOUNCE_F))
-        if netlist is not None:                      # a planted-fault copy of the netlist
-            dig = dig.replace(str(tb.bench.dut_netlist("rfdac", view)), str(netlist))
-        runs.append(ngspice.Run(f"rfdac_bounce/{view}{tag}/{c}/digital", dig, cn))
+        prefix = f"rfdac_bounce/{view}{tag}/{c}"
+        # the other method beside the main one, on the digital bounce: a check of the quasi-static method
+        both[c] = netlist is None and not tag and (form == "full" or (view == "schematic" and c == "tt"))
+        for m in (["transient", "quasistatic"] if both[c] else [method]):
+            runs += _runs("digital", "full", ("VDDD", "VSSD"), cn, view, netlist, prefix, m, z)
         if psrr:
-            runs.append(ngspice.Run(f"rfdac_bounce/{view}{tag}/{c}/analog", ana, cn))
+            runs += _runs("analog", "core", ("VDDA",), cn, view, netlist, prefix, method, z)
     dirs = ngspice.run_many(runs, BUILD / "sim", "rfdac_bounce")
     out = {}
     for c in corners:
-        d = spur(dirs[f"rfdac_bounce/{view}{tag}/{c}/digital"], z["timing_f_lo"])
-        a = spur(dirs[f"rfdac_bounce/{view}{tag}/{c}/analog"], z["timing_f_lo"]) if psrr else None
-        extra = {"digital": d, "analog_psrr": a, "bounce": {"amp_V": BOUNCE_AMP, "freq_Hz": BOUNCE_F,
-                                                            "bond_wire": tb.BondWire().__dict__}}
-        out[c] = {"file": results.write("rfdac_bounce", view, c, "short", {"bounce_spur": {"value": d["spur_dBc"]}},
+        prefix = f"rfdac_bounce/{view}{tag}/{c}"
+        d = _spur(dirs, prefix, "digital", method, f_lo)
+        a = _spur(dirs, prefix, "analog", method, f_lo) if psrr else None
+        extra = {"digital": d, "analog_psrr": a, "method": method,
+                 "bounce": {"amp_V": BOUNCE_AMP, "freq_Hz": BOUNCE_F, "bond_wire": tb.BondWire().__dict__}}
+        note = ""
+        if both[c]:
+            other = _spur(dirs, prefix, "digital", "transient" if method == "quasistatic" else "quasistatic", f_lo)
+            extra["digital_other_method"] = other
+            diff = abs(other["spur_dBc"] - d["spur_dBc"])
+            results.write("rfdac_bounce", view, c, form, {"bounce_qs_agree": {"value": diff}}, root=design_root)
+            note = f"; {other['method']} {other['spur_dBc']:.1f} dBc (differ by {diff:.1f} dB)"
+        out[c] = {"file": results.write("rfdac_bounce", view, c, form, {"bounce_spur": {"value": d["spur_dBc"]}},
                                         extra, root=root), "digital": d, "analog": a}
-        print(f"rfdac_bounce {view} {c}: digital-supply bounce spur {d['spur_dBc']:.1f} dBc "
-              f"(upper {d['upper_dBc']:.1f}, lower {d['lower_dBc']:.1f})"
-              + (f"; VDDA bounce (PSRR) {a['spur_dBc']:.1f} dBc" if a else "; VDDA bounce not run (short form)"))
+        print(f"rfdac_bounce {view} {c}: digital-supply bounce spur {d['spur_dBc']:.1f} dBc ({method}"
+              + (f", upper {d['upper_dBc']:.1f}, lower {d['lower_dBc']:.1f}" if method == "transient" else "")
+              + ")" + note
+              + (f"; VDDA bounce (PSRR) {a['spur_dBc']:.1f} dBc" if a else "; VDDA bounce not run"))
     return out
 
 
@@ -81,7 +131,8 @@ def main(argv=None) -> int:
     ap.add_argument("--results", type=Path, default=RESULTS)
     ap.add_argument("--netlist", type=Path, default=None)
     ap.add_argument("--form", choices=("short", "full"), default="short",
-                    help="extracted view, short: the digital-supply bounce only (the spec row)")
+                    help="short: quasi-static (the extracted view: the digital-supply bounce only, the spec row); "
+                         "full: the 10 MHz transient")
     ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
                     help="the netlist simulated: xschem's, or the layout's parasitic extraction")
     a = ap.parse_args(argv)
@@ -95,7 +146,7 @@ def main(argv=None) -> int:
         return 2
     try:
         measure(corners, a.results, view=a.view, netlist=a.netlist,
-                psrr=not (a.view == "extracted" and a.form == "short"))
+                psrr=not (a.view == "extracted" and a.form == "short"), form=a.form)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

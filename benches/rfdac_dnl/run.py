@@ -60,19 +60,35 @@ def groups(view: str) -> list[list[str]]:
     return rfdac.tail_current_vectors(view, text)
 
 
-def control(grp: list[list[str]]) -> str:
-    vecs = [v for g in grp for v in g]
-    return (HERE / "rfdac_dnl.control").read_text().replace("CELL_CURRENTS", " ".join(vecs))
+# Static codes per ngspice run: the netlist is read once and every code gets its own operating point and
+# transient (the digital-output sources altered between them), which saves a third of an extracted run.
+CHUNK = 8
 
 
-def read(d: Path, f_lo: float, grp: list[list[str]]) -> tuple[complex, np.ndarray]:
-    cells = np.atleast_2d(np.loadtxt(d / "cells.dat"))
+def control(grp: list[list[str]], items: list[tuple[int, int]], vddd: float) -> str:
+    """One run, several static codes: per (code, sign) set the digital outputs, then the operating point and
+    4 ns of transient (rfdac_dnl.control), written to cells_<tag>.dat and out_<tag>.dat."""
+    vecs = " ".join(v for g in grp for v in g)
+    body = (HERE / "rfdac_dnl.control").read_text()
+    head, rest = body.split(".control\n", 1)
+    step = rest.split("echo SLATE_DONE")[0]
+    lines = [head.replace("CELL_CURRENTS", vecs) + ".control"]
+    for code, sign in items:
+        tag = f"c{code}s{sign}"
+        lines += [f"alter @v{net.lower()}[dc] = {v * vddd:g}" for net, v in rfdac.outputs(code, sign).items()]
+        lines.append(step.replace("CELL_CURRENTS", vecs).replace("cells.dat", f"cells_{tag}.dat")
+                     .replace("out.dat", f"out_{tag}.dat").rstrip() + "\ndestroy all")
+    return "\n".join(lines) + "\necho SLATE_DONE\n.endc\n"
+
+
+def read(d: Path, f_lo: float, grp: list[list[str]], tag: str) -> tuple[complex, np.ndarray]:
+    cells = np.atleast_2d(np.loadtxt(d / f"cells_{tag}.dat"))
     v = np.abs(cells[0, 1::2])                          # t = 0: the operating point
     i0, k = np.zeros(len(grp)), 0
     for i, g in enumerate(grp):                          # a cell's current: the sum of its tail devices
         i0[i] = v[k:k + len(g)].sum()
         k += len(g)
-    a = np.loadtxt(d / "out.dat")
+    a = np.loadtxt(d / f"out_{tag}.dat")
     return tb.dft(a[:, 0], a[:, 1] - a[:, 3], f_lo, *T_MEAS), i0
 
 
@@ -109,13 +125,12 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
     z = sizing.params()
     f_lo, f_s = z["timing_f_lo"], z["timing_f_s"]
     grp = groups(view)
-    ctl = control(grp)
     seeds = spec.mc_seeds(n_mc)
     hybrid = view != "schematic" and form == "short"
     runs = []
 
-    def deck(cn, code, sign):
-        d = tb.deck("core", cn, [(code, sign)], ctl, f_s, view=view)
+    def deck(cn, items):
+        d = tb.deck("core", cn, [items[0]], control(grp, items, cn.vddd), f_s, view=view)
         if dut_netlist is not None:                                  # a planted-fault copy of the netlist
             d = d.replace(str(tb.bench.dut_netlist("rfdac", view)), str(dut_netlist))
         return d
@@ -132,19 +147,20 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                 raise SystemExit(f"error: {f} has other Monte Carlo seeds than {seeds[:3]}...")
     for c in corners:
         cn = spec.corner(c)
-        for code, sign in NOMINAL_RUNS:
-            runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/nom/c{code}s{sign}", deck(cn, code, sign), cn))
+        for j in range(0, len(NOMINAL_RUNS), CHUNK):
+            runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/nom/b{j // CHUNK}", deck(cn, NOMINAL_RUNS[j:j + CHUNK]), cn))
         if not hybrid:
             for s in seeds:
-                for sign in (0, 1):
-                    runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/mc{s}/s{sign}", deck(cn, 255, sign), cn, seed=s))
+                runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/mc{s}", deck(cn, [(255, 0), (255, 1)]), cn, seed=s))
     dirs = ngspice.run_many(runs, BUILD / "sim", "rfdac_dnl")
     lsb_mask = np.arange(rfdac.N_CELLS) < rfdac.N_LSB
     out = {}
     for c in corners:
         x, cur = {}, {}
         for code, sign in NOMINAL_RUNS:
-            x[(code, sign)], cur[(code, sign)] = read(dirs[f"rfdac_dnl/{view}/{c}/nom/c{code}s{sign}"], f_lo, grp)
+            j = NOMINAL_RUNS.index((code, sign)) // CHUNK
+            x[(code, sign)], cur[(code, sign)] = read(dirs[f"rfdac_dnl/{view}/{c}/nom/b{j}"], f_lo, grp,
+                                                      f"c{code}s{sign}")
         nom = {k: {"want": (x[(k, 0)] - x[(k, 1)]) / 2, "leak": (x[(k, 0)] + x[(k, 1)]) / 2, "i": cur[(k, 0)]}
                for k in BOTH_SIGNS}
         k_lsb = nom[15]["want"] / nom[15]["i"][lsb_mask].sum()
@@ -174,8 +190,8 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                            "want_255": [want.real, want.imag], "leak_255": [leak.real, leak.imag]})
         else:
             for s in seeds:
-                x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s0"], f_lo, grp)
-                x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}/s1"], f_lo, grp)
+                x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}"], f_lo, grp, "c255s0")
+                x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}"], f_lo, grp, "c255s1")
                 lm = loop(kvec * i0)
                 want, leak = (x0 - x1) / 2, (x0 + x1) / 2
                 mc.append({"seed": s, "dnl_max": lm["dnl_max"], "inl_max": lm["inl_max"],
