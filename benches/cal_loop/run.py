@@ -14,7 +14,9 @@ Loop, per MSB cell: SWAP state 0 puts the cell on R_A / INP and the reference on
 both. Decision = majority of N decisions [V(INP) - V(INN) + V_os + noise > 0]. In each state a 4-bit
 successive approximation over the taps (monotonic: the trim law) finds where that state's decision changes;
 the offset moves the two change points in opposite directions, so their mean is the balance and the chosen
-tap is the one nearest to it (the comparator's offset and the resistors' mismatch cancel to first order). Then the 256-code loop of rfdac_dnl gives
+tap is the one nearest to it (the comparator's offset and the resistors' mismatch cancel to first order).
+Where the offset pushes one state's change point out of the trim range, the other state's change point and the
+offset common to all cells stand in (calibrate()). Then the 256-code loop of rfdac_dnl gives
 INL (end-point) and DNL after trim. Row: inl_trim (worst seed).
 """
 from __future__ import annotations
@@ -43,13 +45,25 @@ def _load(bench: str, corner: str, root: Path, view: str = "schematic") -> dict:
 
 
 def calibrate(i_cells: np.ndarray, law: np.ndarray, i_ref: float, r_a: float, r_b: float, vos: float, sigma_n: float,
-              n_dec: int, rng: np.random.Generator) -> tuple[np.ndarray, list[int]]:
-    """Trim every MSB cell; returns the trimmed currents and the codes."""
+              n_dec: int, rng: np.random.Generator) -> tuple[np.ndarray, list[int], dict]:
+    """Trim every MSB cell; returns the trimmed currents, the codes and what the loop saw.
+
+    Per cell, each SWAP state's change point is found by a 4-bit successive approximation over the taps. The
+    comparator's offset and the sense resistors' mismatch move the two change points apart by the same
+    amount for every cell (one comparator, one resistor pair, one reference): half their distance is that
+    common offset. Where both change points of a cell lie inside the trim range, their mean is the balance.
+    Where one state saturates (offset plus the cell's own error beyond the trim range), the loop takes the
+    other state's change point corrected by the common offset, estimated (median) over the cells that
+    resolved both; with none resolved it leaves the cell at tap 8 (no trim)."""
     order = np.argsort(np.arange(16) ^ 8)           # codes by tap (tap = code ^ 8), low to high current
     d_law = law - law[0]                             # trim current relative to code 0 (tap 8)
-    out = i_cells.copy()
-    codes = []
-    taps = np.arange(16) ^ 8                            # tap of each code
+    i_tap = d_law[order]                             # trim current of each tap, increasing
+    edges = np.concatenate(([2 * i_tap[0] - i_tap[1]], i_tap, [2 * i_tap[-1] - i_tap[-2]]))
+
+    def current(b: float) -> float:                  # a change point b (tap + 0.5) in trim current
+        return float(np.interp(b + 1, np.arange(len(edges)), edges))
+
+    found = []
     for k in range(rfdac.N_MSB):
         i0 = i_cells[rfdac.N_LSB + k]
 
@@ -59,20 +73,30 @@ def calibrate(i_cells: np.ndarray, law: np.ndarray, i_ref: float, r_a: float, r_
             return np.sum(v + vos + rng.normal(0, sigma_n, n_dec) > 0) * 2 > n_dec
 
         # state 0: decision 1 while the cell is below the reference (+ offset); state 1: 1 once above it.
-        # Each state's decision changes at a tap displaced from the balance by the offset, in opposite
-        # directions: their mean is the balance, free of the comparator's offset and the resistor mismatch.
         def boundary(state):
             lo = 0                                      # largest tap with decision == (state == 0), by SAR
             for bit in (8, 4, 2, 1):
                 if ones(lo + bit, state) == (state == 0):
                     lo += bit
-            return lo + 0.5
-        t0, t1 = boundary(0), boundary(1)
-        tap = int(np.clip(round((t0 + t1) / 2 - 0.5), 0, 15))
-        code = int(order[tap])
+            inside = 0 < lo < 15 or (lo == 0 and ones(0, state) == (state == 0))
+            return lo + 0.5, inside
+        found.append((boundary(0), boundary(1)))
+    both = [(current(t0) - current(t1)) / 2 for (t0, in0), (t1, in1) in found if in0 and in1]
+    common = float(np.median(both)) if both else None
+    out = i_cells.copy()
+    codes = []
+    for k, ((t0, in0), (t1, in1)) in enumerate(found):
+        if in0 and in1:
+            target = (current(t0) + current(t1)) / 2
+        elif common is not None and (in0 or in1):
+            target = current(t0) - common if in0 else current(t1) + common
+        else:
+            target = 0.0
+        code = int(order[int(np.argmin(np.abs(i_tap - target)))])
         codes.append(code)
-        out[rfdac.N_LSB + k] = i0 + d_law[code]
-    return out, codes
+        out[rfdac.N_LSB + k] = i_cells[rfdac.N_LSB + k] + d_law[code]
+    seen = {"cells_both_resolved": len(both), "common_offset_A": common}
+    return out, codes, seen
 
 
 def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS, view: str = "schematic") -> dict:
@@ -107,11 +131,11 @@ def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS, view: str 
             i_ref = float(np.mean(i_cells[rfdac.N_LSB:])) * (1 + rng.normal(0, s_ref))
             r_a, r_b = r_s * (1 + rng.normal(0, s_r)), r_s * (1 + rng.normal(0, s_r))
             vos = offs[i % len(offs)] * 1e-3
-            trimmed, codes = calibrate(i_cells, law, i_ref, r_a, r_b, vos, sigma_n, n_dec, rng)
+            trimmed, codes, seen = calibrate(i_cells, law, i_ref, r_a, r_b, vos, sigma_n, n_dec, rng)
             before, after = loop(kvec * i_cells), loop(kvec * trimmed)
             resid = (trimmed[rfdac.N_LSB:] - i_ref) / iu
             per.append({"seed": seed, "codes": codes, "inl_before": before["inl_max"], "inl_after": after["inl_max"],
-                        "dnl_after": after["dnl_max"], "residual_lsb_max": float(np.max(np.abs(resid)))})
+                        "dnl_after": after["dnl_max"], "residual_lsb_max": float(np.max(np.abs(resid))), **seen})
         worst = max(p["inl_after"] for p in per)
         meas = {"inl_trim": {"value": worst, "samples": [p["inl_after"] for p in per]}}
         extra = {"decisions_per_state": n_dec, "sigma_ref": s_ref, "sigma_R": s_r, "sigma_noise_V": sigma_n,

@@ -73,29 +73,32 @@ def ramp_points(center: float, half: float, dv: float) -> np.ndarray:
 
 
 def ramp_deck(netlist, bounce: bool, vin: np.ndarray) -> str:
+    """The ramp, after one settling period at its first value (the first decision after the operating point
+    is the latch's start-up, not a comparison: seen as a lone '1' before a row of '0's)."""
     pts = []
-    for k, v in enumerate(vin):
+    for k, v in enumerate([vin[0]] + list(vin)):
         t = k * 4e-9                           # one clock period (f_s = 250 MHz); steps while the latch resets
         pts += [(t, v), (t + 3.9e-9, v)]
     pwl_p = " ".join(f"{t:.5g} {{vsn+{v / 2:.6g}}}" for t, v in pts)
     pwl_n = " ".join(f"{t:.5g} {{vsn-{v / 2:.6g}}}" for t, v in pts)
     # the inputs are the sense nodes: I R below the comparator's own VDDA (they move with a VDDA bounce)
     return _common(netlist, bounce) + (f"VIP inp_s vdda PWL({pwl_p})\nVIN inn_s vdda PWL({pwl_n})\n"
-                                       f".control\ntran 50p {len(vin) * 4e-9:.5g}\nlinearize v(q) v(clk)\n"
+                                       f".control\ntran 50p {(len(vin) + 1) * 4e-9:.5g}\nlinearize v(q) v(clk)\n"
                                        "wrdata ramp.dat v(q) v(clk)\necho SLATE_DONE\n.endc\n")
 
 
 def offset_from(d: Path, vin: np.ndarray) -> float:
-    """The input where the decision flips: midway between the last '0' and the first '1' of the ramp. A ramp
+    """The input where the decision flips for good: midway between the last '0' and the '1' after it. A ramp
     that never flips reports a value beyond its end (so a fine ramp that missed the flip shows, never hides)."""
     a = np.loadtxt(d / "ramp.dat")
     t, q = a[:, 0], a[:, 1]
-    dec = np.array([np.interp(k * 4e-9 + 3.8e-9, t, q) for k in range(len(vin))]) > 0.9
-    dv = float(vin[1] - vin[0])
-    if dec.all() or not dec.any():
-        edge = vin[0] if dec.all() else vin[-1]
-        return float(edge + math.copysign(2 * (vin[-1] - vin[0]), 0.5 - dec.mean()))
-    k = int(np.argmax(dec))                                           # first '1'
+    dec = np.array([np.interp(k * 4e-9 + 3.8e-9, t, q) for k in range(1, len(vin) + 1)]) > 0.9
+    dv, span = float(vin[1] - vin[0]), float(vin[-1] - vin[0])
+    if dec[0]:                                                        # '1' from the start: below the ramp
+        return float(vin[0] - 2 * span)
+    if not dec[-1]:                                                   # not '1' at its end: above the ramp
+        return float(vin[-1] + 2 * span)
+    k = int(np.nonzero(~dec)[0][-1]) + 1                              # the '1' after the last '0'
     return float(vin[k] - dv / 2)
 
 

@@ -113,9 +113,10 @@ def measure(corners: list[str], root: Path = RESULTS, view: str = "schematic", n
         if both[c]:
             other = _spur(dirs, prefix, "digital", "transient" if method == "quasistatic" else "quasistatic", f_lo)
             extra["digital_other_method"] = other
-            diff = abs(other["spur_dBc"] - d["spur_dBc"])
-            results.write("rfdac_bounce", view, c, form, {"bounce_qs_agree": {"value": diff}}, root=design_root)
-            note = f"; {other['method']} {other['spur_dBc']:.1f} dBc (differ by {diff:.1f} dB)"
+            diff = other["spur_dBc"] - d["spur_dBc"]
+            agree = abs(10 ** (diff / 20) - 1) * 100          # % of the spur's amplitude
+            results.write("rfdac_bounce", view, c, form, {"bounce_qs_agree": {"value": agree}}, root=design_root)
+            note = f"; {other['method']} {other['spur_dBc']:.1f} dBc (differ by {diff:+.2f} dB, {agree:.1f} %)"
         out[c] = {"file": results.write("rfdac_bounce", view, c, form, {"bounce_spur": {"value": d["spur_dBc"]}},
                                         extra, root=root), "digital": d, "analog": a}
         print(f"rfdac_bounce {view} {c}: digital-supply bounce spur {d['spur_dBc']:.1f} dBc ({method}"

@@ -107,10 +107,10 @@ extracted`), on the layout's extraction; results go to `build/results/<view>/<be
 |---|---|---|---|---|
 | unit_dc | bias + unit cells (SPICE) | design checks vs hand analysis, 30 MC | 11 s | ~40 s |
 | rfdac_static | full chip, static codes, both signs | fs_power, power_fs, power_code1_ratio; issue-3 functional check | 80 s | ~2.5 min |
-| rfdac_dnl | analog core, nominal + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop | 3.6 min | ~7 min |
+| rfdac_dnl | analog core, nominal (8 static codes per ngspice run) + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop | 3.6 min | ~7 min |
 | rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG | 2 min | ~4 min |
-| rfdac_bounce | full chip + core, 104 ns | bounce_spur; VDDA rejection (reported) | 1 min | ~3 min |
-| cmp | comparator, 30 MC + bounce per corner | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift | 3.5 min | ~5 min |
+| rfdac_bounce | full chip + core; short form quasi-static (supplies held at +-50 mV, 12 ns each; the 104 ns transient beside it at tt), full form the 10 MHz transient | bounce_spur; VDDA rejection (reported); design check bounce_qs_agree | 1 min | ~3 min |
+| cmp | comparator, 30 MC + bounce per corner (offset: coarse ramp, then a 0.1 mV fine ramp; trnoise check on the schematic) | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift | 3.5 min | ~5 min |
 | cal | analog core + `cal`: trim law, sense decisions (tt) | trim design checks | ~4 min | ~8 min |
 | cal_loop | behavioural loop on the dnl, cmp and cal results | inl_trim | seconds | seconds |
 
