@@ -103,16 +103,16 @@ extracted`), on the layout's extraction; results go to `build/results/<view>/<be
     make static CORNERS=ss FORM=full
     make dnl CORNERS=tt VIEW=extracted     # after make layout-rfdac
 
-| bench | DUT | measures (rows) | time here, 8 cores | CI machine, 2 cores |
+| bench | DUT | measures (rows) | wall time in `make test` here (schematic / extracted; benches run side by side) | simulator CPU-s |
 |---|---|---|---|---|
-| unit_dc | bias + unit cells (SPICE) | design checks vs hand analysis, 30 MC | 11 s | ~40 s |
-| rfdac_static | full chip, static codes, both signs | fs_power, power_fs, power_code1_ratio; issue-3 functional check | 80 s | ~2.5 min |
-| rfdac_dnl | analog core, nominal (8 static codes per ngspice run) + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop | 3.6 min | ~7 min |
-| rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG | 2 min | ~4 min |
-| rfdac_bounce | full chip + core; short form quasi-static (supplies held at +-50 mV, 12 ns each; the 104 ns transient beside it at tt), full form the 10 MHz transient | bounce_spur; VDDA rejection (reported); design check bounce_qs_agree | 1 min | ~3 min |
-| cmp | comparator, 30 MC + bounce per corner (offset: coarse ramp, then a 0.1 mV fine ramp; trnoise check on the schematic) | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift | 3.5 min | ~5 min |
-| cal | analog core + `cal`: trim law, sense decisions (tt) | trim design checks | ~4 min | ~8 min |
-| cal_loop | behavioural loop on the dnl, cmp and cal results | inl_trim | seconds | seconds |
+| unit_dc | bias + unit cells (SPICE) | design checks vs hand analysis, 30 MC | ~2 min | 120 |
+| rfdac_static | full chip, static codes, both signs | fs_power, power_fs, power_code1_ratio; issue-3 functional check | 5 min / 7 min | 890 / 810 |
+| rfdac_dnl | analog core, nominal (8 static codes per ngspice run) + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop | 18 min / 9 min | 2220 / 1330 |
+| rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG | 10 min | 1000 |
+| rfdac_bounce | full chip + core; short form quasi-static (supplies held at +-50 mV, 12 ns each; the 104 ns transient beside it at tt), full form the 10 MHz transient | bounce_spur; VDDA rejection (reported); design check bounce_qs_agree | 7 min / 2 min | 970 / 590 |
+| cmp | comparator, 30 MC + bounce per corner (offset: coarse ramp, then a 0.1 mV fine ramp; trnoise check on the schematic) | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift | 20 min / 10 min | 890 / 820 |
+| cal | analog core + `cal`: trim law, sense decisions (tt) | trim design checks | ~7 min | 1620 |
+| cal_loop | behavioural loop on the dnl, cmp and cal results | inl_trim | seconds | - |
 
 Where the analog core is simulated alone, the digital block's outputs come from bench sources that switch
 like its registers (see `benches/tb.py`); the full chip is simulated wherever the digital block matters
@@ -128,7 +128,9 @@ like its registers (see `benches/tb.py`); the full chip is simulated wherever th
     make spec / make spec-strict   # spec check with / without the pending list
     SLATE_JOBS=2 make test         # limit parallel ngspice runs
 
-Times: `make hand` ~3 s (first run also characterises, ~1 s); `make test` about 25 min on 2 cores.
+Times: `make hand` ~3 s (first run also characterises, ~1 s). `make test` on a fresh clone: 36 min wall on this
+8-core machine (12,300 CPU-s in all, 11,400 of them ngspice); the previous version of the flow (transient bounce
+in CI, one ngspice run per static code, a single fine offset ramp) took over 60 min here and 62.5 min on CI.
 
 ## Simulation notes
 
