@@ -135,7 +135,7 @@ def dyn_deck(netlist) -> str:
         "wrdata dyn.dat v(q) v(clk) v(xcmp.a) v(xcmp.b) v(inp) v(inn) v(inp_s) v(inn_s)\necho SLATE_DONE\n.endc\n")
 
 
-TN_STEP = 20e-12    # trnoise deck: time step (50 ps, that of the offset ramps, reads ~15 % more noise)
+TN_STEP = 20e-12    # trnoise deck: time step (at the offset ramps' 50 ps the check read ~15 % more noise)
 T_CLK_TN = 0.1e-9   # trnoise deck: clock rises 0.1 ns after each trnoise sample point (period 4 ns)
 
 
@@ -176,6 +176,25 @@ def analyse_dyn(d: Path, vdda: float) -> dict:
         out["kick_diff_mV"] = max(out["kick_diff_mV"], float(np.max(np.abs((vp - vn)[mk] - (vps - vns)[mk]))) * 1e3)
         out["kick_cm_mV"] = max(out["kick_cm_mV"], float(np.max(np.abs(((vp + vn) - (vps + vns))[mk] / 2))) * 1e3)
     return out
+
+
+def trnoise_check(tdirs: dict, prefix: str, sigma_n: float, t_int: float) -> dict:
+    """The trnoise runs at 0 and 1 sigma_n above the offset: the rms the decisions see, against sigma_n."""
+    probs = []
+    for lvl in (0, 1):
+        a = np.loadtxt(tdirs[f"{prefix}/tn{lvl}"] / "tn.dat")
+        dec = np.array([np.interp(k * 4e-9 + T_CLK_TN + 1.8e-9, a[:, 0], a[:, 1])
+                        for k in range(1, N_NOISE - 1)]) > 0.9
+        probs.append(min(max(dec.mean(), 0.5 / N_NOISE), 1 - 0.5 / N_NOISE))
+    z0, z1 = norm.ppf(probs[0]), norm.ppf(probs[1])
+    u = (T_CLK_TN + t_int / 2) / 4e-9
+    tn_factor = math.sqrt((1 - u) ** 2 + u ** 2)
+    # inputs differ by sigma_n between the two runs: sigma seen = sigma_n / (z1 - z0); the trnoise source
+    # should give sigma_n * tn_factor at the decision
+    sigma_tr = sigma_n / (z1 - z0) / tn_factor if z1 > z0 else float("inf")
+    return {"sigma_in_mV": sigma_n * 1e3, "p_at_0": probs[0], "p_at_sigma": probs[1],
+            "sigma_measured_mV": sigma_tr * 1e3, "decisions": N_NOISE - 1,
+            "agree_pct": abs(sigma_tr / sigma_n - 1) * 100}
 
 
 def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
@@ -226,20 +245,7 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
     tdirs = ngspice.run_many(tn_runs, BUILD / "sim", "cmp trnoise") if tn_runs else {}
     for c in corners:
         p = pre[c]
-        probs = []
-        for lvl in ((0, 1) if trnoise else ()):
-            a = np.loadtxt(tdirs[f"cmp/{view}/{c}/tn{lvl}"] / "tn.dat")
-            dec = np.array([np.interp(k * 4e-9 + T_CLK_TN + 1.8e-9, a[:, 0], a[:, 1])
-                            for k in range(1, N_NOISE - 1)]) > 0.9
-            probs.append(min(max(dec.mean(), 0.5 / N_NOISE), 1 - 0.5 / N_NOISE))
-        sigma_tr = None
-        if trnoise:
-            z0, z1 = norm.ppf(probs[0]), norm.ppf(probs[1])
-            u = (T_CLK_TN + p["t_int"] / 2) / 4e-9
-            tn_factor = math.sqrt((1 - u) ** 2 + u ** 2)
-            # inputs differ by sigma_n between the two runs: sigma seen = sigma_n / (z1 - z0); the trnoise
-            # source should give sigma_n * tn_factor at the decision
-            sigma_tr = p["sigma_n"] / (z1 - z0) / tn_factor if z1 > z0 else float("inf")
+        tn = trnoise_check(tdirs, f"cmp/{view}/{c}", p["sigma_n"], p["t_int"]) if trnoise else None
         offs = np.array(p["offs"])
         meas = {"cmp_noise": {"value": p["sigma_n"] * 1e3},
                 "cmp_resolve_time": {"value": max(p["dyn"]["t_resolve_s"]) * 1e9}}
@@ -254,17 +260,16 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                  "noise_bandwidth_Hz": p["b_n"], "tau_ps": float(np.median(p["dyn"]["tau_s"]) * 1e12),
                  "t_resolve_ps": [x * 1e12 for x in p["dyn"]["t_resolve_s"]],
                  "kickback_diff_mV": p["dyn"]["kick_diff_mV"], "kickback_cm_mV": p["dyn"]["kick_cm_mV"],
-                 "trnoise": {"sigma_in_mV": p["sigma_n"] * 1e3, "p_at_0": probs[0], "p_at_sigma": probs[1],
-                             "sigma_measured_mV": sigma_tr * 1e3, "decisions": N_NOISE - 1} if trnoise else None}
+                 "trnoise": tn}
         f = results.write("cmp", view, c, "short", meas, extra, seeds or None, root=root)
-        agree = abs(sigma_tr / p["sigma_n"] - 1) * 100 if trnoise else None
-        if trnoise:
+        agree = tn["agree_pct"] if tn else None
+        if tn:
             results.write("cmp", view, c, "short", {"cmp_noise_agree": {"value": agree}}, root=design_root)
         out[c] = {"file": f, "meas": meas, "extra": extra, "noise_agree_pct": agree}
         print(f"cmp {view} {c}: offset rms {meas.get('cmp_offset_sigma', {}).get('value', float('nan')):.2f} mV "
               f"(mean {extra['offset_mean_mV'] if extra['offset_mean_mV'] is not None else float('nan'):.2f}), noise "
               f"{meas['cmp_noise']['value']:.3f} mV rms ("
-              + (f"trnoise check {sigma_tr*1e3:.3f} mV, {agree:.0f} %" if trnoise else "trnoise check not run")
+              + (f"trnoise check {tn['sigma_measured_mV']:.3f} mV, {agree:.0f} %" if tn else "trnoise check not run")
               + "), "
               f"resolve {meas['cmp_resolve_time']['value']*1e3:.0f} ps, tau {extra['tau_ps']:.1f} ps, t_int "
               f"{extra['t_int_ps']:.0f} ps, kickback {extra['kickback_diff_mV']:.2f} mV diff / "

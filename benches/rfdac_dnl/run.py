@@ -63,6 +63,8 @@ def groups(view: str) -> list[list[str]]:
 # Static codes per ngspice run: the netlist is read once and every code gets its own operating point and
 # transient (the digital-output sources altered between them), which saves a third of an extracted run.
 CHUNK = 8
+BATCHES = [NOMINAL_RUNS[j:j + CHUNK] for j in range(0, len(NOMINAL_RUNS), CHUNK)]
+BATCH_OF = {item: b for b, items in enumerate(BATCHES) for item in items}
 
 
 def control(grp: list[list[str]], items: list[tuple[int, int]], vddd: float) -> str:
@@ -147,8 +149,8 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                 raise SystemExit(f"error: {f} has other Monte Carlo seeds than {seeds[:3]}...")
     for c in corners:
         cn = spec.corner(c)
-        for j in range(0, len(NOMINAL_RUNS), CHUNK):
-            runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/nom/b{j // CHUNK}", deck(cn, NOMINAL_RUNS[j:j + CHUNK]), cn))
+        for b, items in enumerate(BATCHES):
+            runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/nom/b{b}", deck(cn, items), cn))
         if not hybrid:
             for s in seeds:
                 runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/mc{s}", deck(cn, [(255, 0), (255, 1)]), cn, seed=s))
@@ -158,8 +160,8 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
     for c in corners:
         x, cur = {}, {}
         for code, sign in NOMINAL_RUNS:
-            j = NOMINAL_RUNS.index((code, sign)) // CHUNK
-            x[(code, sign)], cur[(code, sign)] = read(dirs[f"rfdac_dnl/{view}/{c}/nom/b{j}"], f_lo, grp,
+            b = BATCH_OF[(code, sign)]
+            x[(code, sign)], cur[(code, sign)] = read(dirs[f"rfdac_dnl/{view}/{c}/nom/b{b}"], f_lo, grp,
                                                       f"c{code}s{sign}")
         nom = {k: {"want": (x[(k, 0)] - x[(k, 1)]) / 2, "leak": (x[(k, 0)] + x[(k, 1)]) / 2, "i": cur[(k, 0)]}
                for k in BOTH_SIGNS}
