@@ -43,7 +43,9 @@ TOP = "cmp_strongarm"
 # measures it (with and without the supply bounce, so the bounce shift is resolved to DV_FINE).
 V_RANGE, DV_COARSE = 16e-3, 1e-3
 HALF_FINE, DV_FINE = 1.5e-3, 0.1e-3
-N_NOISE = 800   # decisions per trnoise run: ngspice 45 draws trnoise unseeded (no option reproduces it), so the check is statistical; 800 keeps its 1-sigma spread near 7 %
+# Decisions per trnoise run: ngspice 45 draws trnoise unseeded (no option reproduces it), so the check is
+# statistical; 800 keeps its 1-sigma spread near 7 %.
+N_NOISE = 800
 # Noise below F_MIN (f_s / 1000: slower than a calibration measurement of ~1000 decisions) is offset drift,
 # which the calibration's input swap removes; it is not counted as decision noise.
 F_MIN = 250e3
