@@ -102,7 +102,7 @@ bounce: netlist ## bench: 50 mV 10 MHz digital-supply bounce through a bond wire
 cmp: $(STAMP) ## bench: comparator offset (30 MC), noise (.noise + trnoise check), 1 mV resolve, kickback, bounce shift
 	@echo "== bench cmp ($(CORNERS), MC $(if $(MC),$(MC),30))"
 	@$(PY) -m slate.netlist --top cmp_strongarm >/dev/null
-	@$(PY) -m benches.cmp.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
+	@$(PY) -m benches.cmp.run --corners $(CORNERS) --form $(FORM) $(if $(MC),--mc $(MC))
 
 cal: netlist ## bench: calibration path at transistor level (trim law, sense decisions with SWAP)
 	@echo "== bench cal ($(CORNERS))"
@@ -211,7 +211,7 @@ post-layout: layout ## every bench with a spec row on the extracted netlists (FO
 
 cmp-extracted: $(STAMP) ## bench: the comparator rows on the extracted cmp_strongarm (needs make layout-cal)
 	@echo "== bench cmp, extracted ($(CORNERS), MC $(if $(MC),$(MC),30))"
-	@$(PY) -m benches.cmp.run --view extracted --corners $(CORNERS) $(if $(MC),--mc $(MC))
+	@$(PY) -m benches.cmp.run --view extracted --corners $(CORNERS) --form $(FORM) $(if $(MC),--mc $(MC))
 
 fault-bounce: $(STAMP) ## planted fault: VSSA shorted to VSSD in the layout must fail the bounce-spur row (needs make layout-rfdac)
 	@echo "== planted fault: VSSA-VSSD short, bounce spur (tt, $(FORM) form)"

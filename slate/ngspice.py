@@ -75,6 +75,7 @@ class Run:
     timeout: float = 3600.0
     threads: int = 0         # OpenMP threads for device evaluation; 0 = ngspice's default
     klu: bool = True
+    retries: int = 0         # reruns after 'timestep too small' (only for decks with unseeded noise sources)
 
 
 SLOTS_DIR = Path(os.environ.get("SLATE_SLOTS", "/tmp")) / f"slate-ngspice-slots-{os.getuid()}"
@@ -122,7 +123,14 @@ def run(r: Run, root: Path) -> Path:
     """Run one deck in machine-wide slots (one per thread); returns its run folder (holding deck, log and
     whatever the deck wrote)."""
     with _Slot(r.threads or 1):
-        return _run(r, root)
+        for attempt in range(r.retries + 1):
+            try:
+                return _run(r, root)
+            except SimError as e:
+                if attempt == r.retries or "timestep too small" not in str(e).lower():
+                    raise
+                print(f"  [{r.name}] {e}; rerun {attempt + 1} of {r.retries} (unseeded noise: a new draw)",
+                      file=sys.stderr, flush=True)
 
 
 def _run(r: Run, root: Path) -> Path:

@@ -42,7 +42,8 @@ def test_half_width_unary_tail_fails_dnl(sim_netlist, tmp_path, capsys):
     bad = tmp_path / "rfdac_fault.spice"
     bad.write_text(half_width_unary_tail(sim_netlist.read_text()))
     assert netlist.ideal_elements(bad.read_text(), "rfdac") == []
-    out = dnl.measure(["tt"], 2, root=tmp_path / "res", design_root=tmp_path / "dc", dut_netlist=bad)["tt"]
+    out = dnl.measure(["tt"], 2, root=tmp_path / "res", design_root=tmp_path / "dc", dut_netlist=bad,
+                      sim_root=tmp_path / "sim")["tt"]
     assert out["meas"]["dnl"]["value"] > 0.5
     capsys.readouterr()
     rc = check.main(["--results", str(tmp_path / "res"), "--md", str(tmp_path / "r.md"), "--bench", "rfdac_dnl",
@@ -64,7 +65,7 @@ def test_half_width_comparator_input_device_fails_offset(tmp_path, capsys):
     bad = tmp_path / "cmp_fault.spice"
     bad.write_text(bad_text)
     out = cmp.measure(["tt"], 4, root=tmp_path / "res", design_root=tmp_path / "dc", netlist=bad,
-                      trnoise=False)["tt"]
+                      trnoise=False, sim_root=tmp_path / "sim")["tt"]
     assert out["meas"]["cmp_offset_sigma"]["value"] > 5.0
     capsys.readouterr()
     rc = check.main(["--results", str(tmp_path / "res"), "--md", str(tmp_path / "r.md"), "--bench", "cmp",
@@ -74,5 +75,6 @@ def test_half_width_comparator_input_device_fails_offset(tmp_path, capsys):
     line = next(l for l in text.splitlines() if l.startswith("cmp_offset_sigma") and " tt " in l)
     assert "FAIL" in line
     # and the same bench on the good netlist passes that row
-    ok = cmp.measure(["tt"], 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok", trnoise=False)["tt"]
+    ok = cmp.measure(["tt"], 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok", trnoise=False,
+                     sim_root=tmp_path / "sim_ok")["tt"]
     assert ok["meas"]["cmp_offset_sigma"]["value"] < 5.0

@@ -8,11 +8,14 @@ while high), the inputs at the sense common mode V_cm = VDDA - 16 I_u R_s, each 
 R_s (the source impedance the comparator sees in the calibration loop), the input ramp, and trnoise.
 
 The inputs hang from the comparator's VDDA like the sense resistors in `cal`, so a VDDA bounce moves them too.
-Offset: the differential input steps once each clock period (changing while the latch resets): a coarse ramp
-over +-V_RANGE in DV_COARSE steps, then a fine ramp of DV_FINE steps about the coarse flip; the offset is where
-the decision flips. cmp_offset_sigma = the root-mean-square of the 30 seeds'
-offsets about zero (so a systematic offset counts, not only the spread). Bounce: the same ramp with VDDA and
-VSSA both lifted 100 mV for 0.5 ns at every rising clock edge; cmp_bounce_shift = worst |shift| over seeds.
+Offset: a successive approximation inside one ngspice run per seed (the control script alters the two DC
+input sources between short transients): each step simulates two clock periods from the operating point
+and reads the decision of the second rising edge (the first decision after the operating point is the
+latch's start-up, not a comparison); N_SAR steps halve +-V_RANGE down to 2 V_RANGE / 2^N_SAR. The offset is
+the input where the decision flips ('1' above it). cmp_offset_sigma = the root-mean-square of the 30 seeds'
+offsets about zero (so a systematic offset counts, not only the spread). Bounce: the same search again in
+the same run with VDDA and VSSA both lifted 100 mV for 0.3 ns (0.1 ns edges) at every rising clock edge
+(series pulse sources, zero until altered); cmp_bounce_shift = worst |shift| over seeds.
 Noise: `.noise` of the integration phase (noise_deck) gives the input-referred density; integrated from
 F_MIN to B_n = 1 / (2 t_int), t_int from the nominal transient (clock edge to the latch PMOS turning on).
 The bench then drives trnoise of that rms into INP, one value per clock period, at two DC inputs and checks
@@ -24,6 +27,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -38,11 +42,11 @@ from slate.netlist import NETLIST_DIR  # noqa: E402
 from slate.paths import BUILD, RESULTS  # noqa: E402
 
 TOP = "cmp_strongarm"
-# Offset in two ramps per seed: a coarse one over +-V_RANGE (about 4 sigma of the hand-analysis offset) in
-# DV_COARSE steps finds the flip within DV_COARSE; a fine one over +-HALF_FINE about it, in DV_FINE steps,
-# measures it (with and without the supply bounce, so the bounce shift is resolved to DV_FINE).
-V_RANGE, DV_COARSE = 16e-3, 1e-3
-HALF_FINE, DV_FINE = 1.5e-3, 0.1e-3
+# Offset by successive approximation: +-V_RANGE (8 sigma of the hand-analysis offset; a half-width input
+# device still lands inside) halved N_SAR times: 7.8 uV resolution. A search that ends at an edge of the range
+# reports 2 V_RANGE with that sign (beyond the range: shows as a failure, never hides).
+V_RANGE, N_SAR = 32e-3, 13
+T_BEFORE_FALL = 0.2e-9      # a step's decision is read this long before the clock's second falling edge
 # Decisions per trnoise run: ngspice 45 draws trnoise unseeded (no option reproduces it), so the check is
 # statistical; 800 keeps its 1-sigma spread near 7 %.
 N_NOISE = 800
@@ -52,10 +56,13 @@ F_MIN = 250e3
 DESIGN_RESULTS = BUILD / "design_checks"
 
 
-def _common(netlist: Path | None, bounce: bool) -> str:
-    sup = ("VDDA vdda 0 {supply_a}\nVSSA vssa 0 0\n" if not bounce else
-           "VDDA vdda 0 PULSE({supply_a} {supply_a+0.1} {tclk/2} 100p 100p 300p {tclk})\n"
-           "VSSA vssa 0 PULSE(0 0.1 {tclk/2} 100p 100p 300p {tclk})\n")
+def _common(netlist: Path | None, bounce_sources: bool = False) -> str:
+    """Bench elements around the DUT. bounce_sources: VDDA and VSSA each through a series pulse source at zero,
+    which the SAR deck alters to the clock-synchronous bounce (100 mV for 0.3 ns at every rising clock edge)."""
+    sup = ("VDDA vdda 0 {supply_a}\nVSSA vssa 0 0\n" if not bounce_sources else
+           "VDDA vdda0 0 {supply_a}\nVSSA vssa0 0 0\n"
+           "VBA vdda vdda0 PULSE(0 0 {tclk/2} 100p 100p 300p {tclk})\n"
+           "VBS vssa vssa0 PULSE(0 0 {tclk/2} 100p 100p 300p {tclk})\n")
     # chgtol 1e-16 (default 1e-14): with the input held at the offset the latch sits near metastability,
     # and the default charge tolerance let the time step collapse there (seen in the trnoise runs)
     txt = (".include sizing_params.spice\n.include dut.spice\n.option chgtol=1e-16\n"
@@ -69,39 +76,69 @@ def _common(netlist: Path | None, bounce: bool) -> str:
     return txt
 
 
-def ramp_points(center: float, half: float, dv: float) -> np.ndarray:
-    """The differential input of a ramp: center - half .. center + half in steps of dv, one per clock period."""
-    return center + np.arange(-half, half + dv / 2, dv)
+def _sar_loop(tag: str, vsn: float, f_s: float) -> str:
+    """Control-language successive approximation of the differential input at which the decision flips. Each
+    step: two clock periods from the operating point (rising edges at 1/2 and 3/2 periods); the decision of the
+    second is read just before its falling edge."""
+    t_sar, t_read = 2 / f_s, 2 / f_s - T_BEFORE_FALL
+    return f"""let lo = {-V_RANGE:g}
+let hi = {V_RANGE:g}
+let k = 0
+while k < {N_SAR}
+  let mid = (lo + hi) / 2
+  let vp = {vsn:.9g} + mid / 2
+  let vn = {vsn:.9g} - mid / 2
+  alter VIP dc = vp
+  alter VIN dc = vn
+  tran 50p {t_sar:g}
+  meas tran qv FIND v(q) AT={t_read:g}
+  echo SAR_STEP {tag} $&k $&mid $&qv
+  if qv > 0.9
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let k = k + 1
+end
+echo SAR_RESULT {tag} $&lo $&hi
+"""
 
 
-def ramp_deck(netlist, bounce: bool, vin: np.ndarray) -> str:
-    """The ramp, after one settling period at its first value (the first decision after the operating point
-    is the latch's start-up, not a comparison: seen as a lone '1' before a row of '0's)."""
-    pts = []
-    for k, v in enumerate([vin[0]] + list(vin)):
-        t = k * 4e-9                           # one clock period (f_s = 250 MHz); steps while the latch resets
-        pts += [(t, v), (t + 3.9e-9, v)]
-    pwl_p = " ".join(f"{t:.5g} {{vsn+{v / 2:.6g}}}" for t, v in pts)
-    pwl_n = " ".join(f"{t:.5g} {{vsn-{v / 2:.6g}}}" for t, v in pts)
-    # the inputs are the sense nodes: I R below the comparator's own VDDA (they move with a VDDA bounce)
-    return _common(netlist, bounce) + (f"VIP inp_s vdda PWL({pwl_p})\nVIN inn_s vdda PWL({pwl_n})\n"
-                                       f".control\ntran 50p {(len(vin) + 1) * 4e-9:.5g}\nlinearize v(q) v(clk)\n"
-                                       "wrdata ramp.dat v(q) v(clk)\necho SLATE_DONE\n.endc\n")
+def sar_deck(netlist, bounce: bool = True) -> str:
+    """One run per seed: the offset search, then (bounce) the same search under the clock-synchronous bounce.
+    The inputs are the sense nodes: I R below the comparator's own VDDA (they move with a VDDA bounce)."""
+    z = sizing.params()
+    vsn = -16 * z["unit_i_unit"] * z["sense_r"]
+    ctl = _sar_loop("offset", vsn, z["timing_f_s"])
+    if bounce:
+        ctl += ("alter @VBA[pulse] = [ 0 0.1 {t0:g} 100p 100p 300p {tc:g} ]\n"
+                "alter @VBS[pulse] = [ 0 0.1 {t0:g} 100p 100p 300p {tc:g} ]\n").format(
+            t0=0.5 / z["timing_f_s"], tc=1 / z["timing_f_s"]) + _sar_loop("bounce", vsn, z["timing_f_s"])
+    return _common(netlist, bounce_sources=bounce) + (f"VIP inp_s vdda DC {vsn:.9g}\nVIN inn_s vdda DC {vsn:.9g}\n"
+                                      f".control\n{ctl}echo SLATE_DONE\n.endc\n")
 
 
-def offset_from(d: Path, vin: np.ndarray) -> float:
-    """The input where the decision flips for good: midway between the last '0' and the '1' after it. A ramp
-    that never flips reports a value beyond its end (so a fine ramp that missed the flip shows, never hides)."""
-    a = np.loadtxt(d / "ramp.dat")
-    t, q = a[:, 0], a[:, 1]
-    dec = np.array([np.interp(k * 4e-9 + 3.8e-9, t, q) for k in range(1, len(vin) + 1)]) > 0.9
-    dv, span = float(vin[1] - vin[0]), float(vin[-1] - vin[0])
-    if dec[0]:                                                        # '1' from the start: below the ramp
-        return float(vin[0] - 2 * span)
-    if not dec[-1]:                                                   # not '1' at its end: above the ramp
-        return float(vin[-1] + 2 * span)
-    k = int(np.nonzero(~dec)[0][-1]) + 1                              # the '1' after the last '0'
-    return float(vin[k] - dv / 2)
+_SAR = re.compile(r"^SAR_RESULT (\w+) (\S+) (\S+)\s*$", re.M)
+
+
+def sar_results(d: Path) -> dict[str, float]:
+    """The flip point of each search in a run folder's output (V); a search that ended at an edge of the range
+    reports 2 V_RANGE with that sign."""
+    out = {}
+    text = "".join((d / f).read_text(errors="replace") for f in ("deck.log", "stdout.txt") if (d / f).is_file())
+    res = 2 * V_RANGE / 2 ** N_SAR
+    for tag, lo, hi in _SAR.findall(text):
+        lo, hi = float(lo), float(hi)
+        if hi >= V_RANGE - res / 2:
+            out[tag] = 2 * V_RANGE
+        elif lo <= -V_RANGE + res / 2:
+            out[tag] = -2 * V_RANGE
+        else:
+            out[tag] = (lo + hi) / 2
+    if "offset" not in out:
+        raise ngspice.SimError(f"{d}: no SAR_RESULT in the ngspice output")
+    return out
 
 
 def noise_deck() -> str:
@@ -131,7 +168,7 @@ def dyn_deck(netlist) -> str:
         pts += [(k * 4e-9, v), (k * 4e-9 + 3.9e-9, v)]
     pwl_p = " ".join(f"{t:.5g} {{vcm+{v / 2:.6g}}}" for t, v in pts)
     pwl_n = " ".join(f"{t:.5g} {{vcm-{v / 2:.6g}}}" for t, v in pts)
-    return _common(netlist, False) + (
+    return _common(netlist) + (
         f"VIP inp_s 0 PWL({pwl_p})\nVIN inn_s 0 PWL({pwl_n})\n"
         ".control\ntran 2p 32n\nlinearize v(q) v(clk) v(xcmp.a) v(xcmp.b) v(inp) v(inn) v(inp_s) v(inn_s)\n"
         "wrdata dyn.dat v(q) v(clk) v(xcmp.a) v(xcmp.b) v(inp) v(inn) v(inp_s) v(inn_s)\necho SLATE_DONE\n.endc\n")
@@ -145,12 +182,12 @@ def trnoise_deck(netlist, sigma: float, vin: float) -> str:
     """trnoise draws a new value every 4 ns and interpolates linearly; the clock rises T_CLK_TN after each
     draw, so the comparator integrates the noise at u = (T_CLK_TN + t_int/2)/4 ns between two independent
     draws: its rms there is sigma sqrt((1-u)^2 + u^2) (see tn_factor)."""
-    return _common(netlist, False).replace(
+    return _common(netlist).replace(
         "VCLK clk 0 PULSE(0 {supply_a} {tclk/2} 50p 50p {tclk/2-50p} {tclk})",
         f"VCLK clk 0 PULSE(0 {{supply_a}} {T_CLK_TN:g} 50p 50p {{tclk/2-50p}} {{tclk}})") + (
         f"VIP inp_n 0 DC {{vcm+{vin / 2:.6g}}}\nVNZ inp_s inp_n DC 0 TRNOISE({sigma:.6g} 4n 0 0)\n"
         f"VIN inn_s 0 DC {{vcm-{vin / 2:.6g}}}\n.option seed=4242\n"
-        f".control\ntran {TN_STEP:g} {N_NOISE * 4e-9:.5g}\nlinearize v(q)\nwrdata tn.dat v(q)\necho SLATE_DONE\n.endc\n")
+        f".control\ntran {TN_STEP:g} {(N_NOISE - 0.5) * 4e-9:.5g}\nlinearize v(q)\nwrdata tn.dat v(q)\necho SLATE_DONE\n.endc\n")
 
 
 def analyse_dyn(d: Path, vdda: float) -> dict:
@@ -200,33 +237,20 @@ def trnoise_check(tdirs: dict, prefix: str, sigma_n: float, t_int: float) -> dic
 
 
 def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
-            view: str = "schematic", netlist: Path | None = None, trnoise: bool = True) -> dict:
-    """trnoise: run the trnoise check (design check cmp_noise_agree, schematic view); no spec row reads it."""
+            view: str = "schematic", netlist: Path | None = None, trnoise: bool = True, form: str = "short",
+            sim_root: Path = BUILD / "sim") -> dict:
+    """trnoise: run the trnoise check (design check cmp_noise_agree, schematic view); no spec row reads it.
+    sim_root: where the run folders go (a planted-fault run keeps out of the bench's own)."""
     spec = sp.load()
-    z = sizing.params()
     seeds = spec.mc_seeds(n_mc)
-    coarse = ramp_points(0.0, V_RANGE, DV_COARSE)
-    ramp = ramp_deck(netlist, False, coarse)
-    tags = ["nom"] + [f"mc{s}" for s in seeds]
     runs = []
     for c in corners:
         cn = spec.corner(c)
         runs += [ngspice.Run(f"cmp/{view}/{c}/noise", noise_deck(), cn, klu=False),
                  ngspice.Run(f"cmp/{view}/{c}/dyn", dyn_deck(netlist), cn),
-                 ngspice.Run(f"cmp/{view}/{c}/nomc", ramp, cn)]
-        runs += [ngspice.Run(f"cmp/{view}/{c}/mc{s}c", ramp, cn, seed=s, klu=False) for s in seeds]
-    dirs = ngspice.run_many(runs, BUILD / "sim", "cmp offset, coarse")
-    fine, runs = {}, []
-    for c in corners:
-        cn = spec.corner(c)
-        for tag, s in zip(tags, [None] + list(seeds)):
-            vin = ramp_points(offset_from(dirs[f"cmp/{view}/{c}/{tag}c"], coarse), HALF_FINE, DV_FINE)
-            fine[(c, tag)] = vin
-            runs.append(ngspice.Run(f"cmp/{view}/{c}/{tag}", ramp_deck(netlist, False, vin), cn, seed=s, klu=False))
-            if s is not None:
-                runs.append(ngspice.Run(f"cmp/{view}/{c}/{tag}b", ramp_deck(netlist, True, vin), cn, seed=s,
-                                        klu=False))
-    dirs.update(ngspice.run_many(runs, BUILD / "sim", "cmp offset, fine"))
+                 ngspice.Run(f"cmp/{view}/{c}/nom", sar_deck(netlist, bounce=False), cn, klu=False)]
+        runs += [ngspice.Run(f"cmp/{view}/{c}/mc{s}", sar_deck(netlist), cn, seed=s, klu=False) for s in seeds]
+    dirs = ngspice.run_many(runs, sim_root, "cmp offset (SAR)")
     out, tn_runs, pre = {}, [], {}
     for c in corners:
         cn = spec.corner(c)
@@ -237,14 +261,17 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         b_n = 1 / (2 * t_int)
         m = (f >= F_MIN) & (f <= b_n)
         sigma_n = float(math.sqrt(np.trapezoid(s[m] ** 2, f[m])))
-        offs = [offset_from(dirs[f"cmp/{view}/{c}/mc{s}"], fine[(c, f"mc{s}")]) for s in seeds]
-        offs_b = [offset_from(dirs[f"cmp/{view}/{c}/mc{s}b"], fine[(c, f"mc{s}")]) for s in seeds]
-        pre[c] = {"dyn": dyn, "t_int": t_int, "sigma_n": sigma_n, "b_n": b_n, "offs": offs, "offs_b": offs_b,
-                  "nominal_offset": offset_from(dirs[f"cmp/{view}/{c}/nom"], fine[(c, "nom")])}
+        sar = [sar_results(dirs[f"cmp/{view}/{c}/mc{s}"]) for s in seeds]
+        pre[c] = {"dyn": dyn, "t_int": t_int, "sigma_n": sigma_n, "b_n": b_n,
+                  "offs": [r["offset"] for r in sar], "offs_b": [r["bounce"] for r in sar],
+                  "nominal_offset": sar_results(dirs[f"cmp/{view}/{c}/nom"])["offset"]}
         for lvl in ((0.0, 1.0) if trnoise else ()):
+            # retries: trnoise is drawn unseeded, so a rerun is a new draw; a draw that holds the latch at
+            # metastability can collapse the time step (seen once in a few hundred runs)
             tn_runs.append(ngspice.Run(f"cmp/{view}/{c}/tn{int(lvl)}",
-                                       trnoise_deck(netlist, sigma_n, lvl * sigma_n + pre[c]["nominal_offset"]), cn))
-    tdirs = ngspice.run_many(tn_runs, BUILD / "sim", "cmp trnoise") if tn_runs else {}
+                                       trnoise_deck(netlist, sigma_n, lvl * sigma_n + pre[c]["nominal_offset"]), cn,
+                                       retries=1))
+    tdirs = ngspice.run_many(tn_runs, sim_root, "cmp trnoise") if tn_runs else {}
     for c in corners:
         p = pre[c]
         tn = trnoise_check(tdirs, f"cmp/{view}/{c}", p["sigma_n"], p["t_int"]) if trnoise else None
@@ -263,10 +290,10 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                  "t_resolve_ps": [x * 1e12 for x in p["dyn"]["t_resolve_s"]],
                  "kickback_diff_mV": p["dyn"]["kick_diff_mV"], "kickback_cm_mV": p["dyn"]["kick_cm_mV"],
                  "trnoise": tn}
-        f = results.write("cmp", view, c, "short", meas, extra, seeds or None, root=root)
+        f = results.write("cmp", view, c, form, meas, extra, seeds or None, root=root)
         agree = tn["agree_pct"] if tn else None
         if tn:
-            results.write("cmp", view, c, "short", {"cmp_noise_agree": {"value": agree}}, root=design_root)
+            results.write("cmp", view, c, form, {"cmp_noise_agree": {"value": agree}}, root=design_root)
         out[c] = {"file": f, "meas": meas, "extra": extra, "noise_agree_pct": agree}
         print(f"cmp {view} {c}: offset rms {meas.get('cmp_offset_sigma', {}).get('value', float('nan')):.2f} mV "
               f"(mean {extra['offset_mean_mV'] if extra['offset_mean_mV'] is not None else float('nan'):.2f}), noise "
@@ -288,6 +315,8 @@ def main(argv=None) -> int:
                     help="results view; 'extracted' simulates the layout's parasitic netlist (slate.bench VIEWS)")
     ap.add_argument("--netlist", type=Path, default=None,
                     help="a netlist with the cmp_strongarm subcircuit instead of the view's (experiments)")
+    ap.add_argument("--form", choices=("short", "full"), default="short",
+                    help="recorded with the results (the comparator benches are the same in both forms)")
     a = ap.parse_args(argv)
     if a.netlist is None and a.view != "schematic":
         a.netlist = bench.dut_netlist(TOP, a.view)          # exits with a message when it was not built
@@ -306,7 +335,7 @@ def main(argv=None) -> int:
         return 2
     try:
         measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, view=a.view, netlist=a.netlist,
-                trnoise=a.view == "schematic")
+                trnoise=a.view == "schematic", form=a.form)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

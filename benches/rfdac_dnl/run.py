@@ -122,7 +122,8 @@ def carry_dnl(amp_of) -> dict:
 
 
 def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
-            view: str = "schematic", dut_netlist: Path | None = None, form: str = "short") -> dict:
+            view: str = "schematic", dut_netlist: Path | None = None, form: str = "short",
+            sim_root: Path = BUILD / "sim") -> dict:
     spec = sp.load()
     z = sizing.params()
     f_lo, f_s = z["timing_f_lo"], z["timing_f_s"]
@@ -154,7 +155,7 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         if not hybrid:
             for s in seeds:
                 runs.append(ngspice.Run(f"rfdac_dnl/{view}/{c}/mc{s}", deck(cn, [(255, 0), (255, 1)]), cn, seed=s))
-    dirs = ngspice.run_many(runs, BUILD / "sim", "rfdac_dnl")
+    dirs = ngspice.run_many(runs, sim_root, "rfdac_dnl")
     lsb_mask = np.arange(rfdac.N_CELLS) < rfdac.N_LSB
     out = {}
     for c in corners:
