@@ -1,6 +1,7 @@
 """The RF-DAC at transistor level: generated schematics are current, the xschem netlist has the cells the brief
 asks for and no ideal element, and the functional bench meets the hand analysis."""
 import cmath
+import json
 import math
 import re
 import subprocess
@@ -11,6 +12,7 @@ import pytest
 
 from benches.rfdac_static import run as static
 from slate import netlist, sizing
+from slate.paths import BUILD, RESULTS
 from spec import check
 
 REPO = Path(__file__).resolve().parent.parent
@@ -99,13 +101,35 @@ def test_other_ideal_elements_are_caught(nets, planted):
     assert netlist.ideal_elements(bad, "rfdac")
 
 
+FUNC_CODES = (0, 1, 16, 255)
+
+
+def _static_tt(sim_netlist: Path, tmp_path: Path):
+    """The rfdac_static bench at tt, both signs of codes 0/1/16/255: its results from this build when they are
+    newer than everything they depend on (make test has just run the bench on this netlist), else the bench run
+    here. A results file exists only when the registers held the coded state (the bench raises otherwise).
+    Returns the cases and the design-check results folder."""
+    f = RESULTS / "schematic" / "rfdac_static" / "tt.json"
+    deps = [sim_netlist, REPO / "analysis" / "sizing.json", REPO / "benches" / "rfdac_static" / "run.py",
+            REPO / "benches" / "tb.py", REPO / "spec" / "spec.toml"]
+    dc = BUILD / "design_checks" / "schematic" / "rfdac_static" / "tt.json"
+    if f.is_file() and dc.is_file() and all(min(f.stat().st_mtime, dc.stat().st_mtime) > d.stat().st_mtime
+                                            for d in deps):
+        cases = json.loads(f.read_text())["extra"]["cases"]
+        if all(f"c{k}s{s}" in cases for k in FUNC_CODES for s in (0, 1)):
+            return ({(k, s): {"X": cmath.rect(cases[f"c{k}s{s}"]["amp_V"], math.radians(cases[f"c{k}s{s}"]["phase_deg"])),
+                              "power_W": cases[f"c{k}s{s}"]["power_W"]} for k in FUNC_CODES for s in (0, 1)},
+                    BUILD / "design_checks")
+    out = static.measure(["tt"], "short", root=tmp_path / "res", design_root=tmp_path / "dc")["tt"]
+    assert all(r["registers_held"] for r in out["cases"].values())
+    return out["cases"], tmp_path / "dc"
+
+
 def test_functional_bench_at_tt(nets, tmp_path, capsys):
     """Issue 3: codes 0/1/16/255 at tt, both signs: fundamental within 10 % of the hand value, 180 deg flip
     with SIGN, supply current falling with code; the registers hold the coded state (else the bench raises)."""
-    out = static.measure(["tt"], "short", root=tmp_path / "res", design_root=tmp_path / "dc")["tt"]
+    res, dc = _static_tt(nets[0], tmp_path)
     z = sizing.params()
-    res = out["cases"]
-    assert all(r["registers_held"] for r in res.values())
     for code in (1, 16, 255):
         hand = 2 * z["load_r_se"] * (2 / math.pi) * code * z["unit_i_unit"]
         for sign in (0, 1):
@@ -113,11 +137,11 @@ def test_functional_bench_at_tt(nets, tmp_path, capsys):
         dphi = math.degrees(cmath.phase(res[(code, 1)]["X"] / res[(code, 0)]["X"])) % 360
         assert abs(dphi - 180) < 10, code
     assert abs(res[(0, 0)]["X"]) < 0.1 * abs(res[(1, 0)]["X"])
-    supply = {c: res[(c, 0)]["power_W"] for c in (0, 1, 16, 255)}
+    supply = {c: res[(c, 0)]["power_W"] for c in FUNC_CODES}
     assert supply[255] > supply[16] > supply[1] > supply[0]
     capsys.readouterr()
-    rc = check.main(["--spec", str(REPO / "analysis" / "checks.toml"), "--lock", "none", "--results",
-                     str(tmp_path / "dc"), "--md", str(tmp_path / "r.md"), "--bench", "rfdac_static"])
+    rc = check.main(["--spec", str(REPO / "analysis" / "checks.toml"), "--lock", "none", "--results", str(dc),
+                     "--md", str(tmp_path / "r.md"), "--bench", "rfdac_static", "--views", "schematic"])
     printed = capsys.readouterr().out
     assert rc == 0, printed
     assert "2 cells: 2 pass" in printed

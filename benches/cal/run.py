@@ -73,7 +73,9 @@ def deck(corner: sp.Corner, codes: dict[int, int], swap: int, control: str, data
     return bench.resolve("\n".join(parts) + "\n")
 
 
-TRIM_CTL = (".control\ntran 10p 20p\nwrdata trim.dat "
+# itl1: the operating point with the register held by .ic converges by plain Newton in a few hundred
+# iterations; at the default 100 ngspice falls back to gmin stepping, 1.7x slower (same result)
+TRIM_CTL = (".option itl1=1000\n.control\ntran 10p 20p\nwrdata trim.dat "
             + " ".join(f"@m.xdut.xc{rfdac.N_LSB + k}.xmtt.msky130_fd_pr__nfet_01v8[id]" for k in range(rfdac.N_MSB))
             + "\necho SLATE_DONE\n.endc\n")
 SENSE_CTL = f""".control
