@@ -28,9 +28,9 @@ W_CHAR = 1.0            # um; results are normalised per um of width
 STEP = 0.01             # V
 # (model, L um): every device/length the sizing table uses must be here
 DEVICES = [
-    ("nfet_01v8", 0.15), ("nfet_01v8", 0.5), ("nfet_01v8", 1.0), ("nfet_01v8", 2.0),
+    ("nfet_01v8", 0.15), ("nfet_01v8", 0.25), ("nfet_01v8", 0.5), ("nfet_01v8", 1.0), ("nfet_01v8", 2.0),
     ("nfet_01v8_lvt", 0.15), ("nfet_01v8_lvt", 0.5),
-    ("pfet_01v8", 0.15), ("pfet_01v8", 0.5), ("pfet_01v8", 1.0),
+    ("pfet_01v8", 0.15), ("pfet_01v8", 0.25), ("pfet_01v8", 0.5), ("pfet_01v8", 1.0),
 ]
 PARAMS = ("id", "gm", "gds", "vth", "vdsat", "cgg")
 EDGE_VDS = 0.45         # V: a tail near the edge of saturation (its output conductance matters there)

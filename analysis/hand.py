@@ -86,17 +86,23 @@ DESIGN = {
     # supply decoupling: VDDA ripple per LO period from the LO drivers' charge (section 9a); the bounce bench
     # with a bond wire on every supply pin gave a -45 dBc spur without it and -65 dBc with 25-50 pF
     "vdda_ripple_max": 0.05,
-    # comparator: input pair for offset sigma with 30 % margin; the latch adds ~25 % (assumed, checked by
-    # the MC bench of the comparator issue)
-    # comparator offset: input pair plus the latch pairs divided by the integration gain (first sizing used a
-    # flat 1.25 latch factor and minimum-length latch devices: 5.3 mV simulated against 3.8 estimated)
+    # comparator offset: the input pair plus each latch pair's Vth mismatch times its input-referred
+    # sensitivity d(offset)/d(Vth). The first two sizings referred the latch through an integration-gain
+    # estimate (1/5 to 1/8) and a flat model factor (1.25, then 1.5); the comparator bench's gate-shift runs
+    # (design checks cmp_sens_latch_n/p) measured 0.42 for the latch NMOS at 2/0.5 (0.47 extracted): 74 % of
+    # the 4.2 mV extracted offset of the second sizing was the latch NMOS, and its L = 0.5 latch (both pairs
+    # on shared poly lines, so one length) also made the 1 mV decision slow (1.73 ns extracted at ss). Third
+    # sizing: latch 8/0.25 (NMOS) and 2/0.25 (PMOS): the NMOS sensitivity falls to 0.33 and tau to ~0.1 ns.
+    # The sensitivities are the bench's at this latch (tt); the NMOS one falls with the pair's width as
+    # (W_ref / W)^0.74 (0.375 / 0.327 / 0.28 at pair 13.5 / 15.5 / 20 um). The design check cmp_sens_agree
+    # holds the bench's measurement against this model at every run.
     "cmp_pair": {"model": "nfet_01v8", "L": 0.5},
-    "cmp_latch_n": {"W": 2.0, "L": 0.5}, "cmp_latch_p": {"W": 4.0, "L": 0.5},
-    # model-to-simulation factor of this offset estimate, from the comparator MC bench at the first sizing
-    # (6.5/0.5 pair, 2/0.5 and 4/0.5 latch: 3.8 mV estimated, 4.7 mV simulated): 1.25. At the second sizing
-    # (10/0.5 pair): 3.03 mV estimated, 4.24 mV simulated over 100 seeds (schematic) and 4.87 mV (extracted,
-    # other draws), 30-seed figures up to 5.1 mV: 1.5, so that the 30 % margin holds on 30 samples
-    "cmp_offset_model_factor": 1.5,
+    "cmp_latch_n": {"W": 8.0, "L": 0.25}, "cmp_latch_p": {"W": 2.0, "L": 0.25},
+    "cmp_sens_latch_n": {"value": 0.327, "pair_W": 15.5, "exp": 0.74}, "cmp_sens_latch_p": 0.005,
+    # the pair is sized for the guide's 30 % margin on the extracted figure: the estimate times the
+    # extracted-over-schematic ratio (layout node capacitance and finger widths in the kit's mismatch
+    # factors: 1.37 at the second sizing) times the 30-sample estimator's allowance (1 + 1/sqrt(2 x 29))
+    "cmp_extracted_factor": 1.3, "cmp_mc30_allowance": 1.13,
     # comparator dynamics (estimates for M1; the comparator issue measures them): tail current during
     # integration, integration-node and output-node capacitance, latch device widths (L = 0.15)
     # (tail current raised with the input pair's width so that the integration time stays: 200 -> 260 uA)
@@ -493,14 +499,19 @@ def analyse() -> dict:
             t_res = t_int + tau * math.log(cn.vdda / 2 / (a_int * 1e-3))
             vn = math.sqrt(2 * 4 * kT * D["cmp_gamma"] / (o_in["gm_w"] * w_in) / (2 * t_int))
             dyn[c] = {"t_int_s": t_int, "a_int": a_int, "tau_s": tau, "t_resolve_1mV_s": t_res, "noise_Vrms": vn}
-        a = min(d["a_int"] for d in dyn.values())
         sp_ = math.sqrt(2) * sigma_vth(kit, "nfet_01v8", w_in, L_in) * 1e3
-        sn = math.sqrt(2) * sigma_vth(kit, "nfet_01v8", lnd["W"], lnd["L"]) * 1e3 / a
-        spp = math.sqrt(2) * sigma_vth(kit, "pfet_01v8", lpd["W"], lpd["L"]) * 1e3 / a
+        sn = math.sqrt(2) * sigma_vth(kit, "nfet_01v8", lnd["W"], lnd["L"]) * 1e3 * sens_latch_n(w_in)
+        spp = math.sqrt(2) * sigma_vth(kit, "pfet_01v8", lpd["W"], lpd["L"]) * 1e3 * D["cmp_sens_latch_p"]
         return dyn, sp_, math.sqrt(sp_ ** 2 + sn ** 2 + spp ** 2), sn, spp
 
+    def sens_latch_n(w_in):
+        m = D["cmp_sens_latch_n"]
+        return m["value"] * (m["pair_W"] / w_in) ** m["exp"]
+
+    # the pair: the smallest width (0.5 um steps) whose extracted 30-sample figure keeps 30 % margin
+    cmp_target = cmp_lim * (1 - 0.30) / (D["cmp_extracted_factor"] * D["cmp_mc30_allowance"])
     w_in = 1.0
-    while cmp_model(w_in)[2] * D["cmp_offset_model_factor"] > cmp_lim / D["linear_margin"]:
+    while cmp_model(w_in)[2] > cmp_target:
         w_in += 0.5
     cmp_dyn, s_pair, s_total, s_ln, s_lp = cmp_model(w_in)
     i_msb = w_msb * i_u
@@ -515,7 +526,8 @@ def analyse() -> dict:
         "tail_W": rnd(2 * ron_t * D["cmp_i_tail"] / D["cmp_tail_drop"], 0.5),       # 2x the minimum
         "pair": {"model": D["cmp_pair"]["model"], "W": w_in, "L": L_in},
         "sigma_pair_mV": s_pair, "sigma_latch_n_mV": s_ln, "sigma_latch_p_mV": s_lp,
-        "sigma_total_est_mV": s_total, "dynamics": cmp_dyn,
+        "sigma_total_est_mV": s_total, "sigma_target_mV": cmp_target, "dynamics": cmp_dyn,
+        "sens_latch_n": sens_latch_n(w_in), "sens_latch_p": D["cmp_sens_latch_p"],
         "trim": {"bits": D["trim_bits"], "step_lsb": D["trim_step_lsb"], "step_A": D["trim_step_lsb"] * i_u,
                  "range_lsb": trim_range_lsb,
                  "covers_sigma_msb": trim_range_lsb / (math.sqrt(2) * out["matching"]["sigma_msb_cell_lsb"])},
@@ -602,7 +614,10 @@ def analyse() -> dict:
                        "latch_n": {"model": "nfet_01v8", "W": lnd["W"], "L": lnd["L"]},
                        "latch_p": {"model": "pfet_01v8", "W": lpd["W"], "L": lpd["L"]},
                        "reset_p": {"model": "pfet_01v8", "W": D["cmp_reset_wp"], "L": 0.15},
-                       "inv": {"wn": D["inv_min"]["wn"], "wp": D["inv_min"]["wp"], "L": 0.15}},
+                       "inv": {"wn": D["inv_min"]["wn"], "wp": D["inv_min"]["wp"], "L": 0.15},
+                       # the offset model's latch sensitivities d(offset)/d(Vth) (the bench checks them)
+                       "offset_model": {"sens_latch_n": round(out["comparator"]["sens_latch_n"], 4),
+                                        "sens_latch_p": out["comparator"]["sens_latch_p"]}},
         "trim": {"bits": D["trim_bits"], "step": D["trim_step_lsb"] * i_u, "delta_v": round(out["trim"]["delta_V"], 6),
                  "i_ladder": out["trim"]["i_ladder_A"], "ladder_r": out["trim"]["ladder_r"],
                  "ladder_sink": out["trim"]["ladder_sink"], "vt_decap": out["trim"]["vt_decap"],
@@ -684,8 +699,9 @@ def report(o: dict) -> str:
     c = o["comparator"]
     p("\n== Comparator and sense ==")
     p(f"  input pair {c['pair']['model']} W={c['pair']['W']} L={c['pair']['L']}: sigma {c['sigma_pair_mV']:.2f} mV, "
-      f"latch n/p {c['sigma_latch_n_mV']:.2f}/{c['sigma_latch_p_mV']:.2f} mV (after the integration gain), "
-      f"total est. {c['sigma_total_est_mV']:.2f} mV")
+      f"latch n/p {c['sigma_latch_n_mV']:.2f}/{c['sigma_latch_p_mV']:.2f} mV (sensitivities "
+      f"{c['sens_latch_n']:.2f}/{c['sens_latch_p']:.2f}), total est. {c['sigma_total_est_mV']:.2f} mV "
+      f"(target {c['sigma_target_mV']:.2f} mV: 30 % margin extracted, 30 samples)")
     for k, d in c["dynamics"].items():
         p(f"  {k}: integration {d['t_int_s']*1e12:.0f} ps (gain {d['a_int']:.1f}), tau {d['tau_s']*1e12:.1f} ps, "
           f"1 mV resolved in ~{d['t_resolve_1mV_s']*1e9:.2f} ns, input noise ~{d['noise_Vrms']*1e3:.2f} mV rms")

@@ -50,6 +50,7 @@ XL_MIN = 3400        # latch node columns at x = -XL (A) and +XL (B), at least h
 XL_GAP = 810         # pair diffusion edge to the latch column's: the pair's gate landings (435) + 375 clear
 Y_GAP = -1000        # the latch's gate-contact gap (its cross-coupling wire runs over the pair's row b there)
 M3_PITCH = 430 + 300  # met3 track pitch (330 wide + 300 space, rounded up)
+NW_EXT_RESET = 300   # the PMOS band's n-well past the reset chain's diffusion
 
 
 def sw(n: str) -> str:
@@ -151,7 +152,11 @@ def build() -> Cell:
     if l3 != l5:
         raise ValueError("cmp layout: the latch NMOS and PMOS share poly lines and need one length")
     # latch node columns at x = -XL (A) and +XL (B): the latch chains XL_GAP clear of the pair's diffusion
-    XL = max(XL_MIN, s0.diff.w // 2 + XL_GAP + chain_width(F, ["XMM3", "XMM3"]) // 2)
+    # and the reset PMOS chain M7|M9 (at the column, its n-well NW_EXT_RESET past its diffusion) keeping its
+    # n-well difftap.8 clear of the pair's diffusion (it binds when the latch is short and the pair long)
+    XL = max(XL_MIN, s0.diff.w // 2 + XL_GAP + chain_width(F, ["XMM3", "XMM3"]) // 2,
+             s0.diff.w // 2 + chain_width(F, ["XMM7", "XMM9"]) - T.LICON // 2 - T.DIFF_ENC_LICON
+             + NW_EXT_RESET + T.NWELL_S_NDIFF)
     x0l = -XL - chain_width(F, ["XMM3", "XMM3"]) // 2
     y_g = Y_GAP
     yT = y_g - T.LICON // 2 - T.PC_DIFF_S            # NMOS band top
@@ -300,7 +305,7 @@ def build() -> Cell:
     c.box("m4", x_clk - 165, -165, -x_clk + 165, 165)
     # ================= wells: H's PMOS band (and its turn), n+ tap column at its outer edge
     xw1 = x0n - 900
-    nw = R(xw1, yB - T.NWELL_ENC_PDIFF - 50, max(m5c.diff.x2 + T.NWELL_ENC_PDIFF + 200, m79.diff.x2 + 300),
+    nw = R(xw1, yB - T.NWELL_ENC_PDIFF - 50, max(m5c.diff.x2 + T.NWELL_ENC_PDIFF + 200, m79.diff.x2 + NW_EXT_RESET),
            m79.y0 + m79.w + 500)
     ntap = R(nw.x1 + 300, nw.y1 + 400, nw.x1 + 590, nw.y2 - 400)
     K.tap_bar(c, ntap, "n")

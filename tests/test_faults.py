@@ -55,7 +55,13 @@ def test_half_width_unary_tail_fails_dnl(sim_netlist, tmp_path, capsys):
 
 
 def test_half_width_comparator_input_device_fails_offset(tmp_path, capsys):
-    """One comparator input device at half width -> the offset row FAILs."""
+    """One comparator input device at half width -> the offset row FAILs.
+
+    At half width the device's current and its drain capacitance both halve, so its drain discharges at
+    nearly the nominal rate: the systematic offset left over is the difference of the remaining terms and
+    changes sign across the corners (this design: about -2 mV at tt, +16 mV at ss, -21 mV at ff). The spec
+    check holds the row at every corner, so the test plants the fault at all three, asserts that the check
+    fails on this row and that it fails at a corner, and that the same bench on the good netlist passes."""
     from benches.cmp import run as cmp
     good = netlist.netlist("cmp_strongarm")
     text = good.read_text()
@@ -64,17 +70,18 @@ def test_half_width_comparator_input_device_fails_offset(tmp_path, capsys):
     assert n == 1
     bad = tmp_path / "cmp_fault.spice"
     bad.write_text(bad_text)
-    out = cmp.measure(["tt"], 4, root=tmp_path / "res", design_root=tmp_path / "dc", netlist=bad,
-                      trnoise=False, sim_root=tmp_path / "sim")["tt"]
-    assert out["meas"]["cmp_offset_sigma"]["value"] > 5.0
+    corners = ["tt", "ss", "ff"]
+    out = cmp.measure(corners, 4, root=tmp_path / "res", design_root=tmp_path / "dc", netlist=bad,
+                      trnoise=False, sim_root=tmp_path / "sim")
+    assert max(out[c]["meas"]["cmp_offset_sigma"]["value"] for c in corners) > 5.0
     capsys.readouterr()
     rc = check.main(["--results", str(tmp_path / "res"), "--md", str(tmp_path / "r.md"), "--bench", "cmp",
                      "--views", "schematic"])
     text = capsys.readouterr().out
     assert rc == 1
-    line = next(l for l in text.splitlines() if l.startswith("cmp_offset_sigma") and " tt " in l)
-    assert "FAIL" in line
-    # and the same bench on the good netlist passes that row
-    ok = cmp.measure(["tt"], 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok", trnoise=False,
-                     sim_root=tmp_path / "sim_ok")["tt"]
-    assert ok["meas"]["cmp_offset_sigma"]["value"] < 5.0
+    lines = [l for l in text.splitlines() if l.startswith("cmp_offset_sigma")]
+    assert len(lines) == 3 and any("FAIL" in l for l in lines)
+    # and the same bench on the good netlist passes that row at every corner
+    ok = cmp.measure(corners, 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok", trnoise=False,
+                     sim_root=tmp_path / "sim_ok")
+    assert all(ok[c]["meas"]["cmp_offset_sigma"]["value"] < 5.0 for c in corners)

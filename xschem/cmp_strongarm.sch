@@ -27,22 +27,22 @@ C {devices/lab_pin.sym} 20 360 0 0 {name=l9 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} -20 390 0 0 {name=l10 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l11 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l12 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MM3 L=0.5 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MM3 L=0.25 W=8 nf=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l13 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l14 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 20 580 0 0 {name=l15 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l16 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MM4 L=0.5 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MM4 L=0.25 W=8 nf=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 680 0 0 {name=l17 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} -20 710 0 0 {name=l18 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 740 0 0 {name=l19 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 20 710 0 0 {name=l20 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 870 0 0 {name=MM5 L=0.5 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 870 0 0 {name=MM5 L=0.25 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l21 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -20 870 0 0 {name=l22 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 20 840 0 0 {name=l23 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1030 0 0 {name=MM6 L=0.5 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1030 0 0 {name=MM6 L=0.25 W=2 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1060 0 0 {name=l25 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} -20 1030 0 0 {name=l26 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l27 sig_type=std_logic lab=VDDA}

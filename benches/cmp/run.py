@@ -119,6 +119,19 @@ def sar_deck(netlist, bounce: bool = True) -> str:
                                       f".control\n{ctl}echo SLATE_DONE\n.endc\n")
 
 
+# Offset model check (schematic): one latch device's threshold moved by SENS_DV (the kit's per-instance delvto,
+# read and altered in the control script), the offset searched again; d(offset)/d(Vth) against the hand
+# analysis's sensitivity (sizing table, comparator.offset_model), design check cmp_sens_agree.
+SENS_DV = 5e-3
+SENS_DEVICES = {"latch_n": ("xmm3", "nfet_01v8"), "latch_p": ("xmm5", "pfet_01v8")}
+
+
+def sens_deck(netlist, inst: str, model: str) -> str:
+    d = sar_deck(netlist, bounce=False)
+    par = f"@m.xcmp.{inst}.msky130_fd_pr__{model}[delvto]"
+    return d.replace(".control\n", f".control\nlet dvt0 = {par}\nalter {par} = dvt0 + {SENS_DV:g}\n", 1)
+
+
 _SAR = re.compile(r"^SAR_RESULT (\w+) (\S+) (\S+)\s*$", re.M)
 
 
@@ -238,8 +251,9 @@ def trnoise_check(tdirs: dict, prefix: str, sigma_n: float, t_int: float) -> dic
 
 def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
             view: str = "schematic", netlist: Path | None = None, trnoise: bool = True, form: str = "short",
-            sim_root: Path = BUILD / "sim") -> dict:
+            sim_root: Path = BUILD / "sim", sens: bool = False) -> dict:
     """trnoise: run the trnoise check (design check cmp_noise_agree, schematic view); no spec row reads it.
+    sens: run the latch-sensitivity check (design check cmp_sens_agree, schematic view).
     sim_root: where the run folders go (a planted-fault run keeps out of the bench's own)."""
     spec = sp.load()
     seeds = spec.mc_seeds(n_mc)
@@ -250,6 +264,9 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                  ngspice.Run(f"cmp/{view}/{c}/dyn", dyn_deck(netlist), cn),
                  ngspice.Run(f"cmp/{view}/{c}/nom", sar_deck(netlist, bounce=False), cn, klu=False)]
         runs += [ngspice.Run(f"cmp/{view}/{c}/mc{s}", sar_deck(netlist), cn, seed=s, klu=False) for s in seeds]
+        if sens:
+            runs += [ngspice.Run(f"cmp/{view}/{c}/sens_{k}", sens_deck(netlist, *v), cn, klu=False)
+                     for k, v in SENS_DEVICES.items()]
     dirs = ngspice.run_many(runs, sim_root, "cmp offset (SAR)")
     out, tn_runs, pre = {}, [], {}
     for c in corners:
@@ -265,6 +282,9 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         pre[c] = {"dyn": dyn, "t_int": t_int, "sigma_n": sigma_n, "b_n": b_n,
                   "offs": [r["offset"] for r in sar], "offs_b": [r["bounce"] for r in sar],
                   "nominal_offset": sar_results(dirs[f"cmp/{view}/{c}/nom"])["offset"]}
+        if sens:
+            pre[c]["sens"] = {k: abs(sar_results(dirs[f"cmp/{view}/{c}/sens_{k}"])["offset"]
+                                     - pre[c]["nominal_offset"]) / SENS_DV for k in SENS_DEVICES}
         for lvl in ((0.0, 1.0) if trnoise else ()):
             # retries: trnoise is drawn unseeded, so a rerun is a new draw; a draw that holds the latch at
             # metastability can collapse the time step (seen once in a few hundred runs)
@@ -290,10 +310,19 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                  "t_resolve_ps": [x * 1e12 for x in p["dyn"]["t_resolve_s"]],
                  "kickback_diff_mV": p["dyn"]["kick_diff_mV"], "kickback_cm_mV": p["dyn"]["kick_cm_mV"],
                  "trnoise": tn}
+        dchk = {}
+        if sens:
+            z = sizing.params()
+            hand = {k: z[f"comparator_offset_model_sens_{k}"] for k in SENS_DEVICES}
+            extra["latch_sensitivity"] = {"measured": p["sens"], "hand": hand, "dv_V": SENS_DV}
+            # the NMOS latch carries the model (the PMOS term is a few percent of it): held within the tolerance
+            dchk["cmp_sens_agree"] = {"value": abs(p["sens"]["latch_n"] / hand["latch_n"] - 1) * 100}
         f = results.write("cmp", view, c, form, meas, extra, seeds or None, root=root)
         agree = tn["agree_pct"] if tn else None
         if tn:
-            results.write("cmp", view, c, form, {"cmp_noise_agree": {"value": agree}}, root=design_root)
+            dchk["cmp_noise_agree"] = {"value": agree}
+        if dchk:
+            results.write("cmp", view, c, form, dchk, root=design_root)
         out[c] = {"file": f, "meas": meas, "extra": extra, "noise_agree_pct": agree}
         print(f"cmp {view} {c}: offset rms {meas.get('cmp_offset_sigma', {}).get('value', float('nan')):.2f} mV "
               f"(mean {extra['offset_mean_mV'] if extra['offset_mean_mV'] is not None else float('nan'):.2f}), noise "
@@ -302,7 +331,9 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
               + "), "
               f"resolve {meas['cmp_resolve_time']['value']*1e3:.0f} ps, tau {extra['tau_ps']:.1f} ps, t_int "
               f"{extra['t_int_ps']:.0f} ps, kickback {extra['kickback_diff_mV']:.2f} mV diff / "
-              f"{extra['kickback_cm_mV']:.1f} mV cm, bounce shift {meas.get('cmp_bounce_shift', {}).get('value', float('nan')):.3f} mV")
+              f"{extra['kickback_cm_mV']:.1f} mV cm, bounce shift {meas.get('cmp_bounce_shift', {}).get('value', float('nan')):.3f} mV"
+              + (f", latch sensitivity n {p['sens']['latch_n']:.3f} (hand {hand['latch_n']:.3f}) p "
+                 f"{p['sens']['latch_p']:.4f}" if sens else ""))
     return out
 
 
@@ -335,7 +366,7 @@ def main(argv=None) -> int:
         return 2
     try:
         measure(corners, spec.mc_samples if a.mc is None else a.mc, a.results, view=a.view, netlist=a.netlist,
-                trnoise=a.view == "schematic", form=a.form)
+                trnoise=a.view == "schematic", form=a.form, sens=a.view == "schematic" and a.netlist is None)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
