@@ -18,8 +18,9 @@ the same run with VDDA and VSSA both lifted 100 mV for 0.3 ns (0.1 ns edges) at 
 (series pulse sources, zero until altered); cmp_bounce_shift = worst |shift| over seeds.
 Noise: `.noise` of the integration phase (noise_deck) gives the input-referred density; integrated from
 F_MIN to B_n = 1 / (2 t_int), t_int from the nominal transient (clock edge to the latch PMOS turning on).
-The bench then drives trnoise of that rms into INP, one value per clock period, at two DC inputs and checks
-that the decision statistics return that rms (design check cmp_noise_agree, tolerance in analysis/checks.toml).
+The bench then drives trnoise of that rms into INP, one value per clock period, at two DC inputs (the
+offset -+ sigma_n) and checks that the decision statistics return that rms (design check cmp_noise_agree,
+tolerance in analysis/checks.toml).
 Resolve: +1 mV after -1 mV (the output must change), clock edge (50 %) to Q at VDDA/2; tau from the
 exponential growth of |V(A) - V(B)| between 50 and 500 mV.
 """
@@ -230,21 +231,28 @@ def analyse_dyn(d: Path, vdda: float) -> dict:
     return out
 
 
+# trnoise check input levels, in sigma_n about the nominal offset: symmetric, so that the two decision
+# probabilities (~0.16 and ~0.84) are 2 sigma apart (half the relative spread of levels 0 and +1 at the same
+# number of decisions: ~4 % instead of ~7 % 1-sigma); an offset estimate error cancels in the difference
+TN_LEVELS = (-1, 1)
+
+
 def trnoise_check(tdirs: dict, prefix: str, sigma_n: float, t_int: float) -> dict:
-    """The trnoise runs at 0 and 1 sigma_n above the offset: the rms the decisions see, against sigma_n."""
+    """The trnoise runs at -1 and +1 sigma_n about the offset: the rms the decisions see, against sigma_n."""
     probs = []
-    for lvl in (0, 1):
-        a = np.loadtxt(tdirs[f"{prefix}/tn{lvl}"] / "tn.dat")
+    for lvl in TN_LEVELS:
+        a = np.loadtxt(tdirs[f"{prefix}/tn{lvl:+d}"] / "tn.dat")
         dec = np.array([np.interp(k * 4e-9 + T_CLK_TN + 1.8e-9, a[:, 0], a[:, 1])
                         for k in range(1, N_NOISE - 1)]) > 0.9
         probs.append(min(max(dec.mean(), 0.5 / N_NOISE), 1 - 0.5 / N_NOISE))
     z0, z1 = norm.ppf(probs[0]), norm.ppf(probs[1])
     u = (T_CLK_TN + t_int / 2) / 4e-9
     tn_factor = math.sqrt((1 - u) ** 2 + u ** 2)
-    # inputs differ by sigma_n between the two runs: sigma seen = sigma_n / (z1 - z0); the trnoise source
-    # should give sigma_n * tn_factor at the decision
-    sigma_tr = sigma_n / (z1 - z0) / tn_factor if z1 > z0 else float("inf")
-    return {"sigma_in_mV": sigma_n * 1e3, "p_at_0": probs[0], "p_at_sigma": probs[1],
+    # inputs differ by (TN_LEVELS[1] - TN_LEVELS[0]) sigma_n between the two runs: sigma seen = that over
+    # (z1 - z0); the trnoise source should give sigma_n * tn_factor at the decision
+    span = (TN_LEVELS[1] - TN_LEVELS[0]) * sigma_n
+    sigma_tr = span / (z1 - z0) / tn_factor if z1 > z0 else float("inf")
+    return {"sigma_in_mV": sigma_n * 1e3, "levels_sigma": list(TN_LEVELS), "p_at_levels": probs,
             "sigma_measured_mV": sigma_tr * 1e3, "decisions": N_NOISE - 1,
             "agree_pct": abs(sigma_tr / sigma_n - 1) * 100}
 
@@ -285,10 +293,10 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         if sens:
             pre[c]["sens"] = {k: abs(sar_results(dirs[f"cmp/{view}/{c}/sens_{k}"])["offset"]
                                      - pre[c]["nominal_offset"]) / SENS_DV for k in SENS_DEVICES}
-        for lvl in ((0.0, 1.0) if trnoise else ()):
+        for lvl in (TN_LEVELS if trnoise else ()):
             # retries: trnoise is drawn unseeded, so a rerun is a new draw; a draw that holds the latch at
             # metastability can collapse the time step (seen once in a few hundred runs)
-            tn_runs.append(ngspice.Run(f"cmp/{view}/{c}/tn{int(lvl)}",
+            tn_runs.append(ngspice.Run(f"cmp/{view}/{c}/tn{lvl:+d}",
                                        trnoise_deck(netlist, sigma_n, lvl * sigma_n + pre[c]["nominal_offset"]), cn,
                                        retries=1))
     tdirs = ngspice.run_many(tn_runs, sim_root, "cmp trnoise") if tn_runs else {}

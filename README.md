@@ -23,6 +23,19 @@ spec row measured again on the extracted netlists. `make test` and `make signoff
 table (`spec/pending.toml` is empty; MISSING is never a pass). The closing notes of the issues give the
 measured tables; margins thinner than the guide's 3 dB / 30 % are printed THIN by the checker.
 
+**Thin margins (findings, `make test` on a fresh clone, 2026-12-16):** every row passes at tt/ss/ff in both
+views; these cells keep less than the guide's margin:
+- `power_fs`, extracted: 21.3 / 19.6 / 22.8 mW at tt/ss/ff (limit 25; schematic 15.6 / 14.6 / 16.6). Each MSB
+  LO driver draws about twice its schematic current after extraction (≈0.38 mA instead of 0.19 mA): ~100 fF of
+  wiring per driver toggles at 1 GHz (quad-gate lines with their grounded shields ~22 fF per phase, the
+  first- and second-stage nodes 11–15 fF each), where the hand analysis allowed 20 fF per phase.
+- `dnl`, extracted: 0.36 / 0.36 / 0.39 LSB (limit 0.5; schematic 0.25 / 0.23 / 0.30). After layout the LSB cells
+  convert 1.5–3 % more fundamental per unit current than the MSB cells and lag by 3–7°, a systematic carry
+  error of ~0.14 LSB on top of the mismatch.
+- `amp_range`: 47.7–48.1 dB against 47.0 dB (brief 48). The ideal 8-bit range is 48.13 dB, so no design can
+  keep 3 dB here; the M1 revision gives it the matching allowance.
+- `area_rfdac`: 0.113 mm² against 0.15 mm² (25 %).
+
 ## Layout of the repository
 
 | Path | What |
@@ -79,6 +92,7 @@ with parasitic capacitance; its report is `build/layout/<top>/report.json`.
 | `make layout-digital` | `rfdac_digital` | OpenROAD places and routes the schematic's gate netlist unchanged (no buffering), Magic imports the DEF and puts it in a deep n-well (VSSD stays its own net) |
 | `make layout-rfdac` | `rfdac` | the analog core (switch row of 15 MSB columns and the LSB block, each with its LO driver; bus band with the shielded LO input pair; T channel; common-centroid current-source array with a dummy ring; bias; decoupling) above the digital block, joined by a routed channel; area row `area_rfdac` |
 | `make layout-cal` | `cmp_strongarm`, `cal` | point-symmetric StrongARM in a deep n-well with guard rings; trim slices, ladder, sense resistors with dummies, shift register in its own deep n-well; area row `area_cal` |
+| `make drc`, `make lvs`, `make pex` | all four blocks | one check at a time on every block (`make layout` runs all steps per block in one pass) |
 | `make layoutcheck` | both | from the GDS alone: every LO line (met3/met4) has grounded metal beside it over its length (`layout/check_shields.py`); the comparator is enclosed by closed p+ and n-well rings and a deep n-well (`layout/check_rings.py`) |
 
 Extraction for simulation is flat (Magic's hierarchical capacitance puts negative corrections into parent cells),
@@ -103,16 +117,18 @@ extracted`), on the layout's extraction; results go to `build/results/<view>/<be
     make static CORNERS=ss FORM=full
     make dnl CORNERS=tt VIEW=extracted     # after make layout-rfdac
 
-| bench | DUT | measures (rows) | wall time in `make test` here (schematic / extracted; benches run side by side) | simulator CPU-s |
-|---|---|---|---|---|
-| unit_dc | bias + unit cells (SPICE) | design checks vs hand analysis, 30 MC | ~2 min | 120 |
-| rfdac_static | full chip, static codes, both signs | fs_power, power_fs, power_code1_ratio; issue-3 functional check | 5 min / 7 min | 890 / 810 |
-| rfdac_dnl | analog core, nominal (8 static codes per ngspice run) + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop | 18 min / 9 min | 2220 / 1330 |
-| rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG | 10 min | 1000 |
-| rfdac_bounce | full chip + core; short form quasi-static (supplies held at +-50 mV, 12 ns each; the 104 ns transient beside it at tt), full form the 10 MHz transient | bounce_spur; VDDA rejection (reported); design check bounce_qs_agree | 7 min / 2 min | 970 / 590 |
-| cmp | comparator, 30 MC + bounce per corner (offset: coarse ramp, then a 0.1 mV fine ramp; trnoise check on the schematic) | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift | 20 min / 10 min | 890 / 820 |
-| cal | analog core + `cal`: trim law, sense decisions (tt) | trim design checks | ~7 min | 1620 |
-| cal_loop | behavioural loop on the dnl, cmp and cal results | inl_trim | seconds | - |
+| bench | DUT | measures (rows) | ngspice s in `make test` (schematic / extracted) |
+|---|---|---|---|
+| unit_dc | bias + unit cells (SPICE) | design checks vs hand analysis, 30 MC | 80 |
+| rfdac_static | full chip, static codes, both signs | fs_power, power_fs, power_code1_ratio; issue-3 functional check | 250 / 370 |
+| rfdac_dnl | analog core, nominal (8 static codes per ngspice run) + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop | 780 / 460 |
+| rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG | 260 |
+| rfdac_bounce | full chip + core; short form quasi-static (supplies held at +-50 mV, 12 ns each; the 104 ns transient beside it at tt), full form the 10 MHz transient | bounce_spur; VDDA rejection (reported); design check bounce_qs_agree | 310 / 260 (+ 50 the planted short) |
+| cmp | comparator: per seed one run with two successive approximations of the offset (13 steps over +-32 mV, 7.8 uV), without and with the clock-synchronous bounce; latch-sensitivity runs and the trnoise check on the schematic | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift; design checks cmp_noise_agree, cmp_sens_agree | 380 / 220 |
+| cal | analog core + `cal`: trim law, sense decisions (tt) | trim design checks | 700 |
+| cal_loop | behavioural loop on the dnl, cmp and cal results | inl_trim | seconds |
+
+`python -m slate.simtime` sums these from the run logs under `build/sim`.
 
 Where the analog core is simulated alone, the digital block's outputs come from bench sources that switch
 like its registers (see `benches/tb.py`); the full chip is simulated wherever the digital block matters
@@ -128,9 +144,10 @@ like its registers (see `benches/tb.py`); the full chip is simulated wherever th
     make spec / make spec-strict   # spec check with / without the pending list
     SLATE_JOBS=2 make test         # limit parallel ngspice runs
 
-Times: `make hand` ~3 s (first run also characterises, ~1 s). `make test` on a fresh clone: 36 min wall on this
-8-core machine (12,300 CPU-s in all, 11,400 of them ngspice); the previous version of the flow (transient bounce
-in CI, one ngspice run per static code, a single fine offset ramp) took over 60 min here and 62.5 min on CI.
+Times: `make hand` ~3 s (first run also characterises, ~1 s). `make test` on a fresh clone here: 15.6 min on 6
+cores (`taskset -c 2-7`), TWO_CORE_TIME on 2 cores (`taskset -c 0,1`, the CI worst case; 4,100 ngspice-seconds in
+all). The previous flow (three offset ramps per comparator seed, gmin stepping in the trim decks, the functional
+test re-simulating what rfdac_static had just run) took 44.3 min on the same 2 cores.
 
 ## Simulation notes
 

@@ -102,6 +102,19 @@ current numbers and `analysis/sizing.json` follows), with the reason in a commen
    mismatch term stays inside the σ_u budget), IREF = 8 unit currents (4× the bias conductance), and MOS
    decoupling of VB and VCASC in the bias block sized from the switching charge (`bias_decap`).
 4. **Faster sign-gate switches** (issue 4): TG time constant T_s/40 instead of T_s/10.
+5. **Comparator latch** (issues 5 and 7; third sizing). The second sizing (pair 15.5/0.5, latch NMOS 2/0.5,
+   latch PMOS 4/0.5, offset model: latch divided by an integration-gain estimate, times a flat factor 1.5)
+   measured 4.2–4.3 mV offset σ and 1.73 ns to resolve 1 mV at ss after extraction: 14 % margin on both. The
+   comparator bench moved each device's threshold by 5 mV and searched the offset again: the latch NMOS
+   referred 0.42 of its Vth mismatch to the input (0.47 extracted), not the ~1/5 the estimate assumed — 74 %
+   of the extracted variance. Latch now 8/0.25 (NMOS) and 2/0.25 (PMOS) on their shared poly lines: the NMOS
+   sensitivity falls to 0.29–0.33 and its σ_Vth·sensitivity product by 1.9×, and the shorter latch regenerates
+   ~2× faster. The hand model takes the sensitivities from the bench (the NMOS one scaled with the pair width
+   as W^−0.74, fitted at 13.5/15.5/20 µm) and the design check `cmp_sens_agree` holds the bench against it on
+   every run; the pair is sized for 30 % margin on the extracted 30-sample figure and stays 15.5/0.5.
+   Measured: offset σ 2.36–2.39 mV schematic, 3.12–3.21 mV extracted; 1 mV resolved in 0.79 / 0.96 ns at ss.
+   The hand model's regeneration estimate (τ ≈ 17 ps) is ~5× faster than the bench's (τ 74–107 ps from the
+   growth of |A − B| between 50 and 500 mV): the resolve-time row is held by the bench, not by the estimate.
 
 Known weakness, reported and not hidden: **dynamic linearity**. A cell turning on lifts its tails out of
 triode and their channel charge (≈ 6.7 fC per unit) moves VB; the bias node recovers with a time constant of
