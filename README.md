@@ -145,9 +145,10 @@ like its registers (see `benches/tb.py`); the full chip is simulated wherever th
     SLATE_JOBS=2 make test         # limit parallel ngspice runs
 
 Times: `make hand` ~3 s (first run also characterises, ~1 s). `make test` on a fresh clone here: 15.6 min on 6
-cores (`taskset -c 2-7`), TWO_CORE_TIME on 2 cores (`taskset -c 0,1`, the CI worst case; 4,100 ngspice-seconds in
-all). The previous flow (three offset ramps per comparator seed, gmin stepping in the trim decks, the functional
-test re-simulating what rfdac_static had just run) took 44.3 min on the same 2 cores.
+cores (`taskset -c 2-7`) and 34 to 44 min on 2 cores (`taskset -c 0,1`, the CI worst case: two runs of the same
+flow, the machine's own speed varied by a quarter between them; 4,100 to 5,300 ngspice-seconds in all). The
+previous flow (three offset ramps per comparator seed, gmin stepping in the trim decks, the functional test
+re-simulating what rfdac_static had just run) took 44.3 min on the same 2 cores in the faster state.
 
 ## Simulation notes
 
