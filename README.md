@@ -148,7 +148,8 @@ Times: `make hand` ~3 s (first run also characterises, ~1 s). `make test` on a f
 cores (`taskset -c 2-7`) and 34 to 44 min on 2 cores (`taskset -c 0,1`, the CI worst case: two runs of the same
 flow, the machine's own speed varied by a quarter between them; 4,100 to 5,300 ngspice-seconds in all). The
 previous flow (three offset ramps per comparator seed, gmin stepping in the trim decks, the functional test
-re-simulating what rfdac_static had just run) took 44.3 min on the same 2 cores in the faster state.
+re-simulating what rfdac_static had just run) took 44.3 min on the same 2 cores (83.8 CPU-min; the current flow
+63.6 to 82.5 CPU-min, its unchanged benches alone 20 to 30 % apart between the two runs).
 
 ## Simulation notes
 
