@@ -29,7 +29,7 @@ views; these cells keep less than the guide's margin:
   LO driver draws about twice its schematic current after extraction (≈0.38 mA instead of 0.19 mA): ~100 fF of
   wiring per driver toggles at 1 GHz (quad-gate lines with their grounded shields ~22 fF per phase, the
   first- and second-stage nodes 11–15 fF each), where the hand analysis allowed 20 fF per phase.
-- `dnl`, extracted: 0.36 / 0.36 / 0.39 LSB (limit 0.5; schematic 0.25 / 0.23 / 0.30). After layout the LSB cells
+- `dnl`, extracted: 0.36 / 0.36 / 0.39–0.41 LSB (limit 0.5; schematic 0.25 / 0.23 / 0.30). After layout the LSB cells
   convert 1.5–3 % more fundamental per unit current than the MSB cells and lag by 3–7°, a systematic carry
   error of ~0.14 LSB on top of the mismatch.
 - `amp_range`: 47.7–48.1 dB against 47.0 dB (brief 48). The ideal 8-bit range is 48.13 dB, so no design can
