@@ -23,15 +23,18 @@ spec row measured again on the extracted netlists. `make test` and `make signoff
 table (`spec/pending.toml` is empty; MISSING is never a pass). The closing notes of the issues give the
 measured tables; margins thinner than the guide's 3 dB / 30 % are printed THIN by the checker.
 
-**Thin margins (findings, `make test` on a fresh clone, 2026-12-16):** every row passes at tt/ss/ff in both
-views; these cells keep less than the guide's margin:
+**Thin margins (findings, `make test` on fresh clones and `make signoff`, 2026-12-16):** every row passes at
+tt/ss/ff in both views (`make signoff`: 44 min on 8 cores, strict check 74 of 74); these cells keep less than the
+guide's margin:
 - `power_fs`, extracted: 21.3 / 19.6 / 22.8 mW at tt/ss/ff (limit 25; schematic 15.6 / 14.6 / 16.6). Each MSB
   LO driver draws about twice its schematic current after extraction (≈0.38 mA instead of 0.19 mA): ~100 fF of
   wiring per driver toggles at 1 GHz (quad-gate lines with their grounded shields ~22 fF per phase, the
   first- and second-stage nodes 11–15 fF each), where the hand analysis allowed 20 fF per phase.
-- `dnl`, extracted: 0.36 / 0.36 / 0.39–0.41 LSB (limit 0.5; schematic 0.25 / 0.23 / 0.30). After layout the LSB cells
-  convert 1.5–3 % more fundamental per unit current than the MSB cells and lag by 3–7°, a systematic carry
-  error of ~0.14 LSB on top of the mismatch.
+- `dnl`, extracted: 0.36 / 0.36 / 0.39–0.41 LSB in `make test` (the short form: the schematic's Monte Carlo
+  deviations on the extracted nominal) and 0.31 / 0.41 / **0.45** LSB in `make signoff` (every seed simulated on
+  the extracted core, whose devices draw other numbers for the same seed): 10 % margin at ff. Limit 0.5;
+  schematic 0.25 / 0.23 / 0.30. After layout the LSB cells convert 1.5–3 % more fundamental per unit current
+  than the MSB cells and lag by 3–7°: a systematic carry error of 0.12–0.20 LSB on top of the mismatch.
 - `amp_range`: 47.7–48.1 dB against 47.0 dB (brief 48). The ideal 8-bit range is 48.13 dB, so no design can
   keep 3 dB here; the M1 revision gives it the matching allowance.
 - `area_rfdac`: 0.113 mm² against 0.15 mm² (25 %).
