@@ -206,18 +206,16 @@ layout: layout-rfdac layout-cal layoutcheck ## every layout: DRC, LVS, extractio
 
 # the three checks of every layout block one at a time (make layout runs them all in one pass per block)
 LAYOUT_BLOCKS := rfdac_digital rfdac cmp_strongarm cal
+STEPS_drc := draw,drc,kdrc
+STEPS_lvs := draw,lvs
+STEPS_pex := draw,pex
 .PHONY: drc lvs pex
-drc: netlist ## DRC of every block: Magic's full deck (drc(full)) and the kit's KLayout deck, no waiver
-	@$(PY) -m slate.tools magic klayout openroad
-	@for b in $(LAYOUT_BLOCKS); do $(PY) -m layout.build --block $$b --steps draw,drc,kdrc || exit 1; done
-
-lvs: netlist ## LVS of every block: netgen with the kit's setup, pins and device sizes (a property error fails)
-	@$(PY) -m slate.tools magic netgen openroad
-	@for b in $(LAYOUT_BLOCKS); do $(PY) -m layout.build --block $$b --steps draw,lvs || exit 1; done
-
-pex: netlist ## parasitic extraction of every block: the netlists the benches simulate with VIEW=extracted
-	@$(PY) -m slate.tools magic openroad
-	@for b in $(LAYOUT_BLOCKS); do $(PY) -m layout.build --block $$b --steps draw,pex || exit 1; done
+drc: ## DRC of every block: Magic's full deck (drc(full)) and the kit's KLayout deck, no waiver
+lvs: ## LVS of every block: netgen with the kit's setup, pins and device sizes (a property error fails)
+pex: ## parasitic extraction of every block: the netlists the benches simulate with VIEW=extracted
+drc lvs pex: netlist
+	@$(PY) -m slate.tools magic netgen klayout openroad
+	@for b in $(LAYOUT_BLOCKS); do $(PY) -m layout.build --block $$b --steps $(STEPS_$@) || exit 1; done
 
 post-layout: layout ## every bench with a spec row on the extracted netlists (FORM, CORNERS, MC; fft in the full form)
 	@$(MAKE) --no-print-directory VIEW=extracted static dnl bounce $(if $(filter full,$(FORM)),fft)

@@ -57,17 +57,23 @@ F_MIN = 250e3
 DESIGN_RESULTS = BUILD / "design_checks"
 
 
+# clock-synchronous bounce of VDDA and VSSA together: BOUNCE_V for 0.3 ns (0.1 ns edges) at every rising
+# clock edge (t0 = half a clock period, period tc); pulse arguments as ngspice's PULSE and alter take them
+BOUNCE_V = 0.1
+BOUNCE_PULSE = "0 {amp} {t0} 100p 100p 300p {tc}"
+
+
 def _common(netlist: Path | None, bounce_sources: bool = False) -> str:
     """Bench elements around the DUT. bounce_sources: VDDA and VSSA each through a series pulse source at zero,
-    which the SAR deck alters to the clock-synchronous bounce (100 mV for 0.3 ns at every rising clock edge)."""
+    which the SAR deck alters to the clock-synchronous bounce."""
+    idle = BOUNCE_PULSE.format(amp=0, t0="{tclk/2}", tc="{tclk}")
     sup = ("VDDA vdda 0 {supply_a}\nVSSA vssa 0 0\n" if not bounce_sources else
            "VDDA vdda0 0 {supply_a}\nVSSA vssa0 0 0\n"
-           "VBA vdda vdda0 PULSE(0 0 {tclk/2} 100p 100p 300p {tclk})\n"
-           "VBS vssa vssa0 PULSE(0 0 {tclk/2} 100p 100p 300p {tclk})\n")
+           f"VBA vdda vdda0 PULSE({idle})\nVBS vssa vssa0 PULSE({idle})\n")
     # chgtol 1e-16 (default 1e-14): with the input held at the offset the latch sits near metastability,
     # and the default charge tolerance let the time step collapse there (seen in the trnoise runs)
     txt = (".include sizing_params.spice\n.include dut.spice\n.option chgtol=1e-16\n"
-           ".param tclk={1/timing_f_s} vcm={supply_a-16*unit_i_unit*sense_r} vsn={-16*unit_i_unit*sense_r}\n" + sup +
+           ".param tclk={1/timing_f_s} vcm={supply_a-16*unit_i_unit*sense_r}\n" + sup +
            "VCLK clk 0 PULSE(0 {supply_a} {tclk/2} 50p 50p {tclk/2-50p} {tclk})\n"
            "RSP inp_s inp {sense_r}\nRSN inn_s inn {sense_r}\n"
            "XCMP clk inp inn vdda vssa q qb cmp_strongarm\n")
@@ -113,9 +119,9 @@ def sar_deck(netlist, bounce: bool = True) -> str:
     vsn = -16 * z["unit_i_unit"] * z["sense_r"]
     ctl = _sar_loop("offset", vsn, z["timing_f_s"])
     if bounce:
-        ctl += ("alter @VBA[pulse] = [ 0 0.1 {t0:g} 100p 100p 300p {tc:g} ]\n"
-                "alter @VBS[pulse] = [ 0 0.1 {t0:g} 100p 100p 300p {tc:g} ]\n").format(
-            t0=0.5 / z["timing_f_s"], tc=1 / z["timing_f_s"]) + _sar_loop("bounce", vsn, z["timing_f_s"])
+        on = BOUNCE_PULSE.format(amp=f"{BOUNCE_V:g}", t0=f"{0.5 / z['timing_f_s']:g}", tc=f"{1 / z['timing_f_s']:g}")
+        ctl += (f"alter @VBA[pulse] = [ {on} ]\nalter @VBS[pulse] = [ {on} ]\n"
+                + _sar_loop("bounce", vsn, z["timing_f_s"]))
     return _common(netlist, bounce_sources=bounce) + (f"VIP inp_s vdda DC {vsn:.9g}\nVIN inn_s vdda DC {vsn:.9g}\n"
                                       f".control\n{ctl}echo SLATE_DONE\n.endc\n")
 
@@ -300,6 +306,9 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                                        trnoise_deck(netlist, sigma_n, lvl * sigma_n + pre[c]["nominal_offset"]), cn,
                                        retries=1))
     tdirs = ngspice.run_many(tn_runs, sim_root, "cmp trnoise") if tn_runs else {}
+    if sens:
+        z = sizing.params()
+        hand = {k: z[f"comparator_offset_model_sens_{k}"] for k in SENS_DEVICES}
     for c in corners:
         p = pre[c]
         tn = trnoise_check(tdirs, f"cmp/{view}/{c}", p["sigma_n"], p["t_int"]) if trnoise else None
@@ -320,8 +329,6 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                  "trnoise": tn}
         dchk = {}
         if sens:
-            z = sizing.params()
-            hand = {k: z[f"comparator_offset_model_sens_{k}"] for k in SENS_DEVICES}
             extra["latch_sensitivity"] = {"measured": p["sens"], "hand": hand, "dv_V": SENS_DV}
             # the NMOS latch carries the model (the PMOS term is a few percent of it): held within the tolerance
             dchk["cmp_sens_agree"] = {"value": abs(p["sens"]["latch_n"] / hand["latch_n"] - 1) * 100}
