@@ -20,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 .PHONY: help venv tools pdk char hand hand-write hand-check unit-dc design-checks spec spec-strict \
-        synth schematics schematics-check netlist idealcheck static dnl fft bounce cmp cal cal-loop benches signoff test clean
+        synth schematics schematics-check netlist idealcheck static dnl fft bounce cmp cal cal-loop benches signoff test release clean
 
 help: ## list targets
 	@echo "slate-carrier targets (variables: CORNERS=$(CORNERS), MC=<samples>, SLATE_JOBS=<parallel sims>)"
@@ -125,15 +125,18 @@ unit-dc: hand-check netlist ## bench: Sooch bias + unit cells at DC, nominal and
 	@$(PY) -m benches.unit_dc.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
 
 design-checks: unit-dc static dnl cmp cal bounce ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
-	@$(PY) -m spec.check --spec analysis/checks.toml --lock none --results $(BUILD)/design_checks \
+	@$(PY) -m spec.check --spec analysis/checks.toml --unmet none --results $(BUILD)/design_checks \
 	  --md $(BUILD)/design_checks.md
 
 # ---- specification --------------------------------------------------------------------------------
-spec: $(STAMP) ## spec check allowing the cells listed in spec/pending.toml (CI form)
-	@$(PY) -m spec.check --pending spec/pending.toml
-
-spec-strict: $(STAMP) ## spec check with no pending cells (sign-off form: MISSING fails)
+spec: $(STAMP) ## spec check (provenance held), then the unmet list spec/unmet.toml as the last lines
 	@$(PY) -m spec.check
+
+spec-strict: $(STAMP) ## sign-off spec check: as 'spec', and every figure from its bench's full form
+	@$(PY) -m spec.check --form full
+
+release: $(STAMP) ## release gate: one line per reason (failing cells, every unmet-list entry not accepted as out of reach)
+	@$(PY) -m spec.release
 
 # ---- top level ------------------------------------------------------------------------------------
 # Phases of the top-level jobs; within a phase the jobs run side by side (make -j$(JOBS) and parallel sub-makes):
@@ -149,7 +152,7 @@ signoff: tools ## main job: every bench (full forms, tt/ss/ff, 30-seed MC), the 
 	@$(MAKE) --no-print-directory -j$(JOBS) FORM=full design-checks sim-benches layout
 	@$(call PARALLEL,"-j$(JOBS) FORM=full VIEW=extracted static dnl bounce fft" "FORM=full cmp-extracted" "cal-loop" "FORM=full fault-bounce")
 	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
-	@echo "== specification (strict)"
+	@echo "== specification (sign-off: full forms; the unmet list ends the run)"
 	@$(MAKE) --no-print-directory spec-strict
 
 test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, layouts (DRC/LVS/PEX/checks), post-layout short benches, planted faults, spec check, pytest
@@ -159,7 +162,7 @@ test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, lay
 	@$(call PARALLEL,"-j$(JOBS) FORM=short VIEW=extracted static dnl bounce" "FORM=short cmp-extracted" "cal-loop" "FORM=short fault-bounce" "pytest")
 	@echo "== phase 3 of 3: post-layout calibration loop, specification ($$(date +%T))"
 	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
-	@echo "== specification (CI form: cells in spec/pending.toml may be PENDING)"
+	@echo "== specification (listed cells print UNMET; the unmet list ends the run)"
 	@$(MAKE) --no-print-directory spec
 
 pytest: $(STAMP) ## the test suite (uses what the benches and layouts built; builds what it lacks)

@@ -129,17 +129,20 @@ def run(top: str, steps=STEPS, fault: str | None = None, out: Path | None = None
     rep["seconds"] = round(time.time() - t0, 1)
     write_json_atomic(folder / "report.json", rep)
     row = getattr(mod, "AREA_ROW", None)
-    if row and not fault and out is None:
+    if row and not fault and out is None and ("draw" in steps or cell.external):   # the GDS is this geometry
         # one results file holds every block's area row: keep the other blocks' rows (each build used to
         # overwrite the file, so building `cal` dropped `area_rfdac` and vice versa)
         f = results.result_path("layout_area", "layout", "tt")
-        measured, extra = {}, {}
+        measured, extra, kept = {}, {}, []
         if f.is_file():
             old = json.loads(f.read_text())
-            measured, extra = old.get("measured", {}), old.get("extra", {})
+            if old.get("schema") == results.SCHEMA:
+                measured, extra, kept = old.get("measured", {}), old.get("extra", {}), old.get("sources", [])
         measured[row] = {"value": rep["area_mm2"]}
         extra[f"bbox_um_{row}"] = rep["bbox_um"]
-        results.write("layout_area", "layout", "tt", "short", measured, extra)
+        # geometry has no reduced form: the area is the full measurement; its source is the block's GDS
+        results.write("layout_area", "layout", "tt", "full", measured, extra, files=[folder / f"{top}.gds"],
+                      recorded=kept)
     return rep
 
 

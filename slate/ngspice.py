@@ -19,7 +19,7 @@ from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from . import pdk
+from . import pdk, provenance
 from .spec import Corner
 
 _ERR = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
@@ -145,7 +145,9 @@ def _run(r: Run, root: Path) -> Path:
         init += f"set num_threads={int(r.threads)}\n"
     (d / ".spiceinit").write_text(init)
     deck = d / "deck.spice"
-    deck.write_text(header(r.corner, r.seed, r.name, r.klu) + r.deck.rstrip() + "\n.end\n")
+    text = header(r.corner, r.seed, r.name, r.klu) + r.deck.rstrip() + "\n.end\n"
+    deck.write_text(text)
+    provenance.write_run_record(d, text)     # the corner and the hashes of the files ngspice is about to read
     NGspiceSimulator.run(deck, ["-b"], timeout=r.timeout, cwd=d, stdout=open(d / "stdout.txt", "w"),
                          stderr=open(d / "stderr.txt", "w"))
     log = ""

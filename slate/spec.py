@@ -5,7 +5,6 @@ CLI can print it and exit non-zero.
 """
 from __future__ import annotations
 
-import json
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -14,7 +13,6 @@ from pathlib import Path
 from .paths import REPO
 
 SPEC_FILE = REPO / "spec" / "spec.toml"
-LOCK_FILE = REPO / "spec" / "M1.lock.json"
 
 UNITS = {"dBm", "dB", "dBc", "LSB", "mW", "%", "mV", "mV_rms", "ns", "mm2", "deg"}
 LOG_UNITS = {"dBm", "dB", "dBc"}          # margins in dB; others in % of the limit
@@ -23,7 +21,8 @@ STATISTICS = {"value", "worst", "sigma"}
 VIEWS = {"schematic", "extracted", "layout"}
 ROW_KEYS_REQUIRED = {"id", "title", "brief", "limit", "unit", "direction", "statistic", "corners", "views",
                      "bench"}
-ROW_KEYS_OPTIONAL = {"m1_revision"}
+ROW_KEYS_OPTIONAL: set[str] = set()
+MC_STATISTICS = {"worst", "sigma"}          # rows reduced from the Monte Carlo samples
 CORNER_KEYS = {"process", "temp_c", "vdda", "vddd"}
 KIT_PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
 N_BRIEF_ROWS = 14
@@ -54,7 +53,23 @@ class Row:
     corners: tuple[str, ...]
     views: tuple[str, ...]
     bench: str
-    m1_revision: str | None = None
+
+    @property
+    def is_mc(self) -> bool:
+        return self.statistic in MC_STATISTICS
+
+    def reduce(self, samples) -> float:
+        """The row's statistic of a set of samples: the worst one (by direction) or the sample standard
+        deviation (n - 1)."""
+        xs = [float(x) for x in samples]
+        if self.statistic == "worst":
+            return max(xs) if self.direction == "max" else min(xs)
+        if self.statistic == "sigma":
+            if len(xs) < 2:
+                raise ValueError("a sample standard deviation needs at least 2 samples")
+            m = sum(xs) / len(xs)
+            return math.sqrt(sum((x - m) ** 2 for x in xs) / (len(xs) - 1))
+        raise ValueError(f"statistic '{self.statistic}' is not reduced from samples")
 
     def passes(self, measured: float) -> bool:
         if not math.isfinite(measured):
@@ -107,16 +122,23 @@ def _num(where: str, key: str, v) -> float:
     return float(v)
 
 
-def load(path: Path | str = SPEC_FILE) -> Spec:
-    path = Path(path)
+def read_toml(path: Path, what: str, error: type[ValueError] | None = None) -> dict:
+    """A schema-1 TOML file as a dict; a missing file, bad TOML or another schema raise `error` (one line)."""
+    error = error or SpecError
     if not path.is_file():
-        raise SpecError(f"{path}: specification file not found")
+        raise error(f"{path}: {what} not found")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as e:
-        raise SpecError(f"{path}: not valid TOML ({e})") from None
+        raise error(f"{path}: not valid TOML ({e})") from None
     if data.get("schema") != 1:
-        raise SpecError(f"{path}: 'schema = 1' missing or unsupported")
+        raise error(f"{path}: 'schema = 1' missing or unsupported")
+    return data
+
+
+def load(path: Path | str = SPEC_FILE) -> Spec:
+    path = Path(path)
+    data = read_toml(path, "specification file")
 
     corners: dict[str, Corner] = {}
     if "corners_from" in data:      # a derived table (design checks) shares corners and MC with the spec
@@ -180,19 +202,9 @@ def load(path: Path | str = SPEC_FILE) -> Spec:
             if bad:
                 raise SpecError(f"{where}: unknown {key[:-1]} '{bad[0]}' (known: {', '.join(sorted(allowed))})")
         brief, limit = _num(where, "brief", r["brief"]), _num(where, "limit", r["limit"])
-        rev = r.get("m1_revision")
-        if limit != brief and not (isinstance(rev, str) and rev.strip()):
-            raise SpecError(f"{where}: limit {limit} differs from the brief's {brief} without an m1_revision reason")
+        if limit != brief:
+            raise SpecError(f"{where}: limit {limit:g} differs from the brief's {brief:g} (a limit never changes: "
+                            "every limit equals the brief's figure)")
         rows.append(Row(rid, str(r["title"]), brief, limit, r["unit"], r["direction"], r["statistic"],
-                        tuple(r["corners"]), tuple(r["views"]), str(r["bench"]), rev))
+                        tuple(r["corners"]), tuple(r["views"]), str(r["bench"])))
     return Spec(path, corners, rows, samples, first)
-
-
-def lock_payload(spec: Spec) -> dict:
-    """The frozen part of the table: what may not change after M1."""
-    return {r.id: {"brief": r.brief, "limit": r.limit, "unit": r.unit, "direction": r.direction}
-            for r in spec.rows}
-
-
-def read_lock(path: Path = LOCK_FILE) -> dict:
-    return json.loads(Path(path).read_text())["rows"]

@@ -1,19 +1,27 @@
-"""Specification checker: measured | limit | brief | margin | status, per row, corner and view.
+"""Specification checker: measured | limit | brief | margin | status, per row, corner and view; then the
+unmet list.
 
-    python -m spec.check [--spec spec/spec.toml] [--results build/results] [--pending spec/pending.toml]
-                         [--views schematic,extracted,layout] [--md build/spec_report.md]
+    python -m spec.check [--spec spec/spec.toml] [--results build/results] [--unmet spec/unmet.toml | none]
+                         [--form any|full] [--views schematic,extracted,layout] [--bench B] [--md FILE]
 
-A row/corner/view with no measurement is MISSING, which fails. With --pending, a cell listed in the pending
-file prints PENDING (visible, with the issue that will fill it) instead; a pending cell that *has* a
-measurement is STALE and fails, so the list can only shrink. Margins below the design target (3 dB or
-30 %) are flagged THIN but do not fail. The frozen M1 limits (spec/M1.lock.json) are checked first.
-Exit status: 0 all pass, 1 any FAIL/MISSING/STALE, 2 malformed input.
+Each cell (row, corner, view) takes the one figure a bench wrote for it, but only if its provenance holds:
+the results file's bench is the row's bench, its conditions are the corner's (process section, temperature,
+supplies, as the decks stated them), a Monte Carlo row (statistic worst or sigma) holds one sample for each of
+the specification's seeds and its value is that statistic of the samples, and every source it was computed
+from (netlist, parameters, models, input results, GDS) still has the hash it had when it was simulated. A
+figure that fails any of these is REFUSED. With `--form full` (sign-off) a short-form figure is REFUSED too.
+
+Statuses: PASS; FAIL (not listed); UNMET (fails and is listed in spec/unmet.toml: allowed, printed); STALE (a
+listed cell that passes, or a listed not-built item whose file or row now exists: remove the entry); MISSING
+(no figure); REFUSED. Margins thinner than the design target (3 dB or 30 %) are flagged THIN. The run ends
+with the unmet list, `UNMET (n)`, one line per entry.
+Exit status: 0 when nothing is FAIL, MISSING, STALE or REFUSED; 1 otherwise; 2 on malformed input.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import sys
-import tomllib
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -21,50 +29,57 @@ if __package__ in (None, ""):
 
 from slate import results as res  # noqa: E402
 from slate import spec as sp  # noqa: E402
+from slate import unmet as um  # noqa: E402
 from slate.fsutil import write_text_atomic  # noqa: E402
 from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 
-PENDING_FILE = REPO / "spec" / "pending.toml"
+FAILING = ("FAIL", "MISSING", "STALE", "REFUSED")
+STATUSES = ("PASS", "UNMET") + FAILING
+FORMS = ("any", "full")
 
 
-def load_pending(path: Path, spec: sp.Spec) -> dict[tuple[str, str], str]:
-    """{(row id, view): reason} from the pending list."""
-    if not path.is_file():
-        raise sp.SpecError(f"{path}: pending file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise sp.SpecError(f"{path}: not valid TOML ({e})") from None
-    out: dict[tuple[str, str], str] = {}
-    for i, p in enumerate(data.get("pending", []), 1):
-        if not isinstance(p, dict) or not {"row", "views", "reason"} <= set(p):
-            raise sp.SpecError(f"{path.name}: pending #{i} needs 'row', 'views' and 'reason'")
-        if p["row"] not in spec.by_id:
-            raise sp.SpecError(f"{path.name}: pending #{i} names unknown row '{p['row']}'")
-        for v in p["views"]:
-            if v not in spec.by_id[p["row"]].views:
-                raise sp.SpecError(f"{path.name}: pending row '{p['row']}' has no view '{v}'")
-            out[(p["row"], v)] = str(p["reason"])
-    return out
+def refusals(m: res.Measurement, row: sp.Row, spec: sp.Spec, form: str, src_cache: dict) -> list[str]:
+    """Why a measurement may not stand for its cell (empty: it may)."""
+    why = []
+    doc = m.doc
+    if m.bench != row.bench:
+        why.append(f"measured by bench '{m.bench}', the row's bench is '{row.bench}'")
+    if form == "full" and m.form != "full":
+        why.append(f"{m.form} form: sign-off takes the full form")
+    if m.view != "layout":
+        c = spec.corner(m.corner)
+        cond = doc.get("conditions") or {}
+        want = {"process": c.process, "temp_c": c.temp_c, "vdda": c.vdda, "vddd": c.vddd}
+        for k, v in want.items():
+            got = cond.get(k)
+            same = got == v if isinstance(v, str) else isinstance(got, (int, float)) and abs(got - v) < 1e-9
+            if not same:
+                why.append(f"simulated at {k} = {got}, corner {c.name} has {v}")
+    if row.is_mc:
+        seeds = doc.get("seeds") or []
+        want = spec.mc_seeds()
+        if seeds != want:
+            why.append(f"seeds: {len(seeds)} given, the specification's are the {len(want)} from {want[0]}"
+                       if set(seeds) != set(want) else "seeds not in the specification's order")
+        elif len(m.samples) != len(seeds):
+            why.append(f"{len(m.samples)} samples for {len(seeds)} seeds")
+        else:
+            lost = sorted(set(seeds) - set(doc.get("seeds_simulated") or []))
+            if lost:
+                why.append(f"seeds {lost[:3]} were not simulated")
+            stat = row.reduce(m.samples)
+            if not math.isclose(stat, m.value, rel_tol=1e-9, abs_tol=1e-12):
+                why.append(f"value {m.value:.6g} is not the {row.statistic} of its samples ({stat:.6g})")
+    key = str(m.file)
+    if key not in src_cache:
+        src_cache[key] = res.check_sources(doc)
+    why += src_cache[key]
+    return why
 
 
-def check_lock(spec: sp.Spec, lock_file: Path) -> list[str]:
-    """Differences between the table in force and the frozen M1 table (empty when they agree)."""
-    if not lock_file.is_file():
-        return [f"{lock_file}: M1 lock missing"]
-    lock = sp.read_lock(lock_file)
-    now = sp.lock_payload(spec)
-    errs = [f"row '{k}' is in the M1 table but not in the spec" for k in lock if k not in now]
-    errs += [f"row '{k}' is not in the M1 table" for k in now if k not in lock]
-    for k in set(lock) & set(now):
-        for f in ("brief", "limit", "unit", "direction"):
-            if lock[k][f] != now[k][f]:
-                errs.append(f"row '{k}': {f} is {now[k][f]!r}, M1 table has {lock[k][f]!r}")
-    return errs
-
-
-def evaluate(spec: sp.Spec, meas: list[res.Measurement], pending: dict | None, views: set[str]):
-    """Yield one dict per (row, corner, view) cell."""
+def evaluate(spec: sp.Spec, meas: list[res.Measurement], entries: list[um.Entry] | None, views: set[str],
+             form: str = "any"):
+    """One dict per (row, corner, view) cell."""
     index: dict[tuple[str, str, str], list[res.Measurement]] = {}
     for m in meas:
         index.setdefault((m.row, m.corner, m.view), []).append(m)
@@ -74,36 +89,45 @@ def evaluate(spec: sp.Spec, meas: list[res.Measurement], pending: dict | None, v
         if len(ms) > 1:
             raise res.ResultsError(f"row '{key[0]}' at {key[1]}/{key[2]} is measured twice: "
                                    f"{ms[0].file} and {ms[1].file}")
-    cells = []
+    listed = {(e.row, c, e.view): e for e in entries or [] if e.kind == um.CELL for c in e.corners}
+    cells, src_cache = [], {}
     for row in spec.rows:
         for view in row.views:
             if view not in views:
                 continue
             for corner in row.corners:
                 ms = index.get((row.id, corner, view))
+                entry = listed.get((row.id, corner, view))
                 cell = {"row": row, "corner": corner, "view": view, "measured": None, "margin": None,
-                        "mu": "", "status": "MISSING", "note": "", "source": ""}
-                is_pending = pending is not None and (row.id, view) in pending
+                        "mu": "", "status": "MISSING", "note": "", "source": "", "entry": entry}
                 if ms:
                     m = ms[0]
                     cell["measured"] = m.value
                     cell["source"] = f"{m.bench} ({m.form})"
+                    why = refusals(m, row, spec, form, src_cache)
                     if not res.finite(m.value):
-                        cell["status"] = "FAIL"
-                        cell["note"] = "non-finite measurement"
+                        cell["status"], cell["note"] = "FAIL", "non-finite measurement"
+                    elif why:
+                        cell["status"], cell["note"] = "REFUSED", "; ".join(why)
                     else:
                         cell["margin"], cell["mu"] = row.margin(m.value)
                         cell["status"] = "PASS" if row.passes(m.value) else "FAIL"
                         if cell["status"] == "PASS" and row.margin_is_thin(m.value):
                             cell["note"] = "THIN margin"
-                    if is_pending:
+                    if entry is not None and cell["status"] == "FAIL":
+                        cell["status"] = "UNMET"
+                        cell["note"] = f"listed in spec/unmet.toml ({entry.id})"
+                    elif entry is not None and cell["status"] == "PASS":
                         cell["status"] = "STALE"
-                        cell["note"] = "measured but still listed in spec/pending.toml: remove the entry"
-                elif is_pending:
-                    cell["status"] = "PENDING"
-                    cell["note"] = pending[(row.id, view)]
+                        cell["note"] = f"passes but is listed in spec/unmet.toml ({entry.id}): remove it"
+                elif entry is not None:
+                    cell["note"] = f"listed in spec/unmet.toml ({entry.id}), but nothing measured it"
                 cells.append(cell)
     return cells
+
+
+def stale_items(entries: list[um.Entry], spec: sp.Spec, root: Path = REPO) -> list[tuple[um.Entry, str]]:
+    return [(e, why) for e in entries for why in [e.built(spec, root)] if why]
 
 
 def _fmt(v, nd=3):
@@ -130,16 +154,22 @@ def render(cells, markdown: bool) -> str:
     return "\n".join([line(head), line(["-" * n for n in w])] + [line(r) for r in rows]) + "\n"
 
 
+def unmet_lines(entries: list[um.Entry], spec: sp.Spec, cells) -> list[str]:
+    now = {(c["row"].id, c["corner"], c["view"]): c["measured"] for c in cells}
+    return [f"UNMET ({len(entries)})"] + ["  " + um.line(e, spec, now) for e in entries]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="spec.check", description=__doc__.splitlines()[0])
     ap.add_argument("--spec", type=Path, default=sp.SPEC_FILE)
-    ap.add_argument("--lock", type=Path, default=sp.LOCK_FILE, help="frozen M1 table, or 'none' (design checks)")
     ap.add_argument("--results", type=Path, default=RESULTS)
-    ap.add_argument("--pending", type=Path, default=None,
-                    help="allow the cells listed in this file to be PENDING (make test only)")
+    ap.add_argument("--unmet", default=str(um.UNMET_FILE),
+                    help="the unmet list, or 'none' (design checks: every failing cell fails)")
+    ap.add_argument("--form", choices=FORMS, default="any", help="full: refuse short-form figures (sign-off)")
     ap.add_argument("--views", default="schematic,extracted,layout")
     ap.add_argument("--md", type=Path, default=BUILD / "spec_report.md")
     ap.add_argument("--bench", default=None, help="only the rows this bench (comma list) measures")
+    ap.add_argument("--root", type=Path, default=REPO, help="where the unmet list's `shown_by` files are looked for")
     a = ap.parse_args(argv)
     try:
         spec = sp.load(a.spec)
@@ -147,32 +177,34 @@ def main(argv=None) -> int:
         bad = views - sp.VIEWS
         if bad:
             raise sp.SpecError(f"unknown view '{sorted(bad)[0]}' (known: {', '.join(sorted(sp.VIEWS))})")
-        lock_errs = [] if str(a.lock) == "none" else check_lock(spec, a.lock)
-        pending = load_pending(a.pending, spec) if a.pending else None
-        cells = evaluate(spec, res.load_all(a.results), pending, views)
+        entries = [] if a.unmet == "none" else um.load(Path(a.unmet), spec)
+        cells = evaluate(spec, res.load_all(a.results), entries, views, a.form)
         if a.bench:
             keep = set(a.bench.split(","))
             unknown = keep - {r.bench for r in spec.rows}
             if unknown:
                 raise sp.SpecError(f"no row is measured by bench '{sorted(unknown)[0]}'")
             cells = [c for c in cells if c["row"].bench in keep]
-    except (sp.SpecError, res.ResultsError) as e:
+    except (sp.SpecError, res.ResultsError, um.UnmetError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    text = render(cells, markdown=False)
-    counts = {s: sum(c["status"] == s for c in cells) for s in ("PASS", "FAIL", "MISSING", "PENDING", "STALE")}
+    stale = stale_items(entries, spec, a.root)
+    counts = {s: sum(c["status"] == s for c in cells) for s in STATUSES}
     thin = sum(c["note"] == "THIN margin" for c in cells)
-    summary = (f"{len(cells)} cells: {counts['PASS']} pass ({thin} thin), {counts['FAIL']} fail, "
-               f"{counts['MISSING']} missing, {counts['PENDING']} pending, {counts['STALE']} stale")
-    print(text + summary)
-    md = ["# Specification check", "", f"spec: `{a.spec.name}`, results: `{a.results}`", ""]
-    if lock_errs:
-        md += ["**M1 lock violated:**", ""] + [f"- {e}" for e in lock_errs] + [""]
-    md += [render(cells, markdown=True), summary, ""]
+    summary = (f"{len(cells)} cells: {counts['PASS']} pass ({thin} thin), {counts['UNMET']} unmet (listed), "
+               f"{counts['FAIL']} fail, {counts['MISSING']} missing, {counts['REFUSED']} refused, "
+               f"{counts['STALE']} stale" + (f"; form {a.form}" if a.form != "any" else ""))
+    out = [render(cells, markdown=False) + summary]
+    out += [f"STALE: {e.kind} {e.id}: {why}: remove it from the unmet list" for e, why in stale]
+    if a.unmet != "none":
+        out += unmet_lines(entries, spec, cells)
+    md = ["# Specification check", "", f"spec: `{a.spec.name}`, results: `{a.results}`", "",
+          render(cells, markdown=True), summary, ""]
+    if a.unmet != "none":
+        md += ["```"] + out[1:] + ["```", ""]
     write_text_atomic(a.md, "\n".join(md))
-    for e in lock_errs:
-        print(f"FAIL: M1 lock: {e}", file=sys.stderr)
-    failed = lock_errs or counts["FAIL"] or counts["MISSING"] or counts["STALE"]
+    print("\n".join(out))
+    failed = any(counts[s] for s in FAILING) or stale
     return 1 if failed else 0
 
 

@@ -1,4 +1,5 @@
-"""Print the specification table: brief figure beside the limit in force, and the M1 revisions.
+"""Print the specification table: the brief's figure beside the limit in force (always equal: a limit never
+changes).
 
     python -m spec.table [--spec spec/spec.toml] [--md FILE]
 """
@@ -6,7 +7,6 @@ from __future__ import annotations
 
 import argparse
 import sys
-import textwrap
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -16,22 +16,18 @@ from slate import spec as sp  # noqa: E402
 
 
 def render(spec: sp.Spec) -> str:
-    head = ["row", "title", "brief", "limit", "unit", "corners", "views", "bench", "M1"]
+    head = ["row", "title", "brief", "limit", "unit", "statistic", "corners", "views", "bench"]
     rows = []
     for r in spec.rows:
         op = "<=" if r.direction == "max" else ">="
-        rows.append([r.id, r.title, f"{op} {r.brief:g}", f"{op} {r.limit:g}", r.unit, ",".join(r.corners),
-                     ",".join(r.views), r.bench, "revised" if r.m1_revision else "confirmed"])
+        rows.append([r.id, r.title, f"{op} {r.brief:g}", f"{op} {r.limit:g}", r.unit, r.statistic,
+                     ",".join(r.corners), ",".join(r.views), r.bench])
     w = [max(len(h), *(len(x[i]) for x in rows)) for i, h in enumerate(head)]
     line = lambda xs: "  ".join(x.ljust(w[i]) for i, x in enumerate(xs)).rstrip()  # noqa: E731
     out = [f"Specification table ({spec.path.name}; {len(spec.rows)} rows; corners "
            + ", ".join(f"{c.name}={c.process}/{c.temp_c:g}C/{c.vdda:g}V" for c in spec.corners.values())
            + f"; MC {spec.mc_samples} samples from seed {spec.mc_first_seed})", line(head),
            line(["-" * n for n in w])] + [line(x) for x in rows]
-    for r in spec.rows:
-        if r.m1_revision:
-            out.append(f"\nM1 revision of '{r.id}' (brief {r.brief:g} -> limit {r.limit:g} {r.unit}):")
-            out += textwrap.wrap(" ".join(r.m1_revision.split()), 110, initial_indent="  ", subsequent_indent="  ")
     return "\n".join(out)
 
 

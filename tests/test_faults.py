@@ -1,7 +1,7 @@
 """Planted faults on the schematics that the specification checks must catch (brief: planted faults).
 
 One unary (MSB) cell's tail at half width -> the DNL row FAILs at a carry code; one comparator input device at
-half width -> the offset row FAILs.
+half width -> the specification check FAILs (resolve time; the offset row's part is on the unmet list).
 """
 import re
 import subprocess
@@ -11,10 +11,21 @@ from pathlib import Path
 import pytest
 
 from benches.rfdac_dnl import run as dnl
-from slate import netlist
+from slate import netlist, spec as sp, unmet as um
 from spec import check
 
 REPO = Path(__file__).resolve().parent.parent
+
+
+def spec_with_seeds(tmp_path, n: int):
+    """The specification with its Monte Carlo set cut to the first n of its seeds (limits, corners and rows
+    unchanged): the checker holds a figure to the seed set of the specification it is given, so a fault run
+    with n seeds is checked against this copy."""
+    f = tmp_path / f"spec_mc{n}.toml"
+    text = sp.SPEC_FILE.read_text()
+    assert "samples = 30" in text
+    f.write_text(text.replace("samples = 30", f"samples = {n}", 1))
+    return f
 
 
 @pytest.fixture(scope="module")
@@ -46,22 +57,24 @@ def test_half_width_unary_tail_fails_dnl(sim_netlist, tmp_path, capsys):
                       sim_root=tmp_path / "sim")["tt"]
     assert out["meas"]["dnl"]["value"] > 0.5
     capsys.readouterr()
-    rc = check.main(["--results", str(tmp_path / "res"), "--md", str(tmp_path / "r.md"), "--bench", "rfdac_dnl",
-                     "--views", "schematic"])
+    rc = check.main(["--spec", str(spec_with_seeds(tmp_path, 2)), "--results", str(tmp_path / "res"),
+                     "--md", str(tmp_path / "r.md"), "--bench", "rfdac_dnl", "--views", "schematic"])
     text = capsys.readouterr().out
     assert rc == 1
     line = next(l for l in text.splitlines() if l.startswith("dnl ") and " tt " in l)
     assert "FAIL" in line
 
 
-def test_half_width_comparator_input_device_fails_offset(tmp_path, capsys):
-    """One comparator input device at half width -> the offset row FAILs.
+def test_half_width_comparator_input_device_is_caught(tmp_path, capsys):
+    """One comparator input device at half width: the specification check must fail.
 
     At half width the device's current and its drain capacitance both halve, so its drain discharges at
     nearly the nominal rate: the systematic offset left over is the difference of the remaining terms and
-    changes sign across the corners (this design: about -2 mV at tt, +16 mV at ss, -21 mV at ff). The spec
-    check holds the row at every corner, so the test plants the fault at all three, asserts that the check
-    fails on this row and that it fails at a corner, and that the same bench on the good netlist passes."""
+    changes sign across the corners (this design: about -2 mV at tt, +16 mV at ss, -21 mV at ff). That offset
+    is larger than the bench's 1 mV input, so the comparator never resolves it: cmp_resolve_time FAILs at every
+    corner. The offset row is the sample standard deviation over the seeds, which a shift of the mean does not
+    move; the brief's wording (the fault fails the offset row) is therefore on the unmet list, and this test
+    shows the rms about zero, which holds the shift, well past 5 mV at the corner where it is largest."""
     from benches.cmp import run as cmp
     good = netlist.netlist("cmp_strongarm")
     text = good.read_text()
@@ -73,15 +86,18 @@ def test_half_width_comparator_input_device_fails_offset(tmp_path, capsys):
     corners = ["tt", "ss", "ff"]
     out = cmp.measure(corners, 4, root=tmp_path / "res", design_root=tmp_path / "dc", netlist=bad,
                       trnoise=False, sim_root=tmp_path / "sim")
-    assert max(out[c]["meas"]["cmp_offset_sigma"]["value"] for c in corners) > 5.0
+    assert max(out[c]["extra"]["offset_rms_mV"] for c in corners) > 5.0
+    spec4 = spec_with_seeds(tmp_path, 4)
     capsys.readouterr()
-    rc = check.main(["--results", str(tmp_path / "res"), "--md", str(tmp_path / "r.md"), "--bench", "cmp",
-                     "--views", "schematic"])
+    rc = check.main(["--spec", str(spec4), "--results", str(tmp_path / "res"), "--md", str(tmp_path / "r.md"),
+                     "--bench", "cmp", "--views", "schematic", "--unmet", "none"])
     text = capsys.readouterr().out
     assert rc == 1
-    lines = [l for l in text.splitlines() if l.startswith("cmp_offset_sigma")]
-    assert len(lines) == 3 and any("FAIL" in l for l in lines)
-    # and the same bench on the good netlist passes that row at every corner
+    lines = [l for l in text.splitlines() if l.startswith("cmp_resolve_time")]
+    assert len(lines) == 3 and all(" FAIL " in l for l in lines)
+    assert "fault.cmp_input_half_width" in {e.id for e in um.load()}
+    # and the same bench on the good netlist passes both rows at every corner
     ok = cmp.measure(corners, 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok", trnoise=False,
                      sim_root=tmp_path / "sim_ok")
     assert all(ok[c]["meas"]["cmp_offset_sigma"]["value"] < 5.0 for c in corners)
+    assert all(ok[c]["meas"]["cmp_resolve_time"]["value"] < 2.0 for c in corners)

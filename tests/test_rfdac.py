@@ -140,7 +140,7 @@ def test_functional_bench_at_tt(nets, tmp_path, capsys):
     supply = {c: res[(c, 0)]["power_W"] for c in FUNC_CODES}
     assert supply[255] > supply[16] > supply[1] > supply[0]
     capsys.readouterr()
-    rc = check.main(["--spec", str(REPO / "analysis" / "checks.toml"), "--lock", "none", "--results", str(dc),
+    rc = check.main(["--spec", str(REPO / "analysis" / "checks.toml"), "--unmet", "none", "--results", str(dc),
                      "--md", str(tmp_path / "r.md"), "--bench", "rfdac_static", "--views", "schematic"])
     printed = capsys.readouterr().out
     assert rc == 0, printed

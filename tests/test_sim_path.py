@@ -32,7 +32,7 @@ def test_trimmed_library_has_every_section():
 
 def test_unit_dc_at_three_corners_with_30_mc_passes_the_design_checks(tmp_path, capsys):
     unit_dc.measure(["tt", "ss", "ff"], 30, unit_dc.DECK, tmp_path)
-    rc = check.main(["--spec", str(CHECKS), "--lock", "none", "--results", str(tmp_path),
+    rc = check.main(["--spec", str(CHECKS), "--unmet", "none", "--results", str(tmp_path),
                      "--md", str(tmp_path / "r.md"), "--bench", "unit_dc"])
     out = capsys.readouterr().out
     assert rc == 0, out
@@ -69,7 +69,7 @@ def test_planted_half_width_tail_fails_the_unit_current_check(tmp_path, capsys):
     f = tmp_path / "unit_dc_fault.spice"
     f.write_text(bad)
     unit_dc.measure(["tt"], 0, f, tmp_path / "res")
-    rc = check.main(["--spec", str(CHECKS), "--lock", "none", "--results", str(tmp_path / "res"),
+    rc = check.main(["--spec", str(CHECKS), "--unmet", "none", "--results", str(tmp_path / "res"),
                      "--md", str(tmp_path / "r.md"), "--bench", "unit_dc"])
     out = capsys.readouterr().out
     assert rc == 1

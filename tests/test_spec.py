@@ -1,4 +1,4 @@
-"""The specification table: complete, faithful to the brief, frozen after M1, and strict about bad input."""
+"""The specification table: complete, every limit equal to the brief's figure, and strict about bad input."""
 import re
 import subprocess
 import sys
@@ -32,7 +32,8 @@ BRIEF_ROWS = {
 }
 
 
-def test_every_brief_row_is_in_the_spec_with_the_brief_figure():
+def test_every_brief_row_is_in_the_spec_with_the_brief_figure_as_its_limit():
+    """brief = limit = the figure in the brief's own text (tests/fixtures), for every row: a limit never changes."""
     s = sp.load()
     assert len(s.rows) == sp.N_BRIEF_ROWS == len(BRIEF_ROWS)
     for rid, (rx, direction) in BRIEF_ROWS.items():
@@ -41,7 +42,19 @@ def test_every_brief_row_is_in_the_spec_with_the_brief_figure():
         assert m, f"brief text for {rid} not found in the fixture"
         r = s.by_id[rid]
         assert r.brief == float(m.group(1)), f"{rid}: brief figure {r.brief} != brief's {m.group(1)}"
+        assert r.limit == float(m.group(1)), f"{rid}: limit {r.limit} != brief's {m.group(1)}"
         assert r.direction == direction
+
+
+def test_amp_range_holds_the_brief_48_db():
+    r = sp.load().by_id["amp_range"]
+    assert (r.limit, r.direction, r.statistic) == (48.0, "min", "worst")
+
+
+def test_no_revision_field_or_lock_is_left():
+    assert not (REPO / "spec" / "M1.lock.json").exists()
+    assert not (REPO / "spec" / "pending.toml").exists()
+    assert "m1_revision" not in sp.SPEC_FILE.read_text()
 
 
 def test_rows_hold_at_three_corners_and_both_views():
@@ -59,17 +72,6 @@ def test_mc_is_30_fixed_seeds():
     assert s.mc_samples == 30 and s.mc_seeds() == list(range(s.mc_first_seed, s.mc_first_seed + 30))
 
 
-def test_limits_equal_the_m1_table():
-    s = sp.load()
-    assert check.check_lock(s, sp.LOCK_FILE) == []
-
-
-def test_only_m1_revisions_differ_from_the_brief_and_carry_reasons():
-    for r in sp.load().rows:
-        if r.limit != r.brief:
-            assert r.m1_revision and len(r.m1_revision.split()) > 20, r.id
-
-
 def _copy_spec(tmp_path, text_edit):
     src = sp.SPEC_FILE.read_text()
     dst = tmp_path / "spec.toml"
@@ -77,32 +79,22 @@ def _copy_spec(tmp_path, text_edit):
     return dst
 
 
-def test_a_limit_changed_after_m1_is_caught(tmp_path):
-    f = _copy_spec(tmp_path, lambda t: t.replace('id = "dnl"', 'id = "dnl"', 1).replace(
-        'limit = 0.5\nunit = "LSB"', 'limit = 0.7\nunit = "LSB"\nm1_revision = "a late change, with words enough to look like a reason but after M1 it is not allowed at all"', 1))
-    s = sp.load(f)
-    errs = check.check_lock(s, sp.LOCK_FILE)
-    assert any("dnl" in e and "limit" in e for e in errs)
+@pytest.mark.parametrize("new", ["0.7", "0.3", "0.5000001"])
+def test_a_limit_moved_off_the_brief_either_way_is_refused(tmp_path, new):
+    f = _copy_spec(tmp_path, lambda t: t.replace('limit = 0.5\nunit = "LSB"', f'limit = {new}\nunit = "LSB"', 1))
+    with pytest.raises(sp.SpecError, match="a limit never changes"):
+        sp.load(f)
     rc = check.main(["--spec", str(f), "--results", str(tmp_path / "none"), "--md", str(tmp_path / "r.md")])
-    assert rc == 1
-
-
-def test_a_missing_row_is_caught(tmp_path):
-    def drop_lo(t):
-        i = t.index('[[row]]\nid = "lo_leak"')
-        j = t.index("[[row]]", i + 5)
-        return t[:i] + t[j:]
-    s = sp.load(_copy_spec(tmp_path, drop_lo))
-    assert "lo_leak" not in s.by_id
-    errs = check.check_lock(s, sp.LOCK_FILE)
-    assert any("lo_leak" in e for e in errs)
+    assert rc == 2
 
 
 @pytest.mark.parametrize("case, words", [
     ("spec_bad_toml.toml", "not valid TOML"),
     ("spec_missing_field.toml", "missing field(s) limit"),
     ("spec_unknown_corner.toml", "unknown corner 'xx'"),
-    ("spec_unreasoned_revision.toml", "without an m1_revision reason"),
+    ("spec_eased_limit.toml", "differs from the brief's -6"),
+    ("spec_tightened_limit.toml", "differs from the brief's -6"),
+    ("spec_m1_revision.toml", "unknown field(s) m1_revision"),
     ("spec_bad_unit.toml", "unit 'W'"),
 ])
 def test_malformed_spec_gives_one_line_error(case, words):

@@ -88,7 +88,7 @@ echo SLATE_DONE
 
 
 def measure(corners: list[str], root: Path = RESULTS, design_root: Path = DESIGN_RESULTS,
-            sense_corners: list[str] | None = None) -> dict:
+            sense_corners: list[str] | None = None, form: str = "short") -> dict:
     sense_corners = corners if sense_corners is None else sense_corners
     spec = sp.load()
     z = sizing.params()
@@ -141,12 +141,13 @@ def measure(corners: list[str], root: Path = RESULTS, design_root: Path = DESIGN
             detail.append({"code": code, "swap": swap, "cell_minus_ref_lsb": float((it[code] - it[0]) / iu),
                            "decisions": [int(d) for d in dec], "expected": int(want)})
         extra = {"trim_law": law[c], "steps_lsb": di.tolist(), "range_lsb": list(rng), "sense": detail}
-        results.write("cal", "schematic", c, "short", {}, extra, root=root)
+        crun = results.runs_under(dirs, f"cal/{c}/") + results.runs_under(sdirs, f"cal/{c}/")
+        results.write("cal", "schematic", c, form, {}, extra, root=root, runs=crun)
         dc = {"trim_step_max": {"value": float(di.max())}, "trim_range_min": {"value": float(min(-rng[0], rng[1]))},
               "trim_monotonic": {"value": float((di <= 0).sum())}}
         if c in sense_corners:
             dc["cal_sense_ok"] = {"value": float(wrong)}
-        results.write("cal", "schematic", c, "short", dc, root=design_root)
+        results.write("cal", "schematic", c, form, dc, root=design_root, runs=crun)
         out[c] = {"law": law[c], "steps": di, "range": rng, "wrong": wrong}
         print(f"cal {c}: trim steps {di.min():.4f}..{di.max():.4f} LSB, range {rng[0]:+.3f}..{rng[1]:+.3f} LSB, "
               + (f"sense decisions wrong in {wrong}/4 cases" if c in sense_corners else "sense not run here"))
@@ -169,7 +170,8 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     try:
-        measure(corners, a.results, sense_corners=corners if a.form == "full" else [c for c in corners if c == "tt"])
+        measure(corners, a.results, sense_corners=corners if a.form == "full" else [c for c in corners if c == "tt"],
+                form=a.form)
     except ngspice.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

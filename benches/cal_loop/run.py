@@ -143,7 +143,13 @@ def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS, view: str 
                  "dnl_after_worst": max(p["dnl_after"] for p in per),
                  "residual_worst_lsb": max(p["residual_lsb_max"] for p in per), "samples": per}
         extra["trim_law_view"] = cal_view
-        out[c] = results.write("cal_loop", view, c, "short", meas, extra, [p["seed"] for p in per], root=root)
+        # the loop's form is that of the figures it stands on: the Monte Carlo weights and the comparator
+        # (the trim law is the same in both forms of the cal bench)
+        form = "full" if d["form"] == cmpr["form"] == "full" else "short"
+        ins = [root / view / "rfdac_dnl" / f"{c}.json", root / cal_view / "cal" / f"{c}.json",
+               root / view / "cmp" / f"{c}.json"]
+        out[c] = results.write("cal_loop", view, c, form, meas, extra, [p["seed"] for p in per], root=root,
+                               inputs=ins)
         print(f"cal_loop {c}: INL before {extra['inl_before_worst']:.3f} -> after {worst:.3f} LSB (worst of "
               f"{len(per)}), DNL after {extra['dnl_after_worst']:.3f} LSB, worst trim residual "
               f"{extra['residual_worst_lsb']:.3f} LSB")

@@ -315,13 +315,16 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         offs = np.array(p["offs"])
         meas = {"cmp_noise": {"value": p["sigma_n"] * 1e3},
                 "cmp_resolve_time": {"value": max(p["dyn"]["t_resolve_s"]) * 1e9}}
-        if len(offs):
-            rms = float(np.sqrt(np.mean(offs ** 2)))
+        rms = float(np.sqrt(np.mean(offs ** 2))) if len(offs) else None
+        if len(offs) > 1:
+            # the row's statistic (spec.toml: "sigma", the sample standard deviation, n - 1); the rms about
+            # zero, which holds the systematic offset too, is reported beside it (extra.offset_rms_mV)
             shifts = np.abs(np.array(p["offs_b"]) - offs)
-            meas["cmp_offset_sigma"] = {"value": rms * 1e3, "samples": (offs * 1e3).tolist()}
+            meas["cmp_offset_sigma"] = {"value": float(offs.std(ddof=1)) * 1e3, "samples": (offs * 1e3).tolist()}
             meas["cmp_bounce_shift"] = {"value": float(shifts.max()) * 1e3, "samples": (shifts * 1e3).tolist()}
         extra = {"offset_mean_mV": float(offs.mean() * 1e3) if len(offs) else None,
                  "offset_std_mV": float(offs.std(ddof=1) * 1e3) if len(offs) > 1 else None,
+                 "offset_rms_mV": rms * 1e3 if rms is not None else None,
                  "nominal_offset_mV": p["nominal_offset"] * 1e3, "t_int_ps": p["t_int"] * 1e12,
                  "noise_bandwidth_Hz": p["b_n"], "tau_ps": float(np.median(p["dyn"]["tau_s"]) * 1e12),
                  "t_resolve_ps": [x * 1e12 for x in p["dyn"]["t_resolve_s"]],
@@ -332,15 +335,16 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
             extra["latch_sensitivity"] = {"measured": p["sens"], "hand": hand, "dv_V": SENS_DV}
             # the NMOS latch carries the model (the PMOS term is a few percent of it): held within the tolerance
             dchk["cmp_sens_agree"] = {"value": abs(p["sens"]["latch_n"] / hand["latch_n"] - 1) * 100}
-        f = results.write("cmp", view, c, form, meas, extra, seeds or None, root=root)
+        crun = results.runs_under(dirs, f"cmp/{view}/{c}/") + results.runs_under(tdirs, f"cmp/{view}/{c}/")
+        f = results.write("cmp", view, c, form, meas, extra, seeds or None, root=root, runs=crun)
         agree = tn["agree_pct"] if tn else None
         if tn:
             dchk["cmp_noise_agree"] = {"value": agree}
         if dchk:
-            results.write("cmp", view, c, form, dchk, root=design_root)
+            results.write("cmp", view, c, form, dchk, root=design_root, runs=crun)
         out[c] = {"file": f, "meas": meas, "extra": extra, "noise_agree_pct": agree}
-        print(f"cmp {view} {c}: offset rms {meas.get('cmp_offset_sigma', {}).get('value', float('nan')):.2f} mV "
-              f"(mean {extra['offset_mean_mV'] if extra['offset_mean_mV'] is not None else float('nan'):.2f}), noise "
+        print(f"cmp {view} {c}: offset sigma {meas.get('cmp_offset_sigma', {}).get('value', float('nan')):.2f} mV "
+              f"(rms {rms * 1e3 if rms is not None else float('nan'):.2f}, mean {extra['offset_mean_mV'] if extra['offset_mean_mV'] is not None else float('nan'):.2f}), noise "
               f"{meas['cmp_noise']['value']:.3f} mV rms ("
               + (f"trnoise check {tn['sigma_measured_mV']:.3f} mV, {agree:.0f} %" if tn else "trnoise check not run")
               + "), "

@@ -115,10 +115,12 @@ def measure(corners: list[str], root: Path = RESULTS, view: str = "schematic", n
             extra["digital_other_method"] = other
             diff = other["spur_dBc"] - d["spur_dBc"]
             agree = abs(10 ** (diff / 20) - 1) * 100          # % of the spur's amplitude
-            results.write("rfdac_bounce", view, c, form, {"bounce_qs_agree": {"value": agree}}, root=design_root)
+            results.write("rfdac_bounce", view, c, form, {"bounce_qs_agree": {"value": agree}}, root=design_root,
+                          runs=results.runs_under(dirs, prefix + "/digital"))
             note = f"; {other['method']} {other['spur_dBc']:.1f} dBc (differ by {diff:+.2f} dB, {agree:.1f} %)"
         out[c] = {"file": results.write("rfdac_bounce", view, c, form, {"bounce_spur": {"value": d["spur_dBc"]}},
-                                        extra, root=root), "digital": d, "analog": a}
+                                        extra, root=root, runs=results.runs_under(dirs, prefix + "/")),
+                  "digital": d, "analog": a}
         print(f"rfdac_bounce {view} {c}: digital-supply bounce spur {d['spur_dBc']:.1f} dBc ({method}"
               + (f", upper {d['upper_dBc']:.1f}, lower {d['lower_dBc']:.1f}" if method == "transient" else "")
               + ")" + note

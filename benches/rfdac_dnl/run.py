@@ -175,6 +175,8 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         tl = carry_dnl(lambda k: abs(nom[k]["want"]))
         lp = carry_dnl(lambda k: ln["amp"][k])
         agree = max(abs(tl[k] - lp[k]) for k in tl)
+        crun = results.runs_under(dirs, f"rfdac_dnl/{view}/{c}/")
+        cin = [root / "schematic" / "rfdac_dnl" / f"{c}.json"] if hybrid else []
         mc = []
         if hybrid:
             se = sch[c]["extra"]
@@ -223,10 +225,10 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                                   "samples": [m["amp_range_dB"] for m in mc]},
                     "lo_leak": {"value": max(m["lo_leak_dBc"] for m in mc), "samples": [m["lo_leak_dBc"] for m in mc]}}
             extra["inl_untrimmed_worst_lsb"] = max(m["inl_max"] for m in mc)
-            f = results.write("rfdac_dnl", view, c, form, meas, extra, seeds, root=root)
+            f = results.write("rfdac_dnl", view, c, form, meas, extra, seeds, root=root, runs=crun, inputs=cin)
         else:
             meas, f = {}, None
-        results.write("rfdac_dnl", view, c, form, {"carry_agree": {"value": agree}}, root=design_root)
+        results.write("rfdac_dnl", view, c, form, {"carry_agree": {"value": agree}}, root=design_root, runs=crun)
         out[c] = {"file": f, "meas": meas, "extra": extra, "carry_agree": agree, "nominal_loop": ln}
         msg = (f"rfdac_dnl {view} {c}: nominal DNL {ln['dnl_max']:.3f} INL {ln['inl_max']:.3f} LSB; carry 16/128 "
                f"transistor {tl[16]:+.3f}/{tl[128]:+.3f} vs loop {lp[16]:+.3f}/{lp[128]:+.3f} LSB; "

@@ -116,7 +116,7 @@ def measure(corners: list[str], form: str = "short", root: Path = RESULTS, view:
     for c in corners:
         r = analyse(dirs[f"rfdac_fft/{view}/{c}"], z, n, m, c, view, duts[c])
         out[c] = r
-        results.write("rfdac_fft", view, c, form, {}, r, root=root)
+        results.write("rfdac_fft", view, c, form, {}, r, root=root, runs=[dirs[f"rfdac_fft/{view}/{c}"]])
         print(f"rfdac_fft {view} {c} ({duts[c]}): f_bb {r['f_bb_Hz']/1e6:.2f} MHz, tones {r['upper_dBm']:.2f} / "
               f"{r['lower_dBm']:.2f} dBm (sum {r['tones_total_dBm']:.2f}), LO leak {r['lo_leak_dBc']:.1f} dBc, "
               f"SFDR {r['sfdr_dB']:.1f} dB (spur at {r['worst_spur_offset_Hz']/1e6:+.1f} MHz)")

@@ -90,14 +90,16 @@ def measure(corners: list[str], form: str = "short", root: Path = RESULTS, desig
                  "cases": {f"c{k}s{s}": {"amp_V": abs(r["X"]), "phase_deg": math.degrees(np.angle(r["X"])),
                                          "i_vdda_A": r["i_vdda_A"], "i_vddd_A": r["i_vddd_A"], "power_W": r["power_W"]}
                            for (k, s), r in res.items()}}
-        f = results.write("rfdac_static", view, c, form, meas, extra, root=root)
+        crun = [dirs[n] for n, (cc, _, _) in cases.items() if cc == c]
+        f = results.write("rfdac_static", view, c, form, meas, extra, root=root, runs=crun)
         hand = lambda k: 2 * z["load_r_se"] * (2 / math.pi) * k * z["unit_i_unit"]  # noqa: E731
         nz = [k for k in codes if k]
         amp_err = max(abs(abs(res[(k, s)]["X"]) / hand(k) - 1) * 100 for k in nz for s in (0, 1))
         ph_err = max(abs(((math.degrees(np.angle(res[(k, 1)]["X"])) - math.degrees(np.angle(res[(k, 0)]["X"]))) % 360)
                          - 180) for k in nz)
         results.write("rfdac_static", view, c, form, {"func_amp_err": {"value": amp_err},
-                                                      "func_phase_err": {"value": ph_err}}, root=design_root)
+                                                      "func_phase_err": {"value": ph_err}}, root=design_root,
+                      runs=crun)
         out[c] = {"file": f, "cases": res, "meas": meas, "extra": extra, "amp_err_pct": amp_err, "phase_err_deg": ph_err}
         print(f"rfdac_static {view} {c}: full scale {meas['fs_power']['value']:.2f} dBm, P_FS "
               f"{meas['power_fs']['value']:.2f} mW, P(1)/P_FS {meas['power_code1_ratio']['value']:.1f} %, "

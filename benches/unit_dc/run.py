@@ -77,7 +77,8 @@ def measure(corners: list[str], n_mc: int, deck: Path, root: Path) -> dict[str, 
             sig_hand = hand["matching"]["sigma_u"][c]
             meas["unit_sigma_agree"] = {"value": abs(sig / sig_hand - 1) * 100, "samples": d.tolist()}
             extra.update({"sigma_u_sim": sig, "sigma_u_hand": sig_hand})
-        out[c] = results.write("unit_dc", "schematic", c, "short", meas, extra, seeds, root=root)
+        out[c] = results.write("unit_dc", "schematic", c, "short", meas, extra, seeds, root=root,
+                               runs=results.runs_under(dirs, f"unit_dc/{c}/"))
         print(f"unit_dc {c}: I_u {i1*1e6:.3f} uA (target {i_u*1e6:.1f}), x16 err {meas['unit_x16_err']['value']:.3f} %, "
               f"tail Vds-Vdsat {meas['tail_sat_margin']['value']:.0f} mV"
               + (f", sigma_u sim {extra['sigma_u_sim']*100:.3f} % vs hand {extra['sigma_u_hand']*100:.3f} %"

@@ -9,7 +9,7 @@ samples = 3
 first_seed = 1
 [[row]]
 id = "fs_power"
-title = "limit moved without a reason"
+title = "limit eased past the brief"
 brief = -6.0
 limit = -9.0
 unit = "dBm"

@@ -1,0 +1,20 @@
+schema = 1
+[corners.tt]
+process = "tt"
+temp_c = 27.0
+vdda = 1.8
+vddd = 1.8
+[montecarlo]
+samples = 3
+first_seed = 1
+[[row]]
+id = "fs_power"
+title = "limit tighter than the brief"
+brief = -6.0
+limit = -5.0
+unit = "dBm"
+direction = "min"
+statistic = "value"
+corners = ["tt"]
+views = ["schematic"]
+bench = "rfdac_fft"

@@ -22,7 +22,7 @@ U:635–642, cells summed in parallel, U:654). Our figures are not retyped here:
 
 ## What changes, and why
 
-1. **Node: TSMC CMN65LP → SKY130 (sky130_fd_pr 1.8 V devices).** The source uses 65 nm thin-oxide
+1. **Node: the source's 65 nm CMOS → SKY130 (sky130_fd_pr 1.8 V devices).** The source uses 65 nm thin-oxide
    devices at 1.2 V and 2.5 V thick-oxide devices (T:1700–1702). We use `nfet_01v8`, `nfet_01v8_lvt` and
    `pfet_01v8` only (brief). Lengths grow from 120 nm/280 nm (Table 6.1, T:1854–1858) to the kit's 150 nm
    minimum for switches and 0.5–2 µm for the analog devices, chosen from characterisation, not scaled.

@@ -19,40 +19,40 @@ netgen, Yosys, OpenROAD, KLayout, OpenVAF and sky130A in `$PDK_ROOT` (default `/
 
 **State:** the hand analysis, the RF-DAC and the comparator at schematic level with every bench, and the whole
 RF-DAC and the calibration block laid out in Magic (DRC 0 on the full deck, LVS clean, extracted) with every
-spec row measured again on the extracted netlists. `make test` and `make signoff` measure every cell of the
-table (`spec/pending.toml` is empty; MISSING is never a pass). The closing notes of the issues give the
-measured tables; margins thinner than the guide's 3 dB / 30 % are printed THIN by the checker.
+spec row measured again on the extracted netlists. What is not met or not built yet is in one list,
+`spec/unmet.toml`, which `make test` and `make signoff` print as their last lines (`UNMET (n)`, one line per
+entry with its best figure and attempt count); `make release` fails while it holds an entry.
 
-**Thin margins (findings, `make test` on fresh clones and `make signoff`, 2026-12-16):** every row passes at
-tt/ss/ff in both views (`make signoff`: 44 min on 8 cores, strict check 74 of 74); these cells keep less than the
-guide's margin:
-- `power_fs`, extracted: 21.3 / 19.6 / 22.8 mW at tt/ss/ff (limit 25; schematic 15.6 / 14.6 / 16.6). Each MSB
-  LO driver draws about twice its schematic current after extraction (≈0.38 mA instead of 0.19 mA): ~100 fF of
-  wiring per driver toggles at 1 GHz (quad-gate lines with their grounded shields ~22 fF per phase, the
-  first- and second-stage nodes 11–15 fF each), where the hand analysis allowed 20 fF per phase.
-- `dnl`, extracted: 0.36 / 0.36 / 0.39–0.41 LSB in `make test` (the short form: the schematic's Monte Carlo
-  deviations on the extracted nominal) and 0.31 / 0.41 / **0.45** LSB in `make signoff` (every seed simulated on
-  the extracted core, whose devices draw other numbers for the same seed): 10 % margin at ff. Limit 0.5;
-  schematic 0.25 / 0.23 / 0.30. After layout the LSB cells convert 1.5–3 % more fundamental per unit current
-  than the MSB cells and lag by 3–7°: a systematic carry error of 0.12–0.20 LSB on top of the mismatch.
-- `amp_range`: 47.7–48.1 dB against 47.0 dB (brief 48). The ideal 8-bit range is 48.13 dB, so no design can
-  keep 3 dB here; the M1 revision gives it the matching allowance.
-- `area_rfdac`: 0.113 mm² against 0.15 mm² (25 %).
+**Sign-off rules the checker holds** (`spec/check.py`):
+- Every limit equals the brief's figure (`slate/spec.py` refuses a table where one differs; the milestone-1
+  revision of `amp_range` to 47 dB is withdrawn, its analysis kept in `analysis/M1.md` as the row's first attempt).
+- A figure counts only with its provenance: each results file carries its bench, form, view, the corner's
+  conditions as the decks stated them, the Monte Carlo seeds, and the SHA-256 of every netlist, parameter file,
+  model library, input results file or GDS it was computed from (`slate/provenance.py`). The checker REFUSES a
+  figure from another bench, at other conditions, with another seed set than the specification's 30 (for the
+  worst-sample and sigma rows, whose statistic it recomputes from the samples), or whose sources have changed
+  since it was simulated; `make signoff` also refuses short-form figures.
+- A failing cell passes CI only while it is listed (UNMET); a listed cell that passes, or a listed item whose
+  file or row now exists, fails as STALE, so the list only shrinks.
+- `cmp_offset_sigma` is the sample standard deviation over the 30 seeds (n − 1), as `spec.toml` names it; the
+  rms about zero, which also holds the systematic offset, is reported beside it (`extra.offset_rms_mV`).
+
+The measured table of a run is `build/spec_report.md` (written by the checker, with the unmet list). Margins
+thinner than the guide's 3 dB / 30 % are printed THIN.
 
 ## Layout of the repository
 
 | Path | What |
 |---|---|
 | `spec/spec.toml` | the specification table: 14 rows (brief figure beside limit), corners, MC seeds |
-| `spec/M1.lock.json` | the limits frozen at milestone 1 (one revision, with its reason, in `spec.toml`) |
-| `spec/pending.toml` | cells no bench measures yet; later issues remove their entries |
-| `spec/check.py`, `spec/table.py` | the checker (measured, limit, brief, margin, status) and the table printer |
+| `spec/unmet.toml` | the one unmet list: failing cells with their best figures and attempts, and what the brief asks for that is not built yet (`slate/unmet.py` has the format) |
+| `spec/check.py`, `spec/release.py`, `spec/table.py` | the checker (measured, limit, brief, margin, status, provenance; the unmet list last), the release gate, the table printer |
 | `analysis/hand.py`, `analysis/characterize.py` | hand analysis as code (sympy + numpy), device characterisation in ngspice |
 | `analysis/sizing.json` | the sizing table; schematics, benches and layout take sizes only from it |
 | `analysis/M1.md` | the milestone-1 review |
 | `analysis/checks.toml` | design checks: simulation held against the hand analysis |
 | `benches/<bench>/` | SPICE decks with ngspice `.control` and their Python measurement scripts |
-| `slate/` | glue: spec loading, trimmed kit library, ngspice runs via spicelib, results files, sizing params, extracted-netlist reduction |
+| `slate/` | glue: spec loading, trimmed kit library, ngspice runs via spicelib, results files with their provenance, the unmet list, sizing params, extracted-netlist reduction |
 | `layout/` | the layouts, drawn by Python that writes Magic Tcl (see `layout/README.md`); DRC/LVS/PEX driver; layout checks |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere |
 
@@ -144,7 +144,8 @@ like its registers (see `benches/tb.py`); the full chip is simulated wherever th
     make unit-dc CORNERS=tt MC=5   # one bench, chosen corners and MC sample count
     make netlist                   # synthesise, regenerate-check and netlist the schematics, ideal-element check
     make design-checks             # unit_dc at tt/ss/ff, 30 seeds, against analysis/checks.toml
-    make spec / make spec-strict   # spec check with / without the pending list
+    make spec / make spec-strict   # spec check (CI form / sign-off form: full forms only); the unmet list last
+    make release                   # release gate: one line per reason; fails while the unmet list holds an entry
     SLATE_JOBS=2 make test         # limit parallel ngspice runs
 
 Times: `make hand` ~3 s (first run also characterises, ~1 s). `make test` on a fresh clone here: 15.6 min on 6

@@ -9,13 +9,20 @@ bench `benches/unit_dc` that checks the hand numbers in ngspice. Reproduce every
 
 The figures quoted here are the M1 record (a snapshot of `make hand` on this date); the live numbers are
 whatever `make hand` prints, and `analysis/sizing.json` is regenerated from it (`make hand-check` fails when
-they differ). After this review the limits are frozen in `spec/M1.lock.json`; `tests/test_spec.py` and the
+they differ). After this review the limits were frozen in `spec/M1.lock.json` (withdrawn since: see the note
+below); `tests/test_spec.py` and the
 spec checker fail if `spec/spec.toml` differs from it.
 
 Corners (spec/spec.toml): tt 27 °C 1.80 V; ss 85 °C 1.71 V; ff −40 °C 1.89 V (both supplies ±5 %, each
 extreme paired with the temperature that makes it worse). MC: 30 fixed seeds from 1001, kit `*_mm` sections.
 
-## Outcome: 13 rows confirmed, 1 revised
+> **Withdrawn 2026-12-17 (issue 10).** The project's rule is now that a limit never changes: every limit
+> equals the brief's figure, whatever the brief allows. The amplitude-range revision below (48 → 47.0 dB) and
+> the M1 lock are gone; `amp_range` runs against 48.0 dB again. The analysis of that section is kept as the
+> history of the row: it is the first recorded attempt on it in the unmet list (`spec/unmet.toml`), where
+> every cell of the row that misses 48 dB stands with its best figure.
+
+## Outcome at M1 (history): 13 rows confirmed, 1 revised (the revision is withdrawn)
 
 | Row | Brief | Limit after M1 | Hand analysis at M1 (worst corner) | Decision |
 |---|---|---|---|---|
@@ -34,7 +41,7 @@ extreme paired with the temperature that makes it worse). MC: 30 fixed seeds fro
 | Area RF-DAC | ≤ 0.15 mm² | ≤ 0.15 mm² | budget 0.059 mm² (device area × layout overheads; cascode-bias decaps 0.017) | confirmed |
 | Area comparator + trim | ≤ 0.02 mm² | ≤ 0.02 mm² | budget 0.005 mm² | confirmed |
 
-### The one revision: amplitude range ≥ 47.0 dB (brief: 48 dB, "20log10 256")
+### The one revision (withdrawn): amplitude range ≥ 47.0 dB (brief: 48 dB, "20log10 256")
 
 An 8-bit magnitude ends at code 255: the ideal range is 20log10(255/1) = 48.13 dB, not 20log10(256) =
 48.16 dB. A 48.0 dB limit therefore leaves 0.13 dB, i.e. code 1 may be at most 1.5 % above the ideal LSB.
@@ -75,8 +82,9 @@ systematic term, and still tighter than what the DNL row implies for code 1 (0.5
 ## What the milestone delivers
 
 - `spec/spec.toml` — the 14 rows (brief figure, limit, unit, direction, statistic, corners, views, bench),
-  corners and MC seeds; `spec/M1.lock.json` — the frozen table; `spec/pending.toml` — the visible list of
-  cells no bench measures yet (each names the issue that will).
+  corners and MC seeds; at M1 also `spec/M1.lock.json` (the frozen table) and `spec/pending.toml` (cells no
+  bench measured yet), both replaced in issue 10 by limits equal to the brief and the one unmet list
+  `spec/unmet.toml`.
 - `analysis/hand.py`, `analysis/characterize.py` — hand analysis as code; `analysis/sizing.json` — the sizing
   table the schematics and layout read (`slate/sizing.py` turns it into SPICE `.param`s).
 - `benches/unit_dc` — the first bench on the real devices (Sooch bias + unit cells), run through spicelib at

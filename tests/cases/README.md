@@ -1,4 +1,6 @@
 # tests/cases — inputs the project writes itself
 
 - `spec_*.toml`: malformed specification tables; each must be refused with a one-line error naming the
-  problem (tests/test_spec.py).
+  problem (tests/test_spec.py). `spec_eased_limit.toml` and `spec_tightened_limit.toml` move a limit off the
+  brief's figure (either way is refused: a limit never changes); `spec_m1_revision.toml` carries the withdrawn
+  `m1_revision` field.
