@@ -7,20 +7,24 @@ Entry kinds
           cell that passes is STALE and fails, so the list only shrinks by the work that meets it.
   view, block, row, fault, figure
           something of the brief that is not built (or not met) yet, with `what` it is and `shown_by`, what
-          would show it built: {file = "<path in the repository>"} or {row = "<spec row id>"}. When that file
-          exists, or spec/spec.toml has that row, the entry is STALE and fails. `best` (a number or a string)
-          and `unit` give the best figure so far where there is one; `note` says more (not printed).
+          would show it built: {file = "<path in the repository>"}, {row = "<spec row id>"}, or
+          {hand = "<dotted key of build/hand.json>", limit_of = "<spec row id>"} (a hand-analysis budget
+          that does not close: met when the hand figure meets that row's limit). When that file exists,
+          spec/spec.toml has that row, or the hand figure meets the limit, the entry is STALE and fails.
+          `best` (a number or a string) and `unit` give the best figure so far where there is one; `note`
+          says more (not printed).
 Every entry has an `id` and a list of `attempts` ({date, commit, change, measured}). An entry may be marked
 `out_of_reach = true` with an `analysis`; the release gate (spec/release.py) accepts such an entry only with
 three or more recorded attempts, and it stays printed as unmet with its best figure.
 """
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spec as sp
-from .paths import REPO
+from .paths import BUILD, REPO
 
 UNMET_FILE = REPO / "spec" / "unmet.toml"
 CELL = "cell"
@@ -59,7 +63,7 @@ class Entry:
         return (self.out_of_reach and len(self.attempts) >= ATTEMPTS_FOR_OUT_OF_REACH
                 and len(self.analysis.split()) >= 20)
 
-    def built(self, spec: sp.Spec, root: Path = REPO) -> str | None:
+    def built(self, spec: sp.Spec, root: Path = REPO, hand_json: Path | None = None) -> str | None:
         """For a not-built item: why it now counts as built (its file exists or its row is in the spec)."""
         if self.kind == CELL:
             return None
@@ -67,7 +71,30 @@ class Entry:
             return f"{self.shown_by['file']} exists"
         if "row" in self.shown_by and self.shown_by["row"] in spec.by_id:
             return f"spec row '{self.shown_by['row']}' exists"
+        if "hand" in self.shown_by:
+            v = hand_figure(self.shown_by["hand"], hand_json or HAND_JSON)
+            row = spec.by_id[self.shown_by["limit_of"]]
+            if v is not None and row.passes(v):
+                return f"hand figure {self.shown_by['hand']} = {v:.4g} {row.unit} meets {row.id}'s limit"
         return None
+
+
+HAND_JSON = BUILD / "hand.json"
+
+
+def hand_figure(key: str, path: Path = HAND_JSON) -> float | None:
+    """A figure of the hand analysis by dotted key (build/hand.json, written by `make hand`), or None when the
+    analysis has not been run here."""
+    if not path.is_file():
+        return None
+    v = json.loads(path.read_text())
+    for k in key.split("."):
+        if not isinstance(v, dict) or k not in v:
+            raise UnmetError(f"hand figure '{key}' not in {path}")
+        v = v[k]
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise UnmetError(f"hand figure '{key}' is not a number")
+    return float(v)
 
 
 def _attempts(where: str, raw) -> list[dict]:
@@ -133,9 +160,12 @@ def load(path: Path | str = UNMET_FILE, spec: sp.Spec | None = None) -> list[Ent
             if extra:
                 raise UnmetError(f"{where}: unknown field(s) {', '.join(sorted(extra))}")
             sb = e.get("shown_by")
-            if not isinstance(sb, dict) or len(sb) != 1 or not ({"file", "row"} & set(sb)) \
+            if not isinstance(sb, dict) or set(sb) not in ({"file"}, {"row"}, {"hand", "limit_of"}) \
                     or not all(isinstance(v, str) and v for v in sb.values()):
-                raise UnmetError(f"{where}: 'shown_by' must be {{file = \"...\"}} or {{row = \"...\"}}")
+                raise UnmetError(f"{where}: 'shown_by' must be {{file = \"...\"}}, {{row = \"...\"}} or "
+                                 "{hand = \"...\", limit_of = \"<row>\"}")
+            if "limit_of" in sb and sb["limit_of"] not in spec.by_id:
+                raise UnmetError(f"{where}: limit_of names unknown row '{sb['limit_of']}'")
             if not str(e.get("what", "")).strip():
                 raise UnmetError(f"{where}: needs 'what' it is")
             ent.what, ent.shown_by = str(e["what"]), dict(sb)

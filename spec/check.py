@@ -126,8 +126,9 @@ def evaluate(spec: sp.Spec, meas: list[res.Measurement], entries: list[um.Entry]
     return cells
 
 
-def stale_items(entries: list[um.Entry], spec: sp.Spec, root: Path = REPO) -> list[tuple[um.Entry, str]]:
-    return [(e, why) for e in entries for why in [e.built(spec, root)] if why]
+def stale_items(entries: list[um.Entry], spec: sp.Spec, root: Path = REPO,
+                hand_json: Path | None = None) -> list[tuple[um.Entry, str]]:
+    return [(e, why) for e in entries for why in [e.built(spec, root, hand_json)] if why]
 
 
 def _fmt(v, nd=3):
@@ -170,6 +171,7 @@ def main(argv=None) -> int:
     ap.add_argument("--md", type=Path, default=BUILD / "spec_report.md")
     ap.add_argument("--bench", default=None, help="only the rows this bench (comma list) measures")
     ap.add_argument("--root", type=Path, default=REPO, help="where the unmet list's `shown_by` files are looked for")
+    ap.add_argument("--hand", type=Path, default=um.HAND_JSON, help="the hand analysis (make hand) for `shown_by` hand")
     a = ap.parse_args(argv)
     try:
         spec = sp.load(a.spec)
@@ -188,7 +190,11 @@ def main(argv=None) -> int:
     except (sp.SpecError, res.ResultsError, um.UnmetError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    stale = stale_items(entries, spec, a.root)
+    try:
+        stale = stale_items(entries, spec, a.root, a.hand)
+    except um.UnmetError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
     counts = {s: sum(c["status"] == s for c in cells) for s in STATUSES}
     thin = sum(c["note"] == "THIN margin" for c in cells)
     summary = (f"{len(cells)} cells: {counts['PASS']} pass ({thin} thin), {counts['UNMET']} unmet (listed), "

@@ -24,7 +24,8 @@ from slate.paths import REPO, RESULTS  # noqa: E402
 from spec import check  # noqa: E402
 
 
-def reasons(spec: sp.Spec, entries: list[um.Entry], results_root: Path, root: Path = REPO) -> tuple[list[str], list[str]]:
+def reasons(spec: sp.Spec, entries: list[um.Entry], results_root: Path, root: Path = REPO,
+            hand_json: Path | None = None) -> tuple[list[str], list[str]]:
     """(blocking reasons, accepted out-of-reach entries), one line each."""
     out, accepted = [], []
     meas = res.load_all(results_root)
@@ -38,7 +39,7 @@ def reasons(spec: sp.Spec, entries: list[um.Entry], results_root: Path, root: Pa
                 continue                 # the list's entry speaks for it (below)
             if c["status"] in check.FAILING:
                 out.append(f"{c['status']}: {where}" + (f" ({c['note']})" if c["note"] else ""))
-    for e, why in check.stale_items(entries, spec, root):
+    for e, why in check.stale_items(entries, spec, root, hand_json):
         out.append(f"STALE: {e.kind} {e.id}: {why}: remove it from the unmet list")
     for e in entries:
         text = um.line(e, spec)
@@ -58,11 +59,12 @@ def main(argv=None) -> int:
     ap.add_argument("--results", type=Path, default=RESULTS)
     ap.add_argument("--unmet", type=Path, default=um.UNMET_FILE)
     ap.add_argument("--root", type=Path, default=REPO)
+    ap.add_argument("--hand", type=Path, default=um.HAND_JSON)
     a = ap.parse_args(argv)
     try:
         spec = sp.load(a.spec)
         entries = um.load(a.unmet, spec)
-        block, accepted = reasons(spec, entries, a.results, a.root)
+        block, accepted = reasons(spec, entries, a.results, a.root, a.hand)
     except (sp.SpecError, res.ResultsError, um.UnmetError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -388,3 +388,29 @@ def test_the_project_unmet_list_loads_and_names_what_the_brief_still_lacks():
         assert words in text, words
     assert all(e.built(sp.load()) is None for e in entries), "an item of the list is built: remove it"
     assert len(ids) == len(entries)
+
+
+HAND = '''
+[[unmet]]
+id = "hand.x"
+kind = "figure"
+what = "a hand budget"
+shown_by = { hand = "matching.range_db", limit_of = "amp_range" }
+'''
+
+
+def test_a_hand_budget_is_stale_once_the_hand_figure_meets_the_limit(tmp_path, capsys):
+    """amp_range is a minimum of 48 dB: a hand figure just below stays listed, just above is STALE."""
+    u = _unmet(tmp_path, HAND)
+    synth.put(tmp_path, "layout_area", "layout", "tt", {"area_cal": 0.01, "area_rfdac": 0.1})
+    hand = tmp_path / "hand.json"
+    args = ["--views", "layout", "--unmet", str(u), "--hand", str(hand)]
+    hand.write_text('{"matching": {"range_db": 47.99}}')
+    assert run(tmp_path, *args) == 0
+    assert "figure hand.x" in capsys.readouterr().out.strip().splitlines()[-1]
+    hand.write_text('{"matching": {"range_db": 48.01}}')
+    assert run(tmp_path, *args) == 1
+    assert "STALE: figure hand.x: hand figure matching.range_db = 48.01 dB meets amp_range's limit" in \
+        capsys.readouterr().out
+    hand.write_text('{"matching": {}}')
+    assert run(tmp_path, *args) == 2
