@@ -36,6 +36,7 @@ from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 FAILING = ("FAIL", "MISSING", "STALE", "REFUSED")
 STATUSES = ("PASS", "UNMET") + FAILING
 FORMS = ("any", "full")
+SHORT_FORM = "short form: sign-off takes the full form"
 
 
 def refusals(m: res.Measurement, row: sp.Row, spec: sp.Spec, form: str, src_cache: dict) -> list[str]:
@@ -45,7 +46,7 @@ def refusals(m: res.Measurement, row: sp.Row, spec: sp.Spec, form: str, src_cach
     if m.bench != row.bench:
         why.append(f"measured by bench '{m.bench}', the row's bench is '{row.bench}'")
     if form == "full" and m.form != "full":
-        why.append(f"{m.form} form: sign-off takes the full form")
+        why.append(SHORT_FORM)
     if m.view != "layout":
         c = spec.corner(m.corner)
         cond = doc.get("conditions") or {}

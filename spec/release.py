@@ -33,12 +33,18 @@ def reasons(spec: sp.Spec, entries: list[um.Entry], results_root: Path, root: Pa
     if not meas:
         out.append(f"no results in {results_root}: run 'make signoff' first")
     else:
+        short = []
         for c in check.evaluate(spec, meas, entries, set(sp.VIEWS), form="full"):
             where = f"{c['row'].id} {c['corner']} {c['view']}"
             if c["status"] == "UNMET":
                 continue                 # the list's entry speaks for it (below)
-            if c["status"] in check.FAILING:
+            if c["status"] == "REFUSED" and c["note"] == check.SHORT_FORM:
+                short.append(where)      # one line for them all: a short-form run (make test), not a sign-off
+            elif c["status"] in check.FAILING:
                 out.append(f"{c['status']}: {where}" + (f" ({c['note']})" if c["note"] else ""))
+        if short:
+            out.insert(0, f"REFUSED: {len(short)} cell(s) from short forms only ({check.SHORT_FORM}; run "
+                          f"'make signoff'): {', '.join(short[:3])}{', ...' if len(short) > 3 else ''}")
     for e, why in check.stale_items(entries, spec, root, hand_json):
         out.append(f"STALE: {e.kind} {e.id}: {why}: remove it from the unmet list")
     for e in entries:

@@ -52,7 +52,8 @@ def test_a_short_form_figure_blocks(tmp_path, capsys):
     f = _passing(tmp_path)
     put_row(tmp_path, "power_fs", "schematic", {"ff": 12.0}, form="short")
     rc, out = gate(tmp_path, "", f, capsys)
-    assert rc == 1 and any(l.startswith("REFUSED: power_fs ff schematic") and "short form" in l for l in out)
+    assert rc == 1 and any(l.startswith("REFUSED: 1 cell(s) from short forms only") and "power_fs ff schematic" in l
+                           for l in out)
 
 
 def test_a_listed_cell_blocks_while_listed(tmp_path, capsys):

@@ -15,7 +15,8 @@ Carlo, in DRC/LVS, and after extraction. See `PORTING.md` for what changed from 
 Each creates `.venv` from `requirements.txt` on first use (Python ≥ 3.11) and stops with a one-line error
 naming any missing EDA tool. No apt packages are needed on the `chip` machine: ngspice 45, xschem, Magic,
 netgen, Yosys, OpenROAD, KLayout, OpenVAF and sky130A in `$PDK_ROOT` (default `/opt/pdk`) are preinstalled.
-`make help` lists every target. All generated files go to `build/` (ignored by git).
+`make help` lists every target. All generated files go to `build/` (ignored by git). `.ci/run` gives the run a fresh `HOME`
+folder when `HOME` is unset or empty (Magic 8.3 segfaults without one).
 
 **State:** the hand analysis, the RF-DAC and the comparator at schematic level with every bench, and the whole
 RF-DAC and the calibration block laid out in Magic (DRC 0 on the full deck, LVS clean, extracted) with every
