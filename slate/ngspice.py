@@ -72,10 +72,8 @@ class Run:
     deck: str            # body (without header)
     corner: Corner
     seed: int | None = None
-    timeout: float = 3600.0
     threads: int = 0         # OpenMP threads for device evaluation; 0 = ngspice's default
     klu: bool = True
-    retries: int = 0         # reruns after 'timestep too small' (only for decks with unseeded noise sources)
 
 
 SLOTS_DIR = Path(os.environ.get("SLATE_SLOTS", "/tmp")) / f"slate-ngspice-slots-{os.getuid()}"
@@ -123,14 +121,7 @@ def run(r: Run, root: Path) -> Path:
     """Run one deck in machine-wide slots (one per thread); returns its run folder (holding deck, log and
     whatever the deck wrote)."""
     with _Slot(r.threads or 1):
-        for attempt in range(r.retries + 1):
-            try:
-                return _run(r, root)
-            except SimError as e:
-                if attempt == r.retries or "timestep too small" not in str(e).lower():
-                    raise
-                print(f"  [{r.name}] {e}; rerun {attempt + 1} of {r.retries} (unseeded noise: a new draw)",
-                      file=sys.stderr, flush=True)
+        return _run(r, root)
 
 
 def _run(r: Run, root: Path) -> Path:
@@ -148,7 +139,7 @@ def _run(r: Run, root: Path) -> Path:
     text = header(r.corner, r.seed, r.name, r.klu) + r.deck.rstrip() + "\n.end\n"
     deck.write_text(text)
     provenance.write_run_record(d, text)     # the corner and the hashes of the files ngspice is about to read
-    NGspiceSimulator.run(deck, ["-b"], timeout=r.timeout, cwd=d, stdout=open(d / "stdout.txt", "w"),
+    NGspiceSimulator.run(deck, ["-b"], cwd=d, stdout=open(d / "stdout.txt", "w"),
                          stderr=open(d / "stderr.txt", "w"))
     log = ""
     for f in ("deck.log", "stdout.txt", "stderr.txt"):

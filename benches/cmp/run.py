@@ -5,22 +5,25 @@ regeneration time constant, kickback, and offset shift under a clock-synchronous
 
 DUT: `cmp_strongarm` (xschem netlist). Bench elements: VDDA (and the bounce), the clock at f_s (evaluate
 while high), the inputs at the sense common mode V_cm = VDDA - 16 I_u R_s, each through the sense resistance
-R_s (the source impedance the comparator sees in the calibration loop), the input ramp, and trnoise.
+R_s (the source impedance the comparator sees in the calibration loop), the input ramp, and the noise source.
 
 The inputs hang from the comparator's VDDA like the sense resistors in `cal`, so a VDDA bounce moves them too.
 Offset: a successive approximation inside one ngspice run per seed (the control script alters the two DC
 input sources between short transients): each step simulates two clock periods from the operating point
 and reads the decision of the second rising edge (the first decision after the operating point is the
 latch's start-up, not a comparison); N_SAR steps halve +-V_RANGE down to 2 V_RANGE / 2^N_SAR. The offset is
-the input where the decision flips ('1' above it). cmp_offset_sigma = the root-mean-square of the 30 seeds'
-offsets about zero (so a systematic offset counts, not only the spread). Bounce: the same search again in
+the input where the decision flips ('1' above it). cmp_offset_sigma = the sample standard deviation of the 30
+seeds' offsets (spec.toml's "sigma"); their rms about zero, which holds a systematic offset too, is reported
+beside it (extra.offset_rms_mV). Bounce: the same search again in
 the same run with VDDA and VSSA both lifted 100 mV for 0.3 ns (0.1 ns edges) at every rising clock edge
 (series pulse sources, zero until altered); cmp_bounce_shift = worst |shift| over seeds.
 Noise: `.noise` of the integration phase (noise_deck) gives the input-referred density; integrated from
 F_MIN to B_n = 1 / (2 t_int), t_int from the nominal transient (clock edge to the latch PMOS turning on).
-The bench then drives trnoise of that rms into INP, one value per clock period, at two DC inputs (the
-offset -+ sigma_n) and checks that the decision statistics return that rms (design check cmp_noise_agree,
-tolerance in analysis/checks.toml).
+The bench then drives transient noise of that rms into INP, one value per clock period, at two DC inputs
+(the offset -+ sigma_n) and checks that the decision statistics return that rms (design check
+cmp_noise_agree, tolerance in analysis/checks.toml). ngspice 45's TRNOISE ignores every seed, so the source
+is its equivalent written from a seeded draw: a PWL through one Gaussian value per 4 ns, linear between
+them, as TRNOISE(sigma 4n 0 0) would make it (tn_source).
 Resolve: +1 mV after -1 mV (the output must change), clock edge (50 %) to Q at VDDA/2; tau from the
 exponential growth of |V(A) - V(B)| between 50 and 500 mV.
 """
@@ -48,9 +51,10 @@ TOP = "cmp_strongarm"
 # reports 2 V_RANGE with that sign (beyond the range: shows as a failure, never hides).
 V_RANGE, N_SAR = 32e-3, 13
 T_BEFORE_FALL = 0.2e-9      # a step's decision is read this long before the clock's second falling edge
-# Decisions per trnoise run: ngspice 45 draws trnoise unseeded (no option reproduces it), so the check is
-# statistical; 800 keeps its 1-sigma spread near 7 %.
+# Decisions per noise run: the check is statistical (its 1-sigma spread near 7 % with 800 decisions); the
+# draw is seeded (TN_SEED and the run's name), so a rerun gives the same decisions.
 N_NOISE = 800
+TN_SEED = 4242
 # Noise below F_MIN (f_s / 1000: slower than a calibration measurement of ~1000 decisions) is offset drift,
 # which the calibration's input swap removes; it is not counted as decision noise.
 F_MIN = 250e3
@@ -194,20 +198,31 @@ def dyn_deck(netlist) -> str:
         "wrdata dyn.dat v(q) v(clk) v(xcmp.a) v(xcmp.b) v(inp) v(inn) v(inp_s) v(inn_s)\necho SLATE_DONE\n.endc\n")
 
 
-TN_STEP = 20e-12    # trnoise deck: time step (at the offset ramps' 50 ps the check read ~15 % more noise)
-T_CLK_TN = 0.1e-9   # trnoise deck: clock rises 0.1 ns after each trnoise sample point (period 4 ns)
+TN_STEP = 20e-12    # noise deck: time step (at the offset ramps' 50 ps the check read ~15 % more noise)
+T_CLK_TN = 0.1e-9   # noise deck: clock rises 0.1 ns after each noise sample point (period 4 ns)
+TN_PERIOD = 4e-9    # one noise value per clock period
 
 
-def trnoise_deck(netlist, sigma: float, vin: float) -> str:
-    """trnoise draws a new value every 4 ns and interpolates linearly; the clock rises T_CLK_TN after each
-    draw, so the comparator integrates the noise at u = (T_CLK_TN + t_int/2)/4 ns between two independent
-    draws: its rms there is sigma sqrt((1-u)^2 + u^2) (see tn_factor)."""
+def tn_source(name: str, sigma: float, seed_text: str) -> str:
+    """A PWL voltage source through N_NOISE + 1 Gaussian values of rms `sigma`, one every TN_PERIOD, linear
+    between them: TRNOISE(sigma 4n 0 0) as a seeded draw (numpy, seeded by TN_SEED and `seed_text`)."""
+    rng = np.random.default_rng([TN_SEED, *seed_text.encode()])
+    v = rng.normal(0.0, sigma, N_NOISE + 1)
+    pts = [f"{k * TN_PERIOD:.6g} {x:.6g}" for k, x in enumerate(v)]
+    rows = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    return f"{name} PWL(\n+ " + "\n+ ".join(rows) + ")\n"
+
+
+def trnoise_deck(netlist, sigma: float, vin: float, seed_text: str) -> str:
+    """The noise source takes a new value every 4 ns and interpolates linearly; the clock rises T_CLK_TN after
+    each value, so the comparator integrates the noise at u = (T_CLK_TN + t_int/2)/4 ns between two
+    independent values: its rms there is sigma sqrt((1-u)^2 + u^2) (see tn_factor)."""
     return _common(netlist).replace(
         "VCLK clk 0 PULSE(0 {supply_a} {tclk/2} 50p 50p {tclk/2-50p} {tclk})",
         f"VCLK clk 0 PULSE(0 {{supply_a}} {T_CLK_TN:g} 50p 50p {{tclk/2-50p}} {{tclk}})") + (
-        f"VIP inp_n 0 DC {{vcm+{vin / 2:.6g}}}\nVNZ inp_s inp_n DC 0 TRNOISE({sigma:.6g} 4n 0 0)\n"
-        f"VIN inn_s 0 DC {{vcm-{vin / 2:.6g}}}\n.option seed=4242\n"
-        f".control\ntran {TN_STEP:g} {(N_NOISE - 0.5) * 4e-9:.5g}\nlinearize v(q)\nwrdata tn.dat v(q)\necho SLATE_DONE\n.endc\n")
+        f"VIP inp_n 0 DC {{vcm+{vin / 2:.6g}}}\n" + tn_source("VNZ inp_s inp_n", sigma, seed_text) +
+        f"VIN inn_s 0 DC {{vcm-{vin / 2:.6g}}}\n"
+        f".control\ntran {TN_STEP:g} {(N_NOISE - 0.5) * TN_PERIOD:.5g}\nlinearize v(q)\nwrdata tn.dat v(q)\necho SLATE_DONE\n.endc\n")
 
 
 def analyse_dyn(d: Path, vdda: float) -> dict:
@@ -248,11 +263,11 @@ def trnoise_check(tdirs: dict, prefix: str, sigma_n: float, t_int: float) -> dic
     probs = []
     for lvl in TN_LEVELS:
         a = np.loadtxt(tdirs[f"{prefix}/tn{lvl:+d}"] / "tn.dat")
-        dec = np.array([np.interp(k * 4e-9 + T_CLK_TN + 1.8e-9, a[:, 0], a[:, 1])
+        dec = np.array([np.interp(k * TN_PERIOD + T_CLK_TN + 1.8e-9, a[:, 0], a[:, 1])
                         for k in range(1, N_NOISE - 1)]) > 0.9
         probs.append(min(max(dec.mean(), 0.5 / N_NOISE), 1 - 0.5 / N_NOISE))
     z0, z1 = norm.ppf(probs[0]), norm.ppf(probs[1])
-    u = (T_CLK_TN + t_int / 2) / 4e-9
+    u = (T_CLK_TN + t_int / 2) / TN_PERIOD
     tn_factor = math.sqrt((1 - u) ** 2 + u ** 2)
     # inputs differ by (TN_LEVELS[1] - TN_LEVELS[0]) sigma_n between the two runs: sigma seen = that over
     # (z1 - z0); the trnoise source should give sigma_n * tn_factor at the decision
@@ -300,11 +315,9 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
             pre[c]["sens"] = {k: abs(sar_results(dirs[f"cmp/{view}/{c}/sens_{k}"])["offset"]
                                      - pre[c]["nominal_offset"]) / SENS_DV for k in SENS_DEVICES}
         for lvl in (TN_LEVELS if trnoise else ()):
-            # retries: trnoise is drawn unseeded, so a rerun is a new draw; a draw that holds the latch at
-            # metastability can collapse the time step (seen once in a few hundred runs)
-            tn_runs.append(ngspice.Run(f"cmp/{view}/{c}/tn{lvl:+d}",
-                                       trnoise_deck(netlist, sigma_n, lvl * sigma_n + pre[c]["nominal_offset"]), cn,
-                                       retries=1))
+            name = f"cmp/{view}/{c}/tn{lvl:+d}"
+            tn_runs.append(ngspice.Run(name, trnoise_deck(netlist, sigma_n, lvl * sigma_n + pre[c]["nominal_offset"],
+                                                          name), cn))
     tdirs = ngspice.run_many(tn_runs, sim_root, "cmp trnoise") if tn_runs else {}
     if sens:
         z = sizing.params()
