@@ -341,7 +341,7 @@ def run_openroad(vfile: Path, folder: Path, fp: dict) -> Path:
     log = folder / "openroad.log"
     with open(log, "w") as fh:
         p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(params["THREADS"]),
-                            str(script)], cwd=folder, stdout=fh, stderr=subprocess.STDOUT, timeout=3000)
+                            str(script)], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errs = [l for l in text.splitlines() if re.match(r"\[ERROR|Error:", l)]
     if p.returncode != 0 or errs:

@@ -35,7 +35,7 @@ def magicrc() -> Path:
     return pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
-def run_magic(script: str, folder: Path, name: str, timeout: float = 3600) -> str:
+def run_magic(script: str, folder: Path, name: str) -> str:
     """Run a Magic Tcl script in `folder` (batch, no display); returns its log."""
     _need("magic")
     folder.mkdir(parents=True, exist_ok=True)
@@ -43,7 +43,7 @@ def run_magic(script: str, folder: Path, name: str, timeout: float = 3600) -> st
     tcl.write_text(script.rstrip() + "\nquit -noprompt\n")
     env = dict(os.environ, PDK_ROOT=str(pdk_root().parent))
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), tcl.name], cwd=folder,
-                       capture_output=True, text=True, timeout=timeout, env=env)
+                       capture_output=True, text=True, env=env)
     log = p.stdout + p.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines() if re.search(r"^Error|error while|couldn't|invalid command|"
@@ -97,7 +97,7 @@ def klayout_drc(gds: Path, top: str, folder: Path) -> dict[str, int]:
     report = folder / f"kdrc_{top}.lyrdb"
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
            "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
-    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=3600)
+    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
     (folder / f"kdrc_{top}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not report.is_file():
         raise LayoutError(f"KLayout DRC of {top} failed (exit {p.returncode}, see {folder / f'kdrc_{top}.log'})")
@@ -139,7 +139,7 @@ def lvs(layout: Path, layout_top: str, schematic: Path, schem_top: str, folder: 
     report = folder / f"lvs_{layout_top}.out"
     cmd = ["netgen", "-batch", "lvs", f"{layout} {layout_top}", f"{schematic} {schem_top}", str(setup),
            str(report), "-json"]
-    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=3600)
+    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
     (folder / f"lvs_{layout_top}.log").write_text(p.stdout + p.stderr)
     text = report.read_text(errors="replace") if report.is_file() else ""
     js_file = report.with_suffix(".json")

@@ -29,8 +29,7 @@ def main() -> int:
     tmp = OUT.with_suffix(".v.tmp")
     env = {**os.environ, "LIBERTY": str(liberty()), "OUT": str(tmp), "TMPDIR": "/tmp", "TERM": "xterm"}
     with open(LOG, "w") as log:
-        p = subprocess.run(["yosys", "-c", "rtl/synth.tcl"], cwd=REPO, env=env, stdout=log, stderr=subprocess.STDOUT,
-                           timeout=300)
+        p = subprocess.run(["yosys", "-c", "rtl/synth.tcl"], cwd=REPO, env=env, stdout=log, stderr=subprocess.STDOUT)
     if p.returncode != 0 or not tmp.is_file():
         tmp.unlink(missing_ok=True)
         print(f"error: yosys failed (exit {p.returncode}); see {LOG}", file=sys.stderr)

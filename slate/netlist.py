@@ -38,7 +38,7 @@ def netlist(top: str = "rfdac", lvs: bool = False, out_dir: Path = NETLIST_DIR) 
     cmd = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile",
            str(pdk_root() / "libs.tech" / "xschem" / "xschemrc"), "-o", str(tmp), "--tcl", tcl, str(sch)]
     env = {**os.environ, "HOME": os.environ.get("HOME", "/tmp")}
-    p = subprocess.run(cmd, cwd=XSCHEM_DIR, capture_output=True, text=True, timeout=300, env=env)
+    p = subprocess.run(cmd, cwd=XSCHEM_DIR, capture_output=True, text=True, env=env)
     log = p.stdout + p.stderr
     (out_dir / f"{top}{'_lvs' if lvs else ''}.xschem.log").write_text(log)
     # exit 10 = ERC warnings (e.g. a register's unused Q_N); any 'Error:' line is fatal
