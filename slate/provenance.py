@@ -98,7 +98,7 @@ def deck_record(deck_text: str) -> dict:
     srcs = []
     for m in _INCLUDE.finditer(deck_text):
         p = Path(m.group(1))
-        if m.group(2) and p.name.startswith("sky130"):          # .lib <library> <section>
+        if m.group(2):                                            # .lib <library> <section>
             sec = m.group(2)
             cond["section"] = sec
             cond["process"] = sec[:-3] if sec.endswith("_mm") else sec

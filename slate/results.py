@@ -74,12 +74,12 @@ def write(bench: str, view: str, corner: str, form: str, measured: dict[str, dic
     try:
         cond, sources, simulated = pv.merge_runs(runs)
         for f in inputs:
-            doc = json.loads(Path(f).read_text())
-            c = doc.get("conditions") or {}
+            ind = json.loads(Path(f).read_text())
+            c = ind.get("conditions") or {}
             if cond and c and c != cond:
                 raise ResultsError(f"{bench}/{view}/{corner}: input {f} ran at {c}, this bench at {cond}")
             cond = cond or c
-            simulated = sorted(set(simulated) | set(doc.get("seeds_simulated") or []))
+            simulated = sorted(set(simulated) | set(ind.get("seeds_simulated") or []))
             sources.append(pv.source(f, "results"))
         sources += [pv.source(f) for f in files]
         paths = {x["path"] for x in sources}

@@ -194,7 +194,7 @@ def line(e: Entry, spec: sp.Spec, now: dict[tuple[str, str, str], float | None] 
     if e.kind == CELL:
         r = spec.by_id[e.row]
         op = "<=" if r.direction == "max" else ">="
-        best = " / ".join(f"{_fmt(v)}" for v in e.best.values())
+        best = " / ".join(_fmt(v) for v in e.best.values())
         s = (f"{e.row} {e.view} {'/'.join(e.corners)}: best {best} {r.unit} (limit {op} {r.limit:g}, brief "
              f"{op} {r.brief:g})")
         if now is not None:

@@ -27,6 +27,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from slate import provenance as pv  # noqa: E402
 from slate import results as res  # noqa: E402
 from slate import spec as sp  # noqa: E402
 from slate import unmet as um  # noqa: E402
@@ -50,8 +51,8 @@ def refusals(m: res.Measurement, row: sp.Row, spec: sp.Spec, form: str, src_cach
     if m.view != "layout":
         c = spec.corner(m.corner)
         cond = doc.get("conditions") or {}
-        want = {"process": c.process, "temp_c": c.temp_c, "vdda": c.vdda, "vddd": c.vddd}
-        for k, v in want.items():
+        for k in pv.CORNER_KEYS:
+            v = getattr(c, k)
             got = cond.get(k)
             same = got == v if isinstance(v, str) else isinstance(got, (int, float)) and abs(got - v) < 1e-9
             if not same:

@@ -37,11 +37,11 @@ from slate import results, rfdac, sizing, spec as sp  # noqa: E402
 from slate.paths import BUILD, RESULTS  # noqa: E402
 
 
-def _load(bench: str, corner: str, root: Path, view: str = "schematic") -> dict:
+def _load(bench: str, corner: str, root: Path, view: str = "schematic") -> tuple[dict, Path]:
     f = root / view / bench / f"{corner}.json"
     if not f.is_file():
         raise SystemExit(f"error: {f} missing; run the {bench} bench first")
-    return json.loads(f.read_text())
+    return json.loads(f.read_text()), f
 
 
 def calibrate(i_cells: np.ndarray, law: np.ndarray, i_ref: float, r_a: float, r_b: float, vos: float, sigma_n: float,
@@ -112,10 +112,10 @@ def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS, view: str 
     r_s = z["sense"]["R"]
     out = {}
     for c in corners:
-        d = _load("rfdac_dnl", c, root, view)
+        d, f_dnl = _load("rfdac_dnl", c, root, view)
         cal_view = view if (root / view / "cal" / f"{c}.json").is_file() else "schematic"
-        cal = _load("cal", c, root, cal_view)
-        cmpr = _load("cmp", c, root, view)
+        cal, f_cal = _load("cal", c, root, cal_view)
+        cmpr, f_cmp = _load("cmp", c, root, view)
         law = np.array(cal["extra"]["trim_law"]["i_trim_unit_A"])
         kvec = np.array([complex(*k) for k in d["extra"]["k_cells"]])     # per-cell gain (rfdac_dnl)
         mc = d["extra"]["mc"]
@@ -146,10 +146,8 @@ def measure(corners: list[str], n_dec: int = 8, root: Path = RESULTS, view: str 
         # the loop's form is that of the figures it stands on: the Monte Carlo weights and the comparator
         # (the trim law is the same in both forms of the cal bench)
         form = "full" if d["form"] == cmpr["form"] == "full" else "short"
-        ins = [root / view / "rfdac_dnl" / f"{c}.json", root / cal_view / "cal" / f"{c}.json",
-               root / view / "cmp" / f"{c}.json"]
         out[c] = results.write("cal_loop", view, c, form, meas, extra, [p["seed"] for p in per], root=root,
-                               inputs=ins)
+                               inputs=[f_dnl, f_cal, f_cmp])
         print(f"cal_loop {c}: INL before {extra['inl_before_worst']:.3f} -> after {worst:.3f} LSB (worst of "
               f"{len(per)}), DNL after {extra['dnl_after_worst']:.3f} LSB, worst trim residual "
               f"{extra['residual_worst_lsb']:.3f} LSB")

@@ -138,14 +138,14 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
             d = d.replace(str(tb.bench.dut_netlist("rfdac", view)), str(dut_netlist))
         return d
 
-    sch = {}
+    sch, sch_files = {}, {}
     if hybrid:
         for c in corners:
             f = root / "schematic" / "rfdac_dnl" / f"{c}.json"
             if not f.is_file():
                 raise SystemExit(f"error: {f} missing: the extracted short form needs the schematic Monte Carlo "
                                  "(make dnl) first")
-            sch[c] = results_json(f)
+            sch[c], sch_files[c] = results_json(f), f
             if [m["seed"] for m in sch[c]["extra"]["mc"]] != seeds:
                 raise SystemExit(f"error: {f} has other Monte Carlo seeds than {seeds[:3]}...")
     for c in corners:
@@ -176,7 +176,7 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         lp = carry_dnl(lambda k: ln["amp"][k])
         agree = max(abs(tl[k] - lp[k]) for k in tl)
         crun = results.runs_under(dirs, f"rfdac_dnl/{view}/{c}/")
-        cin = [root / "schematic" / "rfdac_dnl" / f"{c}.json"] if hybrid else []
+        cin = [sch_files[c]] if hybrid else []
         mc = []
         if hybrid:
             se = sch[c]["extra"]
