@@ -21,7 +21,7 @@ from .paths import BUILD, REPO
 RECORD = "provenance.json"
 KINDS = ("netlist", "layout", "params", "models", "results", "file")
 
-_INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?(?:\s+(\S+))?\s*$', re.I | re.M)
+_INCLUDE = re.compile(r'^[ \t]*\.(?:include|inc|lib)[ \t]+"?([^"\s]+)"?(?:[ \t]+(\S+))?[ \t]*$', re.I | re.M)
 _TEMP = re.compile(r"^\s*\.temp\s+(\S+)", re.I | re.M)
 _SUPPLY = re.compile(r"^\s*\.param\s+supply_a=(\S+)\s+supply_d=(\S+)", re.I | re.M)
 _SEED = re.compile(r"^\s*\.option\s+seed=(\d+)", re.I | re.M)

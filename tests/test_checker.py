@@ -414,3 +414,15 @@ def test_a_hand_budget_is_stale_once_the_hand_figure_meets_the_limit(tmp_path, c
         capsys.readouterr().out
     hand.write_text('{"matching": {}}')
     assert run(tmp_path, *args) == 2
+
+
+def test_a_deck_states_its_corner_line_by_line(tmp_path):
+    """The corner comes from the `.lib <library> <section>` line only; an include followed by another line is
+    not read as a section (an include then `.end` once read as process '.end')."""
+    dut = synth.netlist(tmp_path)
+    from slate import provenance
+    rec = provenance.deck_record(f'.lib "/x/trim.lib.spice" ff_mm\n.temp -40\n.param supply_a=1.89 supply_d=1.89\n'
+                                 f'.option seed=1007\n.include "{dut}"\n.end\n')
+    assert rec["conditions"] == {"section": "ff_mm", "process": "ff", "mismatch": True, "temp_c": -40.0,
+                                 "vdda": 1.89, "vddd": 1.89, "seed": 1007}
+    assert [s["kind"] for s in rec["sources"]] == ["netlist"]
