@@ -18,6 +18,9 @@ CORNERS  ?= tt,ss,ff
 MC       ?=
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
+# CPU and wall seconds of every job (slate/cputime.py; tables by slate/flowbench.py): make test sets FLOW_LOG
+FLOW_LOG ?=
+TIMED = $(if $(FLOW_LOG),$(PY) -m slate.cputime --log $(FLOW_LOG) --name $@ $(if $(filter extracted,$(VIEW)),--view extracted) --)
 
 .PHONY: help venv tools pdk char hand hand-write hand-check unit-dc design-checks spec spec-strict \
         synth schematics schematics-check netlist idealcheck static dnl fft bounce cmp cal cal-loop benches signoff test release clean
@@ -33,7 +36,7 @@ $(STAMP): requirements.txt
 	@echo "== creating $(VENV) from requirements.txt"
 	@rm -rf $(VENV) && $(PYTHON) -m venv $(VENV) && \
 	  $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt && \
-	  $(PY) -c 'import numpy, scipy, sympy, pytest, spicelib, matplotlib, klayout.db' || \
+	  $(PY) -c 'import numpy, scipy, sympy, pytest, matplotlib, klayout.db' || \
 	  { rm -rf $(VENV); echo "error: could not build $(VENV) from requirements.txt"; exit 2; }
 	@touch $(STAMP)
 
@@ -47,34 +50,34 @@ pdk: tools ## generate the trimmed sky130 model library (build/pdk) from the kit
 
 # ---- hand analysis --------------------------------------------------------------------------------
 char: tools ## ngspice characterisation of the devices (gm/Id, Vdsat, fT, Ron) at tt/ss/ff
-	@$(PY) -m analysis.characterize --corners tt,ss,ff
+	@$(TIMED) $(PY) -m analysis.characterize --corners tt,ss,ff
 
 hand: char ## hand analysis: derivations, sizing table and the spec table (brief beside limit)
-	@$(PY) -m analysis.hand --json $(BUILD)/hand.json
+	@$(TIMED) $(PY) -m analysis.hand --json $(BUILD)/hand.json
 	@echo
-	@$(PY) -m spec.table
+	@$(TIMED) $(PY) -m spec.table
 
 hand-write: char ## rewrite analysis/sizing.json from the hand analysis (a design change)
-	@$(PY) -m analysis.hand --write --json $(BUILD)/hand.json >/dev/null && echo "analysis/sizing.json written"
+	@$(TIMED) $(PY) -m analysis.hand --write --json $(BUILD)/hand.json >/dev/null && echo "analysis/sizing.json written"
 
 hand-check: char ## fail if analysis/sizing.json is not what the hand analysis gives
-	@$(PY) -m analysis.hand --check --json $(BUILD)/hand.json >/dev/null
+	@$(TIMED) $(PY) -m analysis.hand --check --json $(BUILD)/hand.json >/dev/null
 
 # ---- RF-DAC schematic ------------------------------------------------------------------------------
 synth: $(STAMP) ## Yosys: rtl/rfdac_dec.v onto sky130_fd_sc_hd -> build/rtl/rfdac_dec_gl.v
-	@$(PY) -m rtl.synth
+	@$(TIMED) $(PY) -m rtl.synth
 
 schematics: synth ## regenerate the xschem schematics/symbols from the sizing table and the Yosys netlist
-	@$(PY) -m xschem.generate
+	@$(TIMED) $(PY) -m xschem.generate
 
 schematics-check: synth ## fail if the committed xschem files are not what the generator writes
-	@$(PY) -m xschem.generate --check
+	@$(TIMED) $(PY) -m xschem.generate --check
 
 netlist: schematics-check ## netlist rfdac from xschem headless (simulation + LVS forms), check for ideal elements
 	@$(PY) -m slate.tools xschem
-	@$(PY) -m slate.netlist --top rfdac
-	@$(PY) -m slate.netlist --top cmp_strongarm
-	@$(PY) -m slate.netlist --top cal
+	@$(TIMED) $(PY) -m slate.netlist --top rfdac
+	@$(TIMED) $(PY) -m slate.netlist --top cmp_strongarm
+	@$(TIMED) $(PY) -m slate.netlist --top cal
 
 idealcheck: netlist ## (part of netlist) no ideal element inside rfdac
 
@@ -85,33 +88,33 @@ VIEWARG = $(if $(filter extracted,$(VIEW)),--view extracted)
 
 static: netlist ## bench: full chip at static codes, both signs: full scale, power, code-1 power (+ issue-3 functional check)
 	@echo "== bench rfdac_static ($(FORM), $(CORNERS), $(VIEW))"
-	@$(PY) -m benches.rfdac_static.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
+	@$(TIMED) $(PY) -m benches.rfdac_static.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
 
 dnl: netlist ## bench: unit weights nominal + 30 MC seeds, code loop: DNL/INL, amplitude range, LO leakage, carry codes
 	@echo "== bench rfdac_dnl ($(CORNERS), MC $(if $(MC),$(MC),30), $(VIEW))"
-	@$(PY) -m benches.rfdac_dnl.run --corners $(CORNERS) $(if $(MC),--mc $(MC)) --form $(FORM) $(VIEWARG)
+	@$(TIMED) $(PY) -m benches.rfdac_dnl.run --corners $(CORNERS) $(if $(MC),--mc $(MC)) --form $(FORM) $(VIEWARG)
 
 fft: netlist ## bench: coherent single-tone FFT (tones, LO leakage, SFDR, PNG in build/plots)
 	@echo "== bench rfdac_fft ($(FORM), $(CORNERS), $(VIEW))"
-	@$(PY) -m benches.rfdac_fft.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
+	@$(TIMED) $(PY) -m benches.rfdac_fft.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
 
 bounce: netlist ## bench: 50 mV 10 MHz digital-supply bounce through a bond wire (spur) and VDDA rejection
 	@echo "== bench rfdac_bounce ($(CORNERS), $(VIEW))"
-	@$(PY) -m benches.rfdac_bounce.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
+	@$(TIMED) $(PY) -m benches.rfdac_bounce.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
 
 cmp: $(STAMP) ## bench: comparator offset (30 MC), noise (.noise + trnoise check), 1 mV resolve, kickback, bounce shift
 	@echo "== bench cmp ($(CORNERS), MC $(if $(MC),$(MC),30))"
-	@$(PY) -m slate.netlist --top cmp_strongarm >/dev/null
-	@$(PY) -m benches.cmp.run --corners $(CORNERS) --form $(FORM) $(if $(MC),--mc $(MC))
+	@$(TIMED) $(PY) -m slate.netlist --top cmp_strongarm >/dev/null
+	@$(TIMED) $(PY) -m benches.cmp.run --corners $(CORNERS) --form $(FORM) $(if $(MC),--mc $(MC))
 
 cal: netlist ## bench: calibration path at transistor level (trim law, sense decisions with SWAP)
 	@echo "== bench cal ($(CORNERS))"
-	@$(PY) -m slate.netlist --top cal >/dev/null
-	@$(PY) -m benches.cal.run --corners $(CORNERS) --form $(FORM)
+	@$(TIMED) $(PY) -m slate.netlist --top cal >/dev/null
+	@$(TIMED) $(PY) -m benches.cal.run --corners $(CORNERS) --form $(FORM)
 
 cal-loop: hand ## behavioural calibration loop on the measured pieces -> INL after trim (needs dnl, cmp, cal)
 	@echo "== calibration loop ($(CORNERS), $(VIEW))"
-	@$(PY) -m benches.cal_loop.run --corners $(CORNERS) $(VIEWARG)
+	@$(TIMED) $(PY) -m benches.cal_loop.run --corners $(CORNERS) $(VIEWARG)
 
 sim-benches: static dnl fft bounce cmp cal ## every simulation bench (they run side by side under make -j)
 
@@ -122,52 +125,78 @@ benches: ## all benches, then the calibration loop on their results
 # ---- benches --------------------------------------------------------------------------------------
 unit-dc: hand-check netlist ## bench: Sooch bias + unit cells at DC, nominal and fixed-seed MC, all corners
 	@echo "== bench unit_dc (corners $(CORNERS))"
-	@$(PY) -m benches.unit_dc.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
+	@$(TIMED) $(PY) -m benches.unit_dc.run --corners $(CORNERS) $(if $(MC),--mc $(MC))
 
 design-checks: unit-dc static dnl cmp cal bounce ## hold the simulated design figures against the hand analysis (analysis/checks.toml)
-	@$(PY) -m spec.check --spec analysis/checks.toml --unmet none --results $(BUILD)/design_checks \
+	@$(TIMED) $(PY) -m spec.check --spec analysis/checks.toml --unmet none --results $(BUILD)/design_checks \
 	  --md $(BUILD)/design_checks.md
 
 # ---- specification --------------------------------------------------------------------------------
 spec: $(STAMP) ## spec check (provenance held), then the unmet list spec/unmet.toml as the last lines
-	@$(PY) -m spec.check
+	@$(TIMED) $(PY) -m spec.check
 
 spec-strict: $(STAMP) ## sign-off spec check: as 'spec', and every figure from its bench's full form
-	@$(PY) -m spec.check --form full
+	@$(TIMED) $(PY) -m spec.check --form full
 
 release: $(STAMP) ## release gate: one line per reason (failing cells, every unmet-list entry not accepted as out of reach)
-	@$(PY) -m spec.release
+	@$(TIMED) $(PY) -m spec.release
 
 # ---- top level ------------------------------------------------------------------------------------
 # Phases of the top-level jobs; within a phase the jobs run side by side (make -j$(JOBS) and parallel sub-makes):
 # 1. schematic benches and the layouts; 2. the post-layout benches, the schematic calibration loop, the
 # bounce-spur fault and pytest; 3. the post-layout calibration loop and the specification check.
 JOBS ?= 4
+TEST_LOG := $(CURDIR)/$(BUILD)/flow/test.jsonl
+STAGE = $(PY) -m slate.cputime --log $(TEST_LOG) --stage
+SIGNOFF_LOG := $(CURDIR)/$(BUILD)/flow/signoff.jsonl
+SIGNOFF_STAGE = $(PY) -m slate.cputime --log $(SIGNOFF_LOG) --stage
 define PARALLEL
 rc=0; pids=""; for t in $(1); do $(MAKE) --no-print-directory $$t & pids="$$pids $$!"; done; \
 for p in $$pids; do wait $$p || rc=1; done; exit $$rc
 endef
 
 signoff: tools ## main job: every bench (full forms, tt/ss/ff, 30-seed MC), the layouts with DRC/LVS/PEX and their checks, every bench again on the extracted netlists, the strict spec check
-	@$(MAKE) --no-print-directory -j$(JOBS) FORM=full design-checks sim-benches layout
-	@$(call PARALLEL,"-j$(JOBS) FORM=full VIEW=extracted static dnl bounce fft" "FORM=full cmp-extracted" "cal-loop" "FORM=full fault-bounce")
-	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
-	@echo "== specification (sign-off: full forms; the unmet list ends the run)"
-	@$(MAKE) --no-print-directory spec-strict
+	@mkdir -p $(dir $(SIGNOFF_LOG)) && rm -f $(SIGNOFF_LOG)
+	@$(SIGNOFF_STAGE) 1/4 --title "schematic benches (full forms) and layouts" -- \
+	  $(MAKE) --no-print-directory -j$(JOBS) FLOW_LOG=$(SIGNOFF_LOG) FORM=full design-checks sim-benches layout
+	@$(SIGNOFF_STAGE) 2/4 --title "post-layout benches (full forms), calibration loop, planted fault" -- \
+	  $(MAKE) --no-print-directory FLOW_LOG=$(SIGNOFF_LOG) FORM=full signoff-phase2
+	@$(SIGNOFF_STAGE) 3/4 --title "post-layout calibration loop" -- \
+	  $(MAKE) --no-print-directory FLOW_LOG=$(SIGNOFF_LOG) VIEW=extracted cal-loop
+	@echo "== specification (sign-off: full forms; the stage table and the unmet list end the run)"
+	@rc=0; $(SIGNOFF_STAGE) 4/4 --title "specification, full forms" -- $(PY) -m spec.check --form full --unmet-list skip || rc=$$?; \
+	 $(PY) -m slate.flowbench --log $(SIGNOFF_LOG) --stages; \
+	 $(PY) -m spec.check --form full --unmet-list only; exit $$rc
+
+signoff-phase2: # stage 2 of make signoff (its jobs side by side)
+	@$(call PARALLEL,"-j$(JOBS) VIEW=extracted static dnl bounce fft" "cmp-extracted" "cal-loop" "fault-bounce")
 
 test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, layouts (DRC/LVS/PEX/checks), post-layout short benches, planted faults, spec check, pytest
-	@echo "== phase 1 of 3: schematic benches and layouts ($$(date +%T))"
-	@$(MAKE) --no-print-directory -j$(JOBS) FORM=short design-checks sim-benches layout
-	@echo "== phase 2 of 3: post-layout benches, calibration loop, planted faults, pytest ($$(date +%T))"
-	@$(call PARALLEL,"-j$(JOBS) FORM=short VIEW=extracted static dnl bounce" "FORM=short cmp-extracted" "cal-loop" "FORM=short fault-bounce" "pytest")
-	@echo "== phase 3 of 3: post-layout calibration loop, specification ($$(date +%T))"
-	@$(MAKE) --no-print-directory VIEW=extracted cal-loop
-	@echo "== specification (listed cells print UNMET; the unmet list ends the run)"
-	@$(MAKE) --no-print-directory spec
+	@mkdir -p $(dir $(TEST_LOG)) && rm -f $(TEST_LOG)
+	@$(STAGE) 1/4 --title "schematic benches and layouts" -- \
+	  $(MAKE) --no-print-directory -j$(JOBS) FLOW_LOG=$(TEST_LOG) FORM=short design-checks sim-benches layout
+	@$(STAGE) 2/4 --title "post-layout benches, calibration loop, planted faults, pytest" -- \
+	  $(MAKE) --no-print-directory FLOW_LOG=$(TEST_LOG) FORM=short test-phase2
+	@$(STAGE) 3/4 --title "post-layout calibration loop" -- \
+	  $(MAKE) --no-print-directory FLOW_LOG=$(TEST_LOG) VIEW=extracted cal-loop
+	@echo "== specification (listed cells print UNMET; the stage table and the unmet list end the run)"
+	@rc=0; $(STAGE) 4/4 --title "specification" -- $(PY) -m spec.check --unmet-list skip || rc=$$?; \
+	 $(PY) -m slate.flowbench --log $(TEST_LOG) --stages; \
+	 $(PY) -m spec.check --unmet-list only; exit $$rc
+
+test-phase2: # stage 2 of make test (its jobs side by side)
+	@$(call PARALLEL,"-j$(JOBS) VIEW=extracted static dnl bounce" "cmp-extracted" "cal-loop" "fault-bounce" "pytest")
+
+flow-bench: tools ## flow benchmark: make test from a clean build/, then CPU and wall seconds per stage, job and ngspice deck (rewrites the README's timing table)
+	@$(MAKE) --no-print-directory clean
+	@rc=0; $(MAKE) --no-print-directory test || rc=$$?; \
+	 $(PY) -m slate.flowbench --log $(TEST_LOG) --all --sims $(BUILD) --json $(BUILD)/flow/bench.json \
+	   --readme README.md --commit "$$(git rev-parse --short HEAD 2>/dev/null)$$(git diff --quiet HEAD 2>/dev/null || echo ' + changes')"; \
+	 exit $$rc
 
 pytest: $(STAMP) ## the test suite (uses what the benches and layouts built; builds what it lacks)
 	@echo "== pytest"
-	@rc=0; $(PY) -m pytest -q --durations=20 tests || rc=$$?; \
+	@rc=0; $(TIMED) $(PY) -m pytest -q --durations=20 tests || rc=$$?; \
 	 if [ $$rc -eq 5 ]; then echo "error: pytest collected no tests"; exit 1; fi; exit $$rc
 
 clean: ## remove build output (keeps the venv)
@@ -177,33 +206,33 @@ clean: ## remove build output (keeps the venv)
 .PHONY: layout-digital
 layout-digital: netlist ## RF-DAC digital block: OpenROAD P&R, Magic deep n-well, DRC, LVS, PEX (~2 min)
 	@echo "== layout rfdac_digital (OpenROAD + Magic)"
-	@$(PY) -m layout.build --block rfdac_digital
+	@$(TIMED) $(PY) -m layout.build --block rfdac_digital
 
 # ---- layout: comparator and calibration (issue 7) -------------------------------------------------
 .PHONY: layout-cal layoutcheck-rings pex-cmp
 layout-cal: netlist ## layout: cmp_strongarm then cal (draw, full DRC, extract, LVS, PEX); fails on a DRC error or LVS mismatch
 	@echo "== layout cmp_strongarm, cal"
 	@$(PY) -m slate.tools magic netgen
-	@$(PY) -m layout.build --block cmp_strongarm
-	@$(PY) -m layout.build --block cal
+	@$(TIMED) $(PY) -m layout.build --block cmp_strongarm
+	@$(TIMED) $(PY) -m layout.build --block cal
 
 layoutcheck-rings: layout-cal ## layout check: the comparator inside a closed p+ ring, n-well ring and deep n-well (in cmp_strongarm and in cal)
 	@echo "== layout check: comparator guard rings"
-	@$(PY) -m layout.check_rings $(BUILD)/layout/cmp_strongarm/cmp_strongarm.gds --top cmp_strongarm
-	@$(PY) -m layout.check_rings $(BUILD)/layout/cal/cal.gds --top cal
+	@$(TIMED) $(PY) -m layout.check_rings $(BUILD)/layout/cmp_strongarm/cmp_strongarm.gds --top cmp_strongarm
+	@$(TIMED) $(PY) -m layout.check_rings $(BUILD)/layout/cal/cal.gds --top cal
 
 pex-cmp: layout-cal ## bench: comparator after extraction (parasitic C), CORNERS, MC: cmp rows, view extracted
 	@$(MAKE) --no-print-directory cmp-extracted
 
 # ---- layout: RF-DAC (issue 6) and the layout checks ---------------------------------------------------
-.PHONY: layout-rfdac layoutcheck layout post-layout cmp-extracted fault-bounce pytest sim-benches
+.PHONY: layout-rfdac layoutcheck layout post-layout cmp-extracted fault-bounce pytest sim-benches test-phase2 signoff-phase2 flow-bench
 layout-rfdac: layout-digital ## RF-DAC whole: analog core + digital block, full DRC, LVS, PEX, area row (~2.5 min)
 	@echo "== layout rfdac (core + digital)"
-	@$(PY) -m layout.build --block rfdac
+	@$(TIMED) $(PY) -m layout.build --block rfdac
 
 layoutcheck: layout-rfdac layoutcheck-rings ## layout checks from the GDS: LO lines shielded, comparator rings
 	@echo "== layout check: LO shields"
-	@$(PY) -m layout.check_shields $(BUILD)/layout/rfdac/rfdac.gds --top rfdac --quiet
+	@$(TIMED) $(PY) -m layout.check_shields $(BUILD)/layout/rfdac/rfdac.gds --top rfdac --quiet
 
 layout: layout-rfdac layout-cal layoutcheck ## every layout: DRC, LVS, extraction, the layout checks
 
@@ -227,8 +256,8 @@ post-layout: layout ## every bench with a spec row on the extracted netlists (FO
 
 cmp-extracted: $(STAMP) ## bench: the comparator rows on the extracted cmp_strongarm (needs make layout-cal)
 	@echo "== bench cmp, extracted ($(CORNERS), MC $(if $(MC),$(MC),30))"
-	@$(PY) -m benches.cmp.run --view extracted --corners $(CORNERS) --form $(FORM) $(if $(MC),--mc $(MC))
+	@$(TIMED) $(PY) -m benches.cmp.run --view extracted --corners $(CORNERS) --form $(FORM) $(if $(MC),--mc $(MC))
 
 fault-bounce: $(STAMP) ## planted fault: VSSA shorted to VSSD in the layout must fail the bounce-spur row (needs make layout-rfdac)
 	@echo "== planted fault: VSSA-VSSD short, bounce spur (tt, $(FORM) form)"
-	@$(PY) -m layout.fault_bounce --form $(FORM)
+	@$(TIMED) $(PY) -m layout.fault_bounce --form $(FORM)

@@ -1,13 +1,16 @@
-"""Run ngspice decks through spicelib, with corners and fixed-seed Monte Carlo.
+"""Run ngspice decks, with corners and fixed-seed Monte Carlo.
 
 A deck is built from a bench body plus a header that this module writes: the trimmed kit library at the
 corner's process (the `_mm` section when a Monte Carlo seed is given), `.option seed`, temperature and the
 corner's supplies as parameters `supply_a`/`supply_d` (not `vdda`: ngspice substituted a parameter of a
 node's name into subcircuit ports, silently). Runs go into their own folder under build/ with the kit's
 spinit as `.spiceinit`. A run that ngspice reports as failed raises `SimError` with the log's error line.
+Each run folder also gets `cpu.json`: the CPU seconds (user, sys) the kernel charged to that ngspice process
+and its wall seconds, for the flow benchmark (`make flow-bench`).
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -17,9 +20,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
-
-from . import pdk, provenance
+from . import cputime, pdk, provenance
 from .spec import Corner
 
 _ERR = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
@@ -29,9 +30,8 @@ _ERR = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|
 _BENIGN = re.compile(r"(errors? *= *0|no errors|warning)", re.IGNORECASE)
 
 
-# spicelib passes `-D ngbehavior=<mode>` on the command line; the kit needs HSPICE compatibility ('hsa',
-# the kit's own spinit setting), so set the same here rather than spicelib's default.
-NGspiceSimulator.set_compatibility_mode("hsa")
+# the kit needs HSPICE compatibility ('hsa', the kit's own spinit setting), given on the command line
+NGSPICE_ARGS = ["-D", "ngbehavior=hsa", "-b", "-o", "deck.log", "-r", "deck.raw"]
 
 
 class SimError(RuntimeError):
@@ -139,8 +139,10 @@ def _run(r: Run, root: Path) -> Path:
     text = header(r.corner, r.seed, r.name, r.klu) + r.deck.rstrip() + "\n.end\n"
     deck.write_text(text)
     provenance.write_run_record(d, text)     # the corner and the hashes of the files ngspice is about to read
-    NGspiceSimulator.run(deck, ["-b"], cwd=d, stdout=open(d / "stdout.txt", "w"),
-                         stderr=open(d / "stderr.txt", "w"))
+    with open(d / "stdout.txt", "w") as out, open(d / "stderr.txt", "w") as err:
+        u = cputime.measure(["ngspice", *NGSPICE_ARGS, deck.name], cwd=d, stdout=out, stderr=err)
+    (d / "cpu.json").write_text(json.dumps({"user": u.user, "sys": u.sys, "wall": u.wall, "rc": u.rc,
+                                            "threads": r.threads or 0}) + "\n")
     log = ""
     for f in ("deck.log", "stdout.txt", "stderr.txt"):
         if (d / f).is_file():

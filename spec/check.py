@@ -174,6 +174,9 @@ def main(argv=None) -> int:
     ap.add_argument("--bench", default=None, help="only the rows this bench (comma list) measures")
     ap.add_argument("--root", type=Path, default=REPO, help="where the unmet list's `shown_by` files are looked for")
     ap.add_argument("--hand", type=Path, default=um.HAND_JSON, help="the hand analysis (make hand) for `shown_by` hand")
+    ap.add_argument("--unmet-list", choices=("print", "skip", "only"), default="print",
+                    help="print the unmet list after the table (print), leave it out (skip: make test prints "
+                         "its stage table first) or print only the unmet list (only); the exit code is the same")
     a = ap.parse_args(argv)
     try:
         spec = sp.load(a.spec)
@@ -204,14 +207,15 @@ def main(argv=None) -> int:
                f"{counts['STALE']} stale" + (f"; form {a.form}" if a.form != "any" else ""))
     out = [render(cells, markdown=False) + summary]
     out += [f"STALE: {e.kind} {e.id}: {why}: remove it from the unmet list" for e, why in stale]
-    if a.unmet != "none":
-        out += unmet_lines(entries, spec, cells)
+    listed = unmet_lines(entries, spec, cells) if a.unmet != "none" else []
     md = ["# Specification check", "", f"spec: `{a.spec.name}`, results: `{a.results}`", "",
           render(cells, markdown=True), summary, ""]
     if a.unmet != "none":
-        md += ["```"] + out[1:] + ["```", ""]
-    write_text_atomic(a.md, "\n".join(md))
-    print("\n".join(out))
+        md += ["```"] + out[1:] + listed + ["```", ""]
+    if a.unmet_list != "only":
+        write_text_atomic(a.md, "\n".join(md))
+    shown = {"print": out + listed, "skip": out, "only": listed}[a.unmet_list]
+    print("\n".join(shown))
     failed = any(counts[s] for s in FAILING) or stale
     return 1 if failed else 0
 

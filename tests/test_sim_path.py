@@ -1,4 +1,4 @@
-"""The working simulation path: kit library -> ngspice via spicelib -> results -> spec checker, with corners
+"""The working simulation path: kit library -> ngspice -> results -> spec checker, with corners
 and fixed-seed Monte Carlo; and a planted fault that the check must catch."""
 import json
 import subprocess
