@@ -20,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 # CPU and wall seconds of every job (slate/cputime.py; tables by slate/flowbench.py): make test sets FLOW_LOG
 FLOW_LOG ?=
-TIMED = $(if $(FLOW_LOG),$(PY) -m slate.cputime --log $(FLOW_LOG) --name $@ $(if $(filter extracted,$(VIEW)),--view extracted) --)
+TIMED = $(if $(FLOW_LOG),$(PY) -m slate.cputime --log $(FLOW_LOG) --name $(or $(JOB),$@) $(if $(filter extracted,$(VIEW)),--view extracted) --)
 
 .PHONY: help venv tools pdk char hand hand-write hand-check unit-dc design-checks spec spec-strict \
         synth schematics schematics-check netlist idealcheck static dnl fft bounce cmp cal cal-loop benches signoff test release clean
@@ -49,8 +49,16 @@ pdk: tools ## generate the trimmed sky130 model library (build/pdk) from the kit
 	@$(PY) -c 'from slate import pdk; print("model library:", pdk.build_lib())'
 
 # ---- hand analysis --------------------------------------------------------------------------------
-char: tools ## ngspice characterisation of the devices (gm/Id, Vdsat, fT, Ron) at tt/ss/ff
+# built once per run: the characterisation (and the netlists below) are file targets that a later stage of the
+# same run finds up to date
+CHAR_DONE := $(BUILD)/char/.done
+$(CHAR_DONE): JOB := char
+$(CHAR_DONE): analysis/characterize.py slate/ngspice.py slate/pdk.py slate/provenance.py $(STAMP)
+	@$(PY) -m slate.tools ngspice
 	@$(TIMED) $(PY) -m analysis.characterize --corners tt,ss,ff
+	@touch $@
+
+char: $(CHAR_DONE) ## ngspice characterisation of the devices (gm/Id, Vdsat, fT, Ron) at tt/ss/ff
 
 hand: char ## hand analysis: derivations, sizing table and the spec table (brief beside limit)
 	@$(TIMED) $(PY) -m analysis.hand --json $(BUILD)/hand.json
@@ -73,11 +81,19 @@ schematics: synth ## regenerate the xschem schematics/symbols from the sizing ta
 schematics-check: synth ## fail if the committed xschem files are not what the generator writes
 	@$(TIMED) $(PY) -m xschem.generate --check
 
-netlist: schematics-check ## netlist rfdac from xschem headless (simulation + LVS forms), check for ideal elements
+NETLIST_DONE := $(BUILD)/netlist/.done
+NETLIST_SRC := $(wildcard rtl/*.v rtl/*.tcl rtl/*.py xschem/*.sch xschem/*.sym xschem/*.py) analysis/sizing.json \
+               slate/netlist.py slate/xsch.py slate/sizing.py
+$(NETLIST_DONE): JOB := netlist
+$(NETLIST_DONE): $(NETLIST_SRC) $(STAMP)
+	@$(MAKE) --no-print-directory schematics-check
 	@$(PY) -m slate.tools xschem
 	@$(TIMED) $(PY) -m slate.netlist --top rfdac
 	@$(TIMED) $(PY) -m slate.netlist --top cmp_strongarm
 	@$(TIMED) $(PY) -m slate.netlist --top cal
+	@touch $@
+
+netlist: $(NETLIST_DONE) ## netlist rfdac, cmp_strongarm, cal from xschem headless (simulation + LVS forms), check for ideal elements
 
 idealcheck: netlist ## (part of netlist) no ideal element inside rfdac
 
@@ -102,14 +118,12 @@ bounce: netlist ## bench: 50 mV 10 MHz digital-supply bounce through a bond wire
 	@echo "== bench rfdac_bounce ($(CORNERS), $(VIEW))"
 	@$(TIMED) $(PY) -m benches.rfdac_bounce.run --corners $(CORNERS) --form $(FORM) $(VIEWARG)
 
-cmp: $(STAMP) ## bench: comparator offset (30 MC), noise (.noise + trnoise check), 1 mV resolve, kickback, bounce shift
+cmp: netlist ## bench: comparator offset (30 MC), noise (.noise + trnoise check), 1 mV resolve, kickback, bounce shift
 	@echo "== bench cmp ($(CORNERS), MC $(if $(MC),$(MC),30))"
-	@$(TIMED) $(PY) -m slate.netlist --top cmp_strongarm >/dev/null
 	@$(TIMED) $(PY) -m benches.cmp.run --corners $(CORNERS) --form $(FORM) $(if $(MC),--mc $(MC))
 
 cal: netlist ## bench: calibration path at transistor level (trim law, sense decisions with SWAP)
 	@echo "== bench cal ($(CORNERS))"
-	@$(TIMED) $(PY) -m slate.netlist --top cal >/dev/null
 	@$(TIMED) $(PY) -m benches.cal.run --corners $(CORNERS) --form $(FORM)
 
 cal-loop: hand ## behavioural calibration loop on the measured pieces -> INL after trim (needs dnl, cmp, cal)

@@ -24,7 +24,6 @@ from __future__ import annotations
 
 import math
 
-import os
 import re
 import shutil
 import subprocess
@@ -332,7 +331,7 @@ def run_openroad(vfile: Path, folder: Path, fp: dict) -> Path:
         "DIE": _tcl_list(die), "CORE": _tcl_list(core), "PINS": _tcl_list(pins),
         "PIN_SIZE": _tcl_list((PIN_W, PIN_H)), "TAP_CELL": TAP_CELL, "FILL_CELLS": _tcl_list(FILL_CELLS),
         "STRAP": _tcl_list((STRAP_W, STRAP_PITCH, STRAP_OFFSET)),
-        "DEF_OUT": folder / f"{TOP}.def", "THREADS": min(2, os.cpu_count() or 1),
+        "DEF_OUT": folder / f"{TOP}.def", "THREADS": 1,   # one thread: jobs run side by side
     }
     head = "".join(f"set {k} {v}\n" if str(v).startswith("{") else f"set {k} {{{v}}}\n"
                    for k, v in params.items())

@@ -96,7 +96,8 @@ def klayout_drc(gds: Path, top: str, folder: Path) -> dict[str, int]:
     deck = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
     report = folder / f"kdrc_{top}.lyrdb"
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
-           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+           "-rd", "thr=1"]     # one thread (the deck's default is 4): parallelism comes from jobs side by side
     p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
     (folder / f"kdrc_{top}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not report.is_file():

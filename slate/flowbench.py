@@ -131,12 +131,16 @@ def auto_note(recs: list[dict], commit: str = "") -> str:
             f"{min(loads):.1f} to {max(loads):.1f}" if loads else "")
 
 
-def readme_block(recs: list[dict], note: str) -> str:
+def readme_block(recs: list[dict], note: str, sims: Path | None = None) -> str:
     rows, _ = stage_rows(recs)
     jobs = job_rows(recs)[:12]
-    return "\n".join([README_BEGIN, "", note, "", _table(STAGE_HEAD, rows, True), "",
-                      "Largest jobs (CPU seconds summed over the stages they ran in):", "",
-                      _table(JOB_HEAD, jobs, True), "", README_END])
+    out = [README_BEGIN, "", note, "", _table(STAGE_HEAD, rows, True), "",
+           "Largest jobs (CPU seconds summed over the stages they ran in):", "", _table(JOB_HEAD, jobs, True), ""]
+    if sims is not None:
+        g, _ = sim_groups(sims)
+        out += ["ngspice runs per bench folder (CPU seconds of the ngspice processes, from their `cpu.json`):", "",
+                _table(["bench folder", "decks", "CPU s", "%"], g, True), ""]
+    return "\n".join(out + [README_END])
 
 
 def write_readme(readme: Path, block: str) -> None:
@@ -180,7 +184,8 @@ def main(argv=None) -> int:
         if a.json:
             a.json.write_text(json.dumps({"stages": rows, "jobs": job_rows(recs), "total": tot}, indent=1) + "\n")
         if a.readme:
-            write_readme(a.readme, readme_block(recs, a.note if a.note is not None else auto_note(recs, a.commit)))
+            write_readme(a.readme, readme_block(recs, a.note if a.note is not None else auto_note(recs, a.commit),
+                                                a.sims))
             print(f"\n{a.readme}: flow-bench table rewritten")
     except FlowError as e:
         print(f"error: {e}", file=sys.stderr)

@@ -10,7 +10,9 @@ from __future__ import annotations
 import argparse
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 import sys
 from pathlib import Path
 
@@ -32,15 +34,23 @@ def netlist(top: str = "rfdac", lvs: bool = False, out_dir: Path = NETLIST_DIR) 
     sch = XSCHEM_DIR / f"{top}.sch"
     if not sch.is_file():
         raise NetlistError(f"{sch} not found")
-    tmp = out_dir / ("lvs_tmp" if lvs else "sim_tmp")
-    tmp.mkdir(parents=True, exist_ok=True)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    # xschem writes into a folder of this process's own (two jobs may netlist at once), removed afterwards
+    tmp = Path(tempfile.mkdtemp(prefix=f".{top}{'_lvs' if lvs else ''}.", dir=out_dir))
+    try:
+        return _netlist(top, lvs, out_dir, sch, tmp)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
+def _netlist(top: str, lvs: bool, out_dir: Path, sch: Path, tmp: Path) -> Path:
     tcl = f"set top_subckt 1; set lvs_netlist {1 if lvs else 0}; append XSCHEM_LIBRARY_PATH :{XSCHEM_DIR}"
     cmd = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile",
            str(pdk_root() / "libs.tech" / "xschem" / "xschemrc"), "-o", str(tmp), "--tcl", tcl, str(sch)]
     env = {**os.environ, "HOME": os.environ.get("HOME", "/tmp")}
     p = subprocess.run(cmd, cwd=XSCHEM_DIR, capture_output=True, text=True, env=env)
     log = p.stdout + p.stderr
-    (out_dir / f"{top}{'_lvs' if lvs else ''}.xschem.log").write_text(log)
+    write_text_atomic(out_dir / f"{top}{'_lvs' if lvs else ''}.xschem.log", log)
     # exit 10 = ERC warnings (e.g. a register's unused Q_N); any 'Error:' line is fatal
     errors = [l for l in log.splitlines() if l.startswith("Error")]
     if p.returncode not in (0, 10) or errors or not (tmp / f"{top}.spice").is_file():

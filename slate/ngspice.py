@@ -72,7 +72,6 @@ class Run:
     deck: str            # body (without header)
     corner: Corner
     seed: int | None = None
-    threads: int = 0         # OpenMP threads for device evaluation; 0 = ngspice's default
     klu: bool = True
 
 
@@ -80,12 +79,12 @@ SLOTS_DIR = Path(os.environ.get("SLATE_SLOTS", "/tmp")) / f"slate-ngspice-slots-
 
 
 class _Slot:
-    """Machine-wide simulation slots, `jobs_default()` of them (one lock file each, fcntl): a run that uses t
-    OpenMP threads holds t slots, so benches that run side by side (make -j) share the cores instead of each
+    """Machine-wide simulation slots, `jobs_default()` of them (one lock file each, fcntl): every ngspice run
+    holds one (it runs one thread), so benches that run side by side (make -j) share the cores instead of each
     starting one simulator per core. Released on exit, also when the process dies."""
 
-    def __init__(self, threads: int = 1):
-        self.want = max(1, min(int(threads or 1), jobs_default()))
+    def __init__(self):
+        self.want = 1
         self.held: list = []
 
     def __enter__(self):
@@ -118,9 +117,9 @@ class _Slot:
 
 
 def run(r: Run, root: Path) -> Path:
-    """Run one deck in machine-wide slots (one per thread); returns its run folder (holding deck, log and
-    whatever the deck wrote)."""
-    with _Slot(r.threads or 1):
+    """Run one deck in a machine-wide slot; returns its run folder (holding deck, log and whatever the deck
+    wrote)."""
+    with _Slot():
         return _run(r, root)
 
 
@@ -131,9 +130,9 @@ def _run(r: Run, root: Path) -> Path:
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
-    init = pdk.spinit_text()
-    if r.threads:
-        init += f"set num_threads={int(r.threads)}\n"
+    # one thread per run: parallelism comes from running decks side by side (OpenMP threads spin while they
+    # wait, which costs CPU time without shortening a run that shares its cores with others)
+    init = pdk.spinit_text() + "set num_threads=1\n"
     (d / ".spiceinit").write_text(init)
     deck = d / "deck.spice"
     text = header(r.corner, r.seed, r.name, r.klu) + r.deck.rstrip() + "\n.end\n"
@@ -142,7 +141,7 @@ def _run(r: Run, root: Path) -> Path:
     with open(d / "stdout.txt", "w") as out, open(d / "stderr.txt", "w") as err:
         u = cputime.measure(["ngspice", *NGSPICE_ARGS, deck.name], cwd=d, stdout=out, stderr=err)
     (d / "cpu.json").write_text(json.dumps({"user": u.user, "sys": u.sys, "wall": u.wall, "rc": u.rc,
-                                            "threads": r.threads or 0}) + "\n")
+                                            "threads": 1}) + "\n")
     log = ""
     for f in ("deck.log", "stdout.txt", "stderr.txt"):
         if (d / f).is_file():
@@ -158,11 +157,6 @@ def _run(r: Run, root: Path) -> Path:
 def run_many(runs: list[Run], root: Path, label: str, jobs: int | None = None) -> dict[str, Path]:
     """Run decks in parallel, printing progress 'label: n/N name (s)'."""
     jobs = jobs or jobs_default()
-    # parallel runs share the cores: give each ngspice its share of threads (oversubscribing costs 2x)
-    share = max(1, cores() // max(1, min(jobs, len(runs))))
-    for r in runs:
-        if not r.threads:
-            r.threads = share
     out: dict[str, Path] = {}
     n = len(runs)
     t0 = time.time()

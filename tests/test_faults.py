@@ -1,8 +1,10 @@
 """Planted faults on the schematics that the specification checks must catch (brief: planted faults).
 
-One unary (MSB) cell's tail at half width -> the DNL row FAILs at a carry code; one comparator input device at
-half width -> the specification check FAILs (resolve time; the offset row's part is on the unmet list).
+One unary (MSB) cell's tail at half width -> the DNL row FAILs at a carry code (the carry codes alone, one
+corner, one seed); one comparator input device at half width -> the specification check FAILs (resolve time;
+the offset row's part is on the unmet list), against the bench's own results on the good netlist.
 """
+import json
 import re
 import subprocess
 import sys
@@ -10,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+import reuse
 from benches.rfdac_dnl import run as dnl
 from slate import netlist, spec as sp, unmet as um
 from spec import check
@@ -50,14 +53,17 @@ def half_width_unary_tail(text: str, cell: int = 4) -> str:
 
 
 def test_half_width_unary_tail_fails_dnl(sim_netlist, tmp_path, capsys):
+    """Unary cell xc4 (MSB cell 0, which turns on at the carry 15 -> 16) with its tail at half width: the
+    smallest deck that shows it, the carry codes alone at tt and the specification's first seed (one ngspice
+    run), puts DNL(16) near -8 LSB, and the specification check of that result FAILs the dnl row."""
     bad = tmp_path / "rfdac_fault.spice"
     bad.write_text(half_width_unary_tail(sim_netlist.read_text()))
     assert netlist.ideal_elements(bad.read_text(), "rfdac") == []
-    out = dnl.measure(["tt"], 2, root=tmp_path / "res", design_root=tmp_path / "dc", dut_netlist=bad,
-                      sim_root=tmp_path / "sim")["tt"]
-    assert out["meas"]["dnl"]["value"] > 0.5
+    seed = sp.load().mc_seeds(1)[0]
+    out = dnl.carry_codes("tt", seed, dut_netlist=bad, root=tmp_path / "res", sim_root=tmp_path / "sim")
+    assert out["dnl"][16] < -0.5 and abs(out["dnl"][128]) < 0.5, out["dnl"]
     capsys.readouterr()
-    rc = check.main(["--spec", str(spec_with_seeds(tmp_path, 2)), "--results", str(tmp_path / "res"),
+    rc = check.main(["--spec", str(spec_with_seeds(tmp_path, 1)), "--results", str(tmp_path / "res"),
                      "--md", str(tmp_path / "r.md"), "--bench", "rfdac_dnl", "--views", "schematic"])
     text = capsys.readouterr().out
     assert rc == 1
@@ -96,8 +102,13 @@ def test_half_width_comparator_input_device_is_caught(tmp_path, capsys):
     lines = [l for l in text.splitlines() if l.startswith("cmp_resolve_time")]
     assert len(lines) == 3 and all(" FAIL " in l for l in lines)
     assert "fault.cmp_input_half_width" in {e.id for e in um.load()}
-    # and the same bench on the good netlist passes both rows at every corner
-    ok = cmp.measure(corners, 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok", trnoise=False,
-                     sim_root=tmp_path / "sim_ok")
-    assert all(ok[c]["meas"]["cmp_offset_sigma"]["value"] < 5.0 for c in corners)
-    assert all(ok[c]["meas"]["cmp_resolve_time"]["value"] < 2.0 for c in corners)
+    # and the same bench on the good netlist passes both rows at every corner: make test's own results
+    # (30 seeds) when they are current, else the bench run here with 4 seeds
+    ok = reuse.bench_results("cmp", "schematic", corners)
+    if ok is None:
+        cmp.measure(corners, 4, root=tmp_path / "res_ok", design_root=tmp_path / "dc_ok", trnoise=False,
+                    sim_root=tmp_path / "sim_ok")
+        ok = tmp_path / "res_ok"
+    docs = {c: json.loads((ok / "schematic" / "cmp" / f"{c}.json").read_text()) for c in corners}
+    assert all(docs[c]["measured"]["cmp_offset_sigma"]["value"] < 5.0 for c in corners)
+    assert all(docs[c]["measured"]["cmp_resolve_time"]["value"] < 2.0 for c in corners)

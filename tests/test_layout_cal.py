@@ -2,8 +2,9 @@
 netlists, and the guard-ring check (layout/check_rings.py) passing on the intact layouts and failing on every
 planted ring fault, also on a ring cut directly in the GDS (so the check reads the layout, not the generator).
 
-Each layout is built into a temporary folder (layout.build.run(..., out=tmp)): cmp_strongarm ~5 s, cal ~30 s
-(draw, DRC, extraction, LVS; no parasitic extraction), each fault ~1 s (draw only).
+The intact layouts are make layout's own (build/layout/<top>) when current, else built here into a temporary
+folder (cmp_strongarm ~5 s, cal ~30 s: draw, DRC, extraction, LVS); each fault is drawn into a temporary
+folder with only the step that must catch it (~1 s draw, LVS a few s).
 
 The cal generator derives its floorplan from the device sizes: with every size of the comparator, sense, trim
 and unit sections of the sizing table scaled by 0.7 ... 1.4 it still draws (its self-check passes and every
@@ -23,7 +24,9 @@ import pytest
 from layout import build, check_rings
 from layout import cal as cal_layout
 from layout import cmp as cmp_layout
+import reuse
 from slate import sizing
+from slate.netlist import NETLIST_DIR
 
 REPO = Path(__file__).resolve().parent.parent
 STEPS = ("draw", "drc", "lvs")
@@ -40,10 +43,15 @@ def lvs_netlists():
 
 @pytest.fixture(scope="module")
 def built(lvs_netlists, tmp_path_factory):
+    """make layout's own build of each block (build/layout/<top>: draw, both DRC decks, LVS, extraction) when
+    it is current (tests/reuse.py), else the block built here into a temporary folder."""
     out = {}
     for top in ("cmp_strongarm", "cal"):
-        d = tmp_path_factory.mktemp(top)
-        out[top] = (build.run(top, steps=STEPS, out=d, quiet=True), d)
+        got = reuse.layout_report(top, NETLIST_DIR / f"{top}_lvs.spice")
+        if got is None:
+            d = tmp_path_factory.mktemp(top)
+            got = (build.run(top, steps=STEPS, out=d, quiet=True), d)
+        out[top] = got
     return out
 
 
@@ -97,10 +105,11 @@ def test_ring_cut_in_gds_fails(built, tmp_path):
 
 
 def test_cal_ground_short_fails_lvs(lvs_netlists, tmp_path):
-    """VSSA shorted to VSSD in the layout (a planted fault): DRC stays clean, LVS must not match."""
+    """VSSA shorted to VSSD in the layout (a planted fault): LVS must not match (drawn and compared only: the
+    smallest run that shows the fault caught)."""
     from layout import cal as cal_layout
     assert "vssa_vssd_short" in cal_layout.FAULTS
-    rep = build.run("cal", steps=STEPS, fault="vssa_vssd_short", out=tmp_path, quiet=True)
+    rep = build.run("cal", steps=("draw", "lvs"), fault="vssa_vssd_short", out=tmp_path, quiet=True)
     assert not rep["lvs_match"], rep["lvs_final"]
 
 

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+import reuse
+
 from benches.rfdac_static import run as static
 from slate import netlist, sizing
 from slate.paths import BUILD, RESULTS
@@ -105,21 +107,17 @@ FUNC_CODES = (0, 1, 16, 255)
 
 
 def _static_tt(sim_netlist: Path, tmp_path: Path):
-    """The rfdac_static bench at tt, both signs of codes 0/1/16/255: its results from this build when they are
-    newer than everything they depend on (make test has just run the bench on this netlist), else the bench run
-    here. A results file exists only when the registers held the coded state (the bench raises otherwise).
+    """The rfdac_static bench at tt, both signs of codes 0/1/16/255: make test's own results when they are
+    current (tests/reuse.py: the netlist they simulated unchanged, newer than the bench's code), else the bench
+    run here. A results file exists only when the registers held the coded state (the bench raises otherwise).
     Returns the cases and the design-check results folder."""
-    f = RESULTS / "schematic" / "rfdac_static" / "tt.json"
-    deps = [sim_netlist, REPO / "analysis" / "sizing.json", REPO / "benches" / "rfdac_static" / "run.py",
-            REPO / "benches" / "tb.py", REPO / "spec" / "spec.toml"]
-    dc = BUILD / "design_checks" / "schematic" / "rfdac_static" / "tt.json"
-    if f.is_file() and dc.is_file() and all(min(f.stat().st_mtime, dc.stat().st_mtime) > d.stat().st_mtime
-                                            for d in deps):
-        cases = json.loads(f.read_text())["extra"]["cases"]
+    root = reuse.bench_results("rfdac_static", "schematic", ["tt"], RESULTS)
+    dc = reuse.bench_results("rfdac_static", "schematic", ["tt"], BUILD / "design_checks")
+    if root is not None and dc is not None:
+        cases = json.loads((root / "schematic" / "rfdac_static" / "tt.json").read_text())["extra"]["cases"]
         if all(f"c{k}s{s}" in cases for k in FUNC_CODES for s in (0, 1)):
             return ({(k, s): {"X": cmath.rect(cases[f"c{k}s{s}"]["amp_V"], math.radians(cases[f"c{k}s{s}"]["phase_deg"])),
-                              "power_W": cases[f"c{k}s{s}"]["power_W"]} for k in FUNC_CODES for s in (0, 1)},
-                    BUILD / "design_checks")
+                              "power_W": cases[f"c{k}s{s}"]["power_W"]} for k in FUNC_CODES for s in (0, 1)}, dc)
     out = static.measure(["tt"], "short", root=tmp_path / "res", design_root=tmp_path / "dc")["tt"]
     assert all(r["registers_held"] for r in out["cases"].values())
     return out["cases"], tmp_path / "dc"

@@ -12,6 +12,7 @@ from benches.unit_dc import run as unit_dc
 from slate import ngspice, pdk, spec as sp
 from slate.paths import BUILD
 from spec import check
+import reuse
 
 REPO = Path(__file__).resolve().parent.parent
 CHECKS = REPO / "analysis" / "checks.toml"
@@ -31,13 +32,18 @@ def test_trimmed_library_has_every_section():
 
 
 def test_unit_dc_at_three_corners_with_30_mc_passes_the_design_checks(tmp_path, capsys):
-    unit_dc.measure(["tt", "ss", "ff"], 30, unit_dc.DECK, tmp_path)
-    rc = check.main(["--spec", str(CHECKS), "--unmet", "none", "--results", str(tmp_path),
+    """The unit_dc bench at tt/ss/ff with the specification's 30 seeds passes its design checks: make test's
+    own results (build/design_checks, `make unit-dc`) when they are current, else the bench run here."""
+    root = reuse.bench_results("unit_dc", "schematic", ["tt", "ss", "ff"], BUILD / "design_checks")
+    if root is None:
+        unit_dc.measure(["tt", "ss", "ff"], 30, unit_dc.DECK, tmp_path)
+        root = tmp_path
+    rc = check.main(["--spec", str(CHECKS), "--unmet", "none", "--results", str(root),
                      "--md", str(tmp_path / "r.md"), "--bench", "unit_dc"])
     out = capsys.readouterr().out
     assert rc == 0, out
     assert "15 cells: 15 pass" in out
-    doc = json.loads((tmp_path / "schematic" / "unit_dc" / "tt.json").read_text())
+    doc = json.loads((root / "schematic" / "unit_dc" / "tt.json").read_text())
     assert doc["seeds"] == sp.load().mc_seeds()
     assert len(doc["measured"]["unit_sigma_agree"]["samples"]) == 30
 

@@ -73,9 +73,11 @@ def deck(corner: sp.Corner, codes: dict[int, int], swap: int, control: str, data
     return bench.resolve("\n".join(parts) + "\n")
 
 
-# itl1: the operating point with the register held by .ic converges by plain Newton in a few hundred
-# iterations; at the default 100 ngspice falls back to gmin stepping, 1.7x slower (same result)
-TRIM_CTL = (".option itl1=1000\n.control\ntran 10p 20p\nwrdata trim.dat "
+# noopiter: the operating point with the register held by .ic goes straight to gmin stepping. Plain Newton
+# (itl1=1000 before 2026-12-17) converged at tt and ss in a few hundred iterations but not at ff, where its
+# 1000 failed iterations cost 70 s before gmin stepping took over; the trim currents are bit-identical either
+# way (measured at tt and ff), and the ff run takes 26 s instead of 104 s
+TRIM_CTL = (".option noopiter\n.control\ntran 10p 20p\nwrdata trim.dat "
             + " ".join(f"@m.xdut.xc{rfdac.N_LSB + k}.xmtt.msky130_fd_pr__nfet_01v8[id]" for k in range(rfdac.N_MSB))
             + "\necho SLATE_DONE\n.endc\n")
 SENSE_CTL = f""".control

@@ -43,7 +43,12 @@ from slate import ngspice, results, rfdac, sizing, spec as sp  # noqa: E402
 from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 
 HERE = REPO / "benches" / "rfdac_dnl"
-T_MEAS = (1e-9, 4e-9)
+# the output's fundamental: a DFT over whole LO periods after 1 ns of settling, measured per view (make test,
+# 2026-12-17, every code and seed at tt/ss/ff): on the schematic the fundamental over [1, 2] ns differs from
+# the one over [1, 4] ns by at most 2.4e-4 LSB, so one period is enough; the extracted core moves by up to
+# 0.4 LSB from one LO period to the next at large codes (0.2-0.5 LSB between the 3rd and 4th period), so it
+# keeps three periods
+T_MEAS = {"schematic": (1e-9, 2e-9), "extracted": (1e-9, 4e-9)}
 # codes run at nominal, both signs: 0, each binary bit alone, every thermometer step (16 k) (the weights), the
 # carry codes, 15 and 240 (the group gains) and full scale. Both signs everywhere: a weight taken from one sign
 # carries the LO feed-through of the driver it turns on (the LSB cells' shared driver: after extraction a
@@ -67,11 +72,12 @@ BATCHES = [NOMINAL_RUNS[j:j + CHUNK] for j in range(0, len(NOMINAL_RUNS), CHUNK)
 BATCH_OF = {item: b for b, items in enumerate(BATCHES) for item in items}
 
 
-def control(grp: list[list[str]], items: list[tuple[int, int]], vddd: float) -> str:
+def control(grp: list[list[str]], items: list[tuple[int, int]], vddd: float, view: str) -> str:
     """One run, several static codes: per (code, sign) set the digital outputs, then the operating point and
-    4 ns of transient (rfdac_dnl.control), written to cells_<tag>.dat and out_<tag>.dat."""
+    the transient to the end of the view's T_MEAS (rfdac_dnl.control), written to cells_<tag>.dat and
+    out_<tag>.dat."""
     vecs = " ".join(v for g in grp for v in g)
-    body = (HERE / "rfdac_dnl.control").read_text()
+    body = (HERE / "rfdac_dnl.control").read_text().replace("TSTOP", f"{T_MEAS[view][1]:g}")
     head, rest = body.split(".control\n", 1)
     step = rest.split("echo SLATE_DONE")[0]
     lines = [head.replace("CELL_CURRENTS", vecs) + ".control"]
@@ -83,7 +89,7 @@ def control(grp: list[list[str]], items: list[tuple[int, int]], vddd: float) -> 
     return "\n".join(lines) + "\necho SLATE_DONE\n.endc\n"
 
 
-def read(d: Path, f_lo: float, grp: list[list[str]], tag: str) -> tuple[complex, np.ndarray]:
+def read(d: Path, f_lo: float, grp: list[list[str]], tag: str, view: str) -> tuple[complex, np.ndarray]:
     cells = np.atleast_2d(np.loadtxt(d / f"cells_{tag}.dat"))
     v = np.abs(cells[0, 1::2])                          # t = 0: the operating point
     i0, k = np.zeros(len(grp)), 0
@@ -91,7 +97,7 @@ def read(d: Path, f_lo: float, grp: list[list[str]], tag: str) -> tuple[complex,
         i0[i] = v[k:k + len(g)].sum()
         k += len(g)
     a = np.loadtxt(d / f"out_{tag}.dat")
-    return tb.dft(a[:, 0], a[:, 1] - a[:, 3], f_lo, *T_MEAS), i0
+    return tb.dft(a[:, 0], a[:, 1] - a[:, 3], f_lo, *T_MEAS[view]), i0
 
 
 def enabled(code: int) -> np.ndarray:
@@ -133,7 +139,7 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
     runs = []
 
     def deck(cn, items):
-        d = tb.deck("core", cn, [items[0]], control(grp, items, cn.vddd), f_s, view=view)
+        d = tb.deck("core", cn, [items[0]], control(grp, items, cn.vddd, view), f_s, view=view)
         if dut_netlist is not None:                                  # a planted-fault copy of the netlist
             d = d.replace(str(tb.bench.dut_netlist("rfdac", view)), str(dut_netlist))
         return d
@@ -163,7 +169,7 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
         for code, sign in NOMINAL_RUNS:
             b = BATCH_OF[(code, sign)]
             x[(code, sign)], cur[(code, sign)] = read(dirs[f"rfdac_dnl/{view}/{c}/nom/b{b}"], f_lo, grp,
-                                                      f"c{code}s{sign}")
+                                                      f"c{code}s{sign}", view)
         nom = {k: {"want": (x[(k, 0)] - x[(k, 1)]) / 2, "leak": (x[(k, 0)] + x[(k, 1)]) / 2, "i": cur[(k, 0)]}
                for k in BOTH_SIGNS}
         k_lsb = nom[15]["want"] / nom[15]["i"][lsb_mask].sum()
@@ -195,8 +201,8 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                            "want_255": [want.real, want.imag], "leak_255": [leak.real, leak.imag]})
         else:
             for s in seeds:
-                x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}"], f_lo, grp, "c255s0")
-                x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}"], f_lo, grp, "c255s1")
+                x0, i0 = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}"], f_lo, grp, "c255s0", view)
+                x1, _ = read(dirs[f"rfdac_dnl/{view}/{c}/mc{s}"], f_lo, grp, "c255s1", view)
                 lm = loop(kvec * i0)
                 want, leak = (x0 - x1) / 2, (x0 + x1) / 2
                 mc.append({"seed": s, "dnl_max": lm["dnl_max"], "inl_max": lm["inl_max"],
@@ -239,6 +245,38 @@ def measure(corners: list[str], n_mc: int, root: Path = RESULTS, design_root: Pa
                     f"LO leak {meas['lo_leak']['value']:.1f} dBc")
         print(msg)
     return out
+
+
+CARRY_CODES = (15, 16, 127, 128, 255)
+
+
+def carry_codes(corner: str, seed: int, dut_netlist: Path | None = None, root: Path | None = None,
+                sim_root: Path = BUILD / "sim", view: str = "schematic") -> dict:
+    """The dnl row from the carry codes alone, at one corner and one Monte Carlo seed: one ngspice run of codes
+    15, 16, 127, 128 and 255 at both signs; A(k) = |wanted| of code k at transistor level, LSB = A(255)/255,
+    DNL(k) = (A(k) - A(k-1)) / LSB - 1 at k = 16 and 128. The worst |DNL| of the carry codes is a lower bound of
+    the row's figure (the worst of every code), so a value past the limit fails the row: the smallest deck that
+    shows a unary cell's fault (tests/test_faults.py). With `root`, written as that seed's dnl result (extra
+    `codes` says which codes it holds)."""
+    spec = sp.load()
+    cn = spec.corner(corner)
+    z = sizing.params()
+    grp = groups(view)
+    items = [(k, s) for k in CARRY_CODES for s in (0, 1)]
+    deck = tb.deck("core", cn, [items[0]], control(grp, items, cn.vddd, view), z["timing_f_s"], view=view)
+    if dut_netlist is not None:                                      # a planted-fault copy of the netlist
+        deck = deck.replace(str(tb.bench.dut_netlist("rfdac", view)), str(dut_netlist))
+    name = f"rfdac_dnl/{view}/{corner}/carry_mc{seed}"
+    d = ngspice.run_many([ngspice.Run(name, deck, cn, seed=seed)], sim_root, "rfdac_dnl carry codes")[name]
+    x = {(k, s): read(d, z["timing_f_lo"], grp, f"c{k}s{s}", view)[0] for k, s in items}
+    amp = {k: abs(x[(k, 0)] - x[(k, 1)]) / 2 for k in CARRY_CODES}
+    dnl = carry_dnl(lambda k: amp[k])
+    worst = max(abs(v) for v in dnl.values())
+    if root is not None:
+        results.write("rfdac_dnl", view, corner, "short", {"dnl": {"value": worst, "samples": [worst]}},
+                      {"codes": "carry codes 15/16 and 127/128 only (a lower bound of the worst DNL)",
+                       "carry_dnl": dnl}, [seed], root=root, runs=[d])
+    return {"dnl": dnl, "worst": worst, "run": d}
 
 
 def results_json(f: Path) -> dict:

@@ -29,9 +29,13 @@ from slate import ngspice, results, rfdac, sizing, spec as sp  # noqa: E402
 from slate.paths import BUILD, REPO, RESULTS  # noqa: E402
 
 HERE = REPO / "benches" / "rfdac_static"
+# 2 ns of settling, then exactly one clock period (4 ns, 4 LO periods): the supply current carries the clock's
+# edges, so its mean is taken over whole clock periods (the window was 6 ns, one and a half clock periods,
+# before 2026-12-17). Against [2, 8] ns on every case of make test (schematic and extracted, tt/ss/ff): the
+# fundamental within 0.0034 dB, the supply power within 0.25 %.
+T_MEAS = (2e-9, 6e-9)
 CONTROL = (HERE / "rfdac_static.control").read_text().replace(
-    "REGISTER_NETS", " ".join(f"v(xdut.{n})" for n in rfdac.output_nets()))
-T_MEAS = (2e-9, 8e-9)
+    "REGISTER_NETS", " ".join(f"v(xdut.{n})" for n in rfdac.output_nets())).replace("TSTOP", f"{T_MEAS[1]:g}")
 DESIGN_RESULTS = BUILD / "design_checks"
 FORMS = {"short": {"tt": (0, 1, 16, 255), "ss": (1, 255), "ff": (1, 255)},
          "full": {c: (0, 1, 15, 16, 127, 128, 255) for c in ("tt", "ss", "ff")}}

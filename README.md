@@ -121,18 +121,18 @@ extracted`), on the layout's extraction; results go to `build/results/<view>/<be
     make static CORNERS=ss FORM=full
     make dnl CORNERS=tt VIEW=extracted     # after make layout-rfdac
 
-| bench | DUT | measures (rows) | ngspice s in `make test` (schematic / extracted) |
-|---|---|---|---|
-| unit_dc | bias + unit cells (SPICE) | design checks vs hand analysis, 30 MC | 80 |
-| rfdac_static | full chip, static codes, both signs | fs_power, power_fs, power_code1_ratio; issue-3 functional check | 250 / 370 |
-| rfdac_dnl | analog core, nominal (8 static codes per ngspice run) + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop | 780 / 460 |
-| rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG | 260 |
-| rfdac_bounce | full chip + core; short form quasi-static (supplies held at +-50 mV, 12 ns each; the 104 ns transient beside it at tt), full form the 10 MHz transient | bounce_spur; VDDA rejection (reported); design check bounce_qs_agree | 310 / 260 (+ 50 the planted short) |
-| cmp | comparator: per seed one run with two successive approximations of the offset (13 steps over +-32 mV, 7.8 uV), without and with the clock-synchronous bounce; latch-sensitivity runs and the trnoise check on the schematic | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift; design checks cmp_noise_agree, cmp_sens_agree | 380 / 220 |
-| cal | analog core + `cal`: trim law, sense decisions (tt) | trim design checks | 700 |
-| cal_loop | behavioural loop on the dnl, cmp and cal results | inl_trim | seconds |
+| bench | DUT | measures (rows) |
+|---|---|---|
+| unit_dc | bias + unit cells (SPICE) | design checks vs hand analysis, 30 MC |
+| rfdac_static | full chip, static codes, both signs | fs_power, power_fs, power_code1_ratio; issue-3 functional check |
+| rfdac_dnl | analog core, nominal (8 static codes per ngspice run) + 30 MC per corner | dnl, amp_range, lo_leak; carry codes vs loop |
+| rfdac_fft | full chip (tt) / core (ss, ff), N = 16 | tones, LO leakage, SFDR (reported), PNG |
+| rfdac_bounce | full chip + core; short form quasi-static (supplies held at +-50 mV, 12 ns each; the 104 ns transient beside it at tt), full form the 10 MHz transient | bounce_spur; VDDA rejection (reported); design check bounce_qs_agree |
+| cmp | comparator: per seed one run with two successive approximations of the offset (13 steps over +-32 mV, 7.8 uV), without and with the clock-synchronous bounce; latch-sensitivity runs and the trnoise check on the schematic | cmp_offset_sigma, cmp_noise, cmp_resolve_time, cmp_bounce_shift; design checks cmp_noise_agree, cmp_sens_agree |
+| cal | analog core + `cal`: trim law, sense decisions (tt) | trim design checks |
+| cal_loop | behavioural loop on the dnl, cmp and cal results | inl_trim |
 
-`python -m slate.simtime` sums these from the run logs under `build/sim`.
+The CPU seconds of every bench, per view and per deck, are in the flow-bench table (Times, below).
 
 Where the analog core is simulated alone, the digital block's outputs come from bench sources that switch
 like its registers (see `benches/tb.py`); the full chip is simulated wherever the digital block matters
