@@ -165,6 +165,11 @@ def deck(dut: str, corner: Corner, codes: list[tuple[int, int]], control: str, f
         parts.append(digital_full(codes, f_s))
         if static_ic and len(codes) == 1:
             parts.append(rfdac.ic_line(*codes[0], corner.vddd, view=view))
+            # the operating point with the registers held by .ic: plain Newton fails on most of these decks
+            # after its 100 iterations and ngspice then steps gmin anyway; going straight to gmin stepping
+            # takes 3 s less per deck (measured 2026-12-17: 7.5 instead of 10.4 s to the first time point)
+            # and gives the same waveforms (within 1e-8 V, the print precision, where Newton had converged)
+            parts.append(".option noopiter")
         parts.append(NO_CAL_FULL)
         parts.append(f"XDUT {FULL_PINS} rfdac")
     else:
