@@ -91,18 +91,31 @@ def job_rows(recs: list[dict]) -> list[list[str]]:
 
 
 JOB_HEAD = ["job (make target)", "runs", "wall s", "CPU s", "% CPU"]
+SIM_HEAD = ["bench folder", "decks", "CPU s", "ngspice's own elapsed s", "% CPU"]
+
+
+_ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *([0-9.]+)", re.M)
+
+
+def _ngspice_elapsed(run: Path) -> float:
+    """ngspice's own clock: the 'Total elapsed time' its log ends with (0 when it has none)."""
+    log = run / "deck.log"
+    found = _ELAPSED.findall(log.read_text(errors="replace")) if log.is_file() else []
+    return float(found[-1]) if found else 0.0
 
 
 def sim_groups(build: Path) -> tuple[list[list[str]], list[list[str]]]:
-    """ngspice decks under build/: per bench folder (the path up to its corner) and per deck kind."""
-    groups: dict[str, list[float]] = defaultdict(lambda: [0.0, 0])
-    kinds: dict[str, list[float]] = defaultdict(lambda: [0.0, 0])
+    """ngspice decks under build/: per bench folder (the path up to its corner) and per deck kind. Beside the
+    kernel's CPU seconds (cpu.json), the wall seconds ngspice itself reports, an independent reading."""
+    groups: dict[str, list[float]] = defaultdict(lambda: [0.0, 0, 0.0])
+    kinds: dict[str, list[float]] = defaultdict(lambda: [0.0, 0, 0.0])
     for f in build.rglob("cpu.json"):
         try:
             c = json.loads(f.read_text())
             cpu = float(c["user"]) + float(c["sys"])
         except (ValueError, KeyError, TypeError):
             continue
+        own = _ngspice_elapsed(f.parent)
         parts = f.parent.relative_to(build).parts
         cut = next((i for i, p in enumerate(parts) if CORNER_DIR.match(p)), len(parts) - 1)
         g = "/".join(parts[:cut]) or parts[0]
@@ -110,11 +123,12 @@ def sim_groups(build: Path) -> tuple[list[list[str]], list[list[str]]]:
         for d, key in ((groups, g), (kinds, k)):
             d[key][0] += cpu
             d[key][1] += 1
+            d[key][2] += own
     total = sum(v[0] for v in groups.values()) or 1.0
-    g_rows = [[k, str(n), f"{cpu:.0f}", f"{100 * cpu / total:.1f}"]
-              for k, (cpu, n) in sorted(groups.items(), key=lambda kv: -kv[1][0])]
+    g_rows = [[k, str(n), f"{cpu:.0f}", f"{own:.0f}", f"{100 * cpu / total:.1f}"]
+              for k, (cpu, n, own) in sorted(groups.items(), key=lambda kv: -kv[1][0])]
     k_rows = [[k, str(n), f"{cpu:.0f}", f"{cpu / n:.1f}"]
-              for k, (cpu, n) in sorted(kinds.items(), key=lambda kv: -kv[1][0])]
+              for k, (cpu, n, _) in sorted(kinds.items(), key=lambda kv: -kv[1][0])]
     return g_rows, k_rows
 
 
@@ -139,7 +153,7 @@ def readme_block(recs: list[dict], note: str, sims: Path | None = None) -> str:
     if sims is not None:
         g, _ = sim_groups(sims)
         out += ["ngspice runs per bench folder (CPU seconds of the ngspice processes, from their `cpu.json`):", "",
-                _table(["bench folder", "decks", "CPU s", "%"], g, True), ""]
+                _table(SIM_HEAD, g, True), ""]
     return "\n".join(out + [README_END])
 
 
@@ -178,7 +192,7 @@ def main(argv=None) -> int:
             sims = sum(float(r[2]) for r in g)
             print(f"\nngspice decks ({sum(int(r[1]) for r in g)} runs, {sims:.0f} CPU s = "
                   f"{100 * sims / tot['cpu']:.0f} % of the flow's CPU):" if tot["cpu"] else "\nngspice decks:")
-            print(_table(["bench folder", "decks", "CPU s", "%"], g, False))
+            print(_table(SIM_HEAD, g, False))
             print("\nngspice decks by kind (# = any number):")
             print(_table(["deck kind", "decks", "CPU s", "CPU s each"], k[:25], False))
         if a.json:

@@ -98,8 +98,10 @@ def test_deck_table_groups_runs_by_bench_folder(tmp_path):
         d = tmp_path / name
         d.mkdir(parents=True)
         (d / "cpu.json").write_text(json.dumps({"user": cpu, "sys": 0.0, "wall": cpu}))
+        (d / "deck.log").write_text(f"...\nTotal analysis time (seconds) = 1\n\nTotal elapsed time (seconds) = {cpu + 1:g} \n")
     groups, kinds = flowbench.sim_groups(tmp_path)
-    assert groups[0][:3] == ["sim/cal", "1", "20"] and groups[1][:3] == ["sim/rfdac_dnl/schematic", "2", "8"]
+    assert groups[0][:4] == ["sim/cal", "1", "20", "21"]
+    assert groups[1][:4] == ["sim/rfdac_dnl/schematic", "2", "8", "10"]
     assert ["sim/rfdac_dnl/schematic/mc#", "2", "8", "4.0"] in kinds
 
 
