@@ -161,42 +161,37 @@ release: $(STAMP) ## release gate: one line per reason (failing cells, every unm
 # bounce-spur fault and pytest; 3. the post-layout calibration loop and the specification check.
 JOBS ?= 4
 TEST_LOG := $(CURDIR)/$(BUILD)/flow/test.jsonl
-STAGE = $(PY) -m slate.cputime --log $(TEST_LOG) --stage
 SIGNOFF_LOG := $(CURDIR)/$(BUILD)/flow/signoff.jsonl
-SIGNOFF_STAGE = $(PY) -m slate.cputime --log $(SIGNOFF_LOG) --stage
 define PARALLEL
 rc=0; pids=""; for t in $(1); do $(MAKE) --no-print-directory $$t & pids="$$pids $$!"; done; \
 for p in $$pids; do wait $$p || rc=1; done; exit $$rc
 endef
+# the four stages of a top-level job, each timed into the log $(1) (slate.cputime); $(2) the benches' form,
+# $(3) the stage-2 target (its jobs side by side), $(4) the spec check's options. The spec table, then the
+# stage table, then the unmet list end the run; the exit code is the spec check's.
+define STAGES
+@mkdir -p $(dir $(1)) && rm -f $(1)
+@$(PY) -m slate.cputime --log $(1) --stage 1/4 --title "schematic benches ($(2) forms) and layouts" -- \
+  $(MAKE) --no-print-directory -j$(JOBS) FLOW_LOG=$(1) FORM=$(2) design-checks sim-benches layout
+@$(PY) -m slate.cputime --log $(1) --stage 2/4 --title "post-layout benches ($(2) forms), calibration loop, planted faults ($(3))" -- \
+  $(MAKE) --no-print-directory FLOW_LOG=$(1) FORM=$(2) $(3)
+@$(PY) -m slate.cputime --log $(1) --stage 3/4 --title "post-layout calibration loop" -- \
+  $(MAKE) --no-print-directory FLOW_LOG=$(1) VIEW=extracted cal-loop
+@echo "== specification ($(2) forms; listed cells print UNMET; the stage table and the unmet list end the run)"
+@rc=0; $(PY) -m slate.cputime --log $(1) --stage 4/4 --title "specification" -- \
+  $(PY) -m spec.check $(4) --unmet-list skip || rc=$$?; \
+ $(PY) -m slate.flowbench --log $(1) --stages; \
+ $(PY) -m spec.check $(4) --unmet-list only; exit $$rc
+endef
 
 signoff: tools ## main job: every bench (full forms, tt/ss/ff, 30-seed MC), the layouts with DRC/LVS/PEX and their checks, every bench again on the extracted netlists, the strict spec check
-	@mkdir -p $(dir $(SIGNOFF_LOG)) && rm -f $(SIGNOFF_LOG)
-	@$(SIGNOFF_STAGE) 1/4 --title "schematic benches (full forms) and layouts" -- \
-	  $(MAKE) --no-print-directory -j$(JOBS) FLOW_LOG=$(SIGNOFF_LOG) FORM=full design-checks sim-benches layout
-	@$(SIGNOFF_STAGE) 2/4 --title "post-layout benches (full forms), calibration loop, planted fault" -- \
-	  $(MAKE) --no-print-directory FLOW_LOG=$(SIGNOFF_LOG) FORM=full signoff-phase2
-	@$(SIGNOFF_STAGE) 3/4 --title "post-layout calibration loop" -- \
-	  $(MAKE) --no-print-directory FLOW_LOG=$(SIGNOFF_LOG) VIEW=extracted cal-loop
-	@echo "== specification (sign-off: full forms; the stage table and the unmet list end the run)"
-	@rc=0; $(SIGNOFF_STAGE) 4/4 --title "specification, full forms" -- $(PY) -m spec.check --form full --unmet-list skip || rc=$$?; \
-	 $(PY) -m slate.flowbench --log $(SIGNOFF_LOG) --stages; \
-	 $(PY) -m spec.check --form full --unmet-list only; exit $$rc
+	$(call STAGES,$(SIGNOFF_LOG),full,signoff-phase2,--form full)
 
 signoff-phase2: # stage 2 of make signoff (its jobs side by side)
 	@$(call PARALLEL,"-j$(JOBS) VIEW=extracted static dnl bounce fft" "cmp-extracted" "cal-loop" "fault-bounce")
 
 test: tools ## CI: short benches at tt/ss/ff with 30-seed MC, design checks, layouts (DRC/LVS/PEX/checks), post-layout short benches, planted faults, spec check, pytest
-	@mkdir -p $(dir $(TEST_LOG)) && rm -f $(TEST_LOG)
-	@$(STAGE) 1/4 --title "schematic benches and layouts" -- \
-	  $(MAKE) --no-print-directory -j$(JOBS) FLOW_LOG=$(TEST_LOG) FORM=short design-checks sim-benches layout
-	@$(STAGE) 2/4 --title "post-layout benches, calibration loop, planted faults, pytest" -- \
-	  $(MAKE) --no-print-directory FLOW_LOG=$(TEST_LOG) FORM=short test-phase2
-	@$(STAGE) 3/4 --title "post-layout calibration loop" -- \
-	  $(MAKE) --no-print-directory FLOW_LOG=$(TEST_LOG) VIEW=extracted cal-loop
-	@echo "== specification (listed cells print UNMET; the stage table and the unmet list end the run)"
-	@rc=0; $(STAGE) 4/4 --title "specification" -- $(PY) -m spec.check --unmet-list skip || rc=$$?; \
-	 $(PY) -m slate.flowbench --log $(TEST_LOG) --stages; \
-	 $(PY) -m spec.check --unmet-list only; exit $$rc
+	$(call STAGES,$(TEST_LOG),short,test-phase2,)
 
 test-phase2: # stage 2 of make test (its jobs side by side)
 	@$(call PARALLEL,"-j$(JOBS) VIEW=extracted static dnl bounce" "cmp-extracted" "cal-loop" "fault-bounce" "pytest")

@@ -63,10 +63,8 @@ def _netlist(top: str, lvs: bool, out_dir: Path, sch: Path, tmp: Path) -> Path:
     text = re.sub(r"^\*\*\.ends\s*$", ".ends", text, count=1, flags=re.M)
     if not re.search(rf"^\.subckt {top}\b", text, re.M):
         raise NetlistError(f"top subcircuit {top} not found in the xschem netlist")
-    out = out_dir / f"{top}{'_lvs' if lvs else ''}.spice"
-    if out.is_file() and out.read_text() == text:
-        return out                      # unchanged: keep its time, so what was built from it stays fresh
-    return write_text_atomic(out, text)
+    # unchanged text leaves the file and its time as they were, so what was built from it stays fresh
+    return write_text_atomic(out_dir / f"{top}{'_lvs' if lvs else ''}.spice", text)
 
 
 def subckt_ports(text: str, name: str) -> list[str]:

@@ -84,15 +84,13 @@ class _Slot:
     starting one simulator per core. Released on exit, also when the process dies."""
 
     def __init__(self):
-        self.want = 1
-        self.held: list = []
+        self.held = None
 
     def __enter__(self):
         import fcntl
         SLOTS_DIR.mkdir(parents=True, exist_ok=True)
         n = jobs_default()
-        # the gate makes the queue fair: whoever holds it collects slots as they free up, and nobody else
-        # takes one meanwhile, so a run that needs many slots is not starved by a stream of small ones
+        # the gate makes the queue first come, first served: whoever holds it takes the next slot to free up
         with open(SLOTS_DIR / "gate.lock", "w") as gate:
             fcntl.flock(gate, fcntl.LOCK_EX)
             while True:
@@ -100,20 +98,16 @@ class _Slot:
                     f = open(SLOTS_DIR / f"slot{i}.lock", "w")
                     try:
                         fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                        self.held.append(f)
-                        if len(self.held) == self.want:
-                            return self
+                        self.held = f
+                        return self
                     except OSError:
                         f.close()
                 time.sleep(0.2)
 
-    def _release(self):
-        for f in self.held:
-            f.close()
-        self.held = []
-
     def __exit__(self, *exc):
-        self._release()
+        if self.held is not None:
+            self.held.close()
+            self.held = None
 
 
 def run(r: Run, root: Path) -> Path:

@@ -10,8 +10,8 @@ import shutil
 
 import pytest
 
+import reuse
 from slate.netlist import NETLIST_DIR
-from slate.paths import REPO
 
 pytestmark = pytest.mark.skipif(
     any(shutil.which(t) is None for t in ("openroad", "magic", "netgen")),
@@ -20,15 +20,9 @@ pytestmark = pytest.mark.skipif(
 from layout import build as B  # noqa: E402
 from layout import digital as D  # noqa: E402
 
-INPUTS_OF_BUILD = [REPO / "layout" / f for f in ("digital.py", "digital_pnr.tcl", "build.py", "magic.py", "geom.py")]
-
-
 def _fresh(folder) -> bool:
-    rep = folder / "report.json"
-    if not rep.is_file() or not (folder / f"{D.TOP}.mag").is_file():
-        return False
-    srcs = INPUTS_OF_BUILD + [NETLIST_DIR / "rfdac_lvs.spice"]
-    return all(rep.stat().st_mtime > s.stat().st_mtime for s in srcs if s.is_file())
+    return (folder / f"{D.TOP}.mag").is_file() and \
+        reuse.layout_report(D.TOP, NETLIST_DIR / "rfdac_lvs.spice") is not None
 
 
 @pytest.fixture(scope="module")

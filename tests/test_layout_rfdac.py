@@ -9,17 +9,17 @@ from pathlib import Path
 
 import pytest
 
+import reuse
 from layout import build as B
 from layout import check_shields
-from slate.paths import BUILD, REPO
+from slate.netlist import NETLIST_DIR
+from slate.paths import BUILD
 
 REPORT = BUILD / "layout" / "rfdac" / "report.json"
-SOURCES = list((REPO / "layout").glob("*.py")) + [REPO / "analysis" / "sizing.json"]
 
 
 def _fresh_report() -> dict:
-    stale = not REPORT.is_file() or REPORT.stat().st_mtime < max(p.stat().st_mtime for p in SOURCES)
-    if stale:
+    if reuse.layout_report("rfdac", NETLIST_DIR / "rfdac_lvs.spice") is None:
         if not (BUILD / "layout" / "rfdac_digital" / "rfdac_digital.mag").is_file():
             pytest.skip("the digital block is not built (make layout-digital)")
         B.run("rfdac", quiet=True)
