@@ -117,9 +117,18 @@ def run(r: Run, root: Path) -> Path:
         return _run(r, root)
 
 
+# ngspice 45 draws TRNOISE from a generator that neither `.option seed` nor `set rndseed` reaches (two runs of
+# one deck differ): every random draw of the project must be seeded, so a deck with one is refused before it
+# runs. Seeded noise is a PWL written from a seeded numpy draw (benches/cmp tn_source) or trrandom.
+_UNSEEDED = re.compile(r"^[^*].*\btrnoise\s*\(", re.IGNORECASE | re.MULTILINE)
+
+
 def _run(r: Run, root: Path) -> Path:
     if shutil.which("ngspice") is None:
         raise SystemExit("error: required tool 'ngspice' not found on PATH: ngspice 45 (simulator)")
+    if _UNSEEDED.search(r.deck):
+        raise SimError(f"{r.name}: TRNOISE is not seeded in ngspice 45: write the noise as a seeded draw "
+                       "(a PWL from a seeded numpy draw, or trrandom)")
     d = Path(root) / r.name
     if d.exists():
         shutil.rmtree(d)

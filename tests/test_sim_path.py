@@ -88,3 +88,16 @@ def test_a_failing_deck_raises_with_the_log_line():
     with pytest.raises(ngspice.SimError, match="deck did not reach|ngspice reported"):
         ngspice.run(ngspice.Run("bad/deck", "XQ a b c d no_such_model w=1 l=1\n.control\nop\n.endc\n",
                                 s.corner("tt")), BUILD / "sim")
+
+
+def test_an_unseeded_noise_source_is_refused_before_it_runs(tmp_path):
+    """ngspice 45's TRNOISE ignores every seed: a deck with one is refused, and no run folder is made. A
+    comment that names it is not a source."""
+    s = sp.load()
+    body = "* TRNOISE(1m 1n 0 0) in a comment is no source\nV1 a 0 DC 0 {}\nR1 a 0 1k\n" \
+           ".control\nop\necho SLATE_DONE\n.endc\n"
+    with pytest.raises(ngspice.SimError, match="TRNOISE is not seeded"):
+        ngspice.run(ngspice.Run("noise/unseeded", body.format("trnoise(1m 1n 0 0)"), s.corner("tt")), tmp_path)
+    assert not (tmp_path / "noise" / "unseeded").exists()
+    d = ngspice.run(ngspice.Run("noise/none", body.format(""), s.corner("tt")), tmp_path)
+    assert (d / "cpu.json").is_file()

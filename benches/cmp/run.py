@@ -23,7 +23,7 @@ The bench then drives transient noise of that rms into INP, one value per clock 
 (the offset -+ sigma_n) and checks that the decision statistics return that rms (design check
 cmp_noise_agree, tolerance in analysis/checks.toml). ngspice 45's TRNOISE ignores every seed, so the source
 is its equivalent written from a seeded draw: a PWL through one Gaussian value per 4 ns, linear between
-them, as TRNOISE(sigma 4n 0 0) would make it (tn_source).
+them, as TRNOISE(sigma 4n 0 0) would make it (tn_source); slate.ngspice refuses a deck with TRNOISE.
 Resolve: +1 mV after -1 mV (the output must change), clock edge (50 %) to Q at VDDA/2; tau from the
 exponential growth of |V(A) - V(B)| between 50 and 500 mV.
 """
